@@ -3,7 +3,7 @@ noise: OTA1 input-referred noise under its phase-2 (integrating) load, 0.5 Hz to
 * figure is the OTA's own input-referred noise with the integrating network in place (CS1 2 pF to a 1 kOhm
 * reference, CI1 8.8 pF to the opposite output, 0.2 pF parasitic, 50 fF wiring), referred to a source in
 * series with the non-inverting input (loop gain cancels between signal and noise).
-* The DC fixture (1 TOhm, vcmi shift, SC-CMFB equivalent) is noiseless (noisy=0): it is outside the IP and
+* The DC fixture (1 TOhm to vcmi and to a differential-feedback source, SC-CMFB equivalent) is noiseless (noisy=0): it is outside the IP and
 * its 4kTR would swamp the band. The bias block's 100 MOhm Norton resistor and every device are noisy.
 * scripts/noise_total.py adds the sampled kT/C and the reference-tap estimate (architecture.md, DR-5).
 .param vcmi=0.6 vcmo=0.9
@@ -33,8 +33,8 @@ xcp2p sp2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcp2n sn2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcw2p op2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcw2n on2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-vsh2p fp2 on2 {vcmi-vcmo}
-vsh2n fn2 op2 {vcmi-vcmo}
+bf2p fp2 0 v = {vcmi} + 0.5*(v(on2)-v(op2))
+bf2n fn2 0 v = {vcmi} + 0.5*(v(op2)-v(on2))
 rf2p fp2 sp2 1e12 noisy=0
 rf2n fn2 sn2 1e12 noisy=0
 rg2p sp2 vcmis 1e12 noisy=0
@@ -43,14 +43,25 @@ bfx2 fx2 0 v = v(xd2.vgf) + 0.5*(v(op2)+v(on2)) - v(vcm2)
 rfx2 fx2 xd2.cmfb 10meg noisy=0
 .nodeset v(op2)=0.9 v(on2)=0.9 v(sp2)=0.6 v(sn2)=0.6 v(ip2)=0.6 v(in2)=0.6 v(xd2.x1)=0.44 v(xd2.x2)=0.44 v(xd2.c)=0.44
 .nodeset v(xd2.cmfb)=1.0 v(xd2.c1)=0.15 v(xd2.c2)=0.15 v(xd2.vn4)=0.59 v(xd2.ns)=1.15 v(xd2.fd)=0.6
+.nodeset v(xd2.vgf)=1.0 v(xd2.vbn)=0.45 v(xd2.c1r)=0.13
 .control
 op
 let ocm = 0.5*(v(op2)+v(on2))
 echo op: outcm $&ocm
 noise v(op2,on2) vnin dec 20 0.5 500 1
-setplot
-print all
-let ota = sqrt(inoise_total)*1e6
-echo ota_uvrms = $&ota
+setplot noise2
+* contributions (V rms each): the input pair, the loads and the pull-ups must all make noise
+let n_m1 = inoise_total.m.xd2.xm1.msky130_fd_pr__pfet_01v8_lvt
+let n_m4 = inoise_total.m.xd2.xm4_1.msky130_fd_pr__nfet_01v8
+let n_m5 = inoise_total.m.xd2.xm5_1.msky130_fd_pr__nfet_01v8_lvt
+let n_m6 = inoise_total.m.xd2.xm6.msky130_fd_pr__pfet_01v8
+echo contrib: m1 $&n_m1 m4_unit $&n_m4 m5_unit $&n_m5 m6 $&n_m6
+let ota = inoise_total*1e6
+let ok = (n_m1 gt 1e-7) and (n_m4 gt 1e-8) and (n_m5 gt 1e-8) and (n_m6 gt 1e-8) and (ota gt 1) and (ota lt 1000)
+if ok
+  echo ota_uvrms = $&ota
+else
+  echo noise check failed: a contribution is silent or the total is not finite
+end
 .endc
 .end

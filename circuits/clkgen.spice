@@ -11,13 +11,13 @@
 * The sequencer's clock is ph2 itself (rising edge = start of phase 2).
 *
 * Delay elements (clkgen_dly): a node precharged high, discharged by one long
-* nfet with full gate drive; an nfet-threshold detector with positive feedback.
-* Delay ~ C (vddd - Vtn) / Id(nfet): a slow corner has less supply but a higher
-* Vtn and a lower current, a fast corner more of both, so the swing to the nfet
-* threshold tracks the nfet current (measured spread about 1.3x, ss_cold to
-* ff_hot, for 50..100 ns). The timing capacitor is an nfet gate (inversion
-* over the whole swing), so Cox cancels between the current and the capacitor,
-* and the MIM cap's +-11 % corner spread does not widen the gap range.
+* nfet with full gate drive, an nfet-gate timing capacitor and a detector with
+* positive feedback (sharp output edge, short crowbar). The slow edges are all
+* nfet discharges: the nfet's current moves 1.8x from ss_cold to ff_hot at
+* L = 20 um, the hvt pfet's 3.2x. The timing capacitor is an nfet gate (in
+* inversion over the swing), so Cox cancels between current and capacitor and
+* the MIM cap's +-11 % corner (high at ss, low at ff) does not widen the spread.
+* Measured gap: 54 ns (ff_hot) to 83 ns (ss_cold), 96 ns at ss 70 C.
 * Devices: nfet_01v8 and pfet_01v8_hvt only. Measured leakage (char bench):
 * nfet L=0.15 2 pA/um tt, 25 pA/um ff_hot; pfet_hvt L=0.15 3 pA/um tt, 28 pA/um
 * ff_hot; i.e. junction-level, so logic uses short channels (less switched gate

@@ -13,8 +13,10 @@
 * Inputs 0.4..1.4 V a side (OTA2 outputs around 0.9 V).
 
 .subckt comp inp inn phc dp dn vddd vss
-* tail: nfet 1/0.15, full gate drive when phc is high; off (leakage ~2 pA) low
-XMT tail phc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail: nfet 0.42/2 (~25 uA at tt): a slower common-mode discharge gives the
+* input pair more time to integrate the input before regeneration (less offset
+* and noise, less kickback) and still decides in a few ns at ss_cold
+XMT tail phc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * input pair: 2/0.5 (1 um2 each, Vt mismatch ~5 mV sigma); L = 0.5 for offset,
 * W no larger, so the gate-drain charge kicked back into OTA2 stays small
 XM1A da inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,10 +55,17 @@ XL4N qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XL3P l2 onb vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XL4P qb q l2 vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output inverters (keep the latch unloaded): dp = not qb, dn = not q;
-* n 0.42, p hvt 0.84: a few ns into the DAC gating logic (~10 fF)
-XOPN dp qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOPP dp qb vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XONN dn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XONP dn q vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* outputs, break-before-make: dp = q and dn = qb through two inverters each.
+* When the latch flips, the output going low moves first (its latch node is the
+* first to change), so dp and dn are never both high (a DAC never joins VREFP and
+* VREFN); they are both low for about one gate delay at a flip only.
+* first stage minimum; output stage n 0.42, p hvt 0.84 (a few ns into ~10 fF)
+XQIN qi q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQIP qi q vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQBIN qbi qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQBIP qbi qb vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOPN dp qi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOPP dp qi vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XONN dn qbi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONP dn qbi vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends

@@ -24,35 +24,104 @@ XCB ib vdda sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * ---------- first stage ----------
 * tail: 5 units (~235 nA)
 XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
-* input pair: low-Vt pmos (headroom at 1.62 V with vcmi 0.6 V; low flicker), 20 um2 a side, W/L 5
-XM1 x1 inp ns vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM1B x2 inn ns vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input pair: low-Vt pmos (headroom at 1.62 V with vcmi 0.6 V; low flicker), 20 um2 a side; W/L 12.8
+* keeps it in weak inversion, so gm1 ~ I1/(n Vt) follows temperature as R2 does (A1 steady over corners)
+XM1 x1 inp ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B x2 inn ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * loads: 5 long nmos units (W=1 L=20) a side at half a unit each: 100 um2 for flicker, gm4 < gm1,
 * narrow drains so node x stays light; bias diode M4D = 2 units on one unit of current, so the loads
 * take the pair's current and only the mismatch flows through M2/M2b into the follower
-XM4D vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4D_1 vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4D_2 vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 vn4 ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=5 ad=1.45 as=1.45 pd=12.58 ps=12.58
-XM4B x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=5 ad=1.45 as=1.45 pd=12.58 ps=12.58
+XM4_1 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_2 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_3 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_4 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4_5 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4B_1 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4B_2 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4B_5 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(0.8*unit) tracks gm1
-XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* replica stack, one unit: M5R = one finger of M5 (gives vbn), MFR = copy of the follower (gives vgf)
+XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
+* gain devices, so x's common mode lands on vbn), MFR on top gives vgf = vbn + Vgs: the triode devices
+* see the Vgs of a weakly inverted device carrying one unit, so R2 ~ Vt/(2 units) tracks gm1 ~ I1/(n Vt)
 XMBR vgf ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFR vgf vgf vbn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XM5R vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM5CR vbn vn4 c1r vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * flipped voltage follower, ~0.4 unit (pmos L=2): c = cmfb - Vgs(MF), low output resistance, so the common-mode
 * pole of x stays near the differential one; MFB long so that MF keeps ~0.2 V of drain headroom
 XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF fd cmfb c vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---------- second stage (class A) ----------
-* gain devices: low-Vt nmos, 29 fingers of M5R (weak inversion, gm ~ 31 uS at 1.4 uA), L=0.5 keeps x light
-XM5 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=14.5 l=0.5 nf=29 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM5B c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=14.5 l=0.5 nf=29 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* gain devices: low-Vt nmos, 28 copies of M5R a side (weak inversion, gm ~ 34 uS at 1.41 uA); short L keeps
+* x light (the cascode supplies the output resistance). Separate instances: a multi-finger device does not
+* keep its ratio to a one-finger replica over the kit's corners
+XM5_1 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_2 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_3 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_4 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_5 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_6 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_7 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_8 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_9 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_10 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_11 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_12 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_13 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_14 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_15 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_16 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_17 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_18 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_19 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_20 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_21 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_22 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_23 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_24 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_25 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_26 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_27 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5_28 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_1 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_2 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_3 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_4 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_5 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_6 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_7 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_8 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_9 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_10 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_11 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_12 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_13 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_14 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_15 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_16 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_17 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_18 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_19 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_20 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_21 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_22 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_23 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_24 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_25 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_26 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_27 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM5B_28 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
-XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * pull-ups: 29 units a side (1.44 uA >= 1.4 uA, DR-3); L=1 for ro at 0.2 V headroom
 XM6 outp ib vdda vdda sky130_fd_pr__pfet_01v8 w=57 l=1 nf=28 ad=16.5 as=16.5 pd=114.6 ps=114.6
 XM6B outn ib vdda vdda sky130_fd_pr__pfet_01v8 w=57 l=1 nf=28 ad=16.5 as=16.5 pd=114.6 ps=114.6

@@ -6,7 +6,8 @@
 *   vtp  = vrefn + 10/18 * 0.9 V = 0.95 V   (trim DAC high tap)
 *   vcm  = vrefn +  9/18 * 0.9 V = 0.90 V   (output common mode, CS1 half B, shorted input)
 *   vtn  = vrefn +  8/18 * 0.9 V = 0.85 V   (trim DAC low tap)
-*   vcmi = vrefn + VCMI_UNITS/18 * 0.9 V     (OTA1/OTA2 input common mode, summing nodes)
+*   vcmi = vrefn +  3/18 * 0.9 V = 0.60 V   (OTA1/OTA2 input common mode: the summing nodes; their
+*                                            low-Vt pmos pairs keep headroom at 1.62 V with 0.6 V)
 * vtp-vtn source resistance: 2 units || 16 units = 250k || 2M = 222 kOhm (DR-8 asks <= 220 kOhm at the
 * extremes of res; the 2 % sag at code 15 is inside the trim step window). Each tap is decoupled by MIM
 * so that the trim units' and CS1's switched charge is taken from the capacitor, not the string.
@@ -25,19 +26,18 @@ XRU8 ru7 vtp vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
 * middle: vtp .. vcm .. vtn (50 mV a unit)
 XRM1 vtp vcm vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
 XRM2 vcm vtn vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
-* lower 8 units: vtn .. vrefn (0.40 V); vcmi is taken at the tap its OTA wants
+* lower 8 units: vtn .. vrefn (0.40 V); vcmi is the tap three units above vrefn
 XRL1 vtn rl1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
 XRL2 rl1 rl2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
 XRL3 rl2 rl3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
 XRL4 rl3 rl4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
-XRL5 rl4 rl5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
-XRL6 rl5 rl6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
+XRL5 rl4 vcmi vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
+XRL6 vcmi rl6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
 XRL7 rl6 rl7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
 XRL8 rl7 vrefn vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
-* vcmi tap: VCMI_TAP
-* decoupling, 2 pF each (20 x 50 um of MIM is too large; 2 x 1 pF units of 22.4 um square a tap):
-* the 19 fC that trim code 15 moves a cycle dips vtp by ~5 mV, recovered with tau = 222k * 4 pF = 0.9 us
-* well inside the 1.9 us phase
+* decoupling: 2 pF a tap (two 1 pF units of 22.4 um square). The 19 fC that trim code 15 moves a cycle
+* dips vtp by ~10 mV at the switch; the string recovers it with tau = 222 kOhm x 2 pF = 0.44 us, four time
+* constants before phase 2 ends. vcm and vcmi take the switched common-mode charge of CS1 and CS2.
 XCTP1 vtp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCTP2 vtp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCTN1 vtn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

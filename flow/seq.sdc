@@ -6,7 +6,9 @@ current_design seq
 
 set clk_period 4000.0
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty 0.5 [get_clocks clk]
+# Jitter of ph2 is a setup matter; a hold check compares one edge with itself (skew only).
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 1.0 [get_clocks clk]
 
 # dout: valid from 55 % of the cycle after the rising edge (end of ph2 plus the comparator and
