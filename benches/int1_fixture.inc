@@ -1,19 +1,20 @@
-* int1_fixture.inc: integrator 1 as the trim, offset and input benches drive it (included by those decks).
+* int1_fixture.inc: integrator 1 as the int1_cm, trim, offset and input benches drive it (included by those decks).
 * sc1 + ota1 with the bias, refdiv and clkgen blocks that feed them, loaded by the next stage (sc2 + ota2 and the
 * comparator's input capacitance). Bench sources: clock 250 kHz square through 1 kOhm with 10 ns edges (rises at
 * 1 us: phase 1 from 1 us to 3 us of each 4 us cycle, phase 2 from 3 us to 5 us), references through 1 kOhm
-* each, bias as a 100 nA Norton source with 100 MOhm. The including deck drives ain_p/ain_n (preamp, through
-* 10 kOhm here), sel1, sel0, trim4..trim0, dp, dn and irst, and sets .param T.
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+* each, bias from benches/bias_fixture.inc. Power-up: the supplies, the references and the bias current ramp
+* from 0 V over tpu (5 us), so every bench starts from power-up with all nodes at 0 V. The including deck drives
+* ain_p/ain_n (preamp, through 10 kOhm here), sel1, sel0, trim4..trim0, dp, dn and irst, and sets .param T.
+.param tpu=5u
+vdda vdda 0 pwl(0 0 {tpu} {vdd})
+vddd vddd 0 pwl(0 0 {tpu} {vdd})
 vclk clk_s 0 pulse(0 {vdd} 1u 10n 10n {T/2-10n} {T})
 rclk clk_s clk 1k
-vrp vrefp_s 0 {vrefp}
+vrp vrefp_s 0 pwl(0 0 {tpu} {vrefp})
 rrp vrefp_s vrefp 1k
-vrn vrefn_s 0 {vrefn}
+vrn vrefn_s 0 pwl(0 0 {tpu} {vrefn})
 rrn vrefn_s vrefn 1k
-ibias vdda ibias 100n
-rbias vdda ibias 100meg
+.include benches/bias_fixture.inc
 rainp ain_p ainp 10k
 rainn ain_n ainn 10k
 XBIAS ibias ib1 ib2 vdda 0 bias
@@ -25,6 +26,6 @@ XOTA1 sum1n sum1p x1p x1n vcm ib1 ph1 ph1b ph2 ph2b vdda 0 ota1
 XSC2 x1p x1n vrefp vrefn vcm vcmi dp dn irst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + sum2p sum2n x2p x2n vddd 0 sc2
 XOTA2 sum2n sum2p x2p x2n vcm ib2 ph1 ph1b ph2 ph2b vdda 0 ota2
-* the comparator's input capacitance on OTA2 (measured on comp_tb)
+* the comparator's input capacitance on OTA2 (gate and overlap of its 2/0.5 input pair, about 10 fF)
 ccmp1 x2p 0 10f
 ccmp2 x2n 0 10f

@@ -4,23 +4,24 @@
 * section 3.1, Fig. 5. The integrator load sets the dominant pole; node x (first-stage output) is the
 * only other pole, kept above 3x the loop crossover on both phase networks.
 *  - first stage: low-Vt pmos pair, long nmos current-source loads; triode devices M2/M2b from each x to
-*    node c set the low differential gain (A1 = gm1*R2 ~ 0.8) and tie the common mode of x to c
-*    (continuous-time CMFB); c is driven from the SC-CMFB node through a flipped voltage follower.
-*  - second stage: class A, cascoded low-Vt nmos gain devices, pmos pull-ups copied from the reference
-*    (29 units = 1.44 uA a side, DR-3 slew); the SC CMFB moves x's common mode, hence the nmos current,
-*    until the outputs sit at vcm.
-*  - SC CMFB: Cc 0.1 pF from each output to cmfb; Cs 0.2 pF across vcm..vgf in ph2 and out..cmfb in ph1
-*    (so the phase-1 load is heavier, DR-4). Steady state: cmfb - outcm = vgf - vcm, i.e. x's common mode
-*    equals vbn, the gate voltage of a replica of the gain devices at one unit: I(M5) = I(M6).
+*    node c set the low differential gain (A1 = gm1*R2 ~ 0.8) and tie the common mode of x to c: the
+*    continuous-time CMFB of the first stage. c is held at vbn, the gate voltage of a replica of the
+*    gain devices at one unit, by a flipped voltage follower (low impedance, sinks any load mismatch).
+*  - second stage: class A, cascoded low-Vt nmos gain devices (28 copies of the replica a side, so x at
+*    vbn asks 28 units), pmos pull-ups (29 units at vbp) whose gates are the SC-CMFB node cmfb.
+*  - SC CMFB on the second stage: Cc 0.1 pF from each output to cmfb; Cs 0.2 pF across vcm..vbp in ph2
+*    and out..cmfb in ph1. Steady state: cmfb - outcm = vbp - vcm, so the pull-ups carry what the gain
+*    devices ask with the outputs at vcm (a few mV of cmfb above vbp for the 28/29 ratio). The loop is
+*    one gain stage (pull-ups into the output node), with no slow internal node.
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode (vcmi) 0.6 V; output common mode = vcm (0.9 V).
 * ib: the bias block sinks one unit (about 47 nA) out of this pin; MB (diode) makes vbp on the ib net.
-* vdda current at tt: 1 (ref) + 5 (tail) + 1 (replica stack) + 0.4 (load bias) + 0.4 (follower) + 2 x 29
-*                     = 65.8 units, about 3.27 uA (unit ~ 49.6 nA from the bias block).
+* vdda current at tt: 1 (ref) + 5 (tail) + 1 (replica stack) + 0.4 (load bias) + 0.4 (follower) + 2 x 28
+*                     = 63.8 units, about 3.2 uA (unit ~ 50 nA from the bias block).
 .subckt ota1 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbp decoupling against the pull-ups' drain swing (bottom plate on vdda)
-XCB ib vdda sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* vbp decoupling (bottom plate on vdda): 1 pF takes the SC CMFB's Cs refresh charge and the tail's kicks
+XCB ib vdda sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ---------- first stage ----------
 * tail: 5 units (~235 nA)
 XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
@@ -54,10 +55,11 @@ XMBR vgf ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XMFR vgf vgf vbn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XM5CR vbn vn4 c1r vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* flipped voltage follower, ~0.4 unit (pmos L=2): c = cmfb - Vgs(MF), low output resistance, so the common-mode
-* pole of x stays near the differential one; MFB long so that MF keeps ~0.2 V of drain headroom
+* flipped voltage follower, ~0.4 unit (pmos L=2): c = vgf - Vgs(MF) = vbn, since MF runs at MFR's current
+* density (0.4 unit on 1 um, 1 unit on 2.5 um). Low output resistance (MFB closes a local loop), so the
+* common-mode pole of x stays near the differential one; MFB long so that MF keeps ~0.2 V of drain headroom
 XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF fd cmfb c vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---------- second stage (class A) ----------
 * gain devices: low-Vt nmos, 28 copies of M5R a side (weak inversion, gm ~ 34 uS at 1.41 uA); short L keeps
@@ -122,10 +124,13 @@ XM5B_28 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
 XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* pull-ups: 29 units a side (1.44 uA >= 1.4 uA, DR-3); L=1 for ro at 0.2 V headroom
-XM6 outp ib vdda vdda sky130_fd_pr__pfet_01v8 w=57 l=1 nf=28 ad=16.5 as=16.5 pd=114.6 ps=114.6
-XM6B outn ib vdda vdda sky130_fd_pr__pfet_01v8 w=57 l=1 nf=28 ad=16.5 as=16.5 pd=114.6 ps=114.6
-* ---------- switched-capacitor CMFB (MIM top plate first; bottom plates on the driven side) ----------
+* pull-ups: 29 units a side at vbp (1.44 uA >= 1.4 uA, DR-3); L=1 for ro at 0.2 V headroom. Gates on the
+* SC-CMFB node: they carry exactly what the gain devices ask, whatever the ratio error of x's common mode
+XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=58 l=1 nf=29 ad=16.8 as=16.8 pd=116.6 ps=116.6
+XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=58 l=1 nf=29 ad=16.8 as=16.8 pd=116.6 ps=116.6
+* ---------- switched-capacitor CMFB on the second stage (MIM top plate first) ----------
+* Cc 0.1 pF (6.92 um square) beside the pull-ups' gates (~0.2 pF both sides): about half of an output
+* common-mode step reaches cmfb at once; Cs 0.2 pF moves cmfb towards its steady state by a third a cycle
 XCC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCS1 sb1 sa1 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -137,14 +142,14 @@ XS2N cmfb ph1 sb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 
 XS2P cmfb ph1b sb1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS3N vcm ph2 sa1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS3P vcm ph2b sa1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS4N vgf ph2 sb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS4P vgf ph2b sb1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4N ib ph2 sb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4P ib ph2b sb1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS5N outn ph1 sa2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS5P outn ph1b sa2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS6N cmfb ph1 sb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS6P cmfb ph1b sb2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS7N vcm ph2 sa2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS7P vcm ph2b sa2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS8N vgf ph2 sb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS8P vgf ph2b sb2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS8N ib ph2 sb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS8P ib ph2b sb2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ota1

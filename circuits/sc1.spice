@@ -18,7 +18,8 @@
 * to the moving node tq (vtp in one phase, vtn in the other; opposite on the two sides) or parked on vtn
 * (no charge). Step = 2 Cu (vtp - vtn) / CS1 = 2 x 12.5 fF x 0.1 V / 2 pF = 1.25 mV input-referred; a
 * positive code adds a positive input.
-* Reset (irst): summing nodes to vcmi, outputs to vcm: CI1 holds only the common-mode difference.
+* Reset (irst): summing nodes to vcmi and the two outputs shorted to each other (L-4): CI1 keeps no
+* differential charge and OTA1's SC CMFB keeps the output common mode at vcm; no switch ties an output to a tap.
 * Switches: low-Vt TGs (tgl) off the summing node, standard-Vt TGs (tgs) on it (DR-6).
 .subckt sc1 ainp ainn vrefp vrefn vcm vcmi vtp vtn sel1 sel0 trim4 trim3 trim2 trim1 trim0 dp dn irst
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db sump sumn outp outn vddd vss
@@ -84,8 +85,7 @@ XSTN2 tp_n sumn ph2 ph2b vddd vss tgs
 * ---- reset (DR-7) ----
 XSRP1 sump vcmi irst irstb vddd vss tgs
 XSRN1 sumn vcmi irst irstb vddd vss tgs
-XSRP2 outp vcm irst irstb vddd vss tgl
-XSRN2 outn vcm irst irstb vddd vss tgl
+XSRO outp outn irst irstb vddd vss tgl
 * ---- trim DAC moving nodes ----
 XSQP1 tq_p vtp tp1 tp1b vddd vss tgl
 XSQP2 tq_p vtn tp2 tp2b vddd vss tgl

@@ -3,7 +3,8 @@
 * Phase 1: CS2 samples integrator 1's output (vinp/vinn, held by CI1 in phase 1) bottom plate, top plate at
 * vcmi. Phase 2: bottom plates at VREFP/VREFN as the decision says, top plates on the summing nodes:
 *   x2 += a2 (x1 - y VFS)   (sump on OTA2's inverting input, CI2 from sump to outp).
-* Reset (irst): summing nodes to vcmi, outputs to vcm. Same switch rules as sc1 (DR-6).
+* Reset (irst): summing nodes to vcmi, the two outputs shorted to each other (L-4: no switch ties an
+* OTA output to a tap; OTA2's SC CMFB keeps the common mode). Same switch rules as sc1 (DR-6).
 .subckt sc2 vinp vinn vrefp vrefn vcm vcmi dp dn irst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + sump sumn outp outn vddd vss
 
@@ -29,8 +30,7 @@ XSTN2 tp_n sumn ph2 ph2b vddd vss tgs
 * ---- reset (DR-7) ----
 XSRP1 sump vcmi irst irstb vddd vss tgs
 XSRN1 sumn vcmi irst irstb vddd vss tgs
-XSRP2 outp vcm irst irstb vddd vss tgl
-XSRN2 outn vcm irst irstb vddd vss tgl
+XSRO outp outn irst irstb vddd vss tgl
 
 * ---- CS2: 3 units of 0.1 pF a side; (6.92 + 0.15)^2 um^2 x 2 fF/um^2 = 100 fF ----
 XCSp1 tp_p bp_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

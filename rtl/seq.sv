@@ -3,29 +3,36 @@
 //
 // Cycle n is the clock period that starts at rising edge n; edge 1 is the first rising edge after
 // rst_n is released. clk is ph2: at its rising edge the latched decision dout is stable, and every
-// output changes there, so a tester reads them half a cycle later (start of phase 1).
+// output but sel changes there only, so a tester reads them half a cycle later (start of phase 1).
 //
-// Timeline with test_en high from reset (64-cycle windows):
-//   cycles   1..8    irst high (2 synchroniser edges + 6); sel = 11 from cycle 3 (minus half)
-//   cycles   9..12   settling, irst low, not counted
-//   cycles  13..76   window 1 counts dout sampled at the edge that starts each cycle
-//   cycles  77..78   irst, sel = 01 (shorted); count 1 shifts out on sdo in cycles 77..89
-//   cycles  79..82   settling; cycles 83..146 window 2 counts
-//   cycles 147..148  irst, sel = 10 (plus half); count 2 shifts in cycles 147..159
-//   cycles 149..152  settling; cycles 153..216 window 3 counts
-//   cycles 217..229  count 3 shifts out (sel stays 10, irst low); from cycle 230: done, sel = 00
+// Timeline with test_en high from reset (64-cycle windows; 4096-cycle windows in brackets):
+//   cycles   1..16   irst high: 16 edges after rst_n's release (DR-7; 2 synchroniser edges + 14);
+//                    sel = 11 (minus half) from cycle 3, so window 1's own 2-cycle irst is the
+//                    last two of these (cycles 15..16)
+//   cycles  17..20   settling, irst low, not counted
+//   cycles  21..84   window 1 counts dout sampled at the edge that starts each cycle  [21..4116]
+//   cycles  85..86   irst, sel = 01 (shorted); count 1 shifts out in cycles 85..97   [4117..]
+//   cycles  87..90   settling; cycles 91..154 window 2 counts                       [4123..8218]
+//   cycles 155..156  irst, sel = 10 (plus half); count 2 shifts in cycles 155..167   [8219..8231]
+//   cycles 157..160  settling; cycles 161..224 window 3 counts                      [8225..12320]
+//   cycles 225..237  count 3 shifts out (sel stays 10, irst low)                    [12321..12333]
+//   from cycle 238   done, sel = 00                                                 [12334]
+// 237 cycles is the shortest legal test from reset: 16 post-reset edges + 4 settling + 64 +
+// 2 x (2 + 4 + 64) + 13 bits; only window 1's irst can overlap the post-reset irst.
 // Test entry later (test_en seen high by the synchroniser at edge e): irst and sel = 11 at e and
-// e+1, settling e+2..e+5, counting from e+6. test_en low (seen two edges later) aborts: sel = 00,
-// irst = 0, sdo = sdv = done = 0; a new test starts when it is seen high again.
-// Counts are 13 bits and saturate at 8191 (unreachable with 4096-cycle windows).
-
+// e+1, settling e+2..e+5, counting from e+6; entry seen in the last edge of the post-reset irst
+// stretches it so that window 1 still gets 2 irst cycles. test_en low aborts (seen two edges later):
+// irst = 0, sdo = sdv = done = 0, and a new test starts when it is seen high again; sel is gated
+// by test_en itself, so it is 00 whenever test_en is low (at once, not two edges later).
+// Counts are 13 bits and saturate at 8191 (unreachable with 4096-cycle windows; the bench forces it).
 module seq (
   input  logic       clk,       // cycle clock (ph2 from clkgen)
   input  logic       rst_n,     // asynchronous assert, synchronous release
   input  logic       test_en,   // asynchronous to clk: two-flop synchroniser
   input  logic       win_long,  // 0: 64-cycle windows, 1: 4096; synchronised, held from test entry
   input  logic       dout,      // latched loop decision, stable at the rising edge
-  output logic [1:0] sel,       // input mux: 00 external, 01 shorted, 10 plus half, 11 minus half
+  output logic [1:0] sel,       // input mux: 00 external, 01 shorted, 10 plus half, 11 minus half;
+                                //   gated by test_en: 00 whenever test_en is low
   output logic       irst,      // integrator reset
   output logic       sdo,       // serial counts, MSB first
   output logic       sdv,       // sdo carries a count bit (13 cycles a count)
@@ -33,7 +40,7 @@ module seq (
 );
 
   localparam int CW         = 13;   // count width
-  localparam int POST_EDGES = 6;    // post-reset irst after the 2-edge synchroniser: 8 cycles (DR-7)
+  localparam int POST_EDGES = 14;   // post-reset irst after the 2-edge synchroniser: 16 edges (DR-7)
   localparam int IRST_CYC   = 2;    // irst before each window
   localparam int SETTLE_CYC = 4;    // cycles after irst that are not counted
   localparam int N_SHORT    = 64;
@@ -73,7 +80,7 @@ module seq (
   logic [CW-1:0] cnt, cnt_d;     // ones in the window
   logic [CW-2:0] sh, sh_d;       // bits of the count still to shift, MSB first
   logic [3:0]  left, left_d;     // bits still to shift
-  logic [1:0]  sel_d;
+  logic [1:0]  sel_q, sel_d;    // the window's selection, before the test_en gate
   logic        irst_d, sdo_d, sdv_d, done_d;
 
   function automatic logic [1:0] win_sel(input logic [1:0] w);
@@ -96,7 +103,7 @@ module seq (
     wl_d    = wl;
     ent_d   = ent;
     cnt_d   = cnt;
-    sel_d   = sel;
+    sel_d   = sel_q;
     irst_d  = 1'b0;
     done_d  = 1'b0;
     load    = 1'b0;
@@ -234,7 +241,7 @@ module seq (
       cnt   <= '0;
       sh    <= '0;
       left  <= '0;
-      sel   <= 2'b00;
+      sel_q <= 2'b00;
       irst  <= 1'b1;
       sdo   <= 1'b0;
       sdv   <= 1'b0;
@@ -248,12 +255,16 @@ module seq (
       cnt   <= cnt_d;
       sh    <= sh_d;
       left  <= left_d;
-      sel   <= sel_d;
+      sel_q <= sel_d;
       irst  <= irst_d;
       sdo   <= sdo_d;
       sdv   <= sdv_d;
       done  <= done_d;
     end
   end
+
+  // The input mux goes back to the external input as soon as test_en falls; it rises only with
+  // sel_q, at a clock edge two edges after test_en is seen high.
+  assign sel = sel_q & {2{test_en}};
 
 endmodule

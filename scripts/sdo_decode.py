@@ -16,11 +16,13 @@ rising edge of its own clock). This script reads them the same way:
 * at each instant sdv and sdo must be settled: no threshold crossing within +-guard (default a
   quarter of the sampling interval), so that sampling at the edge where they change is an error
   instead of a result that happens to look right;
-* framing by sdv alone: a frame is a run of samples with sdv high and must be exactly 13 bits.
+* framing by sdv alone: a frame is a run of samples with sdv high and must be exactly 13 bits;
+  no start cycle is assumed, and a frame still open when the record ends (sdv high at its last
+  sample) is an error, since its length is not known.
 
 Prints "name = count" for each frame asked (--frames N, names from --names, default count_1...),
-and exits non-zero on a missing file, a garbled line, a frame not 13 bits long, a sample taken
-during a transition, or fewer frames than asked.
+and exits non-zero on a missing or empty file, a garbled line, a frame not 13 bits long or not
+closed, a sample taken during a transition, or fewer frames than asked.
 """
 
 import argparse
@@ -136,7 +138,8 @@ def decode(times, sdv, sdo, instants, threshold, bits=13, guard=None):
             counts.append(_close(frame, bits, t))
             frame = []
     if frame:
-        counts.append(_close(frame, bits, instants[-1]))
+        raise DecodeError(f"sdv is still high at the last sampling instant {instants[-1]:.6g} s after "
+                          f"{len(frame)} bits: the record ends inside a frame")
     return counts
 
 

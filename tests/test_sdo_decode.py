@@ -162,3 +162,35 @@ def test_header_and_single_scale(tmp_path):
     assert sdo_decode.decode_file(named, vdd=VDD, frames=3) == [1, 4096, 100]
     single = write_wave(tmp_path / "s.txt", sdv, sdo, single_scale=True)
     assert sdo_decode.decode_file(single, vdd=VDD, frames=3, single_scale=True) == [1, 4096, 100]
+
+
+@pytest.mark.parametrize("gap", [19, 21])
+def test_start_one_cycle_early_or_late(tmp_path, gap):
+    # no start cycle is assumed: the same counts one cycle earlier or later decode the same
+    sdv, sdo = cycles_for([16, 32, 48], gap=gap)
+    path = write_wave(tmp_path / "w.txt", sdv, sdo)
+    assert sdo_decode.decode_file(path, vdd=VDD, frames=3) == [16, 32, 48]
+
+
+def test_swapped_columns_fail(tmp_path):
+    # sdo read as sdv: 16, 32 and 48 make frames of 1, 1 and 2 bits
+    sdv, sdo = cycles_for([16, 32, 48])
+    path = write_wave(tmp_path / "w.txt", sdo, sdv)
+    with pytest.raises(sdo_decode.DecodeError, match="a frame of 1 bits"):
+        sdo_decode.decode_file(path, vdd=VDD, frames=3)
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "e.txt").write_text("")
+    with pytest.raises(sdo_decode.DecodeError, match="fewer than two rows"):
+        sdo_decode.decode_file(tmp_path / "e.txt", vdd=VDD)
+    assert sdo_decode.main([str(tmp_path / "e.txt"), "--vdd", "1.8"]) == 1
+
+
+def test_record_ending_inside_a_frame(tmp_path):
+    # the third frame is cut by the end of the record after all 13 bits: its length is unknown
+    sdv, sdo = cycles_for([16, 32, 48], gap=20)
+    sdv, sdo = sdv[:-20], sdo[:-20]
+    path = write_wave(tmp_path / "w.txt", sdv, sdo)
+    with pytest.raises(sdo_decode.DecodeError, match="ends inside a frame"):
+        sdo_decode.decode_file(path, vdd=VDD, frames=3)

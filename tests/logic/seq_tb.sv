@@ -3,10 +3,15 @@
 //
 // The bench keeps its own schedule of the test (entry cycle, irst, settling, windows, shifting),
 // drives dout from a reference stream (a second-order delta-sigma loop in real numbers fed by the
-// window's input, all ones, all zeros, or a fixed-seed LFSR), tallies the ones on the cycles its
-// schedule says are counted, and reads the counts back from sdo framed by sdv alone, half a cycle
-// after the edge that changed them (the falling clk edge, as a tester reads them at phase 1).
+// window's input, all ones, all zeros, a fixed-seed LFSR, or the fixed pattern of the co-simulation
+// bench), tallies the ones on the cycles its schedule says are counted, and reads the counts back
+// from sdo framed by sdv alone, half a cycle after the edge that changed them (the falling clk edge,
+// as a tester reads them at phase 1). It also checks that irst, sdo, sdv and done change only at a
+// rising clk edge (or as rst_n falls), and that sel is 00 whenever test_en is low.
 // Cycle n starts at rising edge n; edge 1 is the first rising edge after rst_n is released.
+// Schedule from reset, 64-cycle windows (rtl/seq.sv has it too): irst 1..16 (DR-7: 16 edges),
+// sel = 11 from 3, settling 17..20, windows 21..84, 91..154, 161..224, with irst 85..86 and
+// 155..156; counts shift out in 85..97, 155..167, 225..237; done and sel = 00 from 238.
 // It prints "failures = N" (failed checks) and "P passed, F failed".
 
 module seq_tb;
@@ -14,6 +19,7 @@ module seq_tb;
   localparam real T_NS   = 4000.0;    // 250 kHz
   localparam int  NEVER  = 1 << 30;
   localparam int  CW     = 13;
+  localparam int  POST   = 16;        // post-reset irst cycles (edges 1..16 see irst high)
 
   logic       clk = 1'b0, rst_n = 1'b0, test_en = 1'b0, win_long = 1'b0, dout = 1'b0;
   wire  [1:0] sel;
@@ -59,7 +65,7 @@ module seq_tb;
     logic [1:0] s;
     logic       r, v, d;
     int         tail_end;
-    s = 2'b00; r = (c >= 1 && c <= 8); v = 1'b0; d = 1'b0;
+    s = 2'b00; r = (c >= 1 && c <= POST); v = 1'b0; d = 1'b0;
     if (c >= e && c < ab) begin
       tail_end = cstart(ie, 2) + nwin + CW;
       if (c >= tail_end) begin
@@ -74,6 +80,7 @@ module seq_tb;
         end
       end
     end
+    if (c >= ab - 2) s = 2'b00;   // test_en fell in cycle ab - 3, after that cycle's sample
     return {s, r, v, d};
   endfunction
 
@@ -83,7 +90,7 @@ module seq_tb;
   endfunction
 
   // ---------------------------------------------------------------- reference stream
-  typedef enum int {M_DSM, M_ONES, M_ZEROS, M_LFSR} mode_t;
+  typedef enum int {M_DSM, M_ONES, M_ZEROS, M_LFSR, M_PATTERN} mode_t;
   mode_t mode = M_DSM;
   real   x1 = 0.0, x2 = 0.0, y = -1.0;
   real   v_ext = 0.1;               // external input when sel = 00, volts of 0.9 V full scale
@@ -117,6 +124,10 @@ module seq_tb;
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
         dout <= lfsr[0];
       end
+      // benches/seq_cosim_tb.sp's dout: high in cycles 1..36 and 123..208, so that the windows
+      // from reset (21..84, 91..154, 161..224) count 16, 32 and 48, and a window one cycle early
+      // or late counts one more (17, 33, 49)
+      M_PATTERN: dout <= ((n + 1 >= 1 && n + 1 <= 36) || (n + 1 >= 123 && n + 1 <= 208));
     endcase
   end
 
@@ -192,6 +203,35 @@ module seq_tb;
     end
   end
 
+  // ---------------------------------------------------------------- edges and the sel gate
+  // irst, sdo, sdv and done may change only at a rising clk edge, or as rst_n falls; sel also as
+  // test_en changes. sel must be 00 whenever test_en is low (checked 1 ps after every change of
+  // either, and at each falling edge).
+  realtime t_pos = -1.0, t_ten = -1.0, t_rst = -1.0;
+  int off_edge = 0, gate_fail = 0;
+  always @(posedge clk) t_pos = $realtime;
+  always @(test_en) t_ten = $realtime;
+  always @(negedge rst_n) t_rst = $realtime;
+  always @(irst or sdo or sdv or done) begin
+    if (monitoring && $realtime != t_pos && $realtime != t_rst) begin
+      off_edge++;
+      if (off_edge <= 4) $display("  irst/sdo/sdv/done changed at %0t ns, off the rising clk edge", $realtime);
+    end
+  end
+  always @(sel) begin
+    if (monitoring && $realtime != t_pos && $realtime != t_ten && $realtime != t_rst) begin
+      off_edge++;
+      if (off_edge <= 4) $display("  sel changed at %0t ns, off the rising clk edge and test_en", $realtime);
+    end
+  end
+  always @(test_en or sel or negedge clk) begin
+    #0.001;
+    if (test_en === 1'b0 && sel !== 2'b00) begin
+      gate_fail++;
+      if (gate_fail <= 4) $display("  sel = %b at %0t ns with test_en low", sel, $realtime);
+    end
+  end
+
   // ---------------------------------------------------------------- scenario helpers
   task automatic clear_records();
     exp_val.delete(); exp_len.delete(); got_val.delete(); got_len.delete();
@@ -222,6 +262,7 @@ module seq_tb;
   // change test_en between edges c-1 and c (at the falling edge of cycle c-1)
   task automatic set_test_en_before(input int c, input bit v);
     do @(negedge clk); while (n < c - 1);
+    #(T_NS / 4.0);                         // clear of the monitor's sample at the falling edge
     test_en = v;
   endtask
 
@@ -280,15 +321,15 @@ module seq_tb;
   task automatic from_reset(input string name, input mode_t m, input bit wl, output int total);
     mode = m;
     nwin = wl ? 4096 : 64;
-    eA = 3; ieA = 9; abA = NEVER; eB = NEVER;
+    eA = 3; ieA = POST + 1; abA = NEVER; eB = NEVER;
     do_reset(1'b1, wl);
-    total = 8 + 4 + nwin + 2 * (2 + 4 + nwin) + CW;
+    total = POST + 4 + nwin + 2 * (2 + 4 + nwin) + CW;
     run_to(total + 20);
     close_runs();
     $display("%s: counts %s", name, s_got_val());
     check_timeline(name);
     check_frames(name);
-    check_runs(name, "8 2 2", "13 13 13");
+    check_runs(name, "16 2 2", "13 13 13");
     check(last_sdv == total, $sformatf("%s: last sdv cycle %0d, expected %0d", name, last_sdv, total));
     check(first_done == total + 1, $sformatf("%s: done from cycle %0d, expected %0d", name,
                                              first_done, total + 1));
@@ -298,14 +339,15 @@ module seq_tb;
   initial begin
     int total;
 
-    // 1. From reset, 64-cycle windows, delta-sigma stream: counts near 16, 32, 48; 229 cycles.
+    // 1. From reset, 64-cycle windows, delta-sigma stream: counts near 16, 32, 48; 237 cycles
+    //    to the last bit of count 3 (16 post-reset edges + 4 + 64 + 2 x 70 + 13).
     from_reset("dsm64", M_DSM, 1'b0, total);
-    check(total == 229, $sformatf("dsm64: schedule total %0d, expected 229", total));
+    check(total == 237, $sformatf("dsm64: schedule total %0d, expected 237", total));
     check_counts("dsm64", 16, 32, 48, 2);
 
     // 2. From reset, 4096-cycle windows, delta-sigma stream: near 1024, 2048, 3072.
     from_reset("dsm4096", M_DSM, 1'b1, total);
-    check(total == 12325, $sformatf("dsm4096: schedule total %0d, expected 12325", total));
+    check(total == 12333, $sformatf("dsm4096: schedule total %0d, expected 12333", total));
     check_counts("dsm4096", 1024, 2048, 3072, 2);
 
     // 3. Forced full-ones windows give the window length; zeros give 0.
@@ -322,11 +364,11 @@ module seq_tb;
           $sformatf("lfsr64: counts [%s] should differ", s_got_val()));
 
     // 5. win_long changed during a test is ignored (held from test entry).
-    mode = M_LFSR; nwin = 64; eA = 3; ieA = 9; abA = NEVER; eB = NEVER;
+    mode = M_LFSR; nwin = 64; eA = 3; ieA = POST + 1; abA = NEVER; eB = NEVER;
     do_reset(1'b1, 1'b0);
     run_to(40);
     win_long = 1'b1;
-    run_to(229 + 10);
+    run_to(237 + 10);
     close_runs();
     check_timeline("wl_held");
     check_frames("wl_held");
@@ -339,23 +381,34 @@ module seq_tb;
     close_runs();
     check_timeline("late_entry");
     check_frames("late_entry");
-    check_runs("late_entry", "8 2 2 2", "13 13 13");
+    check_runs("late_entry", "16 2 2 2", "13 13 13");
     check(last_sdv == 42 + 2 + 4 + 64 + 2 * 70 + CW - 1,
           $sformatf("late_entry: last sdv cycle %0d, expected %0d", last_sdv, 42 + 2 + 4 + 64 + 2 * 70 + CW - 1));
     check_counts("late_entry", 16, 32, 48, 2);
 
-    // 7. Entry during the post-reset irst, seen at edge 8: irst held 2 cycles with sel = 11.
-    mode = M_LFSR; nwin = 64; eA = 8; ieA = 10; abA = NEVER; eB = NEVER;
+    // 7. Entry seen in the last edge of the post-reset irst (edge 16): the irst is stretched so
+    //    that window 1 still gets 2 irst cycles with sel = 11 (cycles 16 and 17).
+    mode = M_LFSR; nwin = 64; eA = 16; ieA = 18; abA = NEVER; eB = NEVER;
     do_reset(1'b0, 1'b0);
-    set_test_en_before(6, 1'b1);            // seen at edge 8
-    run_to(10 + 4 + 64 + 2 * 70 + CW + 20);
+    set_test_en_before(14, 1'b1);           // seen at edge 16
+    run_to(18 + 4 + 64 + 2 * 70 + CW + 20);
     close_runs();
     check_timeline("post_entry");
     check_frames("post_entry");
-    check_runs("post_entry", "9 2 2", "13 13 13");
+    check_runs("post_entry", "17 2 2", "13 13 13");
+
+    // 7b. Entry seen earlier in the post-reset irst (edge 8): irst still ends after edge 16.
+    mode = M_LFSR; nwin = 64; eA = 8; ieA = POST + 1; abA = NEVER; eB = NEVER;
+    do_reset(1'b0, 1'b0);
+    set_test_en_before(6, 1'b1);            // seen at edge 8
+    run_to(POST + 1 + 4 + 64 + 2 * 70 + CW + 20);
+    close_runs();
+    check_timeline("post_entry_early");
+    check_frames("post_entry_early");
+    check_runs("post_entry_early", "16 2 2", "13 13 13");
 
     // 8. test_en dropped in window 2's counting: clean abort; raised again: a fresh test.
-    mode = M_DSM; nwin = 64; eA = 3; ieA = 9; abA = 120; eB = 152;
+    mode = M_DSM; nwin = 64; eA = 3; ieA = POST + 1; abA = 120; eB = 152;
     do_reset(1'b1, 1'b0);
     set_test_en_before(118, 1'b0);          // seen at edge 120
     set_test_en_before(150, 1'b1);          // seen at edge 152
@@ -363,13 +416,14 @@ module seq_tb;
     close_runs();
     check_timeline("abort_count");
     check_frames("abort_count");
-    check_runs("abort_count", "8 2 2 2 2", "13 13 13 13");
+    check_runs("abort_count", "16 2 2 2 2", "13 13 13 13");
     check(got_val.size() == 4, $sformatf("abort_count: %0d frames, expected 1 before and 3 after", got_val.size()));
 
-    // 9. test_en dropped while count 1 shifts: sdv and sdo fall at once, the frame is cut.
-    mode = M_LFSR; nwin = 64; eA = 3; ieA = 9; abA = 83; eB = NEVER;
+    // 9. test_en dropped while count 1 shifts (cycles 85..97): sdv and sdo fall at once, the
+    //    frame is cut to 6 bits (85..90).
+    mode = M_LFSR; nwin = 64; eA = 3; ieA = POST + 1; abA = 91; eB = NEVER;
     do_reset(1'b1, 1'b0);
-    set_test_en_before(81, 1'b0);           // seen at edge 83
+    set_test_en_before(89, 1'b0);           // seen at edge 91
     run_to(300);
     close_runs();
     check_timeline("abort_shift");
@@ -378,7 +432,7 @@ module seq_tb;
     check(first_done == NEVER, "abort_shift: done never rises");
 
     // 10. rst_n asserted mid-cycle during a test: outputs reset at once, no clock needed.
-    mode = M_DSM; nwin = 64; eA = 3; ieA = 9; abA = NEVER; eB = NEVER;
+    mode = M_DSM; nwin = 64; eA = 3; ieA = POST + 1; abA = NEVER; eB = NEVER;
     do_reset(1'b1, 1'b0);
     run_to(100);
     #(T_NS / 4.0);
@@ -391,6 +445,26 @@ module seq_tb;
     // and a full test from that reset
     from_reset("after_reset", M_DSM, 1'b0, total);
     check_counts("after_reset", 16, 32, 48, 2);
+
+    // 11. The co-simulation bench's pattern: exactly 16, 32, 48 (a window one cycle early or late
+    //     would read 17, 33 or 49).
+    from_reset("pattern64", M_PATTERN, 1'b0, total);
+    check_counts("pattern64", 16, 32, 48, 0);
+
+    // 12. Saturation: count 1 is set to 8150 in cycle 30 of an all-ones test (54 ones still to
+    //     come): it must read 8191, not 8204 wrapped to 12; counts 2 and 3 read 64.
+    mode = M_ONES; nwin = 64; eA = 3; ieA = POST + 1; abA = NEVER; eB = NEVER;
+    do_reset(1'b1, 1'b0);
+    do @(negedge clk); while (n < 30);
+    force dut.cnt = 13'd8150;
+    #1 release dut.cnt;
+    run_to(237 + 10);
+    close_runs();
+    check_timeline("saturate");
+    check_counts("saturate", 8191, 64, 64, 0);
+
+    check(off_edge == 0, $sformatf("%0d output changes off the rising clk edge", off_edge));
+    check(gate_fail == 0, $sformatf("%0d times sel was not 00 with test_en low", gate_fail));
 
     $display("failures = %0d", failures);
     $display("%0d passed, %0d failed", passes, failures);
