@@ -1,7 +1,19 @@
-clkgen_tb: non-overlapping clock generator with its loads (kit MIM caps)
+clkgen_tb: non-overlapping clock generator with the loads it really drives (sky130A, schematic)
 * clk: 250 kHz square from the bench, 10 ns edges, through 1 kOhm; high -> phase 1.
-* Loads (architecture): ph1 ph1b ph2 ph2b 150 fF; ph1d ph1db ph2d ph2db 250 fF; phc 20 fF.
-* A second, unloaded copy on its own supply gives the generator's own current.
+* Loads: the gates each phase drives in lagoon_dsm, as devices (circuits/sc1.spice, circuits/sc2.spice,
+* circuits/ota1.spice's SC CMFB and its copy in ota2), channels at their signal levels, plus estimated
+* wiring (about 0.6 mm across sc1, sc2, ota1 and ota2 at 0.05 fF/um: 30 fF a phase, 10 fF for phc):
+*   ph1 / ph1b   CS1 and CS2 top-plate switches (4 tgl, at vcmi) + 8 CMFB switches (ota1, ota2: n lvt
+*                0.42/0.15, p lvt 0.42/0.35, at about 0.9 V)
+*   ph2 / ph2b   CS1 and CS2 summing-node switches (4 tgs, at vcmi) + 8 CMFB switches; ph2 also clocks
+*                the sequencer (one kit inverter input for its clock tree)
+*   ph1d / ph1db CS2 bottom-plate switches (2 tgl, at 0.9 V); sc1's local gates: a22o x 2 on ph1d,
+*                nor3 x 4 and nor2 x 1 on ph1db
+*   ph2d         sc1: a21o x 2, and2 x 2, a22o x 2; sc2: and2 x 2;  ph2db: wiring only
+*   phc          the comparator itself (inputs at 0.9 V)
+* The loads' own channels, outputs and bodies sit on a separate supply vddl, so i(vdd) is the generator's
+* current including the charge it puts on the load gates; a second, unloaded copy on its own supply gives
+* the generator's own current.
 * Figures: nonoverlap_min_ns / nonoverlap_max_ns (delayed phase falls to the other
 * phase rising, at vdd/2, both gaps, two cycles each), ph_delay_ns (least ph fall to
 * phd fall), ph_delay_max_ns, phc_after_ph2_ns (ph2d fall to phc rise, least),
@@ -9,23 +21,92 @@ clkgen_tb: non-overlapping clock generator with its loads (kit MIM caps)
 * after its ph rise, must be >= 0), edge_max_ns (worst 10-90 % edge of the nine
 * outputs), skew_max_ns (worst |ph - phb| mid-supply crossing difference),
 * ph1_width_us, ph2_width_us, ivddd_ua (loaded, two whole cycles), ivddd_core_ua
-* (unloaded copy), iload_cv_ua (the loads' C V f alone, for comparison).
+* (unloaded copy), ivddd_loadgates_ua (the load cells' own supply: the kit gates' switching, for the record).
 
 vdd vddd 0 {vdd}
 vddu vdddu 0 {vdd}
+vddl vddl 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1u 10n 10n 1.99u 4u)
 rclk clks clk 1k
+vcmi vcmi 0 0.6
+v09 n09 0 0.9
 
 xdut clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vddd 0 clkgen
-xcl1 ph1 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcl2 ph1b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcl3 ph2 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcl4 ph2b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcl5 ph1d 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcl6 ph1db 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcl7 ph2d 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcl8 ph2db 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcl9 phc 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* ph1/ph1b: 4 tgl top-plate switches at vcmi, 8 CMFB switches at 0.9 V
+xa1 vcmi vcmi ph1 ph1b vddl 0 tgl
+xa2 vcmi vcmi ph1 ph1b vddl 0 tgl
+xa3 vcmi vcmi ph1 ph1b vddl 0 tgl
+xa4 vcmi vcmi ph1 ph1b vddl 0 tgl
+xc1n1 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p1 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n2 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p2 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n3 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p3 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n4 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p4 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n5 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p5 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n6 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p6 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n7 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p7 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n8 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p8 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ph2/ph2b: 4 tgs summing-node switches at vcmi, 8 CMFB switches, the sequencer's clock input
+xb1 vcmi vcmi ph2 ph2b vddl 0 tgs
+xb2 vcmi vcmi ph2 ph2b vddl 0 tgs
+xb3 vcmi vcmi ph2 ph2b vddl 0 tgs
+xb4 vcmi vcmi ph2 ph2b vddl 0 tgs
+xc2n1 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p1 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2n2 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p2 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2n3 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p3 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2n4 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p4 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2n5 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p5 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2n6 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p6 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2n7 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p7 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2n8 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p8 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbq ph2 0 0 vddl vddl sq sky130_fd_sc_hd__inv_1
+* ph1d/ph1db: sc2's bottom-plate switches; sc1's local gates (the phase on the pin sc1 uses)
+xd1 n09 n09 ph1d ph1db vddl 0 tgl
+xd2 n09 n09 ph1d ph1db vddl 0 tgl
+xd3 0 ph1d 0 0 0 0 vddl vddl y1 sky130_fd_sc_hd__a22o_1
+xd4 0 ph1d 0 0 0 0 vddl vddl y2 sky130_fd_sc_hd__a22o_1
+xd5 ph1db 0 0 0 0 vddl vddl y3 sky130_fd_sc_hd__nor3_1
+xd6 ph1db 0 0 0 0 vddl vddl y4 sky130_fd_sc_hd__nor3_1
+xd7 ph1db 0 0 0 0 vddl vddl y5 sky130_fd_sc_hd__nor3_1
+xd8 ph1db 0 0 0 0 vddl vddl y6 sky130_fd_sc_hd__nor3_1
+xd9 ph1db 0 0 0 vddl vddl y7 sky130_fd_sc_hd__nor2_1
+* ph2d: sc1 a21o x 2, and2 x 2, a22o x 2 (pin B2); sc2 and2 x 2
+xe1 ph2d 0 0 0 0 vddl vddl z1 sky130_fd_sc_hd__a21o_1
+xe2 ph2d 0 0 0 0 vddl vddl z2 sky130_fd_sc_hd__a21o_1
+xe3 ph2d 0 0 0 vddl vddl z3 sky130_fd_sc_hd__and2_1
+xe4 ph2d 0 0 0 vddl vddl z4 sky130_fd_sc_hd__and2_1
+xe5 0 0 0 ph2d 0 0 vddl vddl z5 sky130_fd_sc_hd__a22o_1
+xe6 0 0 0 ph2d 0 0 vddl vddl z6 sky130_fd_sc_hd__a22o_1
+xe7 ph2d 0 0 0 vddl vddl z7 sky130_fd_sc_hd__and2_1
+xe8 ph2d 0 0 0 vddl vddl z8 sky130_fd_sc_hd__and2_1
+* phc: the comparator
+xcmp n09 n09 phc cq cqb vddl 0 comp
+* estimated wiring
+cw1 ph1 0 30f
+cw2 ph1b 0 30f
+cw3 ph2 0 30f
+cw4 ph2b 0 30f
+cw5 ph1d 0 30f
+cw6 ph1db 0 30f
+cw7 ph2d 0 30f
+cw8 ph2db 0 30f
+cw9 phc 0 10f
 
 xunl clk u1 u1b u1d u1db u2 u2b u2d u2db uc vdddu 0 clkgen
 
@@ -34,7 +115,7 @@ xunl clk u1 u1b u1d u1db u2 u2b u2d u2db uc vdddu 0 clkgen
 .nodeset v(xunl.ckb)={vdd} v(xunl.n1)={vdd} v(u1b)={vdd} v(xunl.h1)={vdd} v(u1db)={vdd} v(xunl.a2)={vdd} v(xunl.g2)={vdd} v(xunl.p2)={vdd} v(u2)={vdd} v(u2d)={vdd} v(xunl.hb2)={vdd} v(xunl.pcn)={vdd} v(xunl.xd1.x)={vdd} v(xunl.xd2d.x)={vdd} v(xunl.ck)=0 v(xunl.a1)=0 v(xunl.g1)=0 v(xunl.p1)=0 v(u1)=0 v(xunl.hb1)=0 v(u1d)=0 v(xunl.n2)=0 v(u2b)=0 v(xunl.h2)=0 v(u2db)=0 v(xunl.pcb)=0 v(uc)=0 v(xunl.xd1d.x)=0 v(xunl.xd2.x)=0
 
 .tran 1n 13.2u
-.save v(vddd) v(clk) v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db) v(phc) i(vdd) i(vddu)
+.save v(vddd) v(clk) v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db) v(phc) i(vdd) i(vddu) i(vddl)
 
 .control
 set noaskquit
@@ -134,7 +215,8 @@ let w1us = w1*1e6
 let w2us = w2*1e6
 let iua = -iavg*1e6
 let iuau = -iavgu*1e6
-let icv = (4*150e-15+4*250e-15+20e-15)*vs*250e3*1e6
+meas tran iavgl avg i(vddl) from=5u to=13u
+let iual = -iavgl*1e6
 echo "nonoverlap_min_ns = $&nmin"
 echo "nonoverlap_max_ns = $&nmax"
 echo "ph_delay_ns = $&pdmin"
@@ -149,6 +231,6 @@ echo "ph1_width_us = $&w1us"
 echo "ph2_width_us = $&w2us"
 echo "ivddd_ua = $&iua"
 echo "ivddd_core_ua = $&iuau"
-echo "iload_cv_ua = $&icv"
+echo "ivddd_loadgates_ua = $&iual"
 .endc
 .end

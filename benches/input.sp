@@ -1,15 +1,15 @@
 * input: integrator 1's transistor step through the external input (sel = 00), referred to the half reference
-* (sky130A, schematic). Same fixture and segment timing as benches/trim.sp: segments of 3 cycles, a reset cycle
+* (sky130A, schematic). Same fixture and segment timing as benches/trim.sp: segments of 4 cycles, 2 reset cycles
 * then 2 integrations with the decision alternating, so x1 moves by 2 a1 (u + offset). After three lead-in
 * segments: plus half (sel = 10), minus half (sel = 11), then the preamp (sel = 00) at +0.45, -0.45, +0.2,
 * -0.2, +0.05 and -0.05 V differential around vcm, through 10 kOhm a side. scripts/input_post.py prints
 * gain (external step over the half reference's, worst pair; 1 for a right path, -1 for swapped pins, 0.5 for
 * half B left on vcm) and gain_err_pct.
-.param T=4u tseg={3*T}
+.param T=4u tseg={4*T}
 .include benches/int1_fixture.inc
 vdp dp 0 pulse(0 {vdd} 1.03u 5n 5n {T-5n} {2*T})
 vdn dn 0 pulse({vdd} 0 1.03u 5n 5n {T-5n} {2*T})
-virst irst 0 pulse(0 {vdd} 2.9u 5n 5n 3.1u {tseg})
+virst irst 0 pulse(0 {vdd} 2.9u 5n 5n 7.1u {tseg})
 vt4 trim4 0 0
 vt3 trim3 0 0
 vt2 trim2 0 0

@@ -4,7 +4,7 @@ sample a run (command bench; signoff runs it for each corner and sample).
 
 Each measurement is a short transient of integrator 1 (benches/int1_fixture.inc: sc1 + ota1 with bias, refdiv,
 clkgen, loaded by sc2 + ota2) with the input shorted (sel = 01) and the decision alternating: after trim_post.LEAD
-lead-in segments of 3 cycles, one segment's drift of x1 over 2 integrations is 2 a1 (offset + trim). The
+lead-in segments of 4 cycles, one segment's drift of x1 over 2 integrations is 2 a1 (offset + trim). The
 offset is referred to the input through the capacitor ratio a1 = CS1/CI1 = 10/44 (finite OTA gain lowers it by
 about 1 %, which moves a 2 mV figure by 0.02 mV).
 Search (DR-8, scripts/trimcode.tcl): code from the code-0 offset with the design step of 1.25 mV, applied,
@@ -29,13 +29,13 @@ NOMINAL = (1.8, 27.0)
 EXTREMES = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
 
 BODY = """
-.param T=4u tseg={{3*T}}
+.param T=4u tseg={{4*T}}
 vain_p ain_p 0 0.9
 vain_n ain_n 0 0.9
 .include {fixture}
 vdp dp 0 pulse(0 {{vdd}} 1.03u 5n 5n {{T-5n}} {{2*T}})
 vdn dn 0 pulse({{vdd}} 0 1.03u 5n 5n {{T-5n}} {{2*T}})
-virst irst 0 pulse(0 {{vdd}} 2.9u 5n 5n 3.1u {{tseg}})
+virst irst 0 pulse(0 {{vdd}} 2.9u 5n 5n 7.1u {{tseg}})
 vs1 sel1 0 0
 vs0 sel0 0 {{vdd}}
 vt4 trim4 0 {t4}

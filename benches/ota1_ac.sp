@@ -1,36 +1,54 @@
 ota1_ac: OTA1 open loop on its phase-1 and phase-2 integrator networks (kit MIM), loop gains by injection
-* Two copies of OTA1, each with its own bias block fed by a 100 nA Norton source (100 MOhm):
-*   xd1: phase 1 (sampling): ph1 closed; summing node 0.2 pF parasitic + 0.2 pF trim units, CI1 holds
-*        (8.8 pF from the summing node to the opposite output), output drives CS2 0.3 pF + 50 fF wiring.
-*   xd2: phase 2 (integrating): ph2 closed; CS1 2 pF to a 1 kOhm reference, 0.2 pF parasitic, CI1 8.8 pF,
-*        50 fF wiring at each output. beta = 8.8/(8.8+2+0.2) = 0.8.
-* DC: bench fixture only. Each summing node sits between vcmi (1 TOhm) and a bench source at
-* vcmi + (v(opposite out) - v(same-side out))/2 (1 TOhm): the differential DC loop is closed (beta 1/4),
-* the summing nodes' common mode is vcmi whatever the outputs do (no false common-mode latch through
-* the fixture), and above 0.1 Hz the fixture is negligible beside CI1. The SC-CMFB node: in steady state the refresh of
-* Cs (vcm..vbp in ph2, out..cmfb in ph1) leaves cmfb - outcm = vbp - vcm; the fixture enforces that with a
-* bench source through 10 MOhm, the switched-capacitor resistance 1/(fs*2*Cs) that it stands for. At the
-* loop crossovers (MHz) 10 MOhm is negligible beside the cmfb node's capacitance.
-* Differential loop: Middlebrook/Tian double injection (series voltage, shunt current) at the OTA inputs.
-* Common-mode loops (SC CMFB: cmfb -> pull-ups -> outputs; CT CMFB: c -> loads -> x), both broken at a
-* transistor's gate without cutting a wire: shunt current injections at the control node (A) and at the
-* driven node (B, both sides together), T = Zab*(Zab-Zba)/(Zaa*Zbb-Zab^2), exact where the passive part
-* between A and B is reciprocal.
-.param vcmi=0.6 vcmo=0.9 fs=250k
+* (sky130A, schematic). Two copies of OTA1, each inside a bench half (ota1_half below) with its own bias block
+* fed by benches/bias_fixture.inc (L-11: 100 nA with 100 MOhm from vdda), the same current as every bench.
+*   copy 1 (phase 1, sampling): ph1 closed; summing node 0.2 pF parasitic + 0.2 pF trim units, CI1 8.8 pF
+*        holds (summing node to the opposite output), output drives CS2 0.3 pF + 50 fF wiring.
+*   copy 2 (phase 2, integrating): ph2 closed; CS1 2 pF to a 1 kOhm reference, 0.2 pF parasitic, CI1 8.8 pF,
+*        50 fF wiring a side. beta = 8.8/(8.8 + 2 + 0.2) = 0.8.
+* The DC fixture of this bench is a LINEARISATION, not the circuit's own DC:
+*   - a large-feedback fixture: each summing node sits between vcmi (1 TOhm) and a bench source at
+*     vcmi + (v(opposite out) - v(same-side out))/2 (1 TOhm), so the differential DC loop is closed (beta 1/4)
+*     and the summing nodes' common mode is vcmi; above 0.1 Hz it is negligible beside CI1;
+*   - a stand-in for the SC-CMFB refresh: in steady state the refresh of Cs (vcm..vbp in phase 2, out..cmfb
+*     in phase 1) leaves cmfb - outcm = vbp - vcm (vbp = the OTA's ib node). A bench source at
+*     vbp + outcm - vcm drives cmfb through 10 MOhm, the switched-capacitor resistance 1/(fs 2 Cs) that it
+*     stands for; at the loop crossovers (MHz) 10 MOhm is negligible beside cmfb's capacitance. The
+*     switches are held in one phase, so Cs sits on cmfb in phase 1 (beside Cc) and on vcm..vbp in phase 2.
+* The time-domain proof that the SC CMFB really settles there is benches/int1_cm.sp (clocked, from power-up).
+* bias_fixture.inc's PWL source is 0 A at an operating point (ngspice takes its t = 0 value; tpu = 0 does not
+* change that), so the control block sets that source's DC value to the fixture's 100 nA (alter); its
+* 100 MOhm stays.
+* Loops:
+*   differential: Middlebrook/Tian double injection (series voltage, shunt current) at the OTA inputs;
+*   SC CMFB (cmfb -> pull-ups M6/M6B -> outputs -> Cc/Cs -> cmfb): shunt current injections at the control
+*     node A = cmfb and at the driven node B (both outputs together), T = Zab (Zab - Zba)/(Zaa Zbb - Zab^2),
+*     exact where the passive part between A and B is reciprocal;
+*   first stage's CT CMFB (x held at c = vbn through the triode devices M2/M2b; c held by the flipped voltage
+*     follower MF/MFB): the return ratio of MFB, T = gm Z/(1 - gm Z), Z = v(fd) per current into c
+*     (gm from the device: schematic).
+* Node x's pole: -3 dB of the first stage's own transfer (x2 - x1)/(inp - inn) on each copy, over that
+*   copy's loop crossover (L-5: >= 3 on both).
+* Prints (phase 2 = integrating load, phase 1 = sampling load):
+*   gain_db (lesser of both copies, 1 Hz), ugb_mhz (phase-2 copy, |(outp-outn)/(inp-inn)| = 1),
+*   pm_deg (lesser of both loops, DR-4), cm_pm_deg (least of the four common-mode loops),
+*   xpole_ratio_min (lesser of pole/crossover on both copies), ota1_idd_ua (phase-2 copy), and their parts.
+.param vcmi=0.6 vcmo=0.9 tpu=0
 vdda vdda 0 {vdd}
 vhi hi 0 {vdd}
 vcmis vcmis 0 {vcmi}
 vcms vcms 0 {vcmo}
 vrefs vrefs 0 0.9
-* ---- bias blocks ----
-ib1s 0 nb1 100n
-rb1s nb1 0 100meg
-xb1 nb1 ib1 ib1x vdda 0 bias
-rb1x ib1x vdda 1k
-ib2s 0 nb2 100n
-rb2s nb2 0 100meg
-xb2 nb2 ib2 ib2x vdda 0 bias
-rb2x ib2x vdda 1k
+* ---- bench half: bias fixture, bias block, OTA1 (its own supply pin vdo, for its current) ----
+.subckt ota1_half inp inn outp outn vcm p1 p1b p2 p2b vdo vdda
+.include benches/bias_fixture.inc
+xb ibias ib1 ib2 vdda 0 bias
+* the bias block's OTA2 output, unused here, into 1 kOhm to vdda (saturated like in the chip)
+rb2x ib2 vdda 1k
+xd inp inn outp outn vcm ib1 p1 p1b p2 p2b vdo 0 ota1
+* SC-CMFB stand-in (see the header): cmfb - outcm = vbp - vcm through 10 MOhm
+bfx fx 0 v = v(ib1) + 0.5*(v(outp)+v(outn)) - v(vcm)
+rfx fx xd.cmfb 10meg
+.ends ota1_half
 * ---- copy 1: phase-1 network ----
 rc11 p11 hi 1k
 rc12 p12 0 1k
@@ -38,7 +56,7 @@ rc13 p13 0 1k
 rc14 p14 hi 1k
 rvcm1 vcm1 vcms 10k
 vdd1 vd1 0 {vdd}
-xd1 ip1 in1 op1 on1 vcm1 ib1 p11 p12 p13 p14 vd1 0 ota1
+xh1 ip1 in1 op1 on1 vcm1 p11 p12 p13 p14 vd1 vdda ota1_half
 vip1 ip1 sp1 dc 0 ac 0
 vin1 in1 sn1 dc 0 ac 0
 iip1 0 ip1 dc 0 ac 0
@@ -59,12 +77,10 @@ rf1p fp1 sp1 1e12
 rf1n fn1 sn1 1e12
 rg1p sp1 vcmis 1e12
 rg1n sn1 vcmis 1e12
-bfx1 fx1 0 v = v(xd1.vgf) + 0.5*(v(op1)+v(on1)) - v(vcm1)
-rfx1 fx1 xd1.cmfb 10meg
-ia1 0 xd1.cmfb dc 0 ac 0
+ia1 0 xh1.xd.cmfb dc 0 ac 0
 ib1p 0 op1 dc 0 ac 0
 ib1n 0 on1 dc 0 ac 0
-ic1 0 xd1.c dc 0 ac 0
+ic1 0 xh1.xd.c dc 0 ac 0
 * ---- copy 2: phase-2 network ----
 rc21 p21 0 1k
 rc22 p22 hi 1k
@@ -72,7 +88,7 @@ rc23 p23 hi 1k
 rc24 p24 0 1k
 rvcm2 vcm2 vcms 10k
 vdd2 vd2 0 {vdd}
-xd2 ip2 in2 op2 on2 vcm2 ib2 p21 p22 p23 p24 vd2 0 ota1
+xh2 ip2 in2 op2 on2 vcm2 p21 p22 p23 p24 vd2 vdda ota1_half
 vip2 ip2 sp2 dc 0 ac 0
 vin2 in2 sn2 dc 0 ac 0
 iip2 0 ip2 dc 0 ac 0
@@ -92,71 +108,31 @@ rf2p fp2 sp2 1e12
 rf2n fn2 sn2 1e12
 rg2p sp2 vcmis 1e12
 rg2n sn2 vcmis 1e12
-bfx2 fx2 0 v = v(xd2.vgf) + 0.5*(v(op2)+v(on2)) - v(vcm2)
-rfx2 fx2 xd2.cmfb 10meg
-ia2 0 xd2.cmfb dc 0 ac 0
+ia2 0 xh2.xd.cmfb dc 0 ac 0
 ib2p 0 op2 dc 0 ac 0
 ib2n 0 on2 dc 0 ac 0
-ic2 0 xd2.c dc 0 ac 0
+ic2 0 xh2.xd.c dc 0 ac 0
 * operating-point hints (the DC loops through the fixtures are high-gain)
-.nodeset v(op1)=0.9 v(on1)=0.9 v(sp1)=0.6 v(sn1)=0.6 v(ip1)=0.6 v(in1)=0.6 v(xd1.x1)=0.44 v(xd1.x2)=0.44 v(xd1.c)=0.44
-.nodeset v(xd1.cmfb)=1.0 v(xd1.c1)=0.15 v(xd1.c2)=0.15 v(xd1.vn4)=0.59 v(xd1.ns)=1.15 v(xd1.fd)=0.6
-.nodeset v(xd1.vgf)=1.0 v(xd1.vbn)=0.45 v(xd1.c1r)=0.13
-.nodeset v(op2)=0.9 v(on2)=0.9 v(sp2)=0.6 v(sn2)=0.6 v(ip2)=0.6 v(in2)=0.6 v(xd2.x1)=0.44 v(xd2.x2)=0.44 v(xd2.c)=0.44
-.nodeset v(xd2.cmfb)=1.0 v(xd2.c1)=0.15 v(xd2.c2)=0.15 v(xd2.vn4)=0.59 v(xd2.ns)=1.15 v(xd2.fd)=0.6
-.nodeset v(xd2.vgf)=1.0 v(xd2.vbn)=0.45 v(xd2.c1r)=0.13
-* ---- copy 3: phase-2 network with the clocks running (250 kHz, non-overlap 0.1 us, 10 ns edges, 1 kOhm),
-* no fixture on cmfb: the SC CMFB settles by itself; compared with copy 2's DC condition ----
-vph1 q31 0 pulse(0 {vdd} 0.1u 10n 10n 1.88u 4u)
-vph1b q32 0 pulse({vdd} 0 0.1u 10n 10n 1.88u 4u)
-vph2 q33 0 pulse(0 {vdd} 2.1u 10n 10n 1.88u 4u)
-vph2b q34 0 pulse({vdd} 0 2.1u 10n 10n 1.88u 4u)
-rc31 q31 p31 1k
-rc32 q32 p32 1k
-rc33 q33 p33 1k
-rc34 q34 p34 1k
-rvcm3 vcm3 vcms 10k
-vdd3 vd3 0 {vdd}
-ib3s 0 nb3 100n
-rb3s nb3 0 100meg
-xb3 nb3 ib3 ib3x vdda 0 bias
-rb3x ib3x vdda 1k
-xd3 sp3 sn3 op3 on3 vcm3 ib3 p31 p32 p33 p34 vd3 0 ota1
-xci3p sp3 on3 sky130_fd_pr__cap_mim_m3_1 w=66.18 l=66.18
-xci3n sn3 op3 sky130_fd_pr__cap_mim_m3_1 w=66.18 l=66.18
-xcs13p sp3 vr3 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcs13n sn3 vr3 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-rvr3 vr3 vrefs 1k
-xcp3p sp3 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcp3n sn3 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcw3p op3 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcw3n on3 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-bf3p fp3 0 v = {vcmi} + 0.5*(v(on3)-v(op3))
-bf3n fn3 0 v = {vcmi} + 0.5*(v(op3)-v(on3))
-rf3p fp3 sp3 1e12
-rf3n fn3 sn3 1e12
-rg3p sp3 vcmis 1e12
-rg3n sn3 vcmis 1e12
-* start aid only: 1 TOhm from cmfb to 1.0 V gives the floating node an operating point (0.1 pA, negligible)
-vst3 st3 0 1.0
-rst3 st3 xd3.cmfb 1e12
-.nodeset v(op3)=0.9 v(on3)=0.9 v(sp3)=0.6 v(sn3)=0.6 v(xd3.x1)=0.44 v(xd3.x2)=0.44 v(xd3.c)=0.44
-.nodeset v(xd3.cmfb)=1.0 v(xd3.c1)=0.15 v(xd3.c2)=0.15 v(xd3.vn4)=0.59 v(xd3.ns)=1.15 v(xd3.fd)=0.6
-.nodeset v(xd3.vgf)=1.0 v(xd3.vbn)=0.45 v(xd3.c1r)=0.13
+.nodeset v(op1)=0.9 v(on1)=0.9 v(sp1)=0.6 v(sn1)=0.6 v(ip1)=0.6 v(in1)=0.6
+.nodeset v(op2)=0.9 v(on2)=0.9 v(sp2)=0.6 v(sn2)=0.6 v(ip2)=0.6 v(in2)=0.6
+.nodeset v(xh1.xd.x1)=0.45 v(xh1.xd.x2)=0.45 v(xh1.xd.c)=0.45 v(xh1.xd.c1)=0.15 v(xh1.xd.c2)=0.15
+.nodeset v(xh2.xd.x1)=0.45 v(xh2.xd.x2)=0.45 v(xh2.xd.c)=0.45 v(xh2.xd.c1)=0.15 v(xh2.xd.c2)=0.15
 .control
+alter @i.xh1.ibias[dc] = 100n
+alter @i.xh2.ibias[dc] = 100n
 op
 * ---- operating point: both copies must sit where the integrator puts them, or no figure is printed ----
 let ocm1 = 0.5*(v(op1)+v(on1))
 let ocm2 = 0.5*(v(op2)+v(on2))
-let xcm2 = 0.5*(v(xd2.x1)+v(xd2.x2))
-let idd = -i(vdd2)
-let iddu = idd*1e6
-let cmfb_dc = v(xd2.cmfb)
-let gfb1 = @m.xd1.xmfb.msky130_fd_pr__nfet_01v8[gm]
-let gfb2 = @m.xd2.xmfb.msky130_fd_pr__nfet_01v8[gm]
-echo op: outcm $&ocm1 $&ocm2 x $&xcm2 c $&v(xd2.c) cmfb $&cmfb_dc vgf $&v(xd2.vgf) vbn $&v(xd2.vbn) vbp $&v(ib2) vn4 $&v(xd2.vn4) c1 $&v(xd2.c1) ns $&v(xd2.ns)
-echo op: i(M6) $&@m.xd2.xm6.msky130_fd_pr__pfet_01v8[id] i(M0) $&@m.xd2.xm0.msky130_fd_pr__pfet_01v8[id]
-let opok = (ocm1 gt 0.8) and (ocm1 lt 1.0) and (ocm2 gt 0.8) and (ocm2 lt 1.0) and (xcm2 gt 0.25) and (xcm2 lt 0.7)
+let xcm1 = 0.5*(v(xh1.xd.x1)+v(xh1.xd.x2))
+let xcm2 = 0.5*(v(xh2.xd.x1)+v(xh2.xd.x2))
+let iddu = -i(vdd2)*1e6
+let gfb1 = @m.xh1.xd.xmfb.msky130_fd_pr__nfet_01v8[gm]
+let gfb2 = @m.xh2.xd.xmfb.msky130_fd_pr__nfet_01v8[gm]
+let g61 = @m.xh1.xd.xm6.msky130_fd_pr__pfet_01v8[gm] + @m.xh1.xd.xm6b.msky130_fd_pr__pfet_01v8[gm]
+let g62 = @m.xh2.xd.xm6.msky130_fd_pr__pfet_01v8[gm] + @m.xh2.xd.xm6b.msky130_fd_pr__pfet_01v8[gm]
+echo op: outcm $&ocm1 $&ocm2 x $&xcm2 c $&v(xh2.xd.c) vbn $&v(xh2.xd.vbn) cmfb $&v(xh2.xd.cmfb) vbp $&v(xh2.ib1) vgf $&v(xh2.xd.vgf) fd $&v(xh2.xd.fd) c1 $&v(xh2.xd.c1) vn4 $&v(xh2.xd.vn4) ns $&v(xh2.xd.ns) ibias $&v(xh2.ibias)
+let opok = (ocm1 gt 0.85) and (ocm1 lt 0.95) and (ocm2 gt 0.85) and (ocm2 lt 0.95) and (xcm1 gt 0.25) and (xcm1 lt 0.7) and (xcm2 gt 0.25) and (xcm2 lt 0.7)
 * run 1: differential series voltage injection at the OTA inputs
 alter @vip1[acmag] = 1
 alter @vin1[acmag] = 1
@@ -167,9 +143,10 @@ alter @vin2[acphase] = 180
 ac dec 40 1 1e9
 let tv1 = -(v(sp1)-v(sn1))/(v(ip1)-v(in1))
 let tv2 = -(v(sp2)-v(sn2))/(v(ip2)-v(in2))
+let a1 = (v(op1)-v(on1))/(v(ip1)-v(in1))
 let a2 = (v(op2)-v(on2))/(v(ip2)-v(in2))
-let h1 = (v(xd1.x2)-v(xd1.x1))/(v(ip1)-v(in1))
-let h2 = (v(xd2.x2)-v(xd2.x1))/(v(ip2)-v(in2))
+let h1 = (v(xh1.xd.x2)-v(xh1.xd.x1))/(v(ip1)-v(in1))
+let h2 = (v(xh2.xd.x2)-v(xh2.xd.x1))/(v(ip2)-v(in2))
 alter @vip1[acmag] = 0
 alter @vin1[acmag] = 0
 alter @vip2[acmag] = 0
@@ -188,44 +165,33 @@ alter @iip1[acmag] = 0
 alter @iin1[acmag] = 0
 alter @iip2[acmag] = 0
 alter @iin2[acmag] = 0
-* run 3: SC CMFB loop, current into A = cmfb
-alter @ia1[acmag] = 1
-alter @ia2[acmag] = 1
-ac dec 40 1 1e9
-let saa1 = v(xd1.cmfb)
-let sba1 = 0.5*(v(op1)+v(on1))
-let saa2 = v(xd2.cmfb)
-let sba2 = 0.5*(v(op2)+v(on2))
-alter @ia1[acmag] = 0
-alter @ia2[acmag] = 0
-* run 4: follower loop (first-stage CT CMFB), current into c, response at the MFB gate (fd)
+* run 3: follower loop (first stage's CT CMFB), current into c, response at the MFB gate (fd)
 alter @ic1[acmag] = 1
 alter @ic2[acmag] = 1
 ac dec 40 1 1e9
-let zf1 = v(xd1.fd)
-let zf2 = v(xd2.fd)
+let zf1 = v(xh1.xd.fd)
+let zf2 = v(xh2.xd.fd)
 alter @ic1[acmag] = 0
 alter @ic2[acmag] = 0
-* run 5: SC CMFB loop, current into B = both outputs (1 each: port current 2)
+* run 4: SC CMFB loop, current into both outputs (1 each: port current 2), response at the pull-ups' gates
 alter @ib1p[acmag] = 1
 alter @ib1n[acmag] = 1
 alter @ib2p[acmag] = 1
 alter @ib2n[acmag] = 1
 ac dec 40 1 1e9
-let sab1 = v(xd1.cmfb)/2
-let sbb1 = 0.25*(v(op1)+v(on1))
-let sab2 = v(xd2.cmfb)/2
-let sbb2 = 0.25*(v(op2)+v(on2))
+let zs1 = v(xh1.xd.cmfb)/2
+let zs2 = v(xh2.xd.cmfb)/2
 * ---- loop gains on the common frequency grid ----
 * differential loop (Middlebrook/Tian): T = (Tv*Ti - 1)/(Tv + Ti + 2)
 let t1 = (ac1.tv1*ac2.ti1 - 1)/(ac1.tv1 + ac2.ti1 + 2)
 let t2 = (ac1.tv2*ac2.ti2 - 1)/(ac1.tv2 + ac2.ti2 + 2)
-* SC CMFB loop: T = Zab*(Zab-Zba)/(Zaa*Zbb-Zab^2) (Zij = v_i per current into j)
-let ts1 = sab1*(sab1-ac3.sba1)/(ac3.saa1*sbb1-sab1*sab1)
-let ts2 = sab2*(sab2-ac3.sba2)/(ac3.saa2*sbb2-sab2*sab2)
-* follower loop: return ratio of MFB, T = g*Z/(1 - g*Z), Z = v(fd) per current into c (schematic: uses gm)
-let tc1 = op1.gfb1*ac4.zf1/(1-op1.gfb1*ac4.zf1)
-let tc2 = op1.gfb2*ac4.zf2/(1-op1.gfb2*ac4.zf2)
+* SC CMFB loop: return ratio of the pull-ups, T = g Z/(1 - g Z), g = gm(M6) + gm(M6B), Z = v(cmfb) per
+* current into the outputs (the 10 MOhm refresh stand-in is inside the loop, as the SC refresh is)
+let ts1 = op1.g61*zs1/(1-op1.g61*zs1)
+let ts2 = op1.g62*zs2/(1-op1.g62*zs2)
+* follower loop: return ratio of MFB
+let tc1 = op1.gfb1*ac3.zf1/(1-op1.gfb1*ac3.zf1)
+let tc2 = op1.gfb2*ac3.zf2/(1-op1.gfb2*ac3.zf2)
 let mt1 = mag(t1)
 let mt2 = mag(t2)
 let ma2 = mag(ac1.a2)
@@ -233,14 +199,31 @@ let mts1 = mag(ts1)
 let mts2 = mag(ts2)
 let mtc1 = mag(tc1)
 let mtc2 = mag(tc2)
-* phase margin = 180 + phase lag from DC (each loop must be negative feedback at DC: real part > 0)
-let pt1 = 180 + 180/pi*(cph(t1)-cph(t1)[0])
-let pt2 = 180 + 180/pi*(cph(t2)-cph(t2)[0])
-let pts1 = 180 + 180/pi*(cph(ts1)-cph(ts1)[0])
-let pts2 = 180 + 180/pi*(cph(ts2)-cph(ts2)[0])
-let ptc1 = 180 + 180/pi*(cph(tc1)-cph(tc1)[0])
-let ptc2 = 180 + 180/pi*(cph(tc2)-cph(tc2)[0])
-let dcok = (real(t1[0]) gt 1) and (real(t2[0]) gt 1) and (real(ts1[0]) gt 1) and (real(ts2[0]) gt 1) and (real(tc1[0]) gt 1) and (real(tc2[0]) gt 1)
+* phase margin = 180 - |phase of T| at the crossover (phase in -180..180; each loop must be negative
+* feedback at 1 Hz, real part > 1: T = g Z/(1 - g Z) is ill-conditioned there, where g Z is near 1, so
+* its phase is not unwrapped from 1 Hz)
+let pt1 = 180 - abs(180/pi*ph(t1))
+let pt2 = 180 - abs(180/pi*ph(t2))
+let pts1 = 180 - abs(180/pi*ph(ts1))
+let pts2 = 180 - abs(180/pi*ph(ts2))
+let ptc1 = 180 - abs(180/pi*ph(tc1))
+let ptc2 = 180 - abs(180/pi*ph(tc2))
+* negative feedback: the differential loops' real part > 1 at 1 Hz; the return-ratio loops' gain > 10 at 1 Hz
+* and, where |T| = 3 (well conditioned), a phase lag between 0 and 180 deg (imaginary part < 0)
+let its1 = imag(ts1)
+let its2 = imag(ts2)
+let itc1 = imag(tc1)
+let itc2 = imag(tc2)
+meas ac f3s1 when mts1=3 fall=1
+meas ac f3s2 when mts2=3 fall=1
+meas ac f3c1 when mtc1=3 fall=1
+meas ac f3c2 when mtc2=3 fall=1
+meas ac i3s1 find its1 at=f3s1
+meas ac i3s2 find its2 at=f3s2
+meas ac i3c1 find itc1 at=f3c1
+meas ac i3c2 find itc2 at=f3c2
+let dcok = (real(t1[0]) gt 1) and (real(t2[0]) gt 1) and (mts1[0] gt 10) and (mts2[0] gt 10) and (mtc1[0] gt 10) and (mtc2[0] gt 10)
+let dcok = dcok and (i3s1 lt 0) and (i3s2 lt 0) and (i3c1 lt 0) and (i3c2 lt 0)
 let mh1 = mag(ac1.h1)/mag(ac1.h1[0])
 let mh2 = mag(ac1.h2)/mag(ac1.h2[0])
 meas ac fc1 when mt1=1 fall=1
@@ -258,7 +241,12 @@ meas ac pmc1 find ptc1 at=fcc1
 meas ac pmc2 find ptc2 at=fcc2
 meas ac fx1 when mh1=0.7071 fall=1
 meas ac fx2 when mh2=0.7071 fall=1
-let g0 = db(ma2[0])
+let g1 = db(mag(ac1.a1[0]))
+let g2 = db(ma2[0])
+let gmin = g1
+if g2 lt gmin
+  let gmin = g2
+end
 let a1lf = mag(ac1.h2[0])
 let pmmin = pm1
 if pm2 lt pmmin
@@ -278,42 +266,35 @@ let ugb = fu2/1e6
 let fc1m = fc1/1e6
 let fc2m = fc2/1e6
 let fx1m = fx1/1e6
+let fx2m = fx2/1e6
 let r1 = fx1/fc1
 let r2 = fx2/fc2
-* ---- settled transient of copy 3 (25 cycles), against copy 2's DC condition ----
-save v(op3) v(on3) v(xd3.cmfb) v(xd3.vgf) v(xd3.x1) v(xd3.x2)
-tran 20n 100u 0 20n
-let ocm3 = 0.5*(v(op3)+v(on3))
-let scres = (v(xd3.cmfb)-v(xd3.vgf)) - (ocm3 - 0.9)
-meas tran ocm3_avg avg ocm3 from=96u to=100u
-meas tran cmfb3_avg avg v(xd3.cmfb) from=96u to=100u
-meas tran ocm3_prev avg ocm3 from=92u to=96u
-meas tran scres_avg avg scres from=96u to=100u
-let dcmfb = (cmfb3_avg - op1.cmfb_dc)*1000
-let ddrift = (ocm3_avg - ocm3_prev)*1000
-let dres = scres_avg*1000
-let ocmdiff = (ocm3_avg - op1.ocm2)*1000
-echo tran: outcm $&ocm3_avg cmfb $&cmfb3_avg drift_last_cycle_mv $&ddrift
-if opok and dcok
-  echo gain_db = $&g0
+let rmin = r1
+if r2 lt rmin
+  let rmin = r2
+end
+if op1.opok and dcok
+  echo gain_db = $&gmin
   echo ugb_mhz = $&ugb
   echo pm_deg = $&pmmin
   echo cm_pm_deg = $&cmmin
+  echo xpole_ratio_min = $&rmin
+  echo ota1_idd_ua = $&op1.iddu
+  echo gain1_db = $&g1
+  echo gain2_db = $&g2
   echo pm1_deg = $&pm1
   echo pm2_deg = $&pm2
   echo fc1_mhz = $&fc1m
   echo fc2_mhz = $&fc2m
-  echo fx_mhz = $&fx1m
-  echo fx_over_fc1 = $&r1
-  echo fx_over_fc2 = $&r2
+  echo fx1_mhz = $&fx1m
+  echo fx2_mhz = $&fx2m
+  echo xpole_ratio1 = $&r1
+  echo xpole_ratio2 = $&r2
   echo first_stage_gain = $&a1lf
   echo cm_sc_pm1_deg = $&pms1
   echo cm_sc_pm2_deg = $&pms2
   echo cm_ct_pm1_deg = $&pmc1
   echo cm_ct_pm2_deg = $&pmc2
-  echo ota1_idd_ua = $&iddu
-  echo tran_cmfb_minus_dc_mv = $&dcmfb
-  echo tran_outcm_minus_dc_mv = $&ocmdiff
 else
   echo check failed: operating point off (outputs or x) or a loop is not negative feedback at DC
 end

@@ -10,15 +10,19 @@
 * bit first (sel[1] sel[0] irst sdo sdv done).
 
 * Inputs: one threshold at mid-supply (no unknown band, so a slow edge is one event, never
-* 0->x->1, which Verilog would take for two rising edges); 1 ns, as a kit input buffer at tt.
+* 0->x->1, which Verilog would take for two rising edges). The same 0.5 ns on every input (the
+* order of clk and dout at the edge is what matters: dout changes half a cycle from it).
 aseq_in [clk_seq rst_n test_en win_long dout] [seq_d_clk seq_d_rstn seq_d_ten seq_d_wl seq_d_dout] seq_adc
-.model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
 
-* The sequencer. delay: clock to output of a kit flip-flop at the slow corner (about 1 ns) plus margin.
+* The sequencer. delay: its clock-to-output, set apart from XSPICE's 1 ns default; a tester reads
+* the outputs half a cycle (2 us) after the edge, so the value only has to be far below that.
 aseq [seq_d_clk seq_d_rstn seq_d_ten seq_d_wl seq_d_dout] [seq_d_sel1 seq_d_sel0 seq_d_irst seq_d_sdo seq_d_sdv seq_d_done] seq_vlog
 .model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=2n
 
-* Outputs: 5 ns edges into the kit buffers, which drive the analog blocks with real transistors.
+* Outputs: 5 ns edges into the kit buffers (slower than a kit flip-flop's output, so the buffers see
+* no unrealistically sharp input), which drive the analog blocks with real transistors. The whole
+* path from the clock's edge to sdv at vddd/2 is printed by benches/seq_cosim_tb.sp (out_delay_ns).
 aseq_out [seq_d_sel1 seq_d_sel0 seq_d_irst seq_d_sdo seq_d_sdv seq_d_done] [seq_a_sel1 seq_a_sel0 seq_a_irst seq_a_sdo seq_a_sdv seq_a_done] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 

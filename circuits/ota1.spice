@@ -46,8 +46,8 @@ XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_5 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(0.8*unit) tracks gm1
-XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
 * gain devices, so x's common mode lands on vbn), MFR on top gives vgf = vbn + Vgs: the triode devices
 * see the Vgs of a weakly inverted device carrying one unit, so R2 ~ Vt/(2 units) tracks gm1 ~ I1/(n Vt)
@@ -61,6 +61,7 @@ XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * ---------- second stage (class A) ----------
 * gain devices: low-Vt nmos, 28 copies of M5R a side (weak inversion, gm ~ 34 uS at 1.41 uA); short L keeps
 * x light (the cascode supplies the output resistance). Separate instances: a multi-finger device does not
@@ -133,8 +134,8 @@ XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=58 l=1 nf=29 ad=16.8 as=16.8 
 * common-mode step reaches cmfb at once; Cs 0.2 pF moves cmfb towards its steady state by a third a cycle
 XCC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCS1 sb1 sa1 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCS2 sb2 sa2 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCS1 sb1 sa1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCS2 sb2 sa2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * low-Vt transmission gates (mid-rail at ss, 1.62 V, 0 C), minimum size
 XS1N outp ph1 sa1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1P outp ph1b sa1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -18,6 +18,7 @@ set_input_delay -min [expr 0.45 * $clk_period] -clock clk [get_ports dout]
 
 # rst_n, test_en and win_long are asynchronous to clk: each enters through a two-flop
 # synchroniser, so no path from them is timed against the clock (rst_n's async clear included).
+# test_en also gates sel directly (sel = 00 at once when test_en falls): an untimed path too.
 set_input_delay 0.0 -clock clk [get_ports {rst_n test_en win_long}]
 set_false_path -from [get_ports {rst_n test_en win_long}]
 

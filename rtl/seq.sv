@@ -11,7 +11,7 @@
 //                    last two of these (cycles 15..16)
 //   cycles  17..20   settling, irst low, not counted
 //   cycles  21..84   window 1 counts dout sampled at the edge that starts each cycle  [21..4116]
-//   cycles  85..86   irst, sel = 01 (shorted); count 1 shifts out in cycles 85..97   [4117..]
+//   cycles  85..86   irst, sel = 01 (shorted); count 1 shifts out in cycles 85..97   [4117..4129]
 //   cycles  87..90   settling; cycles 91..154 window 2 counts                       [4123..8218]
 //   cycles 155..156  irst, sel = 10 (plus half); count 2 shifts in cycles 155..167   [8219..8231]
 //   cycles 157..160  settling; cycles 161..224 window 3 counts                      [8225..12320]

@@ -1,9 +1,12 @@
 """Trim DAC figures from benches/trim.sp (product code; tests in tests/test_trim_post.py).
 
-The deck writes x1 = v(x1p) - v(x1n) of integrator 1 (wrdata trim_x1.txt). Segment j lasts SEG
-cycles: one reset cycle, then N_INT integrations with the decision alternating, so the reference charge
-cancels and x1 moves by N_INT * a1 * (offset + trim). x1 is read at the end of phase 1 (T_READ after the
-cycle's start) just after the reset and again after the N_INT integrations.
+The deck writes x1 = v(x1p) - v(x1n) of integrator 1 (wrdata trim_x1.txt). Segment j lasts SEG = 4
+cycles: N_RST = 2 reset cycles, then N_INT = 2 integrations with the decision alternating (+ then -, the
+same order in every segment, since the decision's period of 2 cycles divides the segment), so the
+reference charge cancels and x1 moves by N_INT * a1 * (offset + trim). x1 is read at the end of phase 1
+(T_READ after the cycle's start) just after the reset and again after the N_INT integrations. (With
+3-cycle segments the order of the two steps flipped from one segment to the next, and the OTA's gain,
+which differs between an up step and a down step, put a false 0.75 mV into every other code.)
 After LEAD lead-in segments, segment LEAD is plus half (+0.45 V) and LEAD+1 minus half (-0.45 V), whose
 difference is a1 * 0.9 V and refers every drift to the input; then raw codes 0..31 (+0..+15, -0..-15).
 
@@ -18,7 +21,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wrdata  # noqa: E402
 
 T = 4e-6          # clock period
-SEG = 3           # cycles a segment
+SEG = 4           # cycles a segment
+N_RST = 2         # reset cycles a segment
 N_INT = 2         # integrations a segment
 T_READ = 2.8e-6   # read instant inside a cycle: end of phase 1 (clock rises at 1 us, falls at 3 us)
 HALF_SPAN_V = 0.9  # plus half less minus half, volts differential
@@ -31,8 +35,8 @@ def segment_drifts(time, x1, nseg=NSEG):
     out = []
     for j in range(nseg):
         t0 = (LEAD + j) * SEG * T
-        base = wrdata.sample(time, x1, t0 + T + T_READ)
-        end = wrdata.sample(time, x1, t0 + (1 + N_INT) * T + T_READ)
+        base = wrdata.sample(time, x1, t0 + N_RST * T + T_READ)
+        end = wrdata.sample(time, x1, t0 + (N_RST + N_INT) * T + T_READ)
         out.append((end - base) / N_INT)
     return out
 

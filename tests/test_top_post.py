@@ -28,7 +28,8 @@ def wave(path, counts, lead=10, lengths=None, swap=False, invert_clock=False):
         prev = levels[k - 1] if k else (0, 0)
         edge = 3e-6 + k * T                     # the sequencer's edge that starts cycle k
         for t, lv in ((k * T, prev), (k * T + 1e-6 - 5e-9, prev), (k * T + 1e-6 + 5e-9, prev),
-                      (edge + 10e-9, prev), (edge + 15e-9, levels[k]), (edge + 0.5e-6, levels[k])):
+                      (edge - 5e-9, prev), (edge + 5e-9, prev), (edge + 10e-9, prev),
+                      (edge + 15e-9, levels[k]), (edge + 0.5e-6, levels[k])):
             clk = 1.0 if (k * T + 1e-6) <= t < (k * T + 3e-6) else 0.0
             if invert_clock:
                 clk = 1.0 - clk

@@ -11,7 +11,7 @@ def synth(offsets_mv, a1=0.227, path=None):
     for j, off in enumerate(offsets_mv):
         t0 = (tp.LEAD + j) * tp.SEG * tp.T
         base = 0.01 * (j % 3)          # the reset leaves a different start each segment
-        t += [t0 + tp.T + tp.T_READ, t0 + (1 + tp.N_INT) * tp.T + tp.T_READ]
+        t += [t0 + tp.N_RST * tp.T + tp.T_READ, t0 + (tp.N_RST + tp.N_INT) * tp.T + tp.T_READ]
         x += [base, base + tp.N_INT * a1 * off * 1e-3]
     t.append(t[-1] + tp.T)
     x.append(x[-1])

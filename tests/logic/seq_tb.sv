@@ -215,20 +215,20 @@ module seq_tb;
   always @(irst or sdo or sdv or done) begin
     if (monitoring && $realtime != t_pos && $realtime != t_rst) begin
       off_edge++;
-      if (off_edge <= 4) $display("  irst/sdo/sdv/done changed at %0t ns, off the rising clk edge", $realtime);
+      if (off_edge <= 4) $display("  irst/sdo/sdv/done changed at %0.1f ns, off the rising clk edge", $realtime);
     end
   end
   always @(sel) begin
     if (monitoring && $realtime != t_pos && $realtime != t_ten && $realtime != t_rst) begin
       off_edge++;
-      if (off_edge <= 4) $display("  sel changed at %0t ns, off the rising clk edge and test_en", $realtime);
+      if (off_edge <= 4) $display("  sel changed at %0.1f ns, off the rising clk edge and test_en", $realtime);
     end
   end
   always @(test_en or sel or negedge clk) begin
     #0.001;
     if (test_en === 1'b0 && sel !== 2'b00) begin
       gate_fail++;
-      if (gate_fail <= 4) $display("  sel = %b at %0t ns with test_en low", sel, $realtime);
+      if (gate_fail <= 4) $display("  sel = %b at %0.1f ns with test_en low", sel, $realtime);
     end
   end
 
