@@ -1,27 +1,36 @@
 noise: OTA1 input-referred noise under its phase-2 (integrating) load, 0.5 Hz to 500 Hz (schematic estimate)
-* DR-5: in the sampled integrator the OTA's low-frequency noise refers to the input 1:1, like offset, so the
-* figure is the OTA's own input-referred noise with the integrating network in place (CS1 2 pF to a 1 kOhm
-* reference, CI1 8.8 pF to the opposite output, 0.2 pF parasitic, 50 fF wiring), referred to a source in
-* series with the non-inverting input (loop gain cancels between signal and noise).
-* The DC fixture (1 TOhm to vcmi and to a differential-feedback source, SC-CMFB equivalent) is noiseless (noisy=0): it is outside the IP and
-* its 4kTR would swamp the band. The bias block's 100 MOhm Norton resistor and every device are noisy.
-* scripts/noise_total.py adds the sampled kT/C and the reference-tap estimate (architecture.md, DR-5).
-.param vcmi=0.6 vcmo=0.9
+* (sky130A, schematic). DR-5: in the sampled integrator the OTA's low-frequency noise refers to the input 1:1,
+* like offset, so the figure is OTA1's own input-referred noise with the integrating network in place (CS1
+* 2 pF to a 1 kOhm reference, CI1 8.8 pF to the opposite output, 0.2 pF parasitic, 50 fF wiring), referred
+* to a source in series with the non-inverting input (the loop gain cancels between signal and noise).
+* Bias: benches/bias_fixture.inc (L-11), whose PWL source is 0 A at an operating point, so the control block
+* sets its DC value to the fixture's 100 nA (alter); its 100 MOhm stays, noisy.
+* The DC fixture is a linearisation (as in benches/ota1_ac.sp): 1 TOhm to vcmi and to a differential-feedback
+* source, and the SC-CMFB stand-in cmfb - outcm = vbp - vcm through 10 MOhm (vbp = the ib node). Those
+* resistors are noiseless (noisy=0): they stand for no resistor of the IP, and their 4kTR would swamp the
+* band. Every device of OTA1 and of the bias block is noisy; the deck checks that the input pair, the loads,
+* the gain devices and the pull-ups all make noise.
+* Divider taps: a copy of refdiv between bench references (1 kOhm each) is run through .noise as well, to
+* see whether the kit's res_xhigh_po makes noise in .noise (tap_sim_uvrms: the vtp - vtn noise it reports,
+* 0.5 Hz to 500 Hz). Where it is silent, scripts/noise_total.py adds the taps' noise by hand (kT/C of the
+* decoupled trim taps, sampled by the trim DAC at full code) and says so.
+* Prints ota_uvrms (OTA1, input-referred, 0.5 Hz to 500 Hz) and tap_sim_uvrms; scripts/noise_total.py adds
+* the sampled kT/C and the tap noise in power and prints in_uvrms.
+.param vcmi=0.6 vcmo=0.9 tpu=0
 vdda vdda 0 {vdd}
 vhi hi 0 {vdd}
 vcmis vcmis 0 {vcmi}
 vcms vcms 0 {vcmo}
 vrefs vrefs 0 0.9
-ib2s 0 nb2 100n
-rb2s nb2 0 100meg
-xb2 nb2 ib2 ib2x vdda 0 bias
-rb2x ib2x vdda 1k
+.include benches/bias_fixture.inc
+xb ibias ib1 ib2 vdda 0 bias
+rb2x ib2 vdda 1k
 rc21 p21 0 1k
 rc22 p22 hi 1k
 rc23 p23 hi 1k
 rc24 p24 0 1k
 rvcm2 vcm2 vcms 10k
-xd2 ip2 in2 op2 on2 vcm2 ib2 p21 p22 p23 p24 vdda 0 ota1
+xd2 ip2 in2 op2 on2 vcm2 ib1 p21 p22 p23 p24 vdda 0 ota1
 vnin ip2 sp2 dc 0 ac 1
 vin2 in2 sn2 dc 0
 xci2p sp2 on2 sky130_fd_pr__cap_mim_m3_1 w=66.18 l=66.18
@@ -39,29 +48,42 @@ rf2p fp2 sp2 1e12 noisy=0
 rf2n fn2 sn2 1e12 noisy=0
 rg2p sp2 vcmis 1e12 noisy=0
 rg2n sn2 vcmis 1e12 noisy=0
-bfx2 fx2 0 v = v(xd2.vgf) + 0.5*(v(op2)+v(on2)) - v(vcm2)
+bfx2 fx2 0 v = v(ib1) + 0.5*(v(op2)+v(on2)) - v(vcm2)
 rfx2 fx2 xd2.cmfb 10meg noisy=0
-.nodeset v(op2)=0.9 v(on2)=0.9 v(sp2)=0.6 v(sn2)=0.6 v(ip2)=0.6 v(in2)=0.6 v(xd2.x1)=0.44 v(xd2.x2)=0.44 v(xd2.c)=0.44
-.nodeset v(xd2.cmfb)=1.0 v(xd2.c1)=0.15 v(xd2.c2)=0.15 v(xd2.vn4)=0.59 v(xd2.ns)=1.15 v(xd2.fd)=0.6
-.nodeset v(xd2.vgf)=1.0 v(xd2.vbn)=0.45 v(xd2.c1r)=0.13
+* ---- divider copy, for the check of res_xhigh_po in .noise ----
+vrp vrp_s 0 {vrefp} ac 0
+rrp vrp_s vrefp 1k
+vrn vrn_s 0 {vrefn}
+rrn vrn_s vrefn 1k
+xref vrefp vrefn tcm tcmi tvtp tvtn 0 refdiv
+.nodeset v(op2)=0.9 v(on2)=0.9 v(sp2)=0.6 v(sn2)=0.6 v(ip2)=0.6 v(in2)=0.6
+.nodeset v(xd2.x1)=0.45 v(xd2.x2)=0.45 v(xd2.c)=0.45 v(xd2.c1)=0.15 v(xd2.c2)=0.15
 .control
+alter @ibias[dc] = 100n
 op
 let ocm = 0.5*(v(op2)+v(on2))
-echo op: outcm $&ocm
+let xcm = 0.5*(v(xd2.x1)+v(xd2.x2))
+echo op: outcm $&ocm x $&xcm vtp $&v(tvtp) vtn $&v(tvtn)
+let opok = (ocm gt 0.85) and (ocm lt 0.95) and (xcm gt 0.25) and (xcm lt 0.7)
 noise v(op2,on2) vnin dec 20 0.5 500 1
 setplot noise2
-* contributions (V rms each): the input pair, the loads and the pull-ups must all make noise
+* contributions (V rms each): the input pair, the loads, the gain devices and the pull-ups must make noise
 let n_m1 = inoise_total.m.xd2.xm1.msky130_fd_pr__pfet_01v8_lvt
 let n_m4 = inoise_total.m.xd2.xm4_1.msky130_fd_pr__nfet_01v8
 let n_m5 = inoise_total.m.xd2.xm5_1.msky130_fd_pr__nfet_01v8_lvt
 let n_m6 = inoise_total.m.xd2.xm6.msky130_fd_pr__pfet_01v8
 echo contrib: m1 $&n_m1 m4_unit $&n_m4 m5_unit $&n_m5 m6 $&n_m6
 let ota = inoise_total*1e6
-let ok = (n_m1 gt 1e-7) and (n_m4 gt 1e-8) and (n_m5 gt 1e-8) and (n_m6 gt 1e-8) and (ota gt 1) and (ota lt 1000)
-if ok
-  echo ota_uvrms = $&ota
+let ok = op1.opok and (n_m1 gt 1e-7) and (n_m4 gt 1e-8) and (n_m5 gt 1e-8) and (n_m6 gt 1e-8) and (ota gt 1) and (ota lt 1000)
+* the divider: output noise of vtp - vtn, 0.5 Hz to 500 Hz (the input source is only the analysis' reference)
+noise v(tvtp,tvtn) vrp dec 20 0.5 500 1
+setplot noise4
+let tap = onoise_total*1e6
+if noise2.ok
+  echo ota_uvrms = $&noise2.ota
+  echo tap_sim_uvrms = $&tap
 else
-  echo noise check failed: a contribution is silent or the total is not finite
+  echo noise check failed: operating point off, a contribution is silent or the total is not finite
 end
 .endc
 .end

@@ -132,6 +132,7 @@ let gfb2 = @m.xh2.xd.xmfb.msky130_fd_pr__nfet_01v8[gm]
 let g61 = @m.xh1.xd.xm6.msky130_fd_pr__pfet_01v8[gm] + @m.xh1.xd.xm6b.msky130_fd_pr__pfet_01v8[gm]
 let g62 = @m.xh2.xd.xm6.msky130_fd_pr__pfet_01v8[gm] + @m.xh2.xd.xm6b.msky130_fd_pr__pfet_01v8[gm]
 echo op: outcm $&ocm1 $&ocm2 x $&xcm2 c $&v(xh2.xd.c) vbn $&v(xh2.xd.vbn) cmfb $&v(xh2.xd.cmfb) vbp $&v(xh2.ib1) vgf $&v(xh2.xd.vgf) fd $&v(xh2.xd.fd) c1 $&v(xh2.xd.c1) vn4 $&v(xh2.xd.vn4) ns $&v(xh2.xd.ns) ibias $&v(xh2.ibias)
+echo op: id MF $&@m.xh2.xd.xmf.msky130_fd_pr__nfet_01v8[id] MFB $&@m.xh2.xd.xmfb.msky130_fd_pr__nfet_01v8[id] M5 $&@m.xh2.xd.xm5_1.msky130_fd_pr__nfet_01v8_lvt[id] M6 $&@m.xh2.xd.xm6.msky130_fd_pr__pfet_01v8[id]
 let opok = (ocm1 gt 0.85) and (ocm1 lt 0.95) and (ocm2 gt 0.85) and (ocm2 lt 0.95) and (xcm1 gt 0.25) and (xcm1 lt 0.7) and (xcm2 gt 0.25) and (xcm2 lt 0.7)
 * run 1: differential series voltage injection at the OTA inputs
 alter @vip1[acmag] = 1

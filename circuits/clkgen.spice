@@ -13,15 +13,19 @@
 * Delay elements (clkgen_dly): a node precharged high, discharged by one long
 * nfet with full gate drive, an nfet-gate timing capacitor and a detector with
 * positive feedback (sharp output edge, short crowbar). The slow edges are all
-* nfet discharges: the nfet's current moves 1.8x from ss_cold to ff_hot at
-* L = 20 um, the hvt pfet's 3.2x. The timing capacitor is an nfet gate (in
-* inversion over the swing), so Cox cancels between current and capacitor and
-* the MIM cap's +-11 % corner (high at ss, low at ff) does not widen the spread.
-* Measured gap: 54 ns (ff_hot) to 83 ns (ss_cold), 96 ns at ss 70 C.
-* Devices: nfet_01v8 and pfet_01v8_hvt only. Measured leakage (char bench):
-* nfet L=0.15 2 pA/um tt, 25 pA/um ff_hot; pfet_hvt L=0.15 3 pA/um tt, 28 pA/um
-* ff_hot; i.e. junction-level, so logic uses short channels (less switched gate
-* charge than L = 1.5 um) and only the timing devices are long.
+* nfet discharges: a long nfet's current spreads less over the corners than an
+* hvt pfet's. The timing capacitor is an nfet gate (in inversion over the
+* swing), so Cox cancels between current and capacitor and the MIM cap's
+* corner (high at ss, low at ff) does not widen the spread.
+* benches/clkgen_tb.sp (schematic, with the gates each phase really drives in sc1, sc2, ota1 and ota2):
+* non-overlap 59.6 ns at tt, 81.3 ns at ss_cold, 52.7 ns at ff_hot (row: 50 to 100 ns); bottom-plate
+* delay (ph fall to phd fall) 10.0 / 14.1 / 8.1 ns; vddd current with those loads 0.37 / 0.32 / 0.45 uA,
+* 0.23 / 0.20 / 0.31 uA of it the generator's own, most of that the four timing capacitors and long
+* timing gates (C V f of about 0.6 pF). The bottom-plate delay needs only to be clearly positive: it was
+* 27 ns (twice the timing charge of today's 10 ns), and the drivers were sized for 150/250 fF loads that
+* the phases do not have (design review L-10; doc/design-notes.md).
+* Devices: nfet_01v8 and pfet_01v8_hvt only; logic uses short channels (less switched gate charge than
+* long ones) and only the timing devices are long.
 
 * ---------------------------------------------------------------------------
 * inverter, small (internal logic): n 0.42/0.15, p hvt 0.84/0.15
@@ -30,24 +34,19 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XMP y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
-* inverter, medium (drives one delay element's long gate, ~60 fF):
-* p hvt 1.5 um so the slow-element input rises in ~2 ns at ss_cold
+* inverter, medium (drives one delay element's long gate):
+* p hvt 1.5 um so the slow element's input edge stays short at ss_cold
 .subckt clkgen_invm a y vddd vss
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends
 
-* output driver for 150 fF (ph1, ph1b, ph2, ph2b): p hvt 1.2 um gives ~72 uA/um
-* x 1.2 at ss_cold, 150 fF x 1.3 V / ~60 uA = ~3.5 ns 10-90 %; n half of it
+* output driver for the phases: each drives 50 to 90 fF (its switch and gate inputs in sc1, sc2, ota1
+* and ota2 plus wiring, counted in benches/clkgen_tb.sp); n 0.42, p hvt 0.84: a few ns edges at ss_cold,
+* and no more gate charge than needed in the stages before it
 .subckt clkgen_drv1 a y vddd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMP y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-.ends
-
-* output driver for 250 fF (ph1d, ph1db, ph2d, ph2db): p hvt 2 um, n 1 um
-.subckt clkgen_drv2 a y vddd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 * 2-input NOR; series hvt pfets 1.5 um so the rising edge into the long gate
@@ -69,13 +68,13 @@ XMPB y b m vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 .ends
 
 * Delay element: out rises td after in rises; out falls a few ns after in falls.
-* ls: length of the timing nfet (W 0.42 um, gate at full drive: Id ~ 135 uA/sq
-* x W/L at tt); wc x lc: nfet gate used as timing capacitor (8.3 fF/um2).
+* ls: length of the timing nfet (W 0.42 um, gate at full drive); wc x lc: nfet
+* gate used as timing capacitor. The delays are set by clkgen_tb's figures.
 .subckt clkgen_dly in out vddd vss ls=20 wc=3 lc=3
-* precharge of x while in is low: p hvt 0.42 um, ~100 fF in ~3 ns at ss_cold;
-* no faster, so a delayed phase rises clearly after its own phase
+* precharge of x while in is low: minimum p hvt, no faster, so a delayed phase
+* rises after its own phase (clkgen_tb: phd_rise_lag_ns >= 0 at every corner)
 XMPR x in vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* timing current sink: long nfet, full gate drive (corner spread of Id ~1.5x),
+* timing current sink: long nfet, full gate drive (least corner spread),
 * drawn as two series halves: the kit's model gives no operating point for a
 * single L = 20 um nfet at ss, 0 C with Vds = 0 (checked: L <= 16 um converges)
 XMT1 x in mt vss sky130_fd_pr__nfet_01v8 w=0.42 l={ls/2} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -84,7 +83,7 @@ XMT2 mt in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ls/2} ad=0.1218 as=0.1218 p
 XMC vss x vss vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
 * detector: strong nfet, weak long hvt pfet (limits the crowbar current while
 * x ramps through the detector's input range). A trip point pinned to Vtn by a
-* weak pull-up was tried and widened the corner spread (notes.md).
+* weak pull-up was tried and widened the corner spread (doc/design-notes.md).
 XMDN out x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDP out x vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * positive feedback: once out starts to rise, pull x to ground (snap edge);
@@ -108,11 +107,11 @@ XI1N g1 n1 vddd vss clkgen_invm
 XI1P n1 p1 vddd vss clkgen_inv
 XDR1 n1 ph1 vddd vss clkgen_drv1
 XDR1B p1 ph1b vddd vss clkgen_drv1
-* ph1d falls one short delay after ph1 (bottom plate), rises after ph1 rises
-XD1D n1 h1 vddd vss clkgen_dly ls=13 wc=2.85 lc=2.85
+* ph1d falls one short delay (about 10 ns at tt) after ph1 (bottom plate), rises after ph1 rises
+XD1D n1 h1 vddd vss clkgen_dly ls=8 wc=2 lc=2
 XI1H h1 hb1 vddd vss clkgen_inv
-XDR1D h1 ph1d vddd vss clkgen_drv2
-XDR1DB hb1 ph1db vddd vss clkgen_drv2
+XDR1D h1 ph1d vddd vss clkgen_drv1
+XDR1DB hb1 ph1db vddd vss clkgen_drv1
 
 * phase 2: starts when clk is low and ph1d is low
 XNOR2 ck ph1d a2 vddd vss clkgen_nor2
@@ -121,10 +120,10 @@ XI2N g2 n2 vddd vss clkgen_invm
 XI2P n2 p2 vddd vss clkgen_inv
 XDR2 n2 ph2 vddd vss clkgen_drv1
 XDR2B p2 ph2b vddd vss clkgen_drv1
-XD2D n2 h2 vddd vss clkgen_dly ls=13 wc=2.85 lc=2.85
+XD2D n2 h2 vddd vss clkgen_dly ls=8 wc=2 lc=2
 XI2H h2 hb2 vddd vss clkgen_inv
-XDR2D h2 ph2d vddd vss clkgen_drv2
-XDR2DB hb2 ph2db vddd vss clkgen_drv2
+XDR2D h2 ph2d vddd vss clkgen_drv1
+XDR2DB hb2 ph2db vddd vss clkgen_drv1
 
 * comparator clock: high from the end of ph2d until ph2 starts again
 XNORC ph2 ph2d pcb vddd vss clkgen_nor2l

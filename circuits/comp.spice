@@ -1,23 +1,33 @@
-* comp: dynamic regenerative comparator (StrongARM type) and NAND SR latch.
+* comp: dynamic regenerative comparator (StrongARM type) and NOR SR latch.
 * lagoon_dsm, SKY130 (sky130A), supply vddd. Follows the structure of the
 * reference design's section 3.2 (precharged while the clock is low, regenerates
 * when it rises, SR latch holds the decision); sizes are this kit's.
 *
 * phc low: op, on and the input-pair drains precharged to vddd, tail off, no
-* static path (leakage only: nfet_01v8 ~2 pA/um and pfet_01v8_hvt ~3 pA/um at
-* tt). phc high: the input pair discharges its drains, the cross-coupled pair
+* static path (leakage only). phc high: the input pair discharges its drains, the cross-coupled pair
 * regenerates; on falls when V(inp) > V(inn). After regeneration one side of
 * each inverter is off, so the comparator draws no current while phc stays high.
 * The latch is set when on falls (dp = 1) and reset when op falls (dn = 1), and
 * holds while both are high (precharge). dp = 1 when V(inp) > V(inn).
 * Inputs 0.4..1.4 V a side (OTA2 outputs around 0.9 V).
+*
+* benches/comp_tb.sp (schematic, fired by clkgen's phc as in the top bench, at the top bench's .tran 20n
+* with reltol 1e-4 and the step guard of benches/comp_guard.inc): +-1 mV and +-1 V decided right at tt,
+* ss_cold and ff_hot (errors = 0); decide time 3.5 ns at tt, 5.0 ns at ss_cold, 3.0 ns at ff_hot; vddd
+* 18.0 / 17.2 / 19.9 nA with a decision that flips every cycle. benches/comp_fine_tb.sp (20 ps maximum step
+* everywhere) gives the same decisions and decide times. Without the guard the same deck inverts +-1 mV
+* decisions (design review L-9: the solver's error on da/db while both fall is as large as the imbalance
+* that 1 mV makes); with the guard but ngspice's default reltol 1e-3, the latch at ff_hot jumped to its
+* metastable point and flipped while phc was low and both of its inputs were inactive (a numerical fault:
+* dp and dn passed above the rail): benches that hold the comparator set reltol = 1e-4.
 
 .subckt comp inp inn phc dp dn vddd vss
-* tail: nfet 0.42/2 (~25 uA at tt): a slower common-mode discharge gives the
+* tail: nfet 0.42/2, a weak tail: a slower common-mode discharge gives the
 * input pair more time to integrate the input before regeneration (less offset
 * and noise, less kickback) and still decides in a few ns at ss_cold
 XMT tail phc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* input pair: 2/0.5 (1 um2 each, Vt mismatch ~5 mV sigma); L = 0.5 for offset,
+* input pair: 2/0.5 (1 um2 each); L = 0.5 for offset (a loop of this order shapes it away;
+* it must only stay small against x2's swing),
 * W no larger, so the gate-drain charge kicked back into OTA2 stays small
 XM1A da inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1B db inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,10 +45,13 @@ XM6A da phc vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1
 XM6B db phc vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * equal, state-independent loads on op and on: each drives one low-threshold
-* inverter (n 0.84/0.15, p hvt 0.42/0.3; trips near 0.5 V, below the common-mode
-* dip of op/on before they split, so the latch never sees both set and reset).
+* inverter (n 0.84/0.15, p hvt 0.42/0.3; it trips low, below the common-mode
+* dip of op/on before they split, so the latch never sees both set and reset:
+* comp_tb and comp_fine_tb print latch_both_high_v, the highest min(opb, onb)
+* after the first decision: 0.004 V at every corner, i.e. the latch's set and
+* reset inputs are never high together, at the fine step as at the guarded one).
 * Loading op/on straight with the latch's NAND gates made their capacitance
-* depend on the stored state: a memory offset of several mV (notes.md).
+* depend on the stored state: a memory offset (doc/design-notes.md).
 XIAN opb op vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIAP opb op vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIBN onb on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -59,7 +72,7 @@ XL4P qb q l2 vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * When the latch flips, the output going low moves first (its latch node is the
 * first to change), so dp and dn are never both high (a DAC never joins VREFP and
 * VREFN); they are both low for about one gate delay at a flip only.
-* first stage minimum; output stage n 0.42, p hvt 0.84 (a few ns into ~10 fF)
+* first stage minimum; output stage n 0.42, p hvt 0.84 (into about 10 fF: DAC gating and sequencer input)
 XQIN qi q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQIP qi q vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XQBIN qbi qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -4,26 +4,31 @@
 * section 3.1, Fig. 5. The integrator load sets the dominant pole; node x (first-stage output) is the
 * only other pole, kept above 3x the loop crossover on both phase networks.
 *  - first stage: low-Vt pmos pair, long nmos current-source loads; triode devices M2/M2b from each x to
-*    node c set the low differential gain (A1 = gm1*R2 ~ 0.8) and tie the common mode of x to c: the
-*    continuous-time CMFB of the first stage. c is held at vbn, the gate voltage of a replica of the
-*    gain devices at one unit, by a flipped voltage follower (low impedance, sinks any load mismatch).
-*  - second stage: class A, cascoded low-Vt nmos gain devices (28 copies of the replica a side, so x at
-*    vbn asks 28 units), pmos pull-ups (29 units at vbp) whose gates are the SC-CMFB node cmfb.
-*  - SC CMFB on the second stage: Cc 0.1 pF from each output to cmfb; Cs 0.2 pF across vcm..vbp in ph2
+*    node c set the low differential gain (A1 = gm1*R2, 0.68 to 0.74 over tt, ss_cold, ff_hot in
+*    benches/ota1_ac.sp, schematic) and tie the common mode of x to c: the continuous-time CMFB of the first
+*    stage. c is held at vbn, the gate voltage of a replica of the gain devices at one unit, by a flipped
+*    voltage follower (low impedance, sinks any load mismatch).
+*  - second stage: class A, cascoded low-Vt nmos gain devices (25 copies of the replica a side, so x at
+*    vbn asks 25 units), pmos pull-ups (26 units at vbp) whose gates are the SC-CMFB node cmfb.
+*  - SC CMFB on the second stage: Cc 0.1 pF from each output to cmfb; Cs 0.6 pF across vcm..vbp in ph2
 *    and out..cmfb in ph1. Steady state: cmfb - outcm = vbp - vcm, so the pull-ups carry what the gain
-*    devices ask with the outputs at vcm (a few mV of cmfb above vbp for the 28/29 ratio). The loop is
+*    devices ask with the outputs at vcm (a few mV of cmfb above vbp for the 25/26 ratio). The loop is
 *    one gain stage (pull-ups into the output node), with no slow internal node.
+*  - stability (DR-4, L-5), benches/ota1_ac.sp, schematic, tt / ss_cold / ff_hot: differential margin
+*    84 / 84 / 80 deg, common-mode loops at least 69 deg, node-x pole 6.7 / 6.3 / 5.6 times the loop
+*    crossover (phase-1 network, the lighter one), unity gain on the phase-2 load 1.97 / 1.74 / 2.21 MHz.
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode (vcmi) 0.6 V; output common mode = vcm (0.9 V).
-* ib: the bias block sinks one unit (about 47 nA) out of this pin; MB (diode) makes vbp on the ib net.
-* vdda current at tt: 1 (ref) + 5 (tail) + 1 (replica stack) + 0.4 (load bias) + 0.4 (follower) + 2 x 28
-*                     = 63.8 units, about 3.2 uA (unit ~ 50 nA from the bias block).
+* ib: the bias block sinks one unit out of this pin (about 59 nA with benches/bias_fixture.inc's 113 nA;
+*     50 nA at the architecture's 100 nA); MB (diode) makes vbp on the ib net.
+* vdda current: 1 (ref) + 5 (tail) + 1 (replica stack) + 1 (load bias) + 2 (follower) + 2 x 25 = 60 units:
+*     3.54 / 3.40 / 3.72 uA at tt / ss_cold / ff_hot (benches/ota1_ac.sp, schematic; 3.0 uA at 50 nA units).
 .subckt ota1 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vbp decoupling (bottom plate on vdda): 1 pF takes the SC CMFB's Cs refresh charge and the tail's kicks
 XCB ib vdda sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ---------- first stage ----------
-* tail: 5 units (~235 nA)
+* tail: 5 units (~0.3 uA)
 XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
 * input pair: low-Vt pmos (headroom at 1.62 V with vcmi 0.6 V; low flicker), 20 um2 a side; W/L 12.8
 * keeps it in weak inversion, so gm1 ~ I1/(n Vt) follows temperature as R2 does (A1 steady over corners)
@@ -45,9 +50,11 @@ XM4B_2 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_5 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(0.8*unit) tracks gm1
-XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(2 units) tracks gm1.
+* W = 5 um (L-5): A1 ~ 0.7 gives 1.74 MHz of unity gain at ss_cold while node x's pole stays 5.6x the
+* phase-1 crossover at ff_hot (W = 4 um: A1 0.95 at ff_hot, 2.7x, too close). Their channel is part of x.
+XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
 * gain devices, so x's common mode lands on vbn), MFR on top gives vgf = vbn + Vgs: the triode devices
 * see the Vgs of a weakly inverted device carrying one unit, so R2 ~ Vt/(2 units) tracks gm1 ~ I1/(n Vt)
@@ -55,17 +62,30 @@ XMBR vgf ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XMFR vgf vgf vbn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XM5CR vbn vn4 c1r vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* flipped voltage follower, ~0.4 unit (pmos L=2): c = vgf - Vgs(MF) = vbn, since MF runs at MFR's current
-* density (0.4 unit on 1 um, 1 unit on 2.5 um). Low output resistance (MFB closes a local loop), so the
-* common-mode pole of x stays near the differential one; MFB long so that MF keeps ~0.2 V of drain headroom
-XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* flipped voltage follower: MBF gives 2 units; c = vgf - Vgs(MF) = vbn, since MF runs at MFR's current
+* density (2 units on 5 um, 1 unit on 2.5 um). Low output resistance (MFB closes a local loop), so the
+* common-mode pole of x stays near the differential one; MFB long so that MF keeps ~0.2 V of drain headroom.
+* Its loop: MF (common gate, c -> fd) then MFB (fd -> c). Node c carries x's common-mode capacitance through
+* M2/M2b, so its pole gm(MF)/C(c) is low; with MF and MFB at equal current (the first cut: 0.4 unit) the
+* crossover gm(MFB)/C(fd) sat above it and the margin was 6 deg (tt) and 3 deg (ss_cold) in
+* benches/ota1_ac.sp. A large capacitor on fd (0.5 pF) gave 90 deg but a 170 kHz loop that slews at
+* 40 mV/us; benches/int1_cm.sp then lost the output common mode (640 mV). Here MS (3 load units, 1.5
+* units) sinks most of MF's current from c, so MFB runs at 0.5 unit: gm(MF)/gm(MFB) ~ 4 puts node c's pole
+* well above the crossover, and CF (50 fF, MIM) sets that crossover near 1.5 MHz: 69 deg at every corner.
+* MFB still sinks the pair/load mismatch in either direction up to its 0.5 unit (28 nA at tt).
+XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* MS: c's sink, load units (W=1 L=20 at vn4, half a unit each) beside the loads, at x's drain voltage
+XMS_1 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS_2 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS_3 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------- second stage (class A) ----------
-* gain devices: low-Vt nmos, 28 copies of M5R a side (weak inversion, gm ~ 34 uS at 1.41 uA); short L keeps
-* x light (the cascode supplies the output resistance). Separate instances: a multi-finger device does not
-* keep its ratio to a one-finger replica over the kit's corners
+* gain devices: low-Vt nmos, 25 copies of M5R a side (weak inversion, 1.48 uA a side at tt, 1.42 at
+* ss_cold: the pull-up current DR-3 asks); short L keeps x light (the cascode supplies the output
+* resistance). Separate instances: a multi-finger device does not keep its ratio to a one-finger replica
+* over the kit's corners
 XM5_1 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_2 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_3 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -91,9 +111,6 @@ XM5_22 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 XM5_23 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_24 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_25 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_26 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_27 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_28 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_1 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_2 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_3 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -119,23 +136,22 @@ XM5B_22 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145
 XM5B_23 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_24 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_25 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_26 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_27 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_28 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
-XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* pull-ups: 29 units a side at vbp (1.44 uA >= 1.4 uA, DR-3); L=1 for ro at 0.2 V headroom. Gates on the
-* SC-CMFB node: they carry exactly what the gain devices ask, whatever the ratio error of x's common mode
-XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=58 l=1 nf=29 ad=16.8 as=16.8 pd=116.6 ps=116.6
-XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=58 l=1 nf=29 ad=16.8 as=16.8 pd=116.6 ps=116.6
+XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
+XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
+* pull-ups: 26 units a side at vbp (one more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates
+* on the SC-CMFB node: they carry exactly what the gain devices ask (1.48 uA a side at tt, DR-3)
+XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5
+XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5
 * ---------- switched-capacitor CMFB on the second stage (MIM top plate first) ----------
 * Cc 0.1 pF (6.92 um square) beside the pull-ups' gates (~0.2 pF both sides): about half of an output
-* common-mode step reaches cmfb at once; Cs 0.2 pF moves cmfb towards its steady state by a third a cycle
+* common-mode step reaches cmfb at once. Cs 0.6 pF (17.2 um square): sits across the outputs (through the
+* common-mode node cmfb) in phase 1 only, so it is a phase-1-only differential load that lowers the phase-1
+* crossover (L-5: 0.2 pF gave a node-x pole only 3.7x that crossover at ff_hot) without slowing phase 2
 XCC1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCC2 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCS1 sb1 sa1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCS2 sb2 sa2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCS1 sb1 sa1 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+XCS2 sb2 sa2 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 * low-Vt transmission gates (mid-rail at ss, 1.62 V, 0 C), minimum size
 XS1N outp ph1 sa1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1P outp ph1b sa1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -2,23 +2,29 @@
 * unit devices, see circuits/ota1.spice for the reasons of the topology), after "A 2.1 uW 80 dB SNR DT
 * delta-sigma modulator for medical implant devices in 65 nm CMOS" (Fazli Yeknami and Alvandpour, 2013),
 * section 3.1 ("the second integrator uses a scaled version").
-* Scaling: the bias block gives OTA2 a unit of 25 nA (half of OTA1's). The first stage keeps OTA1's
-* device counts at half the current: the pair at half the width (same density, same gm1/I), the triode
-* devices as OTA1's, whose conductance follows the unit (R2 ~ Vt/(1 unit)), so A1 stays ~ 0.8 and node x
-* is about half as heavy. The second stage has 11 copies of the replica a side (about 0.27 uA; integrator
-* 2's 0.3 pF steps need no more slew) against 12 pull-up units.
-* Load: integrator 2 is light (CS2 0.3 pF in series with CI2 1 pF, about 0.25 pF), so the crossover of
-* the phase-1 network (beta ~ 1) would come near node x's pole; CL 0.2 pF a side (MIM to vss) sets the
-* dominant pole instead, so that the node-x pole stays at least 3x above the crossover on both networks.
+* Scaling: the bias block gives OTA2 a unit of 25 nA (half of OTA1's; about 30 nA with
+* benches/bias_fixture.inc's 113 nA). The first stage keeps OTA1's device counts at half the current: the
+* pair at half the width (same density, same gm1/I), the triode devices at 4.5 um, whose conductance
+* follows the unit (R2 ~ Vt/(2 units)), so A1 is about 0.8 (benches/ota2_ac.sp, schematic) and node x is
+* lighter than OTA1's. The follower is OTA1's (MBF 2 units, MS sinking 1.5, MFB at 0.5 unit, CF 50 fF).
+* The second stage has 8 copies of the replica a side (0.24 uA a side at tt: integrator 2's steps, 0.3 pF
+* x at most 0.9 V a side, slew in about 1.1 us of the 1.9 us phase) against 9 pull-up units.
+* Load: integrator 2 alone (CS2 0.3 pF in series with CI2 1 pF, about 0.25 pF, comparator and wiring). The
+* first cut added CL 0.2 pF a side to keep node x's pole 3x above the phase-1 crossover; benches/ota2_ac.sp
+* showed 17x with it and a unity gain of 1.06 MHz (architecture: 1.5 MHz), so CL is gone: node-x pole
+* 8.2 / 7.5 / 7.1 times the phase-1 crossover, unity gain 1.83 / 1.67 / 1.97 MHz on the phase-2 load,
+* differential margin 83 / 83 / 81 deg, common-mode loops at least 71 deg, DC gain >= 51.8 dB at
+* tt / ss_cold / ff_hot (benches/ota2_ac.sp, schematic).
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode vcmi 0.6 V; output common mode vcm 0.9 V.
-* vdda current at tt: 1 + 5 + 1 + 0.4 + 0.4 + 2 x 11 = 29.8 units of 25 nA, about 0.75 uA (budget 0.8 uA).
+* vdda current: 1 + 5 + 1 + 1 + 2 + 2 x 8 = 26 units: 0.77 / 0.74 / 0.81 uA at tt / ss_cold / ff_hot
+* (benches/ota2_ac.sp, schematic; budget 0.8 uA at tt).
 .subckt ota2 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vbp decoupling (bottom plate on vdda): 1 pF takes the SC CMFB's Cs refresh charge and the tail's kicks
 XCB ib vdda sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ---------- first stage ----------
-* tail: 5 units (~125 nA)
+* tail: 5 units (~0.15 uA)
 XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
 * input pair: low-Vt pmos, half of OTA1's width at half its current (same density, weak inversion);
 * OTA2's noise is shaped by integrator 1's gain, so its area can be small
@@ -40,9 +46,10 @@ XM4B_2 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_5 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(0.8*unit) tracks gm1
-XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(2 units) tracks gm1;
+* 4.5 um (A1 ~ 0.8) for the unity gain, with node x far enough above the crossover (see the header)
+XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.3 as=1.3 pd=9.58 ps=9.58
 * replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
 * gain devices, so x's common mode lands on vbn), MFR on top gives vgf = vbn + Vgs: the triode devices
 * see the Vgs of a weakly inverted device carrying one unit, so R2 ~ Vt/(2 units) tracks gm1 ~ I1/(n Vt)
@@ -50,14 +57,20 @@ XMBR vgf ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XMFR vgf vgf vbn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XM5CR vbn vn4 c1r vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* flipped voltage follower, ~0.4 unit (pmos L=2): c = vgf - Vgs(MF) = vbn, since MF runs at MFR's current
-* density (0.4 unit on 1 um, 1 unit on 2.5 um). Low output resistance (MFB closes a local loop), so the
-* common-mode pole of x stays near the differential one; MFB long so that MF keeps ~0.2 V of drain headroom
-XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* flipped voltage follower as OTA1's (see circuits/ota1.spice for its loop): MBF 2 units, MF at MFR's density
+* (2 units on 5 um), so c = vbn; MS (3 load units, 1.5 units) sinks most of MF's current from c, so MFB runs
+* at 0.5 unit and node c's pole stays well above the loop's crossover, which CF (50 fF) sets: the first cut
+* (0.4 unit, no MS, no CF) had 11 deg of margin in benches/ota2_ac.sp at tt
+XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* MS: c's sink, load units (W=1 L=20 at vn4, half a unit each) beside the loads, at x's drain voltage
+XMS_1 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS_2 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS_3 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------- second stage (class A) ----------
-* gain devices: low-Vt nmos, 11 copies of M5R a side (weak inversion, at 11 units of 25 nA); short L keeps
+* gain devices: low-Vt nmos, 8 copies of M5R a side (weak inversion, 8 units); short L keeps
 * x light (the cascode supplies the output resistance). Separate instances: a multi-finger device does not
 * keep its ratio to a one-finger replica over the kit's corners
 XM5_1 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -68,9 +81,6 @@ XM5_5 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 p
 XM5_6 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_7 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_8 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_9 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_10 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_11 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_1 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_2 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_3 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -79,16 +89,13 @@ XM5B_5 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 XM5B_6 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_7 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_8 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_9 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_10 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_11 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
-XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 ad=1.6 as=1.6 pd=12.6 ps=12.6
-XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.5 ad=1.6 as=1.6 pd=12.6 ps=12.6
-* pull-ups: 12 units a side at vbp; L=1 for ro at 0.2 V headroom. Gates on the
+XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pull-ups: 9 units a side at vbp (one more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates on the
 * SC-CMFB node: they carry exactly what the gain devices ask, whatever the ratio error of x's common mode
-XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=7.0 as=7.0 pd=50 ps=50
-XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12 ad=7.0 as=7.0 pd=50 ps=50
+XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=5.22 as=5.22 pd=36.2 ps=36.2
+XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=5.22 as=5.22 pd=36.2 ps=36.2
 * ---------- switched-capacitor CMFB on the second stage (MIM top plate first) ----------
 * Cc 0.1 pF (6.92 um square) beside the pull-ups' gates (~0.2 pF both sides): about half of an output
 * common-mode step reaches cmfb at once; Cs 0.2 pF moves cmfb towards its steady state by a third a cycle
@@ -113,7 +120,5 @@ XS7N vcm ph2 sa2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 p
 XS7P vcm ph2b sa2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS8N ib ph2 sb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS8P ib ph2b sb2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ---------- load: sets the dominant pole below node x's (see the header) ----------
-XCL1 outp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCL2 outn vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* (no load capacitor of its own: integrator 2's network sets the dominant pole, see the header)
 .ends ota2

@@ -3,7 +3,9 @@
 * 0.45..1.35 V range of the sampled inputs and references. Minimum sizes: every gate here is a load on a
 * clock phase or on a local gate of sc1/sc2 (vddd budget, design review L-10), and the settling needs only
 * 8 time constants of a 1 pF half of CS1 in a 1.9 us phase (R <= 240 kOhm); benches/sw_tb.sp prints the
-* worst on-resistance over 0.45..1.35 V and the time-constant count at each corner.
+* worst on-resistance over 0.45..1.35 V and the time-constant count at each corner (schematic): 58.8 kOhm,
+* 32 time constants at ss_cold; 20.1 kOhm at tt; 11.9 kOhm at ff_hot. The first cut (0.84 um devices) had
+* 24.6 kOhm at ss_cold, twice the gate charge for 77 time constants that nothing needs.
 * c: nfet gate (on high), cb: pfet gate (on low). Bodies: nfet to vss, pfet to vdd (the drivers' supply).
 .subckt tgl a b c cb vdd vss
 * nfet_01v8_lvt has no model under W = 0.42 um: 0.42/0.15 is its least size

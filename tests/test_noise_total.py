@@ -31,6 +31,19 @@ def test_total_known_answer():
     assert noise_total.total_uvrms(30.0, ktc, 10.0) < 35.0
 
 
+def test_tap_known_answer_300k():
+    # full trim code 187.5 fF over CS1 2 pF = 0.09375, times sqrt(4kT/(2 pF * 250)) = 5.7565 uV -> 0.53967 uV
+    assert noise_total.tap_uvrms(26.85) == pytest.approx(0.53967, rel=1e-4)
+
+
+def test_tap_scales_with_trim_and_decoupling():
+    # twice the trim capacitance doubles it; a quarter of the decoupling doubles it (kT/C, not kT/C^2)
+    assert noise_total.tap_uvrms(26.85, c_trim=375e-15) == pytest.approx(2 * 0.53967, rel=1e-4)
+    assert noise_total.tap_uvrms(26.85, c_dec=0.5e-12) == pytest.approx(2 * 0.53967, rel=1e-4)
+    with pytest.raises(ValueError):
+        noise_total.tap_uvrms(-300.0)
+
+
 def test_total_order_does_not_matter():
     assert noise_total.total_uvrms(10.0, 30.0, 5.0) == pytest.approx(noise_total.total_uvrms(30.0, 10.0, 5.0))
 
@@ -61,9 +74,11 @@ def run_script(tmp_path, log_text, temp="27"):
 
 
 def test_script_prints_total(tmp_path):
+    # OTA 30 uV, kT/C 5.7565 uV, taps 0.53967 uV at 300 K: sqrt(900 + 33.137 + 0.29124) = 30.5520 uV
     res = run_script(tmp_path, "ota_uvrms = 30\n", temp="26.85")
     assert res.returncode == 0
-    assert "in_uvrms = 32.142" in res.stdout
+    assert "noise_tap_uvrms = 0.5397" in res.stdout
+    assert "in_uvrms = 30.552" in res.stdout
 
 
 def test_script_fails_on_missing_log(tmp_path):

@@ -36,3 +36,18 @@ Cause: a switch from an active output to a high-impedance tap.
 Fix (circuits/sc1.spice, circuits/sc2.spice): irst shorts each integrator's two outputs to each other and
 its summing nodes to vcmi; CI keeps no differential charge and the OTA's own CMFB keeps the common mode.
 No switch ties an OTA output to a tap.
+
+## Trim steps scattered by the bench, not the DAC
+
+Seen: the first trim sweep (benches/trim.sp at tt) gave steps of 0.5 and 2.0 mV in turn, then, with
+4-cycle segments, 1.1 to 2.9 mV with one code going backwards.
+
+Cause, twice in the bench: (1) segments of 3 cycles against a decision of period 2 cycles flipped the order
+of the two integrations (up then down, or down then up) from one segment to the next, and the OTA's gain
+differs between an up and a down step of 0.2 V, which put a false 0.75 mV into every other code; (2) the
+solver's default reltol of 1e-3 leaves a charge error of a few tenths of a mV on x1's 0.2 V steps, against
+0.57 mV of x1 per trim step.
+
+Fix: segments of 4 cycles (2 reset cycles, then always up then down) in the trim, input and offset
+benches, and reltol 1e-4 in those decks. The trim bench at tt then gives steps of 1.242 to 1.256 mV and a
+span of 18.7 mV.
