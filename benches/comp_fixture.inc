@@ -11,7 +11,7 @@
 * decision: the sign alternates from k = 1 (dp and dn toggle every cycle, so each decide time is measured),
 * and 1 mV follows 1 V of the other sign (memory and hysteresis).
 * Loads dp, dn: 10 fF each (kit MIM; DAC gating in sc1 and sc2 and the sequencer's input).
-* Step control: benches/comp_guard.inc (a forced time point every 50 ps for 8 ns after each phc rise).
+* Step control: benches/comp_guard.inc (a forced time point every 100 ps for 8 ns after each phc rise).
 * Figures: errors (wrong or not full-swing decisions k = 1..8, read mid phase 2 when the DACs use them, so
 * the latch must hold through the precharge), decide_ns (worst, phc rise to the later of dp and dn at
 * vdd/2; a +-1 V input decides while phc is still rising, a little before its vdd/2 crossing, so its time

@@ -36,6 +36,7 @@ rgp ip vcmis 1e12
 rgn in vcmis 1e12
 bfx fx 0 v = v(ib1) + 0.5*(v(op)+v(on)) - v(vcm)
 rfx fx xd.cmfb 10meg
+* tight tolerances: vin is a few mV and its derivative is taken (default tolerances left glitches)
 .options reltol=1e-6 vntol=1e-10 abstol=1e-16 gmin=1e-15
 .nodeset v(op)=0.9 v(on)=0.9 v(ip)=0.6 v(in)=0.6 v(xd.x1)=0.45 v(xd.x2)=0.45 v(xd.c)=0.45
 .control
@@ -45,7 +46,6 @@ let vout = v(op)-v(on)
 let vin = v(ip)-v(in)
 let ocm = 0.5*(v(op)+v(on))
 let a = deriv(vout)/deriv(vin)
-print a[4] a[8] a[12] a[16] a[20] a[68] a[72] a[76] a[80] a[84]
 * A at vout = 0, and the least A over |vout| <= 1.0 V
 meas dc a0 find a when vout=0 cross=1
 meas dc ocm0 find ocm when vout=0 cross=1

@@ -5,7 +5,8 @@
 * 5 us (power-up); clock 250 kHz square through 1 kOhm with 10 ns edges (phase 1 while it is high), running
 * from the start; references through 1 kOhm each; bias from benches/bias_fixture.inc; preamp at 0.9 V
 * through 10 kOhm a side (unused: sel is never 00 during the test); trim code 0. rst_n is released at 8 us,
-* test_en is high from the start and win_long low: windows of 64 cycles, minus half, shorted, plus half.
+* test_en rises at 6 us (a fast edge: a slow ramp through the sequencer input bridge's threshold made the
+* co-simulation fail with a time reversal) and win_long is low: windows of 64 cycles, minus half, shorted, plus half.
 * The comparator's decisions are resolved by the step guard of benches/comp_guard.inc (L-9).
 * scripts/top_post.py reads the counts from sdo framed by sdv alone, sampled at the rising edges of the
 * tester's clock (the bench clock, start of phase 1): count_m, count_s, count_p, count_err.
@@ -36,12 +37,14 @@ rt1 trim_s trim1 1k
 rt0 trim_s trim0 1k
 vrst rst_s 0 pwl(0 0 8u 0 8.01u {vdd})
 rrst rst_s rst_n 1k
-vten ten_s 0 pwl(0 0 {tpu} {vdd})
+vten ten_s 0 pwl(0 0 6u 0 6.01u {vdd})
 rten ten_s test_en 1k
 rwl win_long vss 1k
 XDSM ainp ainn vrefp vrefn ibias clk sel1 sel0 irst trim4 trim3 trim2 trim1 trim0 dout clk_seq
 + vdda vddd vss lagoon_dsm
 .include circuits/lagoon_dsm.spice
+* the divider's nodes start at 0 V with everything else (the kit's res_xhigh_po can give a false start)
+.nodeset v(xdsm.xref.ru1)=0 v(xdsm.xref.ru2)=0 v(xdsm.xref.ru3)=0 v(xdsm.xref.ru4)=0 v(xdsm.xref.ru5)=0 v(xdsm.xref.ru6)=0 v(xdsm.xref.ru7)=0 v(xdsm.xref.rl1)=0 v(xdsm.xref.rl2)=0 v(xdsm.xref.rl3)=0 v(xdsm.xref.rl4)=0 v(xdsm.xref.rl6)=0 v(xdsm.xref.rl7)=0 v(xdsm.vcm)=0 v(xdsm.vcmi)=0 v(xdsm.vtp)=0 v(xdsm.vtn)=0
 .include benches/seq_cosim.inc
 .include benches/comp_guard.inc
 xguard xdsm.phc vss comp_step_guard
@@ -49,6 +52,8 @@ xguard xdsm.phc vss comp_step_guard
 cw_sdo sdo vss 50f
 cw_sdv sdv vss 50f
 cw_done done vss 50f
+* reltol 1e-4: the comparator resolves +-1 mV at this step with its guard (benches/comp_tb.sp, L-9)
+.option reltol=1e-4
 .save v(vdda) v(vddd) v(vrefp_s) v(vrefn_s) v(sdv) v(sdo) v(clk) v(done) v(irst) i(vdda) i(vddd) i(vrp) i(vrn)
 + v(xdsm.x1p) v(xdsm.x1n) v(xdsm.x2p) v(xdsm.x2n) v(dout) v(xdsm.vcm) v(xdsm.vcmi)
 .tran 20n 966u

@@ -13,13 +13,14 @@
 *
 * benches/comp_tb.sp (schematic, fired by clkgen's phc as in the top bench, at the top bench's .tran 20n
 * with reltol 1e-4 and the step guard of benches/comp_guard.inc): +-1 mV and +-1 V decided right at tt,
-* ss_cold and ff_hot (errors = 0); decide time 3.5 ns at tt, 5.0 ns at ss_cold, 3.0 ns at ff_hot; vddd
-* 18.0 / 17.2 / 19.9 nA with a decision that flips every cycle. benches/comp_fine_tb.sp (20 ps maximum step
-* everywhere) gives the same decisions and decide times. Without the guard the same deck inverts +-1 mV
-* decisions (design review L-9: the solver's error on da/db while both fall is as large as the imbalance
-* that 1 mV makes); with the guard but ngspice's default reltol 1e-3, the latch at ff_hot jumped to its
-* metastable point and flipped while phc was low and both of its inputs were inactive (a numerical fault:
-* dp and dn passed above the rail): benches that hold the comparator set reltol = 1e-4.
+* ss_cold and ff_hot (errors = 0); decide time 3.49 ns at tt, 4.95 ns at ss_cold, 2.95 ns at ff_hot; vddd
+* 18.4 / 17.1 / 19.9 nA with a decision that flips every cycle (budget 20 nA at tt). benches/comp_fine_tb.sp
+* (the same fixture at a 20 ps maximum step everywhere) gives the same: errors 0, decide 3.49 / 4.96 /
+* 2.96 ns, 18.2 / 17.1 / 19.8 nA. Without the guard (remove the xguard line of benches/comp_fixture.inc)
+* comp_tb's +-1 mV decisions go wrong, as design review L-9 found. With the guard but ngspice's default
+* reltol (1e-3), the latch at ff_hot jumped to its metastable point and flipped while phc was low and both
+* of its inputs were inactive (dp and dn above the rail: a numerical fault, gone at reltol 1e-4): benches that
+* hold the comparator set reltol = 1e-4.
 
 .subckt comp inp inn phc dp dn vddd vss
 * tail: nfet 0.42/2, a weak tail: a slower common-mode discharge gives the
@@ -48,7 +49,7 @@ XM6B db phc vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1
 * inverter (n 0.84/0.15, p hvt 0.42/0.3; it trips low, below the common-mode
 * dip of op/on before they split, so the latch never sees both set and reset:
 * comp_tb and comp_fine_tb print latch_both_high_v, the highest min(opb, onb)
-* after the first decision: 0.004 V at every corner, i.e. the latch's set and
+* after the first decision: under 0.005 V at every corner, i.e. the latch's set and
 * reset inputs are never high together, at the fine step as at the guarded one).
 * Loading op/on straight with the latch's NAND gates made their capacitance
 * depend on the stored state: a memory offset (doc/design-notes.md).

@@ -8,20 +8,22 @@
 *    benches/ota1_ac.sp, schematic) and tie the common mode of x to c: the continuous-time CMFB of the first
 *    stage. c is held at vbn, the gate voltage of a replica of the gain devices at one unit, by a flipped
 *    voltage follower (low impedance, sinks any load mismatch).
-*  - second stage: class A, cascoded low-Vt nmos gain devices (25 copies of the replica a side, so x at
-*    vbn asks 25 units), pmos pull-ups (26 units at vbp) whose gates are the SC-CMFB node cmfb.
+*  - second stage: class A, cascoded low-Vt nmos gain devices (20 copies of the replica a side; x sits
+*    about Vt/4 above vbn, carried there by the first stage's surplus unit through R2, so they ask about
+*    24 units), pmos pull-ups (26 units at vbp) whose gates are the SC-CMFB node cmfb.
 *  - SC CMFB on the second stage: Cc 0.1 pF from each output to cmfb; Cs 0.6 pF across vcm..vbp in ph2
 *    and out..cmfb in ph1. Steady state: cmfb - outcm = vbp - vcm, so the pull-ups carry what the gain
-*    devices ask with the outputs at vcm (a few mV of cmfb above vbp for the 25/26 ratio). The loop is
+*    devices ask with the outputs at vcm (a few mV of cmfb above vbp for the 24/26 ratio). The loop is
 *    one gain stage (pull-ups into the output node), with no slow internal node.
 *  - stability (DR-4, L-5), benches/ota1_ac.sp, schematic, tt / ss_cold / ff_hot: differential margin
-*    84 / 84 / 80 deg, common-mode loops at least 69 deg, node-x pole 6.7 / 6.3 / 5.6 times the loop
-*    crossover (phase-1 network, the lighter one), unity gain on the phase-2 load 1.97 / 1.74 / 2.21 MHz.
+*    81 / 83 / 77 deg, common-mode loops at least 67 deg, node-x pole 5.0 / 4.9 / 4.2 times the loop
+*    crossover (the lesser network), unity gain on the phase-2 load 2.30 / 2.03 / 2.58 MHz, gain
+*    53.0 / 52.2 / 53.5 dB.
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode (vcmi) 0.6 V; output common mode = vcm (0.9 V).
 * ib: the bias block sinks one unit out of this pin (about 59 nA with benches/bias_fixture.inc's 113 nA;
 *     50 nA at the architecture's 100 nA); MB (diode) makes vbp on the ib net.
-* vdda current: 1 (ref) + 5 (tail) + 1 (replica stack) + 1 (load bias) + 2 (follower) + 2 x 25 = 60 units:
-*     3.54 / 3.40 / 3.72 uA at tt / ss_cold / ff_hot (benches/ota1_ac.sp, schematic; 3.0 uA at 50 nA units).
+* vdda current: 1 (ref) + 5 (tail) + 1 (replica stack) + 1 (load bias) + 2 (follower) + 2 x ~24 = ~58
+*     units: 3.45 / 3.30 / 3.62 uA at tt / ss_cold / ff_hot (benches/ota1_ac.sp, schematic).
 .subckt ota1 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,9 +36,11 @@ XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 
 * keeps it in weak inversion, so gm1 ~ I1/(n Vt) follows temperature as R2 does (A1 steady over corners)
 XM1 x1 inp ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1B x2 inn ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* loads: 5 long nmos units (W=1 L=20) a side at half a unit each: 100 um2 for flicker, gm4 < gm1,
-* narrow drains so node x stays light; bias diode M4D = 2 units on one unit of current, so the loads
-* take the pair's current and only the mismatch flows through M2/M2b into the follower
+* loads: 4 long nmos units (W=1 L=20) a side at half a unit each: 80 um2 for flicker, gm4 < gm1,
+* narrow drains so node x stays light; bias diode M4D = 2 units on one unit of current. The loads take
+* 4 of the tail's 5 units: the fifth unit always flows through M2/M2b into c, where MS and MFB sink it,
+* so the follower never has to source, whatever the sign of the pair/load mismatch (with the loads at 5
+* units, 3 of the offset bench's 6 mismatch samples at tt pulled c to 0.11 V and the OTA died)
 XM4D_1 vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4D_2 vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 vn4 ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,15 +48,16 @@ XM4_1 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 XM4_2 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4_3 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4_4 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4_5 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_1 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_2 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4B_5 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(2 units) tracks gm1.
 * W = 5 um (L-5): A1 ~ 0.7 gives 1.74 MHz of unity gain at ss_cold while node x's pole stays 5.6x the
-* phase-1 crossover at ff_hot (W = 4 um: A1 0.95 at ff_hot, 2.7x, too close). Their channel is part of x.
+* phase-1 crossover at ff_hot (benches/ota1_ac.sp, schematic). In the first cut the follower's MBF (W=2
+* L=2) was not an exact 0.4 unit, so c sat 6 mV (tt) to 12 mV (ss_cold) below vbn: the second stage's
+* current and A1 (0.46 at ss_cold to 0.72 at ff_hot) moved with the corner, and unity gain fell to
+* 0.98 MHz at ss_cold. Their channel is part of node x's capacitance.
 XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
@@ -69,20 +74,24 @@ XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 * M2/M2b, so its pole gm(MF)/C(c) is low; with MF and MFB at equal current (the first cut: 0.4 unit) the
 * crossover gm(MFB)/C(fd) sat above it and the margin was 6 deg (tt) and 3 deg (ss_cold) in
 * benches/ota1_ac.sp. A large capacitor on fd (0.5 pF) gave 90 deg but a 170 kHz loop that slews at
-* 40 mV/us; benches/int1_cm.sp then lost the output common mode (640 mV). Here MS (3 load units, 1.5
-* units) sinks most of MF's current from c, so MFB runs at 0.5 unit: gm(MF)/gm(MFB) ~ 4 puts node c's pole
+* 40 mV/us; benches/int1_cm.sp then lost the output common mode (640 mV). Here MS (5 load units, 2.5
+* units) sinks MF's current and the pair's surplus unit from c, so MFB runs at 0.5 unit: gm(MF)/gm(MFB) ~ 4 puts node c's pole
 * well above the crossover, and CF (50 fF, MIM) sets that crossover near 1.5 MHz: 69 deg at every corner.
-* MFB still sinks the pair/load mismatch in either direction up to its 0.5 unit (28 nA at tt).
+* MFB takes the pair/load mismatch: up to 1.5 units (the surplus plus its own 0.5) of excess load current.
 XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* MS: c's sink, load units (W=1 L=20 at vn4, half a unit each) beside the loads, at x's drain voltage
+* MS: c's sink, 5 load units (W=1 L=20 at vn4, half a unit each: 2.5 units) beside the loads, at x's
+* drain voltage: MF's 2 units plus the surplus unit of the pair less MS leave MFB its 0.5 unit
 XMS_1 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS_2 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS_3 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS_4 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS_5 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------- second stage (class A) ----------
-* gain devices: low-Vt nmos, 25 copies of M5R a side (weak inversion, 1.48 uA a side at tt, 1.42 at
+* gain devices: low-Vt nmos, 20 copies of M5R a side at about 1.2 units each (weak inversion, about
+* 1.4 uA a side at tt; the figures that follow are from the 25-copy cut with x at vbn: 1.48 uA at tt, 1.42 at
 * ss_cold: the pull-up current DR-3 asks); short L keeps x light (the cascode supplies the output
 * resistance). Separate instances: a multi-finger device does not keep its ratio to a one-finger replica
 * over the kit's corners
@@ -106,11 +115,6 @@ XM5_17 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 XM5_18 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_19 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_20 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_21 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_22 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_23 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_24 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_25 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_1 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_2 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_3 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -131,16 +135,11 @@ XM5B_17 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145
 XM5B_18 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_19 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_20 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_21 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_22 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_23 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_24 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_25 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
 XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
 XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
 * pull-ups: 26 units a side at vbp (one more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates
-* on the SC-CMFB node: they carry exactly what the gain devices ask (1.48 uA a side at tt, DR-3)
+* on the SC-CMFB node: they carry exactly what the gain devices ask (about 1.4 uA a side at tt, DR-3)
 XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5
 XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5
 * ---------- switched-capacitor CMFB on the second stage (MIM top plate first) ----------

@@ -6,17 +6,19 @@
 * benches/bias_fixture.inc's 113 nA). The first stage keeps OTA1's device counts at half the current: the
 * pair at half the width (same density, same gm1/I), the triode devices at 4.5 um, whose conductance
 * follows the unit (R2 ~ Vt/(2 units)), so A1 is about 0.8 (benches/ota2_ac.sp, schematic) and node x is
-* lighter than OTA1's. The follower is OTA1's (MBF 2 units, MS sinking 1.5, MFB at 0.5 unit, CF 50 fF).
-* The second stage has 8 copies of the replica a side (0.24 uA a side at tt: integrator 2's steps, 0.3 pF
-* x at most 0.9 V a side, slew in about 1.1 us of the 1.9 us phase) against 9 pull-up units.
+* lighter than OTA1's. The follower and the 4-of-5 loads are OTA1's (MBF 2 units, MS sinking 2.5 with the
+* pair's surplus unit, MFB at 0.5 unit, CF 50 fF).
+* The second stage has 6 copies of the replica a side (about 7.5 units with x a quarter Vt above vbn,
+* about 0.22 uA a side at tt: integrator 2's steps, 0.3 pF x at most 0.9 V a side, slew in about 1.1 us of
+* the 1.9 us phase) against 9 pull-up units.
 * Load: integrator 2 alone (CS2 0.3 pF in series with CI2 1 pF, about 0.25 pF, comparator and wiring). The
 * first cut added CL 0.2 pF a side to keep node x's pole 3x above the phase-1 crossover; benches/ota2_ac.sp
 * showed 17x with it and a unity gain of 1.06 MHz (architecture: 1.5 MHz), so CL is gone: node-x pole
-* 8.2 / 7.5 / 7.1 times the phase-1 crossover, unity gain 1.83 / 1.67 / 1.97 MHz on the phase-2 load,
-* differential margin 83 / 83 / 81 deg, common-mode loops at least 71 deg, DC gain >= 51.8 dB at
-* tt / ss_cold / ff_hot (benches/ota2_ac.sp, schematic).
+* 5.5 / 5.9 / 4.9 times the crossover (the lesser network), unity gain 2.16 / 1.93 / 2.29 MHz on the
+* phase-2 load, differential margin 79 / 82 / 77 deg, common-mode loops at least 69 deg, DC gain at least
+* 53.6 dB at tt / ss_cold / ff_hot (benches/ota2_ac.sp, schematic).
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode vcmi 0.6 V; output common mode vcm 0.9 V.
-* vdda current: 1 + 5 + 1 + 1 + 2 + 2 x 8 = 26 units: 0.77 / 0.74 / 0.81 uA at tt / ss_cold / ff_hot
+* vdda current: 1 + 5 + 1 + 1 + 2 + 2 x ~7.5 = ~25 units: 0.74 / 0.71 / 0.78 uA at tt / ss_cold / ff_hot
 * (benches/ota2_ac.sp, schematic; budget 0.8 uA at tt).
 .subckt ota2 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
@@ -30,9 +32,11 @@ XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 
 * OTA2's noise is shaped by integrator 1's gain, so its area can be small
 XM1 x1 inp ns vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM1B x2 inn ns vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* loads: 5 long nmos units (W=1 L=20) a side at half a unit each: 100 um2 for flicker, gm4 < gm1,
-* narrow drains so node x stays light; bias diode M4D = 2 units on one unit of current, so the loads
-* take the pair's current and only the mismatch flows through M2/M2b into the follower
+* loads: 4 long nmos units (W=1 L=20) a side at half a unit each: 80 um2 for flicker, gm4 < gm1,
+* narrow drains so node x stays light; bias diode M4D = 2 units on one unit of current. The loads take
+* 4 of the tail's 5 units: the fifth unit always flows through M2/M2b into c, where MS and MFB sink it,
+* so the follower never has to source, whatever the sign of the pair/load mismatch (with the loads at 5
+* units, 3 of the offset bench's 6 mismatch samples at tt pulled c to 0.11 V and the OTA died)
 XM4D_1 vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4D_2 vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 vn4 ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,12 +44,10 @@ XM4_1 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 XM4_2 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4_3 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4_4 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4_5 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_1 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_2 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4B_5 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(2 units) tracks gm1;
 * 4.5 um (A1 ~ 0.8) for the unity gain, with node x far enough above the crossover (see the header)
 XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.3 as=1.3 pd=9.58 ps=9.58
@@ -65,12 +67,15 @@ XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.1
 XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* MS: c's sink, load units (W=1 L=20 at vn4, half a unit each) beside the loads, at x's drain voltage
+* MS: c's sink, 5 load units (W=1 L=20 at vn4, half a unit each: 2.5 units) beside the loads, at x's
+* drain voltage: MF's 2 units plus the surplus unit of the pair less MS leave MFB its 0.5 unit
 XMS_1 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS_2 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS_3 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS_4 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS_5 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------- second stage (class A) ----------
-* gain devices: low-Vt nmos, 8 copies of M5R a side (weak inversion, 8 units); short L keeps
+* gain devices: low-Vt nmos, 6 copies of M5R a side (weak inversion, about 7.5 units); short L keeps
 * x light (the cascode supplies the output resistance). Separate instances: a multi-finger device does not
 * keep its ratio to a one-finger replica over the kit's corners
 XM5_1 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -79,16 +84,12 @@ XM5_3 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 p
 XM5_4 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_5 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5_6 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_7 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5_8 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_1 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_2 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_3 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_4 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_5 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_6 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_7 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM5B_8 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
 XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

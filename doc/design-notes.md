@@ -51,3 +51,69 @@ solver's default reltol of 1e-3 leaves a charge error of a few tenths of a mV on
 Fix: segments of 4 cycles (2 reset cycles, then always up then down) in the trim, input and offset
 benches, and reltol 1e-4 in those decks. The trim bench at tt then gives steps of 1.242 to 1.256 mV and a
 span of 18.7 mV.
+
+## Comparator decisions that followed the time step (L-9)
+
+Seen: at the top bench's `.tran 20n`, +-1 mV decisions came out inverted (benches/comp_tb.sp without its
+guard: errors = 6 at tt, with void measures).
+
+Cause: numerical. While both regeneration nodes fall together in the first ns after phc rises, the
+solver's error on them is as large as the imbalance that 1 mV makes.
+
+Fix: benches/comp_guard.inc, a step guard that watches phc without loading it and forces a time point
+every 100 ps for 8 ns after each phc rise; every bench that holds the comparator includes it. comp_tb at
+the top bench's settings decides every case right at tt, ss_cold and ff_hot, and benches/comp_fine_tb.sp
+(a 20 ps maximum step everywhere, outside CI, about 12 min a corner) gives the same decisions and decide
+times within 0.01 ns. With the guard but the default reltol of 1e-3 the latch jumped to its metastable
+point at ff_hot while phc was low (dp and dn above the rail): also numerical, gone at reltol 1e-4, which
+every bench holding the comparator now sets.
+
+## Digital supply over its budget (L-10)
+
+Seen: clkgen_tb's loaded vddd current was 1.01 uA at tt against 0.6 uA planned for clocks, drivers and
+comparator.
+
+Cause: the bench loaded the phases with 150 to 250 fF of MIM, three to five times the gates they really
+drive; the summing-node switches (tgs) were 3/0.15 um n and p, although their pfet hardly conducts at
+vcmi = 0.6 V; the bottom-plate delay was 27 ns where 10 ns serves.
+
+Fix: the bench's loads are the gates each phase drives in sc1, sc2, ota1 and ota2; tgs is nfet-dominant
+(n 2/0.15, p 0.42/0.15; 6 kOhm at ss_cold near 0.6 V, 144 time constants in a phase, benches/sw_tb.sp);
+tgl is minimum size; one small driver; a shorter delay. clkgen_tb: 0.37 uA at tt (0.32 ss_cold,
+0.46 ff_hot), non-overlap 52.7 to 81.6 ns over the three corners.
+
+## Post-reset irst of 8 cycles instead of 16 edges (DR-7)
+
+Cause: the sequencer's reset counter stopped at 6 after the 2 synchroniser edges. Fix: 14 edges after the
+synchroniser; the logic bench checks irst runs of 16, 2 and 2 cycles and benches/seq_cosim_tb.sp prints
+irst_cycles = 16 at three corners. A consequence: the shortest legal test from reset is 237 cycles
+(16 + 4 + 64 + 2 x (2 + 4 + 64) + 13), over the architecture's 230-cycle budget for the top bench
+(DR-9); only window 1's own irst can overlap the post-reset irst. The top bench runs 240 cycles.
+
+## sel stayed on a test input for 2 edges after test_en fell
+
+Cause: test_en reached sel only through its two-flop synchroniser. Fix: sel is gated by test_en directly
+(sel = 00 whenever test_en is low); the logic bench checks it 1 ps after every change.
+
+## A co-simulation pattern that could not tell windows apart
+
+Seen: benches/seq_cosim_tb.sp's dout, high every third cycle, gave 21, 21 and 22: a window shifted by a
+cycle or two counts swapped would have gone unnoticed. Fix: runs of ones that give exactly 16, 32 and 48,
+each changed by a one-cycle shift of its window.
+
+## The follower that could only source 0.4 unit (OTA1 under mismatch)
+
+Seen: the offset bench at tt on its six fixed-seed mismatch samples: three samples trimmed to within
+0.8 mV, three gave offsets near 1 V: node c, and with it x's common mode, sat at 0.11 V against
+vbn = 0.44 V, the gain devices were nearly off and the outputs' common mode 0.18 V above vcm.
+
+Cause: the first stage's nmos loads took the whole tail current by design (5 units against 5), so only
+the mismatch flowed through the triode devices into c, and the flipped voltage follower on c sinks freely
+(MFB) but sources only its bias, 0.4 unit. A sample whose loads draw more than the tail by over 8 % pulls
+c down until the loads leave saturation.
+
+Fix: the loads take 4 of the tail's 5 units (4 units a side of half a unit each), so about one unit
+always flows through the triode devices into c, where the follower sinks it: the follower never has to
+source, whatever the sign of the mismatch. The unit through R2 (about Vt/(2 units)) lifts x's common
+mode by about Vt/4, about 20 % more current in the weakly inverted gain devices, which is taken out by
+their count.
