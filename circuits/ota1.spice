@@ -16,14 +16,14 @@
 *    devices ask with the outputs at vcm (a few mV of cmfb above vbp for the 24/26 ratio). The loop is
 *    one gain stage (pull-ups into the output node), with no slow internal node.
 *  - stability (DR-4, L-5), benches/ota1_ac.sp, schematic, tt / ss_cold / ff_hot: differential margin
-*    81 / 83 / 77 deg, common-mode loops at least 67 deg, node-x pole 5.0 / 4.9 / 4.2 times the loop
-*    crossover (the lesser network), unity gain on the phase-2 load 2.30 / 2.03 / 2.58 MHz, gain
-*    53.0 / 52.2 / 53.5 dB.
+*    79 / 81 / 74 deg, common-mode loops at least 65 deg, node-x pole 4.0 / 3.8 / 3.4 times the loop
+*    crossover (the lesser network), unity gain on the phase-2 load 2.62 / 2.36 / 2.93 MHz, gain
+*    53.7 / 53.0 / 54.2 dB.
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode (vcmi) 0.6 V; output common mode = vcm (0.9 V).
 * ib: the bias block sinks one unit out of this pin (about 59 nA with benches/bias_fixture.inc's 113 nA;
 *     50 nA at the architecture's 100 nA); MB (diode) makes vbp on the ib net.
 * vdda current: 1 (ref) + 5 (tail) + 1 (replica stack) + 1 (load bias) + 2 (follower) + 2 x ~24 = ~58
-*     units: 3.45 / 3.30 / 3.62 uA at tt / ss_cold / ff_hot (benches/ota1_ac.sp, schematic).
+*     units: 3.63 / 3.48 / 3.81 uA at tt / ss_cold / ff_hot (benches/ota1_ac.sp, schematic).
 .subckt ota1 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,21 +74,21 @@ XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 * M2/M2b, so its pole gm(MF)/C(c) is low; with MF and MFB at equal current (the first cut: 0.4 unit) the
 * crossover gm(MFB)/C(fd) sat above it and the margin was 6 deg (tt) and 3 deg (ss_cold) in
 * benches/ota1_ac.sp. A large capacitor on fd (0.5 pF) gave 90 deg but a 170 kHz loop that slews at
-* 40 mV/us; benches/int1_cm.sp then lost the output common mode (640 mV). Here MS (5 load units, 2.5
-* units) sinks MF's current and the pair's surplus unit from c, so MFB runs at 0.5 unit: gm(MF)/gm(MFB) ~ 4 puts node c's pole
-* well above the crossover, and CF (50 fF, MIM) sets that crossover near 1.5 MHz: 69 deg at every corner.
-* MFB takes the pair/load mismatch: up to 1.5 units (the surplus plus its own 0.5) of excess load current.
+* 40 mV/us; benches/int1_cm.sp then lost the output common mode (640 mV). A sink MS of 1.5 units on vn4
+* with MFB at 0.5 unit gave 69 deg, but the offset bench's mismatch samples showed that MFB's 0.5 unit is
+* all the margin there is against the vn4 group (loads and MS) drawing more than the pmos group (tail and
+* MBF): 4 of 6 samples at tt pulled c to 0.11 V. Here MS is 1 unit, so MFB runs at 2 units (MF's 2 plus
+* the pair's surplus unit, less MS) and takes up to 40 % of mismatch between the groups; CF is 0.2 pF, so
+* that the crossover gm(MFB)/CF stays where the 0.5-unit MFB and 50 fF put it, well under node c's pole
+* (common-mode margin at least 65 deg at tt, ss_cold and ff_hot in benches/ota1_ac.sp and ota2_ac.sp).
 XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* MS: c's sink, 5 load units (W=1 L=20 at vn4, half a unit each: 2.5 units) beside the loads, at x's
-* drain voltage: MF's 2 units plus the surplus unit of the pair less MS leave MFB its 0.5 unit
+XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* MS: c's sink, 2 load units (W=1 L=20 at vn4, half a unit each: 1 unit) beside the loads, at x's drain
+* voltage: MF's 2 units plus the pair's surplus unit, less MS, leave MFB 2 units
 XMS_1 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS_2 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS_3 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS_4 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS_5 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------- second stage (class A) ----------
 * gain devices: low-Vt nmos, 20 copies of M5R a side at about 1.2 units each (weak inversion, about
 * 1.4 uA a side at tt; the figures that follow are from the 25-copy cut with x at vbn: 1.48 uA at tt, 1.42 at

@@ -6,19 +6,19 @@
 * benches/bias_fixture.inc's 113 nA). The first stage keeps OTA1's device counts at half the current: the
 * pair at half the width (same density, same gm1/I), the triode devices at 4.5 um, whose conductance
 * follows the unit (R2 ~ Vt/(2 units)), so A1 is about 0.8 (benches/ota2_ac.sp, schematic) and node x is
-* lighter than OTA1's. The follower and the 4-of-5 loads are OTA1's (MBF 2 units, MS sinking 2.5 with the
-* pair's surplus unit, MFB at 0.5 unit, CF 50 fF).
+* lighter than OTA1's. The follower and the 4-of-5 loads are OTA1's (MBF 2 units, MS sinking 1 unit,
+* MFB at 2 units with the pair's surplus unit, CF 0.2 pF).
 * The second stage has 6 copies of the replica a side (about 7.5 units with x a quarter Vt above vbn,
 * about 0.22 uA a side at tt: integrator 2's steps, 0.3 pF x at most 0.9 V a side, slew in about 1.1 us of
 * the 1.9 us phase) against 9 pull-up units.
 * Load: integrator 2 alone (CS2 0.3 pF in series with CI2 1 pF, about 0.25 pF, comparator and wiring). The
 * first cut added CL 0.2 pF a side to keep node x's pole 3x above the phase-1 crossover; benches/ota2_ac.sp
 * showed 17x with it and a unity gain of 1.06 MHz (architecture: 1.5 MHz), so CL is gone: node-x pole
-* 5.5 / 5.9 / 4.9 times the crossover (the lesser network), unity gain 2.16 / 1.93 / 2.29 MHz on the
-* phase-2 load, differential margin 79 / 82 / 77 deg, common-mode loops at least 69 deg, DC gain at least
-* 53.6 dB at tt / ss_cold / ff_hot (benches/ota2_ac.sp, schematic).
+* 4.5 / 4.8 / 4.0 times the crossover (the lesser network), unity gain 2.45 / 2.20 / 2.60 MHz on the
+* phase-2 load, differential margin 77 / 80 / 74 deg, common-mode loops at least 67 deg, DC gain at least
+* 54.2 dB at tt / ss_cold / ff_hot (benches/ota2_ac.sp, schematic).
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode vcmi 0.6 V; output common mode vcm 0.9 V.
-* vdda current: 1 + 5 + 1 + 1 + 2 + 2 x ~7.5 = ~25 units: 0.74 / 0.71 / 0.78 uA at tt / ss_cold / ff_hot
+* vdda current: 1 + 5 + 1 + 1 + 2 + 2 x ~7.5 = ~25 units: 0.77 / 0.74 / 0.81 uA at tt / ss_cold / ff_hot
 * (benches/ota2_ac.sp, schematic; budget 0.8 uA at tt).
 .subckt ota2 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
@@ -60,20 +60,16 @@ XMFR vgf vgf vbn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.5
 XM5CR vbn vn4 c1r vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * flipped voltage follower as OTA1's (see circuits/ota1.spice for its loop): MBF 2 units, MF at MFR's density
-* (2 units on 5 um), so c = vbn; MS (3 load units, 1.5 units) sinks most of MF's current from c, so MFB runs
-* at 0.5 unit and node c's pole stays well above the loop's crossover, which CF (50 fF) sets: the first cut
-* (0.4 unit, no MS, no CF) had 11 deg of margin in benches/ota2_ac.sp at tt
+* (2 units on 5 um), so c = vbn; MS (1 unit) leaves MFB 2 units with the pair's surplus unit, its margin
+* against mismatch between the vn4 group and the pmos group; CF (0.2 pF) keeps the loop's crossover well
+* under node c's pole: the first cut (0.4 unit, no MS, no CF) had 11 deg of margin in benches/ota2_ac.sp at tt
 XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* MS: c's sink, 5 load units (W=1 L=20 at vn4, half a unit each: 2.5 units) beside the loads, at x's
-* drain voltage: MF's 2 units plus the surplus unit of the pair less MS leave MFB its 0.5 unit
+XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* MS: c's sink, 2 load units (W=1 L=20 at vn4, half a unit each: 1 unit) beside the loads
 XMS_1 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS_2 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS_3 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS_4 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS_5 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------- second stage (class A) ----------
 * gain devices: low-Vt nmos, 6 copies of M5R a side (weak inversion, about 7.5 units); short L keeps
 * x light (the cascode supplies the output resistance). Separate instances: a multi-finger device does not

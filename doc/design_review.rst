@@ -16,3 +16,108 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - what it asks
      - bench, test or run
      - status
+   * - DR-1
+     - model integrator leak from charge balance (p, a'), known-answer test
+     - the model and its integrator test come with the model (model/)
+     - later (signoff/pending: model)
+   * - DR-2
+     - OTA1 swing +-0.5 V a side at ss_cold, gain >= 40 dB, droop <= 10 %; the model's x1 range
+     - benches/ota1_swing.sp; rows ota1_swing_gain, ota1_swing_droop; the x1 range comes with the model
+     - gain met at the three corners; droop open (20 % tt, 39 % ss_cold), in signoff/pending
+   * - DR-3
+     - OTA1 current for its slew; step bench at ss_cold, charge error <= 0.3 %
+     - benches/ota1_step.sp, row ota1_step_error (0.088 % at ss_cold, 0.012 % at tt, first cut of the
+       bench); OTA1 draws 3.5 to 3.8 uA (benches/ota1_ac.sp), about 1.4 uA a side in the second stage
+     - closed on the schematic
+   * - DR-4
+     - stability on both phase networks; the comparator fires at the end of phase 2
+     - benches/ota1_ac.sp and ota2_ac.sp print the lesser margin of both networks (locked rows ota1_pm,
+       ota2_pm, ota1_cm_pm, ota2_cm_pm); clkgen_tb row clk_phc_order (phc after ph2d falls)
+     - closed on the schematic (ota1_pm at least 74 deg, cm at least 65 deg); the extracted run comes with
+       the drawn core
+   * - DR-5
+     - OTA noise referred 1:1, known-answer test of the noise arithmetic
+     - benches/noise.sp + scripts/noise_total.py (locked row noise); tests/test_noise_total.py
+     - closed on the schematic (about 25 uVrms at tt, an estimate from .noise plus kT/C and taps)
+   * - DR-6
+     - mid-rail switches at ss_cold, leakage at ff_hot
+     - benches/sw_tb.sp; rows sw_tau (>= 8 time constants), sw_tgs_pole, sw_tgs_leak
+     - closed on the schematic (32 time constants at ss_cold, 0.62 pA at ff_hot)
+   * - DR-7
+     - irst 2 cycles at test entry and before each window; 16 edges after rst_n; supply ramp with late
+       clock; 1.5 FS overload then test entry
+     - tests/logic/seq_tb.sv (irst runs 16, 2, 2; entry during the post-reset irst); benches/seq_cosim_tb.sp
+       row seq_cosim_reset_hold (16 cycles at three corners); the top bench starts from a supply ramp;
+       the late-clock and overload runs are crossings, outside CI
+     - closed for the sequencer; the two crossing runs are not run yet (later work, with the crossings)
+   * - DR-8
+     - closed trim search, clamp, top-plate switching, step 1.25 mV
+     - scripts/trimcode.tcl with tests/tcl/trimcode.test (clamp, sign change, rounding both ways);
+       benches/offset.py (closed search per mismatch sample); benches/trim.sp (rows trim_span,
+       trim_step_min, trim_step_max)
+     - trim rows met at tt (steps 1.242 to 1.256 mV, span 18.7 mV); corners in CI; extracted later
+   * - DR-9
+     - runtime budgets, a 10-cycle probe, CI's wall time recorded
+     - scripts/probe.sh (make probe); CI's wall time in doc/ci-time.md
+     - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges)
+   * - L-1
+     - vcmi tapped; the top run prints it
+     - circuits/refdiv.spice (vcmi three units above vrefn, 0.60 V); int1_cm prints vcmi_mv (600 mV at tt);
+       top prints vcmi_exc_mv
+     - closed
+   * - L-2
+     - ota2 exists, the scaled copy
+     - circuits/ota2.spice; benches/ota2_ac.sp (rows ota2_pm, ota2_cm_pm, ota2_gain, ota2_ugb, ota2_idd,
+       ota2_xpole); int1_cm (cm2_count_mv)
+     - closed on the schematic
+   * - L-3
+     - OTA1's output common mode holds in the time domain, from power-up and from irst
+     - benches/int1_cm.sp, rows ota1_outcm_reset, ota1_outcm_count, ota2_outcm_count (<= 50 mV); note in
+       doc/design-notes.md
+     - closed on the schematic at tt, ss_cold, ff_hot
+   * - L-4
+     - no switch ties an OTA output to a tap; the top run prints the taps' excursion
+     - circuits/sc1.spice, sc2.spice (XSRO shorts the outputs); top prints vcm_exc_mv and vcmi_exc_mv
+     - closed
+   * - L-5
+     - node-x pole over crossover >= 3 on both networks
+     - rows ota1_xpole, ota2_xpole (benches/ota1_ac.sp, ota2_ac.sp)
+     - closed on the schematic (3.4 worst, OTA1 at ff_hot)
+   * - L-6
+     - a planted circuit fault on a short bench
+     - tests/faults/sc1_half_b_on_vcm.patch, [[fault]] sc1_half_b_on_vcm on row input_gain
+     - closed (caught in the sign-off run)
+   * - L-7
+     - every figure in a comment from a committed bench
+     - comments in circuits/ name benches/comp_tb.sp, clkgen_tb.sp, sw_tb.sp, ota1_ac.sp, ota2_ac.sp,
+       int1_cm.sp, trim.sp
+     - closed for the blocks touched; read again at each landing
+   * - L-8
+     - checks first: .ci/run, Makefile, README, pending
+     - .ci/run, Makefile (make sim, make test), README.md, signoff/pending
+     - closed
+   * - L-9
+     - the comparator's decisions independent of the time step
+     - benches/comp_tb.sp (the top bench's settings with benches/comp_guard.inc) row comp_errors;
+       benches/comp_fine_tb.sp (20 ps everywhere, outside CI) agrees; top.sp includes the guard
+     - closed on the schematic
+   * - L-10
+     - vddd within budget or shown plainly
+     - benches/clkgen_tb.sp row clk_ivddd (0.37 uA at tt); top prints power_digital_uw; README states all
+       rails
+     - closed for the clock generator; the whole rail is printed by the top bench
+   * - L-11
+     - one bias fixture for every bench
+     - benches/bias_fixture.inc, included by int1_fixture.inc, top.sp, ota1_ac.sp, ota2_ac.sp, noise.sp
+     - closed
+   * - C-1
+     - the external input on transistors: gain through sel = 00 against the half reference
+     - benches/input.sp, row input_gain (0.98 to 1.02); fault sc1_half_b_on_vcm (half B left on vcm,
+       gain 0.5) caught by it
+     - closed on the schematic (gain 1.0096 at tt)
+   * - C-2
+     - the tester knows where each count starts on sdo
+     - sdv frames each count (rtl/seq.sv); scripts/sdo_decode.py reads by sdv alone with tests for an
+       early or late start, swapped columns, a short frame; seq_cosim row seq_cosim_counts; top reads
+       its counts the same way; README states the timing
+     - closed

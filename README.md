@@ -1,20 +1,120 @@
 # lagoon_dsm
 
-lagoon_dsm is a second-order, single-bit, discrete-time delta-sigma modulator IP on SKY130 (sky130A, 1.8 V
-devices, cap_mim_m3_1) for the cardiac sensing channel of a pacemaker chip: 500 Hz band, 250 kHz clock
-(oversampling ratio 250), a target of at least 72 dB peak SNDR on under 10 uW, and a production test mode
-(sequencer, offset and gain counts, offset trim). It follows "A 2.1 uW 80 dB SNR DT delta-sigma modulator
-for medical implant devices in 65 nm CMOS" (Fazli Yeknami and Alvandpour, 2013), sections 2 to 3.4: a
-two-stage load-compensated OTA with no Miller capacitor.
+lagoon_dsm is a second-order, single-bit, single-loop discrete-time delta-sigma modulator IP on SKY130
+(sky130A, 1.8 V devices, cap_mim_m3_1) for the cardiac sensing channel of a pacemaker chip: 500 Hz band,
+250 kHz clock (oversampling ratio 250), at least 72 dB peak SNDR on under 10 uW, with a production test
+mode: a sequencer counts the bitstream over a minus-half, a shorted and a plus-half input, so that a wafer
+tester reads offset and gain and writes a 5-bit offset trim code. It follows "A 2.1 uW 80 dB SNR DT
+delta-sigma modulator for medical implant devices in 65 nm CMOS" (Fazli Yeknami and Alvandpour, Analog
+Integrated Circuits and Signal Processing, 2013), sections 2 to 3.4: a two-stage load-compensated OTA with
+no Miller capacitor, whose dominant pole is the integrator load, a low-gain first stage with a
+continuous-time CMFB and a high-gain second stage with a switched-capacitor CMFB.
 
-The project is being built; signoff/pending lists every row not met and every part not built yet.
+The IP is being built: the whole circuit runs on transistors (schematic); the real-number model, the
+logic's OpenROAD flow and the drawn core come next. signoff/pending lists every row not met and every
+part not built yet, and every `make test` prints it.
+
+## Block diagram
+
+```
+ ainp/ainn (preamp) ---+         vrefp vrefn   vtp/vtn   trim[4:0]
+ vrefp/vrefn, vcm -----+--[ sc1: input mux + CS1 in halves A/B + DAC + trim DAC + CI1 + reset ]
+                                    sump/sumn |  ^ dp/dn        outp1/outn1 |
+                                          [ ota1 ]---------------------------+---> [ sc2: CS2 + DAC + CI2 + reset ]
+                                                                                     sump2/sumn2 | ^ dp/dn
+                                                                                           [ ota2 ]--> [ comp ]--> dout
+ ibias --> [ bias ] --> ib1, ib2        vrefp/vrefn --> [ refdiv ] --> vcm vcmi vtp vtn
+ clk ----> [ clkgen ] --> ph1 ph1d ph2 ph2d (+ bars), phc      dout --> [ seq ] --> sel[1:0], irst, sdo, sdv, done
+```
+
+x1 += a1 (u - y), x2 += a2 (x1 - y), y = sign(x2); a1 = CS1/CI1 = 10/44 (2 pF / 8.8 pF), a2 = 0.3 pF / 1 pF;
+full scale +-0.9 V differential (VREFP - VREFN). One block a file in circuits/; circuits/lagoon_dsm.spice
+only wires them; rtl/seq.sv is the test sequencer, co-simulated in the transistor runs through ngspice's
+d_cosim and the kit's buffer cells.
+
+## Results
+
+RESULTS_TABLE
 
 ## Set-up
 
-Two commands, on a machine with ngspice, Icarus Verilog, the sky130A kit under PDK_ROOT and `signoff`:
+Two commands, on a machine with ngspice 45, Icarus Verilog, tclsh, Python 3, the sky130A kit under
+PDK_ROOT and `signoff`:
 
     make sim     # the whole modulator on transistors at the typical corner: counts and power
     make test    # builds from source, unit tests, tcltest, logic bench, then signoff run on each configuration
 
-`signoff` is a tool this project needs: it is the project's sign-off. Only a last line of SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`signoff` is a tool this project needs: it is the project's sign-off (`signoff help`). Its last line is
+the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, which is not a sign-off. .ci/run installs the Python packages (requirements.txt, pinned)
+and the Debian packages it uses, then runs `make test`.
+
+Other targets: `make probe` (a 10-cycle run of each bench with its wall time, DR-9).
+
+## Pins and the test sequencer
+
+Logic levels are 0 / vddd (1.8 V nominal); benches read them at vddd/2.
+
+**lagoon_dsm pins** (`circuits/lagoon_dsm.spice`)
+
+| pin | dir | level | function |
+|---|---|---|---|
+| ainp, ainn | in | 0.45..1.35 V, around 0.9 V | external preamplifier output (sel = 00); full scale +-0.9 V differential |
+| vrefp, vrefn | in | 1.35 V, 0.45 V | references (through the chip's source impedance) |
+| ibias | in | about 0.5 V | 100 nA bias current into the pin |
+| vdda, vddd, vss | supply | 1.62..1.98 V | analog supply (OTAs, bias), digital supply (clocks, switch drivers, comparator), ground |
+| clk | in | 0/vddd | 250 kHz cycle clock; high = phase 1, low = phase 2 |
+| clks | out | 0/vddd | ph2 from clkgen; the sequencer's clock (rising = start of phase 2) |
+| dout | out | 0/vddd | latched decision; changes at the end of phase 2, stable at clks rising |
+| sel1, sel0 | in | 0/vddd | input mux: 00 external, 01 shorted, 10 plus half (+0.45 V), 11 minus half (-0.45 V) |
+| irst | in | 0/vddd | integrator reset (summing nodes to vcmi, each integrator's outputs shorted together) |
+| trim4..trim0 | in | 0/vddd | offset trim, sign-magnitude (trim4 = sign, 1 = negative), 1.25 mV a step by design |
+
+**Sequencer `rtl/seq.sv`** (outputs through sky130_fd_sc_hd__buf_2 on vddd)
+
+| pin | dir | function |
+|---|---|---|
+| clk | in | from clks (ph2) |
+| rst_n | in | asynchronous assert, synchronous release |
+| test_en | in | high runs the test; low aborts it, sel = 00 at once |
+| win_long | in | 0: 64-cycle windows, 1: 4096; held from test entry |
+| dout | in | from lagoon_dsm dout |
+| sel[1:0] | out | to sel1, sel0; 00 whenever test_en is low |
+| irst | out | to irst |
+| sdo | out | serial counts, 13 bits each, MSB first; 0 when sdv is low |
+| sdv | out | high for exactly the 13 bits of each count |
+| done | out | high after the third count, until test_en falls |
+
+**Timing.** sdo, sdv and done change on the sequencer's rising clock edge (start of phase 2). A tester
+samples them on the next rising edge of its own clk (start of phase 1), half a cycle later, and frames each
+count by sdv alone: no start cycle is assumed. Cycle n starts at edge n; edge 1 is the first rising edge of
+ph2 after rst_n is released. With test_en high from reset:
+
+| | win_long = 0 | win_long = 1 |
+|---|---|---|
+| irst after reset (DR-7, 16 edges); sel = 11 from cycle 3 | 1-16 | 1-16 |
+| settling | 17-20 | 17-20 |
+| window 1, minus half (sel 11) | 21-84 | 21-4116 |
+| irst, sel 01; count 1 on sdo | 85-86; 85-97 | 4117-4118; 4117-4129 |
+| window 2, shorted (sel 01) | 91-154 | 4123-8218 |
+| irst, sel 10; count 2 on sdo | 155-156; 155-167 | 8219-8220; 8219-8231 |
+| window 3, plus half (sel 10) | 161-224 | 8225-12320 |
+| count 3 on sdo | 225-237 | 12321-12333 |
+| done high, sel 00 | from 238 | from 12334 |
+
+A test entered later (test_en seen high at edge e, two edges after it rises) has irst in cycles e and e+1,
+settles in e+2 to e+5 and counts from e+6. Counts saturate at 8191 and never wrap. Over 64-cycle windows
+the ideal counts are 16 (minus half), 32 (shorted) and 48 (plus half).
+
+## Layout of the project
+
+- circuits/: one SPICE subcircuit a block, sizes and their reasons beside the devices.
+- benches/: plain ngspice decks (and offset.py, a command bench for the trim search on mismatch samples).
+- rtl/seq.sv: the sequencer; tests/logic/: its self-checking bench and reset test.
+- scripts/: the measurements the project makes (count decoding, trim, input gain, noise sum, trim code in
+  Tcl), each with tests in tests/.
+- signoff/: lagoon.limits.toml (the specification's locked limits), lagoon.toml (blocks, benches, the
+  project's own rows, planted faults), pending.
+- tests/faults/: planted bugs, each a patch whose first lines say it is a deliberate test bug.
+- doc/design-notes.md: each design failure met, with its cause and fix; doc/design_review.rst: each review
+  finding and the bench, test or run that covers it.

@@ -101,19 +101,60 @@ Seen: benches/seq_cosim_tb.sp's dout, high every third cycle, gave 21, 21 and 22
 cycle or two counts swapped would have gone unnoticed. Fix: runs of ones that give exactly 16, 32 and 48,
 each changed by a one-cycle shift of its window.
 
-## The follower that could only source 0.4 unit (OTA1 under mismatch)
+## The follower that could not source (OTA1 and OTA2 under mismatch)
 
 Seen: the offset bench at tt on its six fixed-seed mismatch samples: three samples trimmed to within
-0.8 mV, three gave offsets near 1 V: node c, and with it x's common mode, sat at 0.11 V against
-vbn = 0.44 V, the gain devices were nearly off and the outputs' common mode 0.18 V above vcm.
+0.8 mV, three gave offsets near 1 V. Sample 1's nodes: node c, and with it x's common mode, sat at 0.11 V
+against vbn = 0.44 V, the gain devices were nearly off and the outputs' common mode 0.18 V above vcm.
 
-Cause: the first stage's nmos loads took the whole tail current by design (5 units against 5), so only
-the mismatch flowed through the triode devices into c, and the flipped voltage follower on c sinks freely
-(MFB) but sources only its bias, 0.4 unit. A sample whose loads draw more than the tail by over 8 % pulls
-c down until the loads leave saturation.
+Cause: node c is fed by the pmos group (the tail through the pair and M2/M2b, and the follower's bias MBF
+through MF) and drained by the vn4 group (the nmos loads, and later the sink MS) and by MFB, the only
+device that can give way. The flipped voltage follower sinks freely but sources nothing: MFB's quiescent
+current is the whole margin against the vn4 group drawing more than the pmos group. First cut: loads equal
+to the tail and MFB at 0.4 unit (8 %). After the follower's stability repair (MBF 2 units, MS 1.5 units on
+vn4, MFB 0.5 unit, CF 50 fF), the margin was 0.5 unit out of 6.5 units of the vn4 group, and 4 of 6
+samples failed the same way.
 
-Fix: the loads take 4 of the tail's 5 units (4 units a side of half a unit each), so about one unit
-always flows through the triode devices into c, where the follower sinks it: the follower never has to
-source, whatever the sign of the mismatch. The unit through R2 (about Vt/(2 units)) lifts x's common
-mode by about Vt/4, about 20 % more current in the weakly inverted gain devices, which is taken out by
-their count.
+Fix (circuits/ota1.spice, circuits/ota2.spice): the loads take 4 of the tail's 5 units, so the fifth always
+flows into c; MS is 1 unit; MFB then runs at 2 units and absorbs up to 40 % of mismatch between the groups.
+CF grows from 50 fF to 0.2 pF so that the follower loop's crossover, gm(MFB)/CF, stays where it was, under
+node c's pole (common-mode margin at least 65 deg in benches/ota1_ac.sp and ota2_ac.sp at the three
+corners). The surplus unit through R2 lifts x's common mode by about Vt/4, so the gain devices carry about
+20 % more per copy: OTA1 has 20 copies a side (was 25), OTA2 6 (was 8). Sample 1's code-0 run then holds c
+at vbn (0.430 V against 0.438 V); samples 4, 5 and 6 likewise.
+
+## The first stage's follower nearly oscillated (L-3 repair, second step)
+
+Seen: benches/ota1_ac.sp, once rewritten for the repaired topology, gave the follower loop 6 deg of
+margin at tt and 3 deg at ss_cold; the impedance at node c peaked 46 times at 2.5 MHz.
+
+Cause: node c carries x's common-mode capacitance through M2/M2b, so its pole, gm(MF)/C(c), was below
+the loop's crossover, gm(MFB)/C(fd), with MF and MFB at equal current. A large capacitor on fd (0.5 pF)
+gave 91 deg in AC but a 170 kHz loop that slews at 40 mV/us; benches/int1_cm.sp then lost the output
+common mode by 640 mV.
+
+Fix: MF runs at 2 units (MBF 2 exact units, MF an exact 2x copy of MFR, so c = vbn) and MFB at a lower
+gm than MF, with CF on fd setting the crossover under node c's pole (now MFB 2 units, CF 0.2 pF: see the
+note above on mismatch). The same step put MBF at exact units: the first cut's MBF (W=2 L=2) was not an
+exact 0.4 unit, so c sat 6 to 12 mV below vbn, A1 spread from 0.46 to 0.72 over the corners and unity gain
+fell to 0.98 MHz at ss_cold.
+
+## OTA2's load capacitor was not needed
+
+Seen: with 0.2 pF a side added to keep node x's pole 3x above the phase-1 crossover, benches/ota2_ac.sp
+gave a unity gain of 1.06 MHz (architecture: 1.5 MHz) with node x 17 times above the crossover. Fix: the
+capacitors are gone; unity gain 2.2 to 2.6 MHz with the pole at least 4 times the crossover.
+
+## The first DR-3 measure was wrong
+
+Seen: the step bench's charge error, from gains computed from the read input and references, moved from
+0.07 % to 2.4 % with reltol and corner. Cause: a 1 mV reading error is 1 % of an 11 mV step. Fix:
+benches/ota1_step.sp reads the charge left untransferred at the summing node, at reltol 1e-4.
+
+## OTA1's gain droops over +-0.5 V a side (DR-2, open)
+
+Seen: benches/ota1_swing.sp: gain at least 46 dB across +-0.5 V a side at every corner (the 40 dB limit
+holds), but it droops 20 % at tt and 39 % at ss_cold from its centre value, against the 10 % of DR-2.
+Attempt 1: pull-ups three times wider; attempt 2: pull-ups at L = 2 um: neither moved the droop, so the
+pull-ups' headroom is not the cause. The cascode side's output resistance near the low end of the swing
+is the next suspect; not yet tried. The row stays in signoff/pending with its best figure.
