@@ -26,8 +26,8 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - gain met at the three corners; droop open (20 % tt, 39 % ss_cold), in signoff/pending
    * - DR-3
      - OTA1 current for its slew; step bench at ss_cold, charge error <= 0.3 %
-     - benches/ota1_step.sp, row ota1_step_error (0.088 % at ss_cold, 0.012 % at tt, first cut of the
-       bench); OTA1 draws 3.5 to 3.8 uA (benches/ota1_ac.sp), about 1.4 uA a side in the second stage
+     - benches/ota1_step.sp, row ota1_step_error (0.076 % at ss_cold); OTA1 draws 3.48 to 3.81 uA
+       (benches/ota1_ac.sp), about 1.4 uA a side in the second stage
      - closed on the schematic
    * - DR-4
      - stability on both phase networks; the comparator fires at the end of phase 2
@@ -38,7 +38,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
    * - DR-5
      - OTA noise referred 1:1, known-answer test of the noise arithmetic
      - benches/noise.sp + scripts/noise_total.py (locked row noise); tests/test_noise_total.py
-     - closed on the schematic (about 25 uVrms at tt, an estimate from .noise plus kT/C and taps)
+     - closed on the schematic (24.6 uVrms worst, an estimate from .noise plus kT/C and taps)
    * - DR-6
      - mid-rail switches at ss_cold, leakage at ff_hot
      - benches/sw_tb.sp; rows sw_tau (>= 8 time constants), sw_tgs_pole, sw_tgs_leak
@@ -55,11 +55,14 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - scripts/trimcode.tcl with tests/tcl/trimcode.test (clamp, sign change, rounding both ways);
        benches/offset.py (closed search per mismatch sample); benches/trim.sp (rows trim_span,
        trim_step_min, trim_step_max)
-     - trim rows met at tt (steps 1.242 to 1.256 mV, span 18.7 mV); corners in CI; extracted later
+     - trim rows met at tt, ss_cold and ff_hot on the schematic (steps 1.174 to 1.327 mV, span at least
+       17.7 mV); offset_trimmed met on 17 of 18 sample runs (worst 1.22 mV), open for ff_hot sample 6
+       (137.5 mV at 1.98 V 70 C, in signoff/pending); the extracted runs come with the drawn core
    * - DR-9
      - runtime budgets, a 10-cycle probe, CI's wall time recorded
-     - scripts/probe.sh (make probe); CI's wall time in doc/ci-time.md
-     - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges)
+     - scripts/probe.sh (make probe, not run yet); CI's wall time in doc/ci-time.md
+     - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges),
+       and the top bench takes about 50 minutes a corner against 20; CI takes over an hour, not 30 min
    * - L-1
      - vcmi tapped; the top run prints it
      - circuits/refdiv.spice (vcmi three units above vrefn, 0.60 V); int1_cm prints vcmi_mv (600 mV at tt);
@@ -82,7 +85,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
    * - L-5
      - node-x pole over crossover >= 3 on both networks
      - rows ota1_xpole, ota2_xpole (benches/ota1_ac.sp, ota2_ac.sp)
-     - closed on the schematic (3.4 worst, OTA1 at ff_hot)
+     - closed on the schematic (3.44 worst, OTA1 at ff_hot)
    * - L-6
      - a planted circuit fault on a short bench
      - tests/faults/sc1_half_b_on_vcm.patch, [[fault]] sc1_half_b_on_vcm on row input_gain
@@ -105,7 +108,8 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - vddd within budget or shown plainly
      - benches/clkgen_tb.sp row clk_ivddd (0.37 uA at tt); top prints power_digital_uw; README states all
        rails
-     - closed for the clock generator; the whole rail is printed by the top bench
+     - closed for the clock generator; the top bench prints the whole vddd rail: 0.54 uW at tt, and
+       vdda 9.29 uW, references 0.59 uW (README states all rails; the whole IP is 10.4 uW at tt)
    * - L-11
      - one bias fixture for every bench
      - benches/bias_fixture.inc, included by int1_fixture.inc, top.sp, ota1_ac.sp, ota2_ac.sp, noise.sp
@@ -114,7 +118,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - the external input on transistors: gain through sel = 00 against the half reference
      - benches/input.sp, row input_gain (0.98 to 1.02); fault sc1_half_b_on_vcm (half B left on vcm,
        gain 0.5) caught by it
-     - closed on the schematic (gain 1.0096 at tt)
+     - closed on the schematic (gain 1.0009 to 1.0011 at the three corners)
    * - C-2
      - the tester knows where each count starts on sdo
      - sdv frames each count (rtl/seq.sv); scripts/sdo_decode.py reads by sdv alone with tests for an

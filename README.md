@@ -10,8 +10,9 @@ Integrated Circuits and Signal Processing, 2013), sections 2 to 3.4: a two-stage
 no Miller capacitor, whose dominant pole is the integrator load, a low-gain first stage with a
 continuous-time CMFB and a high-gain second stage with a switched-capacitor CMFB.
 
-The IP is being built: the whole circuit runs on transistors (schematic); the real-number model, the
-logic's OpenROAD flow and the drawn core come next. signoff/pending lists every row not met and every
+The IP is being built: the whole circuit runs on transistors (schematic) and counts its three test
+inputs right at the three corners; the real-number model, the logic's OpenROAD flow and the drawn core
+come next. signoff/pending lists every row not met and every
 part not built yet, and every `make test` prints it.
 
 ## Block diagram
@@ -34,7 +35,49 @@ d_cosim and the kit's buffer cells.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a simulation of the schematic (sky130A models, junction areas, estimated wire
+loads; no layout is drawn yet), from one `make test` run of signoff/lagoon.toml in a fresh clone (the
+bench named makes it), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff,
+1.98 V, 70 C, res and cap low). "own" marks a row of the project's own; the others are the locked rows.
+
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| worst count error of the three 64-cycle windows from reset (read 16 / 32 / 48 at every corner) | 0 | 0 | 0 | <= 3 | top |
+| vdda power over the test | 9.29 uW | 8.16 | 10.55 | <= 10 uW at tt (stretch 6) | top |
+| vddd power: clocks, gates, comparator, kit buffers | 0.54 uW | 0.41 | 0.75 | printed | top |
+| power drawn from the two references | 0.59 uW | 0.58 | 0.63 | printed | top |
+| largest excursion of vcm / vcmi from their mean (L-4) | 29 / 59 mV | 24 / 89 | 14 / 33 | printed | top |
+| OTA1 gain / unity gain (phase-2 load) / lesser margin of both networks | 53.7 dB / 2.62 MHz / 78.8 deg | 53.0 / 2.36 / 80.9 | 54.2 / 2.93 / 74.4 | >= 40 / 1 / 50 | ota1_ac |
+| OTA1 common-mode loops, least margin | 68.4 deg | 67.0 | 65.6 | >= 45 | ota1_ac |
+| OTA1 node-x pole over crossover, lesser network (own, L-5) | 4.04 | 3.78 | 3.44 | >= 3 | ota1_ac |
+| OTA1 supply current | 3.63 uA | 3.48 | 3.81 | | ota1_ac |
+| OTA2 lesser margin / common-mode margin | 77.0 / 71.0 deg | 79.9 / 67.9 | 74.4 / 74.0 | >= 45 / 45 | ota2_ac |
+| OTA2 gain / unity gain / current (own) | 55.1 dB / 2.45 MHz / 0.77 uA | 54.3 / 2.20 / 0.74 | 55.4 / 2.60 / 0.81 | >= 42 / 1.5 / 0.8 at tt | ota2_ac |
+| input-referred noise 0.5..500 Hz (an estimate: OTA1 .noise 1:1, kT/C, taps by hand) | 24.2 uVrms | 24.6 | 23.6 | <= 60 | noise |
+| trim span / least step / largest step | 18.7 / 1.245 / 1.254 mV | 19.8 / 1.311 / 1.327 | 17.7 / 1.174 / 1.182 | >= 15 / 1.0 / 1.5 | trim |
+| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C | 0.83 mV | 0.67 | 137.5 (sample 6; the other five 1.22 or less) | <= 2 | offset |
+| offset before trim, worst of 6 samples | 12.4 mV | 12.5 | 12.4 | stretch 15 | offset |
+| integrator 1's gain through sel = 00 over the half reference (own) | 1.0009 | 1.0009 | 1.0011 | 0.98..1.02 | input |
+| OTA1 output common mode from vcm after reset / while counting (own, L-3) | 1.0 / 6.1 mV | 1.3 / 6.2 | 0.6 / 3.3 | <= 50 | int1_cm |
+| OTA2 output common mode from vcm while counting (own) | 10.0 mV | 9.8 | 9.2 | <= 50 | int1_cm |
+| comparator: wrong decisions at +-1 mV / decide time (own, L-9) | 0 / 3.49 ns | 0 / 4.95 | 0 / 2.95 | 0 / 10 | comp_tb |
+| clock non-overlap, least (own) | 59.6 ns | 81.3 | 52.7 | 50..100 | clkgen_tb |
+| clock generator's vddd current (own, L-10) | 0.37 uA | 0.32 | 0.45 | <= 0.5 | clkgen_tb |
+| switch time constants in a phase / summing-node switch leakage (own, DR-6) | 95 / 0.60 pA | 32 / 0.42 | 160 / 0.62 | >= 8 / <= 50 | sw_tb |
+| OTA1 gain over +-0.5 V a side: least / droop (own, DR-2) | 51.7 dB / 19.9 % | 48.5 / 39.0 | 52.7 / 14.6 | >= 40 / <= 10 (open) | ota1_swing |
+| charge error, large step against small (own, DR-3) | 0.003 % | 0.076 | 0.002 | <= 0.3 | ota1_step |
+| sequencer through kit buffers: count error of a known pattern / irst cycles after reset (own) | 0 / 16 | 0 / 16 | 0 / 16 | 0 / >= 16 | seq_cosim |
+| sequencer: failed checks / unknown outputs after reset (Icarus) | 0 / 0 | | | 0 / 0 | logic |
+
+All rails together draw 10.4 uW at tt (vdda 9.29, vddd 0.54, references 0.59; top bench): the locked row
+counts the analog supply and is met, but the architecture's plan keeps all rails under 10 uW, which this
+cut misses by 0.4 uW (OTA1 runs at 3.63 uA against a 3.3 uA budget, its unit current being 113 nA / 2
+from the bench's Norton source rather than 100 nA / 2).
+
+Open (signoff/pending): the offset row at ff_hot (one mismatch sample), OTA1's gain droop (DR-2), and
+the parts not built yet: the real-number model and its rows (SNDR, 4096-cycle counts, model against
+transistors), the sequencer's OpenROAD flow, the drawn and extracted core, the datasheet, the crossings.
+The top bench takes about 50 minutes a corner on one core (DR-9 budgets 20): doc/ci-time.md.
 
 ## Set-up
 
