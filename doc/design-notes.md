@@ -158,3 +158,11 @@ holds), but it droops 20 % at tt and 39 % at ss_cold from its centre value, agai
 Attempt 1: pull-ups three times wider; attempt 2: pull-ups at L = 2 um: neither moved the droop, so the
 pull-ups' headroom is not the cause. The cascode side's output resistance near the low end of the swing
 is the next suspect; not yet tried. The row stays in signoff/pending with its best figure.
+
+## One mismatch sample loses integrator 1 at ff, 1.98 V, 70 C (open)
+
+Seen: the offset bench in the sign-off run: ff_hot sample 6 trims to 0.23 mV at 1.8 V 27 C and holds at
+1.62 V and at 1.98 V 0 C, but at 1.98 V 70 C reads -137.5 mV. Its x1: the first segments after power-up
+behave, then from about 40 us x1 reads -29 mV just after irst instead of about 0 and drifts 31 mV a
+cycle. The other 17 sample runs of the three corners trim to 1.22 mV or better. Cause not looked into
+yet; the row stays in signoff/pending with this reason.
