@@ -2,7 +2,7 @@
 # flow.sh: the sequencer rtl/seq.sv through the kit's stock OpenROAD flow (signoff bench "flow",
 # no corner). flow/config.mk (sky130hd, CORNERS = slow fast), flow/seq.sdc (250 kHz, 5 % derate).
 # Builds in build/flow, then times the routed design with its extracted parasitics, one Liberty
-# corner a session (ss 1.60 V 100 C, ff 1.95 V -40 C, as 'signoff help closing' advises), and prints
+# corner a run (ss 1.60 V 100 C, ff 1.95 V -40 C, as 'signoff help closing' advises), and prints
 #   violations = N        routing DRC errors + antenna nets + max slew/capacitance violations
 #   setup_slack_ns = X    worst setup (and recovery) slack of both corners
 #   hold_slack_ns = X     worst hold (and removal) slack of both corners
@@ -24,7 +24,7 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" > "$work
     exit 1
 fi
 
-# One corner a session: its Liberty, the SDC (derates included), the extracted parasitics.
+# One corner a run: its Liberty, the SDC (derates included), the extracted parasitics.
 cat > "$work/sta_corner.tcl" <<'EOF'
 read_liberty $::env(STA_LIB)
 read_db $::env(STA_ODB)
