@@ -53,11 +53,8 @@ XM4B_2 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(2 units) tracks gm1.
-* W = 5 um (L-5): A1 ~ 0.7 gives 1.74 MHz of unity gain at ss_cold while node x's pole stays 5.6x the
-* phase-1 crossover at ff_hot (benches/ota1_ac.sp, schematic). In the first cut the follower's MBF (W=2
-* L=2) was not an exact 0.4 unit, so c sat 6 mV (tt) to 12 mV (ss_cold) below vbn: the second stage's
-* current and A1 (0.46 at ss_cold to 0.72 at ff_hot) moved with the corner, and unity gain fell to
-* 0.98 MHz at ss_cold. Their channel is part of node x's capacitance.
+* W = 5 um (L-5): A1 ~ 0.7 gives 2.36 MHz of unity gain at ss_cold while node x's pole stays 3.4x the
+* loop crossover at ff_hot (benches/ota1_ac.sp, schematic). Their channel is part of node x's capacitance.
 XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
@@ -90,9 +87,9 @@ XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMS_1 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS_2 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------- second stage (class A) ----------
-* gain devices: low-Vt nmos, 20 copies of M5R a side at about 1.2 units each (weak inversion, about
-* 1.4 uA a side at tt; the figures that follow are from the 25-copy cut with x at vbn: 1.48 uA at tt, 1.42 at
-* ss_cold: the pull-up current DR-3 asks); short L keeps x light (the cascode supplies the output
+* gain devices: low-Vt nmos, 20 copies of M5R a side at about 1.2 units each (weak inversion; about
+* 1.5 uA a side at tt, 1.45 at ss_cold: benches/ota1_ac.sp's supply current less the first stage's 10
+* units; DR-3 asks 1.4 uA of pull-up a side); short L keeps x light (the cascode supplies the output
 * resistance). Separate instances: a multi-finger device does not keep its ratio to a one-finger replica
 * over the kit's corners
 XM5_1 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -138,8 +135,8 @@ XM5B_20 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
 XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
 XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
-* pull-ups: 26 units a side at vbp (one more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates
-* on the SC-CMFB node: they carry exactly what the gain devices ask (about 1.4 uA a side at tt, DR-3)
+* pull-ups: 26 units a side at vbp (about two more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates
+* on the SC-CMFB node: they carry exactly what the gain devices ask (about 1.5 uA a side at tt, DR-3)
 XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5
 XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5
 * ---------- switched-capacitor CMFB on the second stage (MIM top plate first) ----------

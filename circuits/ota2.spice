@@ -89,7 +89,7 @@ XM5B_6 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
 XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pull-ups: 9 units a side at vbp (one more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates on the
+* pull-ups: 9 units a side at vbp (about 1.5 more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates on the
 * SC-CMFB node: they carry exactly what the gain devices ask, whatever the ratio error of x's common mode
 XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=5.22 as=5.22 pd=36.2 ps=36.2
 XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=18 l=1 nf=9 ad=5.22 as=5.22 pd=36.2 ps=36.2
