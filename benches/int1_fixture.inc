@@ -19,10 +19,11 @@ rainp ain_p ainp 10k
 rainn ain_n ainn 10k
 XBIAS ibias ib1 ib2 vdda 0 bias
 XREF vrefp vrefn vcm vcmi vtp vtn 0 refdiv
-* the divider's nodes start at 0 V with everything else: the kit's res_xhigh_po body is an expression
-* resistor, and at ff_hot the solver otherwise found a false start with a string node at -303 V
+* the divider's nodes start at 0 V with everything else (power-up from 0 V; kept from the first cut's
+* res_xhigh_po string, whose expression body gave a false start with a string node at -303 V at ff_hot)
 .nodeset v(vcm)=0 v(vcmi)=0 v(vtp)=0 v(vtn)=0 v(xref.ru1)=0 v(xref.ru2)=0 v(xref.ru3)=0 v(xref.ru4)=0 v(xref.ru5)=0 v(xref.ru6)=0 v(xref.ru7)=0 v(xref.rl1)=0 v(xref.rl2)=0 v(xref.rl3)=0 v(xref.rl4)=0 v(xref.rl6)=0 v(xref.rl7)=0
 XCLK clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vddd 0 clkgen
+.include circuits/sc1.spice
 XSC1 ainp ainn vrefp vrefn vcm vcmi vtp vtn sel1 sel0 trim4 trim3 trim2 trim1 trim0 dp dn irst
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db sum1p sum1n x1p x1n vddd 0 sc1
 XOTA1 sum1n sum1p x1p x1n vcm ib1 ph1 ph1b ph2 ph2b vdda 0 ota1

@@ -43,7 +43,8 @@ rwl win_long vss 1k
 XDSM ainp ainn vrefp vrefn ibias clk sel1 sel0 irst trim4 trim3 trim2 trim1 trim0 dout clk_seq
 + vdda vddd vss lagoon_dsm
 .include circuits/lagoon_dsm.spice
-* the divider's nodes start at 0 V with everything else (the kit's res_xhigh_po can give a false start)
+.include circuits/sc1.spice
+* the divider's nodes start at 0 V with everything else (power-up from 0 V)
 .nodeset v(xdsm.xref.ru1)=0 v(xdsm.xref.ru2)=0 v(xdsm.xref.ru3)=0 v(xdsm.xref.ru4)=0 v(xdsm.xref.ru5)=0 v(xdsm.xref.ru6)=0 v(xdsm.xref.ru7)=0 v(xdsm.xref.rl1)=0 v(xdsm.xref.rl2)=0 v(xdsm.xref.rl3)=0 v(xdsm.xref.rl4)=0 v(xdsm.xref.rl6)=0 v(xdsm.xref.rl7)=0 v(xdsm.vcm)=0 v(xdsm.vcmi)=0 v(xdsm.vtp)=0 v(xdsm.vtn)=0
 .include benches/seq_cosim.inc
 .include benches/comp_guard.inc
