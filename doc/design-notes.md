@@ -151,13 +151,27 @@ Seen: the step bench's charge error, from gains computed from the read input and
 0.07 % to 2.4 % with reltol and corner. Cause: a 1 mV reading error is 1 % of an 11 mV step. Fix:
 benches/ota1_step.sp reads the charge left untransferred at the summing node, at reltol 1e-4.
 
-## OTA1's gain droops over +-0.5 V a side (DR-2, open)
+## OTA1's gain droops over +-0.5 V a side (DR-2, open: three attempts)
 
 Seen: benches/ota1_swing.sp: gain at least 46 dB across +-0.5 V a side at every corner (the 40 dB limit
 holds), but it droops 20 % at tt and 39 % at ss_cold from its centre value, against the 10 % of DR-2.
-Attempt 1: pull-ups three times wider; attempt 2: pull-ups at L = 2 um: neither moved the droop, so the
-pull-ups' headroom is not the cause. The cascode side's output resistance near the low end of the swing
-is the next suspect; not yet tried. The row stays in signoff/pending with its best figure.
+Attempt 1: pull-ups three times wider; attempt 2: pull-ups at L = 2 um: neither moved the droop.
+Attempt 3: the cascodes M5C/M5CB at L = 1 um (W 12.5 and 25 um) and L = 2 um (W 25 um), against 0.5 um:
+droop 39.0 to 40.0 % at ss_cold and 18.9 to 19.3 % at tt (schematic, benches/ota1_swing.sp through a
+scratch configuration), no change.
+Analysis (operating points of the same bench at ss_cold, schematic, centre against vout = +1.0 V
+differential): a side's output resistance is the pull-up's (17 MOhm) in parallel with the cascoded gain
+devices' (about 51 MOhm). At +0.5 V a side the output sits at 1.40 V, 0.22 V under the 1.62 V supply, and
+the pull-up's output conductance rises 2.7 times (0.058 to 0.158 uS a side); at -0.5 V a side it sits at
+0.40 V and the cascoded side's resistance falls by about 37 % (cascode gds 0.52 to 0.77 uS, gain devices
+0.40 V over 0.12 V of drain). Both ends lose gain at once, and no device size moves the cause: the
+headroom of a 0.9 V output common mode at 1.62 V (0.22 V above, 0.40 V below a +-0.5 V swing). A wider or
+longer pull-up lowers its conductance at both points by the same factor (attempts 1 and 2); a longer
+cascode raises the nmos side's resistance but the pull-up still sets the total (attempt 3). What is left
+is architectural: OTA1's output common mode nearer the middle of its headroom (about 0.8 V at 1.62 V,
+which needs its own CMFB reference apart from vcm), or a flat gain from a stage whose output resistance
+does not depend on the swing. Neither is built; the row stays printed as unmet in signoff/pending with its
+best figure (tt 19.9 %, ss_cold 39.0 %, ff_hot 14.6 %: the sign-off run's) and these three attempts.
 
 ## One mismatch sample loses integrator 1 at ff, 1.98 V, 70 C (open)
 
