@@ -11,9 +11,9 @@ noise: OTA1 input-referred noise under its phase-2 (integrating) load, 0.5 Hz to
 * band. Every device of OTA1 and of the bias block is noisy; the deck checks that the input pair, the loads,
 * the gain devices and the pull-ups all make noise.
 * Divider taps: a copy of refdiv between bench references (1 kOhm each) is run through .noise as well, to
-* see whether the kit's res_xhigh_po makes noise in .noise (tap_sim_uvrms: the vtp - vtn noise it reports,
-* 0.5 Hz to 500 Hz). Where it is silent, scripts/noise_total.py adds the taps' noise by hand (kT/C of the
-* decoupled trim taps, sampled by the trim DAC at full code) and says so.
+* check that the kit's res_high_po string makes noise in .noise (tap_sim_uvrms: the vtp - vtn noise it
+* reports, 0.5 Hz to 500 Hz, unsampled). The trim DAC samples the taps, folding their noise into the band:
+* scripts/noise_total.py adds that by hand (kT/C of the decoupled trim taps, sampled at full code) and says so.
 * Prints ota_uvrms (OTA1, input-referred, 0.5 Hz to 500 Hz) and tap_sim_uvrms; scripts/noise_total.py adds
 * the sampled kT/C and the tap noise in power and prints in_uvrms.
 .param vcmi=0.6 vcmo=0.9 tpu=0
@@ -50,7 +50,7 @@ rg2p sp2 vcmis 1e12 noisy=0
 rg2n sn2 vcmis 1e12 noisy=0
 bfx2 fx2 0 v = v(ib1) + 0.5*(v(op2)+v(on2)) - v(vcm2)
 rfx2 fx2 xd2.cmfb 10meg noisy=0
-* ---- divider copy, for the check of res_xhigh_po in .noise ----
+* ---- divider copy, for the check that its resistors make noise in .noise ----
 vrp vrp_s 0 {vrefp} ac 0
 rrp vrp_s vrefp 1k
 vrn vrn_s 0 {vrefn}

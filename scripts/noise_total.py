@@ -6,9 +6,10 @@ Adds in power:
     "ota_uvrms = X" into $SIGNOFF_DIR/run.log), referred 1:1 (low-frequency OTA noise refers like offset);
   - the sampled kT/C of the input capacitor, 4 k T / (CS1 * OSR), CS1 = 2 pF, OSR = 250, T from
     SIGNOFF_TEMP (Celsius);
-  - the divider taps' noise, by hand: the kit's res_xhigh_po is silent in .noise (benches/noise.sp runs
-    refdiv through .noise and prints tap_sim_uvrms, about 0.06 uV at tt, schematic, where 4kTR of the
-    222 kOhm trim-tap source would give 1.4 uV). vcm and vcmi reach the integrator as common mode only; the
+  - the divider taps' noise, by hand: the trim DAC samples the taps, so their noise folds from far beyond
+    fs/2 into the band, which .noise (continuous time) does not show (benches/noise.sp runs refdiv through
+    .noise and prints tap_sim_uvrms, the unsampled vtp - vtn noise in the band: a check that the kit's
+    res_high_po string makes noise). vcm and vcmi reach the integrator as common mode only; the
     trim taps vtp and vtn reach it differentially through the trim DAC. Each is a string tap decoupled by
     C_DEC = 2 pF, so it carries kT/C_DEC of noise spread far beyond fs/2 (222 kOhm x 2 pF: 360 kHz); the trim
     units sample it twice a cycle on both sides, which puts a differential charge of C_trim x (two

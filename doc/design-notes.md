@@ -173,10 +173,24 @@ which needs its own CMFB reference apart from vcm), or a flat gain from a stage 
 does not depend on the swing. Neither is built; the row stays printed as unmet in signoff/pending with its
 best figure (tt 19.9 %, ss_cold 39.0 %, ff_hot 14.6 %: the sign-off run's) and these three attempts.
 
-## One mismatch sample loses integrator 1 at ff, 1.98 V, 70 C (open)
+## One mismatch sample lost integrator 1 at ff, 1.98 V, 70 C: the divider's resistor model
 
-Seen: the offset bench in the sign-off run: ff_hot sample 6 trims to 0.23 mV at 1.8 V 27 C and holds at
-1.62 V and at 1.98 V 0 C, but at 1.98 V 70 C reads -137.5 mV. Its x1: the first segments after power-up
-behave, then from about 40 us x1 reads -29 mV just after irst instead of about 0 and drifts 31 mV a
-cycle. The other 17 sample runs of the three corners trim to 1.22 mV or better. Cause not looked into
-yet; the row stays in signoff/pending with this reason.
+Seen: the offset bench in the sign-off run: ff_hot sample 6 trimmed to 0.23 mV at 1.8 V 27 C and held at
+1.62 V and at 1.98 V 0 C, but at 1.98 V 70 C read -137.5 mV: from about 40 us, x1 read -29 mV just after
+irst instead of about 0 and drifted 31 mV a cycle.
+Cause: that run's deck, rerun with the divider's nodes saved (same header, netlist and seed, signoff's
+start-up file): at 35.065 us, on a clock edge, one time step put the internal nodes of two res_xhigh_po
+units of refdiv (XRL6, XRL7, between body and heads) at +7 kV and -7 kV, then +-35 MV, and vcmi at -0.8 V
+for the rest of the run. The kit's res_xhigh_po body is an expression resistor whose voltage coefficient
+term, rbody (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228, turns negative above about
+117 V across a 17 um unit: the solver accepted a Newton step into that branch, where a negative body and a
+positive one in series hold any voltage. The circuit did not fail; the model and the solver did, and the
+same deck run without signoff's start-up file (other thread count and compatibility mode) did not. A divider that a wrong step can flip is still no divider to
+sign off.
+Fix (circuits/refdiv.spice): the string is res_high_po, a linear kit resistor with its temperature
+coefficient and noise (325 Ohm/sq; units of 0.35 x 125 um, 125 kOhm, the same string current and taps;
+unit mismatch 0.31 % against 1.9 %). The offset bench at ff_hot then trims all six samples to 0.34 to
+0.76 mV across supply and temperature (schematic, `signoff sim signoff/lagoon.toml offset --corner ff_hot
+--samples 6`). The noise bench's divider copy now makes noise in .noise (tap_sim_uvrms 1.36 uV at tt, the
+4kTR of the 222 kOhm trim-tap source); the taps' sampled kT/C stays added by hand.
+
