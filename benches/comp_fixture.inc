@@ -1,5 +1,5 @@
 * comp_fixture.inc: the comparator as the top bench holds it, with its measurements (sky130A, schematic).
-* Included by benches/comp_tb.sp (.tran 20n, as benches/top.sp) and benches/comp_fine_tb.sp (a 20 ps
+* Included by benches/comp_tb.sp (.tran 100n, as benches/top.sp) and benches/comp_fine_tb.sp (a 20 ps
 * maximum step everywhere, the reference, run outside CI); each deck sets only its .tran and .options lines.
 * Clock as in the top bench: 250 kHz square, 10 ns edges, through 1 kOhm into clkgen, whose phc fires
 * the comparator at the end of phase 2 (its phases carry 50 fF each of estimated wiring here; the phases'

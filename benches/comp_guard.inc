@@ -1,6 +1,6 @@
 * comp_guard.inc: time-step guard for every bench that holds the comparator (bench only; design review L-9).
 * The comparator's +-1 mV decision grows from a few mV of imbalance on its internal nodes in the first ns
-* after phc rises; at the top bench's .tran 20n the solver's error on those nodes is of the same size
+* after phc rises; at the top bench's first step (.tran 20n; now 100n) the solver's error on those nodes is of the same size
 * (design review L-9: it rang by about 5 mV while both outputs fell) and decides instead of the input. This guard forces an
 * analog time point every dt for tw after each rise of phc, and nothing elsewhere: an XSPICE gated
 * ring oscillator whose events pass through a dac_bridge into a 1 MOhm resistor of its own. It senses

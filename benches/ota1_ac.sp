@@ -25,7 +25,7 @@ ota1_ac: OTA1 open loop on its phase-1 and phase-2 integrator networks (kit MIM)
 *     exact where the passive part between A and B is reciprocal;
 *   first stage's CT CMFB (x held at c = vbn through the triode devices M2/M2b; c held by the flipped voltage
 *     follower MF/MFB): the return ratio of MFB, T = gm Z/(1 - gm Z), Z = v(fd) per current into c
-*     (gm from the device: schematic).
+*     (gm from a replica of MFB at its terminal voltages, so that an extracted OTA1 reads the same).
 * Node x's pole: -3 dB of the first stage's own transfer (x2 - x1)/(inp - inn) on each copy, over that
 *   copy's loop crossover (L-5: >= 3 on both).
 * Prints (phase 2 = integrating load, phase 1 = sampling load):
@@ -48,6 +48,15 @@ xd inp inn outp outn vcm ib1 p1 p1b p2 p2b vdo 0 ota1
 * SC-CMFB stand-in (see the header): cmfb - outcm = vbp - vcm through 10 MOhm
 bfx fx 0 v = v(ib1) + 0.5*(v(outp)+v(outn)) - v(vcm)
 rfx fx xd.cmfb 10meg
+* gm probes by replica, so that the bench reads the same on the schematic and on the extracted OTA1 (whose
+* devices are renumbered): one device of MFB's size and one finger of a pull-up, each at the terminal
+* voltages of its original, copied by B sources; they load nothing of the OTA
+brfbg rfb_g 0 v = v(xd.fd)
+brfbd rfb_d 0 v = v(xd.c)
+xrfb rfb_d rfb_g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+br6g r6_g 0 v = v(xd.cmfb)
+br6d r6_d 0 v = v(outp)
+xr6 r6_d r6_g vdo vdo sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ota1_half
 * ---- copy 1: phase-1 network ----
 rc11 p11 hi 1k
@@ -127,12 +136,14 @@ let ocm2 = 0.5*(v(op2)+v(on2))
 let xcm1 = 0.5*(v(xh1.xd.x1)+v(xh1.xd.x2))
 let xcm2 = 0.5*(v(xh2.xd.x1)+v(xh2.xd.x2))
 let iddu = -i(vdd2)*1e6
-let gfb1 = @m.xh1.xd.xmfb.msky130_fd_pr__nfet_01v8[gm]
-let gfb2 = @m.xh2.xd.xmfb.msky130_fd_pr__nfet_01v8[gm]
-let g61 = @m.xh1.xd.xm6.msky130_fd_pr__pfet_01v8[gm] + @m.xh1.xd.xm6b.msky130_fd_pr__pfet_01v8[gm]
-let g62 = @m.xh2.xd.xm6.msky130_fd_pr__pfet_01v8[gm] + @m.xh2.xd.xm6b.msky130_fd_pr__pfet_01v8[gm]
+* MFB's gm, and the pull-ups' (M6 + M6B: 2 x 26 fingers of w = 2 um), from the replicas (outputs at equal
+* voltages at this operating point)
+let gfb1 = @m.xh1.xrfb.msky130_fd_pr__nfet_01v8[gm]
+let gfb2 = @m.xh2.xrfb.msky130_fd_pr__nfet_01v8[gm]
+let g61 = 52*@m.xh1.xr6.msky130_fd_pr__pfet_01v8[gm]
+let g62 = 52*@m.xh2.xr6.msky130_fd_pr__pfet_01v8[gm]
 echo op: outcm $&ocm1 $&ocm2 x $&xcm2 c $&v(xh2.xd.c) vbn $&v(xh2.xd.vbn) cmfb $&v(xh2.xd.cmfb) vbp $&v(xh2.ib1) vgf $&v(xh2.xd.vgf) fd $&v(xh2.xd.fd) c1 $&v(xh2.xd.c1) vn4 $&v(xh2.xd.vn4) ns $&v(xh2.xd.ns) ibias $&v(xh2.ibias)
-echo op: id MF $&@m.xh2.xd.xmf.msky130_fd_pr__nfet_01v8[id] MFB $&@m.xh2.xd.xmfb.msky130_fd_pr__nfet_01v8[id] M5 $&@m.xh2.xd.xm5_1.msky130_fd_pr__nfet_01v8_lvt[id] M6 $&@m.xh2.xd.xm6.msky130_fd_pr__pfet_01v8[id]
+echo op: id MFB replica $&@m.xh2.xrfb.msky130_fd_pr__nfet_01v8[id] pull-up finger replica $&@m.xh2.xr6.msky130_fd_pr__pfet_01v8[id]
 let opok = (ocm1 gt 0.85) and (ocm1 lt 0.95) and (ocm2 gt 0.85) and (ocm2 lt 0.95) and (xcm1 gt 0.25) and (xcm1 lt 0.7) and (xcm2 gt 0.25) and (xcm2 lt 0.7)
 * run 1: differential series voltage injection at the OTA inputs
 alter @vip1[acmag] = 1

@@ -11,7 +11,7 @@
 * holds while both are high (precharge). dp = 1 when V(inp) > V(inn).
 * Inputs 0.4..1.4 V a side (OTA2 outputs around 0.9 V).
 *
-* benches/comp_tb.sp (schematic, fired by clkgen's phc as in the top bench, at the top bench's .tran 20n
+* benches/comp_tb.sp (schematic, fired by clkgen's phc as in the top bench, at the top bench's .tran 100n
 * with reltol 1e-4 and the step guard of benches/comp_guard.inc): +-1 mV and +-1 V decided right at tt,
 * ss_cold and ff_hot (errors = 0); decide time 3.49 ns at tt, 4.95 ns at ss_cold, 2.95 ns at ff_hot; vddd
 * 18.4 / 17.1 / 19.9 nA with a decision that flips every cycle (budget 20 nA at tt). benches/comp_fine_tb.sp

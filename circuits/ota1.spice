@@ -15,15 +15,15 @@
 *    and out..cmfb in ph1. Steady state: cmfb - outcm = vbp - vcm, so the pull-ups carry what the gain
 *    devices ask with the outputs at vcm (a few mV of cmfb above vbp for the 24/26 ratio). The loop is
 *    one gain stage (pull-ups into the output node), with no slow internal node.
-*  - stability (DR-4, L-5), benches/ota1_ac.sp, schematic, tt / ss_cold / ff_hot: differential margin
-*    79 / 81 / 74 deg, common-mode loops at least 65 deg, node-x pole 4.0 / 3.8 / 3.4 times the loop
-*    crossover (the lesser network), unity gain on the phase-2 load 2.62 / 2.36 / 2.93 MHz, gain
-*    53.7 / 53.0 / 54.2 dB.
+*  - stability (DR-4, L-5), benches/ota1_ac.sp on the extracted layout (layout/ota1.py), tt / ss_cold /
+*    ff_hot: differential margin 78.5 / 81.7 / 74.1 deg, common-mode loops at least 57.6 / 57.3 / 53.0 deg,
+*    node-x pole 4.36 / 4.82 / 3.59 times the loop crossover (the lesser network), unity gain on the phase-2
+*    load 1.92 / 1.62 / 2.21 MHz, gain 51.5 / 50.2 / 52.2 dB.
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode (vcmi) 0.6 V; output common mode = vcm (0.9 V).
 * ib: the bias block sinks one unit out of this pin (about 59 nA with benches/bias_fixture.inc's 113 nA;
 *     50 nA at the architecture's 100 nA); MB (diode) makes vbp on the ib net.
 * vdda current: 1 (ref) + 5 (tail) + 1 (replica stack) + 1 (load bias) + 2 (follower) + 2 x ~24 = ~58
-*     units: 3.63 / 3.48 / 3.81 uA at tt / ss_cold / ff_hot (benches/ota1_ac.sp, schematic).
+*     units: 3.55 / 3.36 / 3.77 uA at tt / ss_cold / ff_hot (benches/ota1_ac.sp, extracted layout).
 .subckt ota1 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,10 +53,13 @@ XM4B_2 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(2 units) tracks gm1.
-* W = 5 um (L-5): A1 ~ 0.7 gives 2.36 MHz of unity gain at ss_cold while node x's pole stays 3.4x the
-* loop crossover at ff_hot (benches/ota1_ac.sp, schematic). Their channel is part of node x's capacitance.
-XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* W = 6 um (L-5): node x's pole over the loop crossover goes as 1/R2^2 while the unity gain goes as R2.
+* W = 5 um gave 3.4x at ff_hot on the schematic but 2.30 to 2.84x on the extracted layout, whose
+* interleaved gain copies, common-centroid loads and quad add about 20 fF a side to x; W = 6 um gives
+* 5.4x (schematic, ff_hot) with 1.78 MHz of unity gain at ss_cold (benches/ota1_ac.sp). Their channel is
+* part of node x's capacitance.
+XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
 * gain devices, so x's common mode lands on vbn), MFR on top gives vgf = vbn + Vgs: the triode devices
 * see the Vgs of a weakly inverted device carrying one unit, so R2 ~ Vt/(2 units) tracks gm1 ~ I1/(n Vt)

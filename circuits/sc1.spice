@@ -33,4 +33,8 @@ XC ainp ainn vrefp vrefn vcm vcmi vtp vtn
 + c_ext c_extb c_sh c_shb c_nx c_nxb c_ap c_apb c_am c_amb c_dp c_dpb c_dn c_dnb irst irstb
 + tp1 tp1b tp2 tp2b trim3 trim3b trim2 trim2b trim1 trim1b trim0 trim0b
 + ph1 ph1b ph2 ph2b sump sumn outp outn vddd vss sc1_core
+* estimated wire load outside the drawn core: x1 from integrator 1 to sc2's CS2 switches (~0.3 mm of metal,
+* about 0.05 fF/um); the core's own wiring comes from its extracted layout
+cw_outp outp vss 15f
+cw_outn outn vss 15f
 .ends sc1

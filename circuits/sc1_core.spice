@@ -2,6 +2,8 @@
 * CS1 in halves A and B (5 + 5 units of 0.2 pF a side), CI1 (44 units a side), the trim DAC's 15 units a side,
 * the bottom-plate, top-plate, reset and trim switches (tgl off the summing node, tgs on it, DR-6). Controls
 * come from sc1_gates with their complements. circuits/sc1.spice has the charge equations.
+* Drawn by layout/sc1_core.py: its wiring comes from the extracted layout (signoff/lagoon.toml's layout key),
+* so this netlist carries no estimated wire loads.
 .subckt sc1_core ainp ainn vrefp vrefn vcm vcmi vtp vtn
 + c_ext c_extb c_sh c_shb c_nx c_nxb c_ap c_apb c_am c_amb c_dp c_dpb c_dn c_dnb irst irstb
 + tp1 tp1b tp2 tp2b trim3 trim3b trim2 trim2b trim1 trim1b trim0 trim0b
@@ -200,21 +202,5 @@ XCT2n4 tp_n tb2_n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 XCT1n1 tp_n tb1_n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 XCT1n2 tp_n tb1_n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 XCT0n1 tp_n tb0_n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-
-* ---- estimated wire loads (no layout yet): metal over field, about 0.05 fF/um ----
-* summing node: CI1 and CS1 top wiring across the array plus the OTA gate lead, ~1 mm
-cw_sump sump vss 50f
-cw_sumn sumn vss 50f
-* CS1 top node: array wiring ~0.6 mm
-cw_tpp tp_p vss 30f
-cw_tpn tp_n vss 30f
-* bottom plates: M3 bottom plate to substrate (~0.03 fF/um2 over 500 um2) plus wiring
-cw_bpap bpa_p vss 20f
-cw_bpan bpa_n vss 20f
-cw_bpbp bpb_p vss 20f
-cw_bpbn bpb_n vss 20f
-* outputs: CI1 bottom plates (44 x 100 um2 x 0.03 fF/um2 = 130 fF) plus routing to sc2 and OTA1
-cw_outp outp vss 150f
-cw_outn outn vss 150f
 
 .ends sc1_core
