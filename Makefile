@@ -2,17 +2,35 @@
 #   make sim    the whole modulator on transistors at the typical corner (counts and power)
 #   make test   builds everything from source, runs the unit tests, then signoff on each configuration
 #   make probe  a 10-cycle run of each bench, with its wall time (DR-9)
+#   make layout the drawn core's GDS from layout/ (KLayout's Python module; never committed)
+#   make crossings / make mc   the runs outside CI (doc/crossings.md, doc/mc.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the Python that has KLayout's module (klayout.db); this kind of machine names it PYTHON_EXE
+KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+GDS := build/layout/ota1.gds build/layout/sc1_core.gds build/layout/int1.gds
 
-.PHONY: all sim test build unit logic signoff pending probe clean
+.PHONY: all sim test build layout unit logic signoff pending probe crossings mc clean
 
 all: build
 
-build: build/seq.vvp
+build: build/seq.vvp layout
+
+layout: $(GDS)
+
+build/layout/ota1.gds: layout/ota1.py layout/prims.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PY) layout/ota1.py $@
+
+build/layout/sc1_core.gds: layout/sc1_core.py layout/prims.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PY) layout/sc1_core.py $@
+
+build/layout/int1.gds: layout/core.py build/layout/ota1.gds build/layout/sc1_core.gds
+	$(KLAYOUT_PY) layout/core.py $@
 
 build/seq.vvp: rtl/seq.sv
 	@mkdir -p build

@@ -1,0 +1,106 @@
+core_a1: the drawn integrator 1 alone (int1: sc1_core + OTA1), its coefficient a1 from two integrations (sky130A)
+* The one row of signoff/core.toml, on the block as drawn and extracted (capacitance only). Around int1: the bias
+* block (benches/bias_fixture.inc's 100 nA Norton source) and refdiv (vcm, vcmi, vtp, vtn) as schematics, and the
+* controls that sc1_gates would make, as bench sources on vddd with 10 ns edges through 1 kOhm: sel = 10 (plus
+* half) with the decision held at -1 (dn), trim code 0. Every cycle (T = 4 us from 1 us): phase 1 ph1 1.06..2.90 us,
+* ph1d 1.11..2.95 us (ph1 opens first: bottom-plate sampling); phase 2 ph2 3.06..4.90 us, ph2d 3.11..4.95 us.
+* Controls: half A samples VREFP/VREFN (c_ap = ph1d) and in phase 2 goes to VREFN/VREFP (c_am = ph2d); half B
+* parks on vcm in phase 1 (c_nx = ph1d) and goes to VREFN/VREFP in phase 2 (c_dn = ph2d); trim phases tp1 = ph1d,
+* tp2 = ph2d with every magnitude bit off. Power-up: supplies, references and bias ramp over 5 us; irst holds the
+* integrator in reset (summing nodes at vcmi, outputs shorted) until 41 us, the end of a phase 2, so both CMFBs
+* settle first. Each integration then adds x1 += a1 (u - y VFS) = a1 (0.45 + 0.9) V differentially.
+* Prints core_a1 (mean of the two steps over 1.35 V; design 10/44 = 0.2273), core_step_ratio (second step over
+* first: 1 for a linear integrator), core_x1_reset_mv (|x1| at the end of the reset).
+.param T=4u tpu=5u
+vdda vdda 0 pwl(0 0 {tpu} {vdd})
+vddd vddd 0 pwl(0 0 {tpu} {vdd})
+vrp vrefp_s 0 pwl(0 0 {tpu} {vrefp})
+rrp vrefp_s vrefp 1k
+vrn vrefn_s 0 pwl(0 0 {tpu} {vrefn})
+rrn vrefn_s vrefn 1k
+.include benches/bias_fixture.inc
+XBIAS ibias ib1 ib2 vdda 0 bias
+* OTA2's bias output, unused here, into a diode-like load of its own size (1 kOhm to vdda keeps it defined)
+rib2 ib2 vdda 1k
+XREF vrefp vrefn vcm vcmi vtp vtn 0 refdiv
+.nodeset v(vcm)=0 v(vcmi)=0 v(vtp)=0 v(vtn)=0 v(xref.ru1)=0 v(xref.ru2)=0 v(xref.ru3)=0 v(xref.ru4)=0 v(xref.ru5)=0 v(xref.ru6)=0 v(xref.ru7)=0 v(xref.rl1)=0 v(xref.rl2)=0 v(xref.rl3)=0 v(xref.rl4)=0 v(xref.rl6)=0 v(xref.rl7)=0
+* preamp at 0.9 V through 10 kOhm a side (not selected)
+vain ain_s 0 pwl(0 0 {tpu} 0.9)
+rainp ain_s ainp 10k
+rainn ain_s ainn 10k
+* ---- phases and controls (on: vdd; complements from their own sources) ----
+.param d1=1.05u d1d=1.10u d2=3.05u d2d=3.10u pw=1.84u
+vph1 ph1_s 0 pulse(0 {vdd} {d1} 10n 10n {pw} {T})
+vph1b ph1b_s 0 pulse({vdd} 0 {d1} 10n 10n {pw} {T})
+vph2 ph2_s 0 pulse(0 {vdd} {d2} 10n 10n {pw} {T})
+vph2b ph2b_s 0 pulse({vdd} 0 {d2} 10n 10n {pw} {T})
+vp1d p1d_s 0 pulse(0 {vdd} {d1d} 10n 10n {pw} {T})
+vp1db p1db_s 0 pulse({vdd} 0 {d1d} 10n 10n {pw} {T})
+vp2d p2d_s 0 pulse(0 {vdd} {d2d} 10n 10n {pw} {T})
+vp2db p2db_s 0 pulse({vdd} 0 {d2d} 10n 10n {pw} {T})
+vlo lo_s 0 0
+vhi hi_s 0 pwl(0 0 {tpu} {vdd})
+virst irst_s 0 pwl(0 0 {tpu} {vdd} 41u {vdd} 41.01u 0)
+virstb irstb_s 0 pwl(0 0 41u 0 41.01u {vdd})
+rph1 ph1_s ph1 1k
+rph1b ph1b_s ph1b 1k
+rph2 ph2_s ph2 1k
+rph2b ph2b_s ph2b 1k
+rcnx p1d_s c_nx 1k
+rcnxb p1db_s c_nxb 1k
+rcap p1d_s c_ap 1k
+rcapb p1db_s c_apb 1k
+rtp1 p1d_s tp1 1k
+rtp1b p1db_s tp1b 1k
+rcam p2d_s c_am 1k
+rcamb p2db_s c_amb 1k
+rcdn p2d_s c_dn 1k
+rcdnb p2db_s c_dnb 1k
+rtp2 p2d_s tp2 1k
+rtp2b p2db_s tp2b 1k
+rcext lo_s c_ext 1k
+rcextb hi_s c_extb 1k
+rcsh lo_s c_sh 1k
+rcshb hi_s c_shb 1k
+rcdp lo_s c_dp 1k
+rcdpb hi_s c_dpb 1k
+rt3 lo_s trim3 1k
+rt3b hi_s trim3b 1k
+rt2 lo_s trim2 1k
+rt2b hi_s trim2b 1k
+rt1 lo_s trim1 1k
+rt1b hi_s trim1b 1k
+rt0 lo_s trim0 1k
+rt0b hi_s trim0b 1k
+rirst irst_s irst 1k
+rirstb irstb_s irstb 1k
+XINT ainp ainn vrefp vrefn vcm vcmi vtp vtn
++ c_ext c_extb c_sh c_shb c_nx c_nxb c_ap c_apb c_am c_amb c_dp c_dpb c_dn c_dnb irst irstb
++ tp1 tp1b tp2 tp2b trim3 trim3b trim2 trim2b trim1 trim1b trim0 trim0b
++ ph1 ph1b ph2 ph2b ib1 x1p x1n vdda vddd 0 int1
+* integrator 2's sampling load on x1 in phase 1 (CS2 0.3 pF a side through its switch) is left out: the
+* coefficient is read at the end of phase 2, when CS2 is not on x1
+.option reltol=1e-4
+.save v(x1p) v(x1n)
+.tran 20n 49u
+.control
+run
+let x1d = v(x1p) - v(x1n)
+meas tran xr find x1d at=42.9u
+meas tran xa find x1d at=44.9u
+meas tran xb find x1d at=48.9u
+let s1 = xa - xr
+let s2 = xb - xa
+let a1 = 0.5*(s1 + s2)/1.35
+let ratio = s2/s1
+let xrst = 1000*abs(xr)
+let ok = (s1 gt 0.1) and (s2 gt 0.1)
+if ok
+  echo core_a1 = $&a1
+  echo core_step_ratio = $&ratio
+  echo core_x1_reset_mv = $&xrst
+else
+  echo core_a1 check failed: an integration step under 0.1 V
+end
+.endc
+.end
