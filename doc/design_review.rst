@@ -23,7 +23,9 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
    * - DR-2
      - OTA1 swing +-0.5 V a side at ss_cold, gain >= 40 dB, droop <= 10 %; the model's x1 range
      - benches/ota1_swing.sp; rows ota1_swing_gain, ota1_swing_droop; the x1 range comes with the model
-     - gain met at the three corners; droop open (20 % tt, 39 % ss_cold), in signoff/pending
+     - gain met at the three corners; droop unmet after three recorded attempts (19.9 % tt, 39.0 %
+       ss_cold, 14.6 % ff_hot; the cause is the headroom of a 0.9 V output common mode at 1.62 V,
+       doc/design-notes.md), printed as unmet in signoff/pending with out_of_reach records
    * - DR-3
      - OTA1 current for its slew; step bench at ss_cold, charge error <= 0.3 %
      - benches/ota1_step.sp, row ota1_step_error (0.076 % at ss_cold); OTA1 draws 3.48 to 3.81 uA
@@ -33,8 +35,8 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - stability on both phase networks; the comparator fires at the end of phase 2
      - benches/ota1_ac.sp and ota2_ac.sp print the lesser margin of both networks (locked rows ota1_pm,
        ota2_pm, ota1_cm_pm, ota2_cm_pm); clkgen_tb row clk_phc_order (phc after ph2d falls)
-     - closed on the schematic (ota1_pm at least 74 deg, cm at least 65 deg); the extracted run comes with
-       the drawn core
+     - closed on the extracted OTA1 (layout/ota1.py, capacitance only; scratch runs of benches/ota1_ac.sp
+       at the three corners: ota1_pm at least 74.1 deg, cm at least 53.0 deg); OTA2 on the schematic
    * - DR-5
      - OTA noise referred 1:1, known-answer test of the noise arithmetic
      - benches/noise.sp + scripts/noise_total.py (locked row noise); tests/test_noise_total.py
@@ -49,15 +51,17 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - tests/logic/seq_tb.sv (irst runs 16, 2, 2; entry during the post-reset irst); benches/seq_cosim_tb.sp
        row seq_cosim_reset_hold (16 cycles at three corners); the top bench starts from a supply ramp;
        the late-clock and overload runs are crossings, outside CI
-     - closed for the sequencer; the two crossing runs are not run yet (later work, with the crossings)
+     - closed: the late-clock and overload runs (benches/top_late_clock.sp, top_overload.sp, at tt on
+       the schematic, make crossings) both read 16 / 32 / 48 (count_err 0), doc/crossings.md
    * - DR-8
      - closed trim search, clamp, top-plate switching, step 1.25 mV
      - scripts/trimcode.tcl with tests/tcl/trimcode.test (clamp, sign change, rounding both ways);
        benches/offset.py (closed search per mismatch sample); benches/trim.sp (rows trim_span,
        trim_step_min, trim_step_max)
      - trim rows met at tt, ss_cold and ff_hot on the schematic (steps 1.174 to 1.327 mV, span at least
-       17.7 mV); offset_trimmed met on 17 of 18 sample runs (worst 1.22 mV), open for ff_hot sample 6
-       (137.5 mV at 1.98 V 70 C, in signoff/pending); the extracted runs come with the drawn core
+       17.7 mV, schematic); offset_trimmed met on all 18 sample runs after refdiv moved to res_high_po
+       (ff_hot sample 6 had been lost to the res_xhigh_po model, doc/design-notes.md); trim and offset
+       now run on the extracted sc1_core and OTA1 in signoff/lagoon.toml
    * - DR-9
      - runtime budgets, a 10-cycle probe, CI's wall time recorded
      - scripts/probe.sh (make probe, not run yet); CI's wall time in doc/ci-time.md
@@ -85,11 +89,13 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
    * - L-5
      - node-x pole over crossover >= 3 on both networks
      - rows ota1_xpole, ota2_xpole (benches/ota1_ac.sp, ota2_ac.sp)
-     - closed on the schematic (3.44 worst, OTA1 at ff_hot)
+     - closed: OTA1 on its extracted layout 3.59 worst (ff_hot) after M2 went to 6 um (5 um gave 2.30
+       extracted, doc/design-notes.md); OTA2 on the schematic
    * - L-6
      - a planted circuit fault on a short bench
      - tests/faults/sc1_half_b_on_vcm.patch, [[fault]] sc1_half_b_on_vcm on row input_gain
-     - closed (caught in the sign-off run)
+     - closed (caught in the sign-off run); now a slip in sc1_gates, since sc1_core is drawn; the layout
+       fault tests/faults/ci1_unit_top_open.patch is caught by lvs:int1 in signoff/core.toml
    * - L-7
      - every figure in a comment from a committed bench
      - comments in circuits/ name benches/comp_tb.sp, clkgen_tb.sp, sw_tb.sp, ota1_ac.sp, ota2_ac.sp,
@@ -116,8 +122,8 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - closed
    * - C-1
      - the external input on transistors: gain through sel = 00 against the half reference
-     - benches/input.sp, row input_gain (0.98 to 1.02); fault sc1_half_b_on_vcm (half B left on vcm,
-       gain 0.5) caught by it
+     - benches/input.sp, row input_gain (0.98 to 1.02); fault sc1_half_b_on_vcm (half B's vcm gate
+       loses its "not external" term: gain 0.44 at tt) caught by it
      - closed on the schematic (gain 1.0009 to 1.0011 at the three corners)
    * - C-2
      - the tester knows where each count starts on sdo

@@ -194,3 +194,27 @@ unit mismatch 0.31 % against 1.9 %). The offset bench at ff_hot then trims all s
 --samples 6`). The noise bench's divider copy now makes noise in .noise (tap_sim_uvrms 1.36 uV at tt, the
 4kTR of the 222 kOhm trim-tap source); the taps' sampled kT/C stays added by hand.
 
+## OTA1's node-x pole fell under 3x the crossover once drawn (L-5)
+
+Seen: OTA1 extracted from layout/ota1.py (benches/ota1_ac.sp through a scratch configuration with the
+layout key): node-x pole over the loop crossover 2.75 / 2.84 / 2.30 at tt / ss_cold / ff_hot, against the
+row's 3 (schematic: 4.04 / 3.78 / 3.44). The interleaved gain copies, the common-centroid loads and the
+input quad put about 20 fF of wiring on each x node (x1 23 fF extracted), against the few fF of room
+that the schematic's 3.4 at ff_hot left.
+Cause: the ratio goes as CL / (gm1 gm5 R2^2 Cx): with Cx up by half, R2 (the triode devices M2/M2B) had
+to come down.
+Fix (circuits/ota1.spice, layout/ota1.py): M2/M2B at W = 6 um instead of 5: extracted 4.36 / 4.82 / 3.59
+with unity gain 1.92 / 1.62 / 2.21 MHz and gain 51.5 / 50.2 / 52.2 dB (all rows met). Shortening the
+x wiring first (spines beside the loads, li1 gate joins) had taken x1 from 45 to 23 fF.
+
+## The extracted summing node carries 0.4 pF that the chip does not have
+
+Seen: the extraction of sc1_core (signoff's Magic flow, capacitance only) puts about 405 fF between each
+summing node and its output, in parallel with CI1 (8.8 pF), and the drawn core's a1 reads 0.2236 at tt
+(benches/core_a1.sp on signoff/core.toml), 1.2 % under the schematic's 0.2264.
+Cause: each CI1 row's top plates are joined by a met4 sheet over the units; the extraction counts met4
+over met3 (the bottom plate) straight through capm, which is the top plate on met4's own net and shields
+it in silicon. Not mended: the sheet is kept, since it shields the top plates from metal routed above;
+the coefficient stays inside the core_a1 row (0.2233 to 0.2238 at the three corners) and the loop's
+rows are met with it. Narrow met4 straps over the via3 arrays would take most of it out of the netlist.
+
