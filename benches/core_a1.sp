@@ -1,7 +1,10 @@
 core_a1: the drawn integrator 1 alone (int1: sc1_core + OTA1), its coefficient a1 from two integrations (sky130A)
-* The one row of signoff/core.toml, on the block as drawn and extracted (capacitance only). Around int1: the bias
-* block (benches/bias_fixture.inc's 100 nA Norton source) and refdiv (vcm, vcmi, vtp, vtn) as schematics, and the
-* controls that sc1_gates would make, as bench sources on vddd with 10 ns edges through 1 kOhm: sel = 10 (plus
+* The one row of signoff/core.toml, on the block alone as drawn and extracted (capacitance only): no other
+* block of the IP is in the deck. Bench sources stand for its neighbours, each through a real impedance: the
+* bias block's sink on ib (one unit, 56 nA: half of the 111 to 113 nA that the bench's 100 nA Norton source gives, with 1 GOhm beside
+* it), refdiv's taps from the references' own ratios (vcm 9/18, vcmi 3/18, vtp 10/18, vtn 8/18 of
+* VREFP - VREFN above VREFN) through 10 kOhm each, and the controls that sc1_gates would make, on vddd with
+* 10 ns edges through 1 kOhm: sel = 10 (plus
 * half) with the decision held at -1 (dn), trim code 0. Every cycle (T = 4 us from 1 us): phase 1 ph1 1.06..2.90 us,
 * ph1d 1.11..2.95 us (ph1 opens first: bottom-plate sampling); phase 2 ph2 3.06..4.90 us, ph2d 3.11..4.95 us.
 * Controls: half A samples VREFP/VREFN (c_ap = ph1d) and in phase 2 goes to VREFN/VREFP (c_am = ph2d); half B
@@ -18,12 +21,18 @@ vrp vrefp_s 0 pwl(0 0 {tpu} {vrefp})
 rrp vrefp_s vrefp 1k
 vrn vrefn_s 0 pwl(0 0 {tpu} {vrefn})
 rrn vrefn_s vrefn 1k
-.include benches/bias_fixture.inc
-XBIAS ibias ib1 ib2 vdda 0 bias
-* OTA2's bias output, unused here, into a diode-like load of its own size (1 kOhm to vdda keeps it defined)
-rib2 ib2 vdda 1k
-XREF vrefp vrefn vcm vcmi vtp vtn 0 refdiv
-.nodeset v(vcm)=0 v(vcmi)=0 v(vtp)=0 v(vtn)=0 v(xref.ru1)=0 v(xref.ru2)=0 v(xref.ru3)=0 v(xref.ru4)=0 v(xref.ru5)=0 v(xref.ru6)=0 v(xref.ru7)=0 v(xref.rl1)=0 v(xref.rl2)=0 v(xref.rl3)=0 v(xref.rl4)=0 v(xref.rl6)=0 v(xref.rl7)=0
+* bias: one unit sunk from ib, ramped with the supplies
+iib ib1 0 dc 0 pwl(0 0 {tpu} 56n)
+rib ib1 0 1g
+* refdiv's taps
+vtcm tcm_s 0 pwl(0 0 {tpu} {vrefn+9/18*(vrefp-vrefn)})
+vtcmi tcmi_s 0 pwl(0 0 {tpu} {vrefn+3/18*(vrefp-vrefn)})
+vttp ttp_s 0 pwl(0 0 {tpu} {vrefn+10/18*(vrefp-vrefn)})
+vttn ttn_s 0 pwl(0 0 {tpu} {vrefn+8/18*(vrefp-vrefn)})
+rtcm tcm_s vcm 10k
+rtcmi tcmi_s vcmi 10k
+rttp ttp_s vtp 10k
+rttn ttn_s vtn 10k
 * preamp at 0.9 V through 10 kOhm a side (not selected)
 vain ain_s 0 pwl(0 0 {tpu} 0.9)
 rainp ain_s ainp 10k

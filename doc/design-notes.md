@@ -218,3 +218,14 @@ it in silicon. Not mended: the sheet is kept, since it shields the top plates fr
 the coefficient stays inside the core_a1 row (0.2233 to 0.2238 at the three corners) and the loop's
 rows are met with it. Narrow met4 straps over the via3 arrays would take most of it out of the netlist.
 
+## The drawn core's first integration lost at ss_cold with a 50 nA unit (open)
+
+Seen: benches/core_a1.sp on the extracted int1 (signoff/core.toml), with OTA1's ib sunk by a bench source
+of 50 nA (the architecture's unit at a 100 nA bias): at ss_cold the first integration after a 41 us reset
+from power-up moved x1 by 3 mV instead of 0.30 V; the second was right (0.546 V); tt and ff_hot were right.
+With 56 nA, the unit that the bias block gives from the bench's Norton source (111 to 113 nA in), all three
+corners integrate from the first cycle (a1 0.2236 to 0.2241). The whole modulator at ss_cold, whose reset
+lasts 16 cycles after rst_n, counts right (top bench). Cause not looked into: most likely OTA1 still
+starting (its SC CMFB or the first stage's follower) at 41 us with the lower current. The bench keeps
+56 nA; the start-up time against the bias current is an open item.
+
