@@ -10,10 +10,11 @@ Integrated Circuits and Signal Processing, 2013), sections 2 to 3.4: a two-stage
 no Miller capacitor, whose dominant pole is the integrator load, a low-gain first stage with a
 continuous-time CMFB and a high-gain second stage with a switched-capacitor CMFB.
 
-The IP is being built: the whole circuit runs on transistors (schematic) and counts its three test
-inputs right at the three corners; the real-number model, the logic's OpenROAD flow and the drawn core
-come next. signoff/pending lists every row not met and every
-part not built yet, and every `make test` prints it.
+The IP is being built: the whole circuit runs on transistors and counts its three test inputs right at
+the three corners; its core, integrator 1 (OTA1, the CS1/CI1 common-centroid array, the trim DAC and their
+switches), is drawn (layout/, 354 x 173 um) and simulated as its extracted layout; the real-number model
+and the logic's OpenROAD flow come next. signoff/pending lists every row not met and every part not built
+yet, and every `make test` prints it.
 
 ## Block diagram
 
@@ -92,7 +93,11 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everyt
 signoff/pending, which is not a sign-off. .ci/run installs the Python packages (requirements.txt, pinned)
 and the Debian packages it uses, then runs `make test`.
 
-Other targets: `make probe` (a 10-cycle run of each bench with its wall time, DR-9).
+Other targets: `make layout` (the drawn core's GDS, build/layout/, from layout/ through KLayout's Python
+module: set PYTHON_EXE to a Python that has klayout.db; make build runs it), `make crossings` (each block's
+shortest bench at the crossings outside CI, and DR-7's late-clock and overload runs: doc/crossings.md),
+`make mc` (the offset bench on 50 mismatch samples at tt: doc/mc.md), `make probe` (a 10-cycle run of
+each bench with its wall time, DR-9).
 
 ## Pins and the test sequencer
 
@@ -151,13 +156,18 @@ the ideal counts are 16 (minus half), 32 (shorted) and 48 (plus half).
 
 ## Layout of the project
 
-- circuits/: one SPICE subcircuit a block, sizes and their reasons beside the devices.
+- circuits/: one SPICE subcircuit a block, sizes and their reasons beside the devices; sc1.spice,
+  int1.spice and lagoon_dsm.spice only wire leaves.
+- layout/: the drawn core by klayout.db scripts: prims.py (devices, taps, vias, MIM units), ota1.py,
+  sc1_core.py (the CS1/CI1 array with its dummy ring, the trim array, the switches), core.py (int1, both
+  placed and strapped), plot.py (doc/layout_int1.png). The GDS is built by make and never committed.
 - benches/: plain ngspice decks (and offset.py, a command bench for the trim search on mismatch samples).
 - rtl/seq.sv: the sequencer; tests/logic/: its self-checking bench and reset test.
 - scripts/: the measurements the project makes (count decoding, trim, input gain, noise sum, trim code in
   Tcl), each with tests in tests/.
 - signoff/: lagoon.limits.toml (the specification's locked limits), lagoon.toml (blocks, benches, the
-  project's own rows, planted faults), pending.
+  project's own rows, planted faults; ota1 and sc1_core as their extracted layouts), core.toml (the drawn
+  core, kind analog: DRC, LVS, extraction, the core_a1 row, the planted layout fault), pending.
 - tests/faults/: planted bugs, each a patch whose first lines say it is a deliberate test bug.
 - doc/design-notes.md: each design failure met, with its cause and fix; doc/design_review.rst: each review
   finding and the bench, test or run that covers it.
