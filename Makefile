@@ -58,5 +58,12 @@ pending:
 probe: build
 	bash scripts/probe.sh
 
+# outside CI: the crossings (doc/crossings.md) and the offset bench on 50 mismatch samples at tt (doc/mc.md)
+crossings: build
+	$(PYTHON) scripts/crossings.py
+
+mc: build
+	$(PYTHON) scripts/mc.py
+
 clean:
 	rm -rf build

@@ -229,3 +229,12 @@ lasts 16 cycles after rst_n, counts right (top bench). Cause not looked into: mo
 starting (its SC CMFB or the first stage's follower) at 41 us with the lower current. The bench keeps
 56 nA; the start-up time against the bias current is an open item.
 
+## The clock generator's non-overlap falls to 40 ns at ff, 1.98 V, 0 C (open, a crossing)
+
+Seen: `make crossings` (doc/crossings.md, schematic): clkgen_tb's least non-overlap is 40.1 ns at ff,
+1.98 V, 0 C with res and cap low, against the 50 to 100 ns window of clk_nonoverlap_min; the three sign-off
+corners read 52.7 to 81.3 ns and the other crossings 52.7 to 95.0 ns. Cause: the non-overlap is a chain of
+gate delays, which moves 2.4 times from ss, 1.62 V, 70 C to ff, 1.98 V, 0 C, more than the window's 2:1.
+Not mended: a longer chain would push the slow hot crossing past 100 ns; a delay set by a poly resistor
+and a MIM capacitor would track the process far less. Listed in signoff/pending.
+
