@@ -60,10 +60,10 @@ probe: build
 
 # outside CI: the crossings (doc/crossings.md) and the offset bench on 50 mismatch samples at tt (doc/mc.md)
 crossings: build
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py --jobs 3
 
 mc: build
-	$(PYTHON) scripts/mc.py
+	$(PYTHON) scripts/mc.py --samples 50 --jobs 3
 
 clean:
 	rm -rf build
