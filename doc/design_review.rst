@@ -52,7 +52,8 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        row seq_cosim_reset_hold (16 cycles at three corners); the top bench starts from a supply ramp;
        the late-clock and overload runs are crossings, outside CI
      - closed: the late-clock and overload runs (benches/top_late_clock.sp, top_overload.sp, at tt on
-       the schematic, make crossings) both read 16 / 32 / 48 (count_err 0), doc/crossings.md
+       the schematic, make crossings) both read 16 / 32 / 48 (count_err 0), doc/crossings.md; run on the
+       schematic before the core was drawn, with the first divider (res_xhigh_po) and OTA1's M2 at 5 um
    * - DR-8
      - closed trim search, clamp, top-plate switching, step 1.25 mV
      - scripts/trimcode.tcl with tests/tcl/trimcode.test (clamp, sign change, rounding both ways);
@@ -62,6 +63,19 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        17.7 mV, schematic); offset_trimmed met on all 18 sample runs after refdiv moved to res_high_po
        (ff_hot sample 6 had been lost to the res_xhigh_po model, doc/design-notes.md); trim and offset
        now run on the extracted sc1_core and OTA1 in signoff/lagoon.toml
+   * - crossings
+     - each block's shortest bench at the crossings (slow hot, fast hot at low supply, fast cold,
+       passives against transistors, sf and fs cold)
+     - make crossings (scripts/crossings.py), doc/crossings.md: schematic netlists before the core was
+       drawn (OTA1's M2 at 5 um; ss_hot and ff_hot_low with the first divider)
+     - every row met except OTA1's droop (DR-2) and the clock non-overlap at ff, 1.98 V, 0 C (40.1 ns
+       against 50), listed in signoff/pending; not rerun on the drawn core
+   * - mismatch
+     - offset trim over mismatch, yield and histogram
+     - make mc (scripts/mc.py), doc/mc.md and doc/mc_offset.png: 37 of the 50 samples at tt (cut short),
+       on the schematic before the core was drawn (OTA1's M2 at 5 um); in CI the offset row runs six
+       samples at each corner on the drawn core
+     - 37 of 37 trim to 1.39 mV or better; untrimmed 5.98 mV mean, 3.09 mV sigma, 12.1 mV worst
    * - DR-9
      - runtime budgets, a 10-cycle probe, CI's wall time recorded
      - scripts/probe.sh (make probe, not run yet); CI's wall time in doc/ci-time.md
