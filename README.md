@@ -36,49 +36,59 @@ d_cosim and the kit's buffer cells.
 
 ## Results
 
-Every figure below is a simulation of the schematic (sky130A models, junction areas, estimated wire
-loads; no layout is drawn yet), from one `make test` run of signoff/lagoon.toml in a fresh clone (the
-bench named makes it), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff,
-1.98 V, 70 C, res and cap low). "own" marks a row of the project's own; the others are the locked rows.
+From one `make test` run in a fresh clone (.ci/run, empty HOME, 71 min; doc/ci-time.md) at tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). OTA1
+and sc1_core (the drawn core's leaves) are simulated as their extracted layouts (capacitance only, signoff's
+Magic extraction of build/layout/); every other block as its schematic (junction areas, estimated wire
+loads). "sch" columns are the schematic of the same circuits from scratch runs of the same benches
+(`signoff sim ... --schematic`), for the rows that the specification takes on the extracted layout. "own"
+marks a row of the project's own; the others are the locked rows.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| worst count error of the three 64-cycle windows from reset (read 16 / 32 / 48 at every corner) | 0 | 0 | 0 | <= 3 | top |
-| vdda power over the test | 9.29 uW | 8.16 | 10.55 | <= 10 uW at tt (stretch 6) | top |
-| vddd power: clocks, gates, comparator, kit buffers | 0.54 uW | 0.41 | 0.75 | printed | top |
-| power drawn from the two references | 0.59 uW | 0.58 | 0.63 | printed | top |
-| largest excursion of vcm / vcmi from their mean (L-4) | 29 / 59 mV | 24 / 89 | 14 / 33 | printed | top |
-| OTA1 gain / unity gain (phase-2 load) / lesser margin of both networks | 53.7 dB / 2.62 MHz / 78.8 deg | 53.0 / 2.36 / 80.9 | 54.2 / 2.93 / 74.4 | >= 40 / 1 / 50 | ota1_ac |
-| OTA1 common-mode loops, least margin | 68.4 deg | 67.0 | 65.6 | >= 45 | ota1_ac |
-| OTA1 node-x pole over crossover, lesser network (own, L-5) | 4.04 | 3.78 | 3.44 | >= 3 | ota1_ac |
-| OTA1 supply current | 3.63 uA | 3.48 | 3.81 | | ota1_ac |
+| worst count error of the three 64-cycle windows from reset (16 / 32 / 48 at every corner) | 0 | 0 | 0 | <= 3 | top |
+| vdda power over the test | 8.99 uW | 7.88 | 10.22 | <= 10 uW at tt (stretch 6) | top |
+| vddd power: clocks, gates, comparator, kit buffers | 0.99 uW | 0.78 | 1.30 | printed | top |
+| power drawn from the two references | 0.62 uW | 0.62 | 0.63 | printed | top |
+| OTA1 gain, extracted (sch) | 51.5 dB (51.6) | 50.2 (50.8) | 52.2 (52.1) | >= 40 | ota1_ac |
+| OTA1 unity gain on the phase-2 load, extracted (sch) | 1.92 MHz (2.00) | 1.62 (1.78) | 2.21 (2.27) | >= 1 | ota1_ac |
+| OTA1 lesser margin of both networks, extracted (sch) | 78.5 deg (83.4) | 81.7 (84.4) | 74.1 (79.9) | >= 50 | ota1_ac |
+| OTA1 common-mode loops, least margin, extracted (sch) | 57.6 deg (68.1) | 57.3 (68.2) | 53.0 (65.0) | >= 45 | ota1_ac |
+| OTA1 node-x pole over crossover, extracted (sch) (own, L-5) | 4.36 (6.46) | 4.82 (6.60) | 3.59 (5.38) | >= 3 | ota1_ac |
+| OTA1 supply current, extracted | 3.55 uA | 3.36 | 3.77 | | ota1_ac |
 | OTA2 lesser margin / common-mode margin | 77.0 / 71.0 deg | 79.9 / 67.9 | 74.4 / 74.0 | >= 45 / 45 | ota2_ac |
-| OTA2 gain / unity gain / current (own) | 55.1 dB / 2.45 MHz / 0.77 uA | 54.3 / 2.20 / 0.74 | 55.4 / 2.60 / 0.81 | >= 42 / 1.5 / 0.8 at tt | ota2_ac |
-| input-referred noise 0.5..500 Hz (an estimate: OTA1 .noise 1:1, kT/C, taps by hand) | 24.2 uVrms | 24.6 | 23.6 | <= 60 | noise |
-| trim span / least step / largest step | 18.7 / 1.245 / 1.254 mV | 19.8 / 1.311 / 1.327 | 17.7 / 1.174 / 1.182 | >= 15 / 1.0 / 1.5 | trim |
-| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C | 0.83 mV | 0.67 | 137.5 (sample 6; the other five 1.22 or less) | <= 2 | offset |
-| offset before trim, worst of 6 samples | 12.4 mV | 12.5 | 12.4 | stretch 15 | offset |
-| integrator 1's gain through sel = 00 over the half reference (own) | 1.0009 | 1.0009 | 1.0011 | 0.98..1.02 | input |
-| OTA1 output common mode from vcm after reset / while counting (own, L-3) | 1.0 / 6.1 mV | 1.3 / 6.2 | 0.6 / 3.3 | <= 50 | int1_cm |
-| OTA2 output common mode from vcm while counting (own) | 10.0 mV | 9.8 | 9.2 | <= 50 | int1_cm |
+| OTA2 node-x ratio / gain / unity gain (own) | 4.49 / 55.1 dB / 2.45 MHz | 4.81 / 54.3 / 2.20 | 3.99 / 55.4 / 2.60 | >= 3 / 42 / 1.5 | ota2_ac |
+| input-referred noise 0.5..500 Hz (an estimate: OTA1 .noise 1:1, kT/C, taps by hand) | 27.4 uVrms | 28.2 | 26.7 | <= 60 | noise |
+| trim span / least step / largest step, extracted | 19.3 / 1.198 / 1.304 mV | 20.3 / 1.271 / 1.368 | 18.4 / 1.125 / 1.245 | >= 15 / 1.0 / 1.5 | trim |
+| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.17 to 1.16 mV | | | <= 2 | offset |
+| offset before trim, 6 samples a corner | all 18: 1.1 to 9.9 mV | | | stretch 15 | offset |
+| integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9987 | 0.98..1.02 | input |
+| OTA1 output common mode from vcm after reset / while counting (own, L-3) | 12.2 / 22.3 mV | 10.2 / 18.8 | 13.6 / 22.7 | <= 50 | int1_cm |
+| OTA2 output common mode from vcm while counting (own) | 11.5 mV | 10.3 | 11.9 | <= 50 | int1_cm |
+| drawn core int1 alone: a1 (own, signoff/core.toml) | 0.2239 | 0.2241 | 0.2236 | 0.2228..0.2318 | core_a1 |
 | comparator: wrong decisions at +-1 mV / decide time (own, L-9) | 0 / 3.49 ns | 0 / 4.95 | 0 / 2.95 | 0 / 10 | comp_tb |
 | clock non-overlap, least (own) | 59.6 ns | 81.3 | 52.7 | 50..100 | clkgen_tb |
 | clock generator's vddd current (own, L-10) | 0.37 uA | 0.32 | 0.45 | <= 0.5 | clkgen_tb |
 | switch time constants in a phase / summing-node switch leakage (own, DR-6) | 95 / 0.60 pA | 32 / 0.42 | 160 / 0.62 | >= 8 / <= 50 | sw_tb |
-| OTA1 gain over +-0.5 V a side: least / droop (own, DR-2) | 51.7 dB / 19.9 % | 48.5 / 39.0 | 52.7 / 14.6 | >= 40 / <= 10 (open) | ota1_swing |
-| charge error, large step against small (own, DR-3) | 0.003 % | 0.076 | 0.002 | <= 0.3 | ota1_step |
+| OTA1 gain over +-0.5 V a side: least / droop (own, DR-2), extracted | 49.6 dB / 19.1 % | 46.0 / 38.4 | 50.9 / 13.6 | >= 40 / <= 10 (unmet) | ota1_swing |
+| charge error, large step against small (own, DR-3), extracted | 0.036 % | 0.112 | 0.016 | <= 0.3 | ota1_step |
 | sequencer through kit buffers: count error of a known pattern / irst cycles after reset (own) | 0 / 16 | 0 / 16 | 0 / 16 | 0 / >= 16 | seq_cosim |
 | sequencer: failed checks / unknown outputs after reset (Icarus) | 0 / 0 | | | 0 / 0 | logic |
 
-All rails together draw 10.4 uW at tt (vdda 9.29, vddd 0.54, references 0.59; top bench): the locked row
-counts the analog supply and is met, but the architecture's plan keeps all rails under 10 uW, which this
-cut misses by 0.4 uW (OTA1 runs at 3.63 uA against a 3.3 uA budget, its unit current being 113 nA / 2
-from the bench's Norton source rather than 100 nA / 2).
+The drawn core (signoff/core.toml, SIGNOFF PASS in the same run): int1 is 353.9 x 172.8 um (61,140 um2),
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS match (316 devices, 46 ports),
+and the planted layout fault (one CI1 unit's top plate off its net) fails LVS. Picture: doc/layout_int1.png.
 
-Open (signoff/pending): the offset row at ff_hot (one mismatch sample), OTA1's gain droop (DR-2), and
-the parts not built yet: the real-number model and its rows (SNDR, 4096-cycle counts, model against
-transistors), the sequencer's OpenROAD flow, the drawn and extracted core, the datasheet, the crossings.
-The top bench takes about 50 minutes a corner on one core (DR-9 budgets 20): doc/ci-time.md.
+All rails together draw 10.6 uW at tt (vdda 8.99, vddd 0.99, references 0.62; top bench). The locked row
+counts the analog supply and is met; the architecture's plan keeps all rails under 10 uW, which this cut
+misses by 0.6 uW. vddd rose from 0.54 uW on the schematic to 0.99 uW once sc1_core was extracted: the
+wiring of its switch controls, which sc1_gates drives every cycle.
+
+Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts), the clock non-overlap at the
+ff, 1.98 V, 0 C crossing, and the parts not built yet: the real-number model and its rows (SNDR,
+4096-cycle counts, model against transistors), the sequencer's OpenROAD flow, the datasheet. Crossings:
+doc/crossings.md; offset over mismatch: doc/mc.md (both run before the core was drawn). The top bench
+takes about 54 minutes a corner on the drawn core (DR-9 budgets 20): doc/ci-time.md.
 
 ## Set-up
 
