@@ -20,3 +20,6 @@ export SETUP_SLACK_MARGIN = 0.0
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.5
 export TNS_END_PERCENT  = 100
+
+# Two threads (the stock flow takes every core): the flow shares the machine with the simulations.
+export NUM_CORES        = 2
