@@ -4,6 +4,7 @@
 #   make probe  a 10-cycle run of each bench, with its wall time (DR-9)
 #   make layout the drawn core's GDS from layout/ (KLayout's Python module; never committed)
 #   make crossings / make mc   the runs outside CI (doc/crossings.md, doc/mc.md)
+#   make model-test  the real-number model's known-answer tests (tests/model/run.sh; part of make unit)
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -12,12 +13,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # the Python that has KLayout's module (klayout.db); this kind of machine names it PYTHON_EXE
 KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 GDS := build/layout/ota1.gds build/layout/sc1_core.gds build/layout/int1.gds
+MODEL_SRC := model/lagoon_params.sv model/lagoon_loop.sv rtl/seq.sv model/lagoon_model.sv
 
-.PHONY: all sim test build layout unit logic signoff pending probe crossings mc clean
+.PHONY: all sim test build layout unit model-test logic signoff pending probe crossings mc clean
 
 all: build
 
-build: build/seq.vvp layout
+build: build/seq.vvp build/model/Vlagoon_model layout
 
 layout: $(GDS)
 
@@ -36,12 +38,19 @@ build/seq.vvp: rtl/seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/seq.sv
 
+# the real-number model in Verilator (plusargs in model/lagoon_model.sv)
+build/model/Vlagoon_model: $(MODEL_SRC)
+	verilator --binary --timing -O2 -j 2 -Mdir build/model --top-module lagoon_model -o Vlagoon_model $(MODEL_SRC)
+
 sim: build
 	$(SIGNOFF) sim signoff/lagoon.toml top --corner tt
 
-unit:
+unit: model-test
 	$(PYTHON) -m pytest -q tests
 	tclsh tests/tcl/trimcode.test
+
+model-test: build/model/Vlagoon_model
+	bash tests/model/run.sh
 
 logic: build
 	bash scripts/logic_bench.sh
@@ -64,6 +73,17 @@ crossings: build
 
 mc: build
 	$(PYTHON) scripts/mc.py --samples 50 --jobs 3
+
+# outside CI: the datasheet's plots doc/ds_*.png from the model, trim and ota1_ac benches at tt and the model's
+# SNDR against input level (scripts/datasheet.py; the model bench takes about 6 minutes). --samples 0: the
+# model bench once at tt, without the count rows' four mismatch samples
+.PHONY: datasheet
+datasheet: build
+	$(SIGNOFF) sim signoff/lagoon.toml model --corner tt --samples 0 --out build/datasheet/model -j 1
+	$(SIGNOFF) sim signoff/lagoon.toml trim --corner tt --out build/datasheet/trim -j 1
+	$(SIGNOFF) sim signoff/lagoon.toml ota1_ac --corner tt --out build/datasheet/ota1_ac -j 1
+	$(PYTHON) scripts/datasheet.py sweep build/datasheet
+	$(PYTHON) scripts/datasheet.py plots build/datasheet doc
 
 clean:
 	rm -rf build

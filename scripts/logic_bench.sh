@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # logic_bench.sh: the sequencer's logic bench (signoff bench "logic", no corner).
-# Compiles rtl/seq.sv with its self-checking bench and its reset test in Icarus (build/logic/),
-# runs both, and prints the figures
+# Compiles rtl/seq.sv with its self-checking bench (with the model's loop, model/lagoon_params.sv and
+# model/lagoon_loop.sv, as its delta-sigma stream) and its reset test in Icarus (build/logic/), runs
+# both, and prints the figures
 #   failures = N          failed checks of tests/logic/seq_tb.sv
 #   unknown_outputs = N   output bits x or z after reset in tests/logic/seq_reset_tb.sv
 # Exits non-zero on a compile error, a simulator error, or a figure missing from a bench's output.
@@ -14,9 +15,10 @@ rtl=${RTL:-rtl/seq.sv}
 out=${OUT:-build/logic}
 mkdir -p "$out"
 
-run_bench() {  # name figure
+run_bench() {  # name figure [more sources, before the RTL]
     local name=$1 figure=$2 log="$out/$1.log" value
-    iverilog -g2012 -o "$out/$name.vvp" "$rtl" "tests/logic/$name.sv"
+    shift 2
+    iverilog -g2012 -s "$name" -o "$out/$name.vvp" "$@" "$rtl" "tests/logic/$name.sv"
     vvp -n "$out/$name.vvp" > "$log"
     grep -E '^(FAIL|  )' "$log" | sed 's/^/# /' | head -40 || true
     value=$(sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p" "$log" | tail -1)
@@ -31,5 +33,5 @@ if [[ -z ${RTL:-} ]]; then
     iverilog -g2012 -o build/seq.vvp rtl/seq.sv
 fi
 
-run_bench seq_tb failures
+run_bench seq_tb failures model/lagoon_params.sv model/lagoon_loop.sv
 run_bench seq_reset_tb unknown_outputs

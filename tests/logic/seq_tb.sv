@@ -2,12 +2,13 @@
 // seq_tb: self-checking bench of rtl/seq.sv.
 //
 // The bench keeps its own schedule of the test (entry cycle, irst, settling, windows, shifting),
-// drives dout from a reference stream (a second-order delta-sigma loop in real numbers fed by the
-// window's input, all ones, all zeros, a fixed-seed LFSR, or the fixed pattern of the co-simulation
-// bench), tallies the ones on the cycles its schedule says are counted, and reads the counts back
-// from sdo framed by sdv alone, half a cycle after the edge that changed them (the falling clk edge,
-// as a tester reads them at phase 1). It also checks that irst, sdo, sdv and done change only at a
-// rising clk edge (or as rst_n falls), and that sel is 00 whenever test_en is low.
+// drives dout from a reference stream (the model's loop, model/lagoon_loop.sv at its design defaults,
+// fed by the sequencer's own sel and irst; or all ones, all zeros, a fixed-seed LFSR, or the fixed
+// pattern of the co-simulation bench), tallies the ones on the cycles its schedule says are counted,
+// and reads the counts back from sdo framed by sdv alone, half a cycle after the edge that changed
+// them (the falling clk edge, as a tester reads them at phase 1). It also checks that irst, sdo, sdv
+// and done change only at a rising clk edge (or as rst_n falls), and that sel is 00 whenever
+// test_en is low.
 // Cycle n starts at rising edge n; edge 1 is the first rising edge after rst_n is released.
 // Schedule from reset, 64-cycle windows (rtl/seq.sv has it too): irst 1..16 (DR-7: 16 edges),
 // sel = 11 from 3, settling 17..20, windows 21..84, 91..154, 161..224, with irst 85..86 and
@@ -21,9 +22,9 @@ module seq_tb;
   localparam int  CW     = 13;
   localparam int  POST   = 16;        // post-reset irst cycles (edges 1..16 see irst high)
 
-  logic       clk = 1'b0, rst_n = 1'b0, test_en = 1'b0, win_long = 1'b0, dout = 1'b0;
+  logic       clk = 1'b0, rst_n = 1'b0, test_en = 1'b0, win_long = 1'b0;
   wire  [1:0] sel;
-  wire        irst, sdo, sdv, done;
+  wire        irst, sdo, sdv, done, dout;
 
   seq dut (.clk(clk), .rst_n(rst_n), .test_en(test_en), .win_long(win_long), .dout(dout),
            .sel(sel), .irst(irst), .sdo(sdo), .sdv(sdv), .done(done));
@@ -92,42 +93,30 @@ module seq_tb;
   // ---------------------------------------------------------------- reference stream
   typedef enum int {M_DSM, M_ONES, M_ZEROS, M_LFSR, M_PATTERN} mode_t;
   mode_t mode = M_DSM;
-  real   x1 = 0.0, x2 = 0.0, y = -1.0;
-  real   v_ext = 0.1;               // external input when sel = 00, volts of 0.9 V full scale
+  real   v_ext = 0.1;               // external input when sel = 00 (V; full scale 0.9 V)
   logic [15:0] lfsr = 16'hACE1;
+  logic  dsm_dout, pat_dout = 1'b0;
 
-  function automatic real sel_volts(input logic [1:0] s);
-    case (s)
-      2'b11:   return -0.45;
-      2'b01:   return 0.0;
-      2'b10:   return 0.45;
-      default: return v_ext;
-    endcase
-  endfunction
+  // M_DSM: the model's loop around the sequencer, reading its sel and irst (irst holds both
+  // integrators at 0, so each scenario's reset restarts the loop); trim code 0.
+  lagoon_loop u_dsm (.clk(clk), .sel(sel), .irst(irst), .trim(5'd0), .vin_ext(v_ext), .dout(dsm_dout));
+
+  assign dout = (mode == M_DSM) ? dsm_dout : pat_dout;
 
   // The decision changes after ph2 falls (comparator at the end of phase 2): falling clk edge.
   always @(negedge clk) begin
     case (mode)
-      M_DSM: begin
-        if (irst === 1'b1) begin
-          x1 = 0.0; x2 = 0.0; y = -1.0;
-        end else begin
-          x1 = x1 + 0.5 * (sel_volts(sel) / 0.9 - y);
-          x2 = x2 + 0.5 * (x1 - y);
-          y  = (x2 >= 0.0) ? 1.0 : -1.0;
-        end
-        dout <= (y > 0.0);
-      end
-      M_ONES:  dout <= 1'b1;
-      M_ZEROS: dout <= 1'b0;
+      M_ONES:  pat_dout <= 1'b1;
+      M_ZEROS: pat_dout <= 1'b0;
       M_LFSR: begin
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-        dout <= lfsr[0];
+        pat_dout <= lfsr[0];
       end
       // benches/seq_cosim_tb.sp's dout: high in cycles 1..36 and 123..208, so that the windows
       // from reset (21..84, 91..154, 161..224) count 16, 32 and 48, and a window one cycle early
       // or late counts one more (17, 33, 49)
-      M_PATTERN: dout <= ((n + 1 >= 1 && n + 1 <= 36) || (n + 1 >= 123 && n + 1 <= 208));
+      M_PATTERN: pat_dout <= ((n + 1 >= 1 && n + 1 <= 36) || (n + 1 >= 123 && n + 1 <= 208));
+      default: ;                    // M_DSM: the model's loop
     endcase
   end
 
@@ -245,7 +234,6 @@ module seq_tb;
     monitoring = 0;
     @(negedge clk);
     rst_n = 1'b0; test_en = ten; win_long = wl;
-    x1 = 0.0; x2 = 0.0; y = -1.0;
     repeat (3) @(negedge clk);
     clear_records();
     n = 0;
@@ -337,7 +325,8 @@ module seq_tb;
 
   // ---------------------------------------------------------------- scenarios
   initial begin
-    int total;
+    int  total;
+    real half;
 
     // 1. From reset, 64-cycle windows, delta-sigma stream: counts near 16, 32, 48; 237 cycles
     //    to the last bit of count 3 (16 post-reset edges + 4 + 64 + 2 x 70 + 13).
@@ -345,10 +334,13 @@ module seq_tb;
     check(total == 237, $sformatf("dsm64: schedule total %0d, expected 237", total));
     check_counts("dsm64", 16, 32, 48, 2);
 
-    // 2. From reset, 4096-cycle windows, delta-sigma stream: near 1024, 2048, 3072.
+    // 2. From reset, 4096-cycle windows, delta-sigma stream: the model's integrator 1 has the DC
+    //    gain A of its OTA (lagoon_params' default table, 350), so the half inputs read
+    //    1024 A/(1 + A) either side of 2048 (DR-1): near 1027, 2048, 3069.
     from_reset("dsm4096", M_DSM, 1'b1, total);
     check(total == 12333, $sformatf("dsm4096: schedule total %0d, expected 12333", total));
-    check_counts("dsm4096", 1024, 2048, 3072, 2);
+    half = 1024.0 * lagoon_params::ota1_g[0] / (1.0 + lagoon_params::ota1_g[0]);
+    check_counts("dsm4096", $rtoi(2048.0 - half + 0.5), 2048, $rtoi(2048.0 + half + 0.5), 2);
 
     // 3. Forced full-ones windows give the window length; zeros give 0.
     from_reset("ones64", M_ONES, 1'b0, total);
