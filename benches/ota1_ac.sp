@@ -206,6 +206,7 @@ let tc1 = op1.gfb1*ac3.zf1/(1-op1.gfb1*ac3.zf1)
 let tc2 = op1.gfb2*ac3.zf2/(1-op1.gfb2*ac3.zf2)
 let mt1 = mag(t1)
 let mt2 = mag(t2)
+wrdata ota1_loop.txt mt1 mt2 180/pi*cph(t1) 180/pi*cph(t2)
 let ma2 = mag(ac1.a2)
 let mts1 = mag(ts1)
 let mts2 = mag(ts2)

@@ -213,7 +213,9 @@ package lagoon_params;
       $fatal(1, "lagoon_params: %s = %g outside %g..%g", name, v, lo, hi);
   endtask
 
-  // ranges that any corner of the circuit stays well inside; a value outside is a garbled file
+  // ranges that any corner of the circuit stays well inside; a value outside is a garbled file. Signed
+  // figures keep both signs: a circuit with a slip (a reversed trim DAC, swapped input pins, a step that
+  // overshoots) is measured as it is, and the model must show what it does.
   task automatic check_all();
     check_range("a1", a1, 1e-3, 2.0);
     check_range("a2", a2, 1e-3, 2.0);
@@ -222,16 +224,16 @@ package lagoon_params;
     check_range("vfs", vfs, 0.1, 2.0);
     check_range("swing1", swing1, 0.01, 4.0);
     check_range("swing2", swing2, 0.01, 4.0);
-    check_range("u_half_p", u_half_p, 0.0, 2.0);
-    check_range("u_half_m", u_half_m, -2.0, 0.0);
-    check_range("g_in", g_in, 0.0, 2.0);
+    check_range("u_half_p", u_half_p, -2.0, 2.0);
+    check_range("u_half_m", u_half_m, -2.0, 2.0);
+    check_range("g_in", g_in, -2.0, 2.0);
     check_range("off1", off1, -0.1, 0.1);
-    check_range("trim_step", trim_step, 0.0, 0.01);
+    check_range("trim_step", trim_step, -0.01, 0.01);
     check_range("noise1", noise1, 0.0, 0.1);
     check_range("comp_off", comp_off, -0.5, 0.5);
-    check_range("comp_hyst", comp_hyst, 0.0, 0.5);
-    check_range("settle1", settle1, 0.0, 0.5);
-    check_range("settle2", settle2, 0.0, 0.5);
+    check_range("comp_hyst", comp_hyst, -0.5, 0.5);
+    check_range("settle1", settle1, -0.5, 0.5);
+    check_range("settle2", settle2, -0.5, 0.5);
     check_range("dref1", dref1, 1e-3, 4.0);
     check_range("dref2", dref2, 1e-3, 4.0);
     foreach (ota1_g[i]) check_range("ota1_av gain", ota1_g[i], 1.0, 1e12);

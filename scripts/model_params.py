@@ -18,6 +18,9 @@ here, or from the capacitors of that netlist:
           fixture, SC-CMFB stand-in), swept over +-1.5 V differential: the incremental gain A(vout) (tables
           ota1_av, ota2_av) and the swing, where A falls to a tenth of its centre value (DR-2).
   step    benches/ota1_step.sp as it is: step_error_pct, the charge error of a 0.33 V step (DR-3): settle1.
+          This one run has the sample's mismatch switched off (MC_MM_SWITCH = 0: the corner's nominal
+          circuit): the bench reads a difference of two steps' charge errors at the summing node, of which
+          a sample's input offset (a mV against an 11 mV step) would make 10 %.
   noise   benches/noise.sp as it is, summed by scripts/noise_total.py (OTA1 .noise, kT/C, taps; an estimate):
           noise1 = in_uvrms sqrt(OSR), a white draw a sample whose in-band part is in_uvrms.
   comp    the comparator as benches/comp_fixture.inc holds it, its input a staircase of 1 mV steps up from
@@ -75,6 +78,14 @@ class ParamError(RuntimeError):
 
 
 # ------------------------------------------------------------------ running ngspice
+def nominal(header):
+    """The header with the mismatch draw switched off (the corner's nominal devices)."""
+    out, n = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", ".param MC_MM_SWITCH=0", header, flags=re.M)
+    if n != 1:
+        raise ParamError("the header has no single .param MC_MM_SWITCH line")
+    return out
+
+
 def run_deck(name, body, run_dir, header, netlist):
     """Write header + netlist + body as NAME.sp in run_dir, run ngspice there, return the log's text."""
     deck = os.path.join(run_dir, f"mp_{name}.sp")
@@ -436,7 +447,8 @@ def measure(run_dir, header, netlist, vdd, vfs, temp, jobs):
         "comp": comp_body(),
     }
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {k: pool.submit(run_deck, k, b, run_dir, header, netlist) for k, b in bodies.items()}
+        futs = {k: pool.submit(run_deck, k, b, run_dir, nominal(header) if k == "step" else header, netlist)
+                for k, b in bodies.items()}
         logs = {k: f.result() for k, f in futs.items()}
     p = {}
     time, (x1,) = wrdata.read(os.path.join(run_dir, "mp_int1_x1.txt"), 1)
@@ -474,7 +486,7 @@ def write_params(path, p, t1, t2, vfs, corner):
         "comp_off": "comparator staircase (comp run)",
         "comp_hyst": "comparator staircase (comp run)",
         "noise1": f"in_uvrms {p['noise_uvrms']:.2f} uV x sqrt(OSR) (noise run, an estimate; white)",
-        "settle1": "ota1_step's step_error_pct / 100 (step run)",
+        "settle1": "ota1_step's step_error_pct / 100 (step run, mismatch off)",
         "dref1": "the reference step of ota1_step, V",
     }
     vals = dict(p)

@@ -41,8 +41,9 @@ def segment_drifts(time, x1, nseg=NSEG):
     return out
 
 
-def figures(drifts):
-    """Trim figures from the 34 segment drifts (volts per integration): plus half, minus half, raw 0..31."""
+def code_offsets(drifts):
+    """From the 34 segment drifts (volts per integration: plus half, minus half, raw 0..31): a1, the
+    input-referred offset in mV at each signed code -15..+15 (code 0 is raw +0), and at raw code -0."""
     if len(drifts) != NSEG:
         raise ValueError(f"expected {NSEG} segment drifts, got {len(drifts)}")
     a1 = (drifts[0] - drifts[1]) / HALF_SPAN_V
@@ -52,6 +53,14 @@ def figures(drifts):
     plus = off[0:16]                               # codes +0..+15
     minus = off[16:32]                             # codes -0..-15
     signed = [minus[m] for m in range(15, 0, -1)] + plus   # codes -15..-1, 0..15
+    return a1, signed, minus[0]
+
+
+def figures(drifts):
+    """Trim figures from the 34 segment drifts (volts per integration): plus half, minus half, raw 0..31."""
+    a1, signed, minus0 = code_offsets(drifts)
+    plus = signed[15:]                             # codes +0..+15
+    minus = [minus0] + signed[14::-1]              # codes -0..-15
     steps = [b - a for a, b in zip(signed, signed[1:])]
     return {
         "span_mv": min(plus[15] - plus[0], plus[0] - minus[15]),

@@ -238,3 +238,26 @@ gate delays, which moves 2.4 times from ss, 1.62 V, 70 C to ff, 1.98 V, 0 C, mor
 Not mended: a longer chain would push the slow hot crossing past 100 ns; a delay set by a poly resistor
 and a MIM capacitor would track the process far less. Listed in signoff/pending.
 
+
+## The model refused the figures of a circuit with a slip
+
+Seen: with the planted fault refdiv_trim_taps_swapped (trim taps in the wrong port order), the model bench
+measured a trim step of -1.23 mV a code at ff_hot, and the model stopped on its parameter file: "trim_step
+outside 0..0.01". Cause: the loader's range checks (model/lagoon_params.sv), meant to catch a garbled
+file, took the design's signs for the only ones possible. Fix: signed figures (trim step, half references,
+input gain, settling error, hysteresis) keep both signs within their magnitude ranges, so that the model
+shows what a reversed DAC or swapped pins do; a file that is not a number, names an unknown parameter or
+is out of every physical range still stops it.
+
+## The step bench's settling figure swamped by a mismatch sample's offset
+
+Seen: the model bench's block simulations at ff_hot, mismatch sample 1, read step_error_pct = 11.5 % from
+benches/ota1_step.sp (0.016 % on the nominal circuit), and the model, which takes it as integrator 1's
+settling error, gave a half-reference span of 1928 counts instead of about 2047; sample 2's step run
+failed its own input check (the 11 mV steps moved by the offset). Cause: the bench reads the charge a step
+leaves at the summing node as vin / (beta s); with mismatch, OTA1's input offset (about a mV) sits in vin
+at the end of every integration (the reset holds the summing nodes at vcmi, so it is not in the
+reference), which is 10 % of the 11 mV small step. Fix: scripts/model_params.py runs the step deck with
+the mismatch draw switched off (MC_MM_SWITCH = 0, the corner's nominal circuit); the sample's offset
+reaches the model through the int1 run's off1. The step bench itself runs only at the nominal corners in
+CI, where its row is read.
