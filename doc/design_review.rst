@@ -18,14 +18,21 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - status
    * - DR-1
      - model integrator leak from charge balance (p, a'), known-answer test
-     - the model and its integrator test come with the model (model/)
-     - later (signoff/pending: model)
+     - model/lagoon_params.sv (leak_p, gain_ap, one line each); tests/model/dr1_tb.sv run by
+       tests/model/run.sh (make model-test, in make unit): DC gain a'/(1 - p) = A, and 0.990 +- 0.002 at
+       A = 100 and 0.5 FS in a loop whose mean x equals mean y; the old form, applied to a copy by
+       tests/model/old_form.patch, reads 0.971 and must fail
+     - closed (the old form fails 8 checks; the whole model with it reads 1040 / 3056 against 1027 / 3069)
    * - DR-2
      - OTA1 swing +-0.5 V a side at ss_cold, gain >= 40 dB, droop <= 10 %; the model's x1 range
-     - benches/ota1_swing.sp; rows ota1_swing_gain, ota1_swing_droop; the x1 range comes with the model
-     - gain met at the three corners; droop unmet after three recorded attempts (19.9 % tt, 39.0 %
-       ss_cold, 14.6 % ff_hot; the cause is the headroom of a 0.9 V output common mode at 1.62 V,
-       doc/design-notes.md), printed as unmet in signoff/pending with out_of_reach records
+     - benches/ota1_swing.sp (extracted OTA1); rows ota1_swing_gain, ota1_swing_droop; the model takes
+       A(vout) from the same fixture swept over +-1.5 V (scripts/model_params.py) and the model bench prints
+       x1_peak_v, integrator 1's largest |x1| at -4 dBFS
+     - gain met at the three corners; droop unmet after three recorded attempts (19.1 % tt, 38.4 %
+       ss_cold, 13.6 % ff_hot, extracted; the cause is the headroom of a 0.9 V output common mode at
+       1.62 V, doc/design-notes.md), printed as unmet in signoff/pending with out_of_reach records. With
+       that A(vout) the model meets sndr_model at every corner (80.3 dB worst over the mismatch samples);
+       x1 peaks at 0.80 to 0.81 V differential, about +-0.40 V a side
    * - DR-3
      - OTA1 current for its slew; step bench at ss_cold, charge error <= 0.3 %
      - benches/ota1_step.sp, row ota1_step_error (0.076 % at ss_cold); OTA1 draws 3.48 to 3.81 uA
@@ -77,10 +84,13 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        samples at each corner on the drawn core
      - 37 of 37 trim to 1.39 mV or better; untrimmed 5.98 mV mean, 3.09 mV sigma, 12.1 mV worst
    * - DR-9
-     - runtime budgets, a 10-cycle probe, CI's wall time recorded
-     - scripts/probe.sh (make probe, not run yet); CI's wall time in doc/ci-time.md
-     - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges),
-       and the top bench takes about 50 minutes a corner against 20; CI takes over an hour, not 30 min
+     - runtime budgets, a 10-cycle probe, CI's wall time recorded; the model's comparison inside top
+     - scripts/probe.sh (make probe, not run yet); CI's wall time in doc/ci-time.md; benches/top.py runs
+       the block simulations and the model beside the transistor run (top.model_delta); 4 mismatch samples
+       a corner for the model rows
+     - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges);
+       the top bench takes about 56 minutes a corner in CI against 20; a model run about 4.5 minutes against 4
+       (its integrator-1 segment run on the extracted core); CI takes 126 min, not 30 (doc/ci-time.md)
    * - L-1
      - vcmi tapped; the top run prints it
      - circuits/refdiv.spice (vcmi three units above vrefn, 0.60 V); int1_cm prints vcmi_mv (600 mV at tt);
@@ -106,10 +116,14 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - closed: OTA1 on its extracted layout 3.59 worst (ff_hot) after M2 went to 6 um (5 um gave 2.30
        extracted, doc/design-notes.md); OTA2 on the schematic
    * - L-6
-     - a planted circuit fault on a short bench
-     - tests/faults/sc1_half_b_on_vcm.patch, [[fault]] sc1_half_b_on_vcm on row input_gain
-     - closed (caught in the sign-off run); now a slip in sc1_gates, since sc1_core is drawn; the layout
-       fault tests/faults/ci1_unit_top_open.patch is caught by lvs:int1 in signoff/core.toml
+     - a planted circuit fault on a short bench; one circuit fault moves a figure of the model
+     - tests/faults/sc1_half_b_on_vcm.patch, [[fault]] sc1_half_b_on_vcm on row input_gain;
+       tests/faults/refdiv_trim_taps_swapped.patch (refdiv's trim taps in the wrong port order: the
+       measured trim step changes sign), [[fault]] refdiv_trim_taps_swapped on row model_short_count
+     - closed (caught in the sign-off run); sc1_half_b_on_vcm is a slip in sc1_gates, since sc1_core is
+       drawn; the refdiv fault in the sign-off run: 11 of the 12 sample runs out of 2040..2056 (2038 to 2088
+       counts after trim); the layout fault tests/faults/ci1_unit_top_open.patch
+       is caught by lvs:int1 in signoff/core.toml
    * - L-7
      - every figure in a comment from a committed bench
      - comments in circuits/ name benches/comp_tb.sp, clkgen_tb.sp, sw_tb.sp, ota1_ac.sp, ota2_ac.sp,
@@ -137,11 +151,35 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
    * - C-1
      - the external input on transistors: gain through sel = 00 against the half reference
      - benches/input.sp, row input_gain (0.98 to 1.02); fault sc1_half_b_on_vcm (half B's vcm gate
-       loses its "not external" term: gain 0.44 at tt) caught by it
-     - closed on the schematic (gain 1.0009 to 1.0011 at the three corners)
+       loses its "not external" term: gain 0.31 to 0.69 over the corners in the sign-off run) caught by it
+     - closed (gain 0.9987 to 0.9990 at the three corners, integrator 1 extracted, in the sign-off run)
    * - C-2
      - the tester knows where each count starts on sdo
      - sdv frames each count (rtl/seq.sv); scripts/sdo_decode.py reads by sdv alone with tests for an
        early or late start, swapped columns, a short frame; seq_cosim row seq_cosim_counts; top reads
        its counts the same way; README states the timing
      - closed
+   * - model
+     - the real-number model in Verilator, its parameters from block simulations at the same corner and
+       sample; the model against transistors from the same reset
+     - benches/model.py (scripts/model_params.py: integrator 1 in segments, both OTAs' A(vout), the step
+       run, the noise estimate, the comparator, the netlist's capacitors; then the trim search through
+       scripts/trimcode.tcl and a -4 dBFS tone, scripts/spectrum.py); benches/top.py (model_delta); rows
+       sndr_model, model_short_count, model_half_span, model_agreement
+     - closed: SNDR 83.06 / 82.64 / 83.16 dB at tt / ss_cold / ff_hot (80.3 dB worst of the 12 mismatch
+       samples); short counts 2047 to 2049 and spans 2043 to 2048 over the 12 samples after trim;
+       model_delta 0 at tt (the model's counts equal the transistors' 16 / 32 / 48)
+   * - logic
+     - the sequencer's self-checking bench around the model; an Icarus reset test that fails on any
+       unknown output; the sequencer's planted fault
+     - tests/logic/seq_tb.sv (its delta-sigma stream from model/lagoon_loop.sv), tests/logic/seq_reset_tb.sv,
+       scripts/logic_bench.sh (bench logic, rows logic_bench, logic_reset); [[fault]] seq_count_off_by_one
+     - closed: 0 failures, 0 unknown outputs; the fault gives 37 failures
+   * - flow
+     - rtl/seq.sv through the kit's stock OpenROAD flow, routed with no violation and no negative slack at
+       the slow and fast corners with a 5 % derate
+     - scripts/flow.sh with flow/config.mk and flow/seq.sdc (bench flow, rows flow_violations, flow_setup,
+       flow_hold)
+     - closed: 0 violations, setup slack 1796 ns, hold slack 0.125 ns (ff, -40 C); rst_n, test_en and
+       win_long are false paths into their two-flop synchronisers, so those synchronisers' first flops
+       are not timed

@@ -10,11 +10,13 @@ Integrated Circuits and Signal Processing, 2013), sections 2 to 3.4: a two-stage
 no Miller capacitor, whose dominant pole is the integrator load, a low-gain first stage with a
 continuous-time CMFB and a high-gain second stage with a switched-capacitor CMFB.
 
-The IP is being built: the whole circuit runs on transistors and counts its three test inputs right at
-the three corners; its core, integrator 1 (OTA1, the CS1/CI1 common-centroid array, the trim DAC and their
-switches), is drawn (layout/, 354 x 173 um) and simulated as its extracted layout; the real-number model
-and the logic's OpenROAD flow come next. signoff/pending lists every row not met and every part not built
-yet, and every `make test` prints it.
+The whole circuit runs on transistors and counts its three test inputs right at the three corners; its
+core, integrator 1 (OTA1, the CS1/CI1 common-centroid array, the trim DAC and their switches), is drawn
+(layout/, 354 x 173 um) and simulated as its extracted layout; a real-number model of the loop (model/,
+Verilator) takes its parameters from block simulations at each corner and mismatch sample and gives the
+SNDR and the 4096-cycle counts; the sequencer goes through the kit's stock OpenROAD flow. The datasheet is
+doc/datasheet.md. signoff/pending lists every row not met and every part not built yet, and every
+`make test` prints it.
 
 ## Block diagram
 
@@ -36,7 +38,7 @@ d_cosim and the kit's buffer cells.
 
 ## Results
 
-From one `make test` run in a fresh clone (.ci/run, empty HOME, 71 min; doc/ci-time.md) at tt (1.8 V,
+From one `make test` run in a fresh clone (.ci/run, empty HOME, 126 min; doc/ci-time.md) at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). OTA1
 and sc1_core (the drawn core's leaves) are simulated as their extracted layouts (capacitance only, signoff's
 Magic extraction of build/layout/); every other block as its schematic (junction areas, estimated wire
@@ -74,6 +76,11 @@ marks a row of the project's own; the others are the locked rows.
 | charge error, large step against small (own, DR-3), extracted | 0.036 % | 0.112 | 0.016 | <= 0.3 | ota1_step |
 | sequencer through kit buffers: count error of a known pattern / irst cycles after reset (own) | 0 / 16 | 0 / 16 | 0 / 16 | 0 / >= 16 | seq_cosim |
 | sequencer: failed checks / unknown outputs after reset (Icarus) | 0 / 0 | | | 0 / 0 | logic |
+| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 83.06 dB (81.01) | 82.64 (80.34) | 83.16 (81.65) | >= 72 (stretch 78) | model |
+| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2048 | 2048..2049 | 2040..2056 | model |
+| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2045..2046 | 2043..2044 | 2046..2048 | 2017.28..2078.72 | model |
+| model against transistors: worst count difference, same reset | 0 | 0 | 0 | <= 2 | top |
+| sequencer through OpenROAD (sky130hd): violations / setup / hold slack, ss and ff Liberty with 5 % derate | 0 / 1796 ns / 0.125 ns | | | 0 / >= 0 / >= 0 | flow |
 
 The drawn core (signoff/core.toml, SIGNOFF PASS in the same run): int1 is 353.9 x 172.8 um (61,140 um2),
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS match (316 devices, 46 ports),
@@ -84,16 +91,16 @@ counts the analog supply and is met; the architecture's plan keeps all rails und
 misses by 0.6 uW. vddd rose from 0.54 uW on the schematic to 0.99 uW once sc1_core was extracted: the
 wiring of its switch controls, which sc1_gates drives every cycle.
 
-Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts), the clock non-overlap at the
-ff, 1.98 V, 0 C crossing, and the parts not built yet: the real-number model and its rows (SNDR,
-4096-cycle counts, model against transistors), the sequencer's OpenROAD flow, the datasheet. Crossings:
+Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts recorded in doc/attempts/;
+the model's SNDR includes it) and the clock non-overlap at the ff, 1.98 V, 0 C crossing. Crossings:
 doc/crossings.md; offset over mismatch: doc/mc.md (both run before the core was drawn). The top bench
-takes about 54 minutes a corner on the drawn core (DR-9 budgets 20): doc/ci-time.md.
+takes about 56 minutes a corner in CI on the drawn core (DR-9 budgets 20), a model run about 4.5 minutes
+(budget 4): doc/ci-time.md.
 
 ## Set-up
 
-Two commands, on a machine with ngspice 45, Icarus Verilog, tclsh, Python 3, the sky130A kit under
-PDK_ROOT and `signoff`:
+Two commands, on a machine with ngspice 45, Icarus Verilog, Verilator 5, OpenROAD-flow-scripts under
+FLOW_HOME, tclsh, Python 3, the sky130A kit under PDK_ROOT and `signoff`:
 
     make sim     # the whole modulator on transistors at the typical corner: counts and power
     make test    # builds from source, unit tests, tcltest, logic bench, then signoff run on each configuration
@@ -107,62 +114,14 @@ Other targets: `make layout` (the drawn core's GDS, build/layout/, from layout/ 
 module: set PYTHON_EXE to a Python that has klayout.db; make build runs it), `make crossings` (each block's
 shortest bench at the crossings outside CI, and DR-7's late-clock and overload runs: doc/crossings.md),
 `make mc` (the offset bench on 50 mismatch samples at tt: doc/mc.md), `make probe` (a 10-cycle run of
-each bench with its wall time, DR-9).
+each bench with its wall time, DR-9), `make datasheet` (the model, trim and ota1_ac benches at tt, the
+model's SNDR against input level, and the datasheet's plots, doc/ds_*.png), `make model-test` (the model's
+known-answer tests, part of make unit).
 
 ## Pins and the test sequencer
 
-Logic levels are 0 / vddd (1.8 V nominal); benches read them at vddd/2.
-
-**lagoon_dsm pins** (`circuits/lagoon_dsm.spice`)
-
-| pin | dir | level | function |
-|---|---|---|---|
-| ainp, ainn | in | 0.45..1.35 V, around 0.9 V | external preamplifier output (sel = 00); full scale +-0.9 V differential |
-| vrefp, vrefn | in | 1.35 V, 0.45 V | references (through the chip's source impedance) |
-| ibias | in | about 0.5 V | 100 nA bias current into the pin |
-| vdda, vddd, vss | supply | 1.62..1.98 V | analog supply (OTAs, bias), digital supply (clocks, switch drivers, comparator), ground |
-| clk | in | 0/vddd | 250 kHz cycle clock; high = phase 1, low = phase 2 |
-| clks | out | 0/vddd | ph2 from clkgen; the sequencer's clock (rising = start of phase 2) |
-| dout | out | 0/vddd | latched decision; changes at the end of phase 2, stable at clks rising |
-| sel1, sel0 | in | 0/vddd | input mux: 00 external, 01 shorted, 10 plus half (+0.45 V), 11 minus half (-0.45 V) |
-| irst | in | 0/vddd | integrator reset (summing nodes to vcmi, each integrator's outputs shorted together) |
-| trim4..trim0 | in | 0/vddd | offset trim, sign-magnitude (trim4 = sign, 1 = negative), 1.25 mV a step by design |
-
-**Sequencer `rtl/seq.sv`** (outputs through sky130_fd_sc_hd__buf_2 on vddd)
-
-| pin | dir | function |
-|---|---|---|
-| clk | in | from clks (ph2) |
-| rst_n | in | asynchronous assert, synchronous release |
-| test_en | in | high runs the test; low aborts it, sel = 00 at once |
-| win_long | in | 0: 64-cycle windows, 1: 4096; held from test entry |
-| dout | in | from lagoon_dsm dout |
-| sel[1:0] | out | to sel1, sel0; 00 whenever test_en is low |
-| irst | out | to irst |
-| sdo | out | serial counts, 13 bits each, MSB first; 0 when sdv is low |
-| sdv | out | high for exactly the 13 bits of each count |
-| done | out | high after the third count, until test_en falls |
-
-**Timing.** sdo, sdv and done change on the sequencer's rising clock edge (start of phase 2). A tester
-samples them on the next rising edge of its own clk (start of phase 1), half a cycle later, and frames each
-count by sdv alone: no start cycle is assumed. Cycle n starts at edge n; edge 1 is the first rising edge of
-ph2 after rst_n is released. With test_en high from reset:
-
-| | win_long = 0 | win_long = 1 |
-|---|---|---|
-| irst after reset (DR-7, 16 edges); sel = 11 from cycle 3 | 1-16 | 1-16 |
-| settling | 17-20 | 17-20 |
-| window 1, minus half (sel 11) | 21-84 | 21-4116 |
-| irst, sel 01; count 1 on sdo | 85-86; 85-97 | 4117-4118; 4117-4129 |
-| window 2, shorted (sel 01) | 91-154 | 4123-8218 |
-| irst, sel 10; count 2 on sdo | 155-156; 155-167 | 8219-8220; 8219-8231 |
-| window 3, plus half (sel 10) | 161-224 | 8225-12320 |
-| count 3 on sdo | 225-237 | 12321-12333 |
-| done high, sel 00 | from 238 | from 12334 |
-
-A test entered later (test_en seen high at edge e, two edges after it rises) has irst in cycles e and e+1,
-settles in e+2 to e+5 and counts from e+6. Counts saturate at 8191 and never wrap. Over 64-cycle windows
-the ideal counts are 16 (minus half), 32 (shorted) and 48 (plus half).
+doc/datasheet.md has the pins of lagoon_dsm and of the sequencer, their timing, the test mode and the trim
+procedure for a wafer tester, and every row at each corner.
 
 ## Layout of the project
 
@@ -171,10 +130,17 @@ the ideal counts are 16 (minus half), 32 (shorted) and 48 (plus half).
 - layout/: the drawn core by klayout.db scripts: prims.py (devices, taps, vias, MIM units), ota1.py,
   sc1_core.py (the CS1/CI1 array with its dummy ring, the trim array, the switches), core.py (int1, both
   placed and strapped), plot.py (doc/layout_int1.png). The GDS is built by make and never committed.
-- benches/: plain ngspice decks (and offset.py, a command bench for the trim search on mismatch samples).
-- rtl/seq.sv: the sequencer; tests/logic/: its self-checking bench and reset test.
+- benches/: plain ngspice decks, and three command benches: offset.py (the trim search on mismatch
+  samples), model.py (block simulations, then the model's trim search, counts and SNDR) and top.py (the
+  whole modulator on transistors from reset, with the model from the same reset beside it).
+- model/: the real-number model in SystemVerilog: lagoon_params.sv (parameters and the integrator's
+  charge-balance coefficients, DR-1), lagoon_loop.sv (the loop's difference equations), lagoon_model.sv
+  (the loop with rtl/seq.sv, for Verilator); tests/model/: its known-answer tests.
+- rtl/seq.sv: the sequencer; tests/logic/: its self-checking bench (around the model's loop) and reset
+  test; flow/: its OpenROAD configuration and constraints, run by scripts/flow.sh.
 - scripts/: the measurements the project makes (count decoding, trim, input gain, noise sum, trim code in
-  Tcl), each with tests in tests/.
+  Tcl, the model's parameters from block simulations, the spectrum, the datasheet's tables and plots), each
+  with tests in tests/.
 - signoff/: lagoon.limits.toml (the specification's locked limits), lagoon.toml (blocks, benches, the
   project's own rows, planted faults; ota1 and sc1_core as their extracted layouts), core.toml (the drawn
   core, kind analog: DRC, LVS, extraction, the core_a1 row, the planted layout fault), pending.

@@ -8,6 +8,7 @@ tcltest, the logic bench, then `signoff run signoff/lagoon.toml` whole and the p
 |---|---|---|
 | fresh clone, make test | 65 min (16:54 to 17:59 on the day of the run) | the spec check, 3438 s: the top bench, about 50 min a corner on one core, its three corners in parallel; then the planted faults, 416 s |
 | fresh clone, make test, drawn core extracted (ota1, sc1_core), top at .tran 100n | 71 min (22:12 to 23:24 on the day of the run) | the spec check of signoff/lagoon.toml, 3742 s: the top bench about 54 min a corner; the faults, 538 s; signoff/core.toml (DRC, LVS, extraction, core_a1, its fault) under a minute |
+| fresh clone, make test, with the model (model and top benches), the flow bench and the model fault | 126 min (02:27 to 04:33 on the day of the run) | the spec check of signoff/lagoon.toml, 5323 s: 51 rows; the offset bench (18 sample runs of about 15 min each on the extracted core) and the model bench (15 runs of about 4.5 min, two ngspice runs at a time each) shared the cores with the three top runs (about 56 min each); then the faults, 2216 s, of which the model fault re-ran model_short_count at 12 mismatch samples on two cores |
 
 That run's verdict was SIGNOFF FAIL on two items that the configuration then took in: the int1_cm
 common-mode figures (a few mV against a 50 mV bound, which signoff took for a lost unit prefix: the bench
@@ -26,3 +27,13 @@ signoff/lagoon.toml, every failed item on signoff/pending. The top bench moved f
 bench at tt on the schematic took 37 min at 100n against about 50 at 20n, with the same counts and power);
 the extracted core then made each top run about 54 min, with the other benches sharing the 8 cores. The
 30-minute aim stays missed: a shorter top run needs fewer cycles or a cheaper cycle, and neither is built.
+
+Third run (the model): SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/lagoon.toml (50 of 51
+rows met; the one failure, ota1_swing_droop, is on signoff/pending), 4 of 4 planted faults caught, rc 0.
+That run read the droop row's out_of_reach as three sentences, which signoff takes as file names, so the
+row ended as an error instead of unmet-and-recorded; the three records are now files (doc/attempts/), a
+change made after the run and not covered by a whole run. CI went from 71 to 126 minutes: the model's block
+simulations run at 15 points in the model bench, 3 in top and 12 again in the fault, each about 9 CPU-minutes
+(integrator 1 in 11 segments on the extracted core is 4.5 of them). The 30-minute aim stays missed; a
+shorter integrator-1 run for the model (fewer lead-in segments, a coarser step) and fewer cores for the
+offset bench's samples are the levers, none built.
