@@ -220,6 +220,18 @@ def int1_figures(time, x1, vfs):
 
 
 # ------------------------------------------------------------------ swing: A(vout) of both OTAs
+# one OTA in the DC fixture of benches/ota1_swing.sp: suffix S, subcircuit OTA, bias node IB
+SWING_FIXTURE = """rvcm{S} vcm{S} vcms 10k
+xd{S} ip{S} in{S} op{S} on{S} vcm{S} {IB} p1 p2 p3 p4 vdda 0 {OTA}
+bfp{S} fp{S} 0 v = {{vcmi}} + 0.5*(v(on{S})-v(op{S})+v(vset))
+bfn{S} fn{S} 0 v = {{vcmi}} + 0.5*(v(op{S})-v(on{S})-v(vset))
+rfp{S} fp{S} ip{S} 1e12
+rfn{S} fn{S} in{S} 1e12
+rgp{S} ip{S} vcmis 1e12
+rgn{S} in{S} vcmis 1e12
+bfx{S} fx{S} 0 v = v({IB}) + 0.5*(v(op{S})+v(on{S})) - v(vcm{S})
+rfx{S} fx{S} xd{S}.cmfb 10meg"""
+
 SWING_BODY = """
 .param vcmi=0.6 vcmo=0.9 tpu=0
 vdda vdda 0 {vdd}
@@ -234,26 +246,7 @@ rc2 p2 hi 1k
 rc3 p3 hi 1k
 rc4 p4 0 1k
 * OTA1 and OTA2 each in the DC fixture of benches/ota1_swing.sp (phase 2 held; the SC-CMFB stand-in)
-rvcm vcm vcms 10k
-xd ip in op on vcm ib1 p1 p2 p3 p4 vdda 0 ota1
-bfp fp 0 v = {vcmi} + 0.5*(v(on)-v(op)+v(vset))
-bfn fn 0 v = {vcmi} + 0.5*(v(op)-v(on)-v(vset))
-rfp fp ip 1e12
-rfn fn in 1e12
-rgp ip vcmis 1e12
-rgn in vcmis 1e12
-bfx fx 0 v = v(ib1) + 0.5*(v(op)+v(on)) - v(vcm)
-rfx fx xd.cmfb 10meg
-rvcm2 vcm2 vcms 10k
-xd2 ip2 in2 op2 on2 vcm2 ib2 p1 p2 p3 p4 vdda 0 ota2
-bfp2 fp2 0 v = {vcmi} + 0.5*(v(on2)-v(op2)+v(vset))
-bfn2 fn2 0 v = {vcmi} + 0.5*(v(op2)-v(on2)-v(vset))
-rfp2 fp2 ip2 1e12
-rfn2 fn2 in2 1e12
-rgp2 ip2 vcmis 1e12
-rgn2 in2 vcmis 1e12
-bfx2 fx2 0 v = v(ib2) + 0.5*(v(op2)+v(on2)) - v(vcm2)
-rfx2 fx2 xd2.cmfb 10meg
+{fixtures}
 * MIM units of the two sizes the integrators use, for the capacitance per unit at this corner
 xcu9 cu9 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcu2 cu2 0 sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
@@ -441,7 +434,8 @@ def measure(run_dir, header, netlist, vdd, vfs, temp, jobs):
     body_int1, _ = int1_body(vdd)
     bodies = {
         "int1": body_int1,
-        "swing": SWING_BODY,
+        "swing": SWING_BODY.replace("{fixtures}", "\n".join(
+            SWING_FIXTURE.format(S=sfx, IB=ib, OTA=ota) for sfx, ib, ota in (("", "ib1", "ota1"), ("2", "ib2", "ota2")))),
         "step": deck_body("benches/ota1_step.sp"),
         "noise": deck_body("benches/noise.sp"),
         "comp": comp_body(),
