@@ -6,6 +6,7 @@ comp_tb: the comparator (dynamic, SR latch) deciding +-1 mV and +-1 V at 0.9 V C
 * circuits/comp.spice). benches/comp_fine_tb.sp is the same fixture at a 20 ps maximum step everywhere, the
 * reference; the figures it gave are in circuits/comp.spice. About 10 s a corner.
 .tran 100n 36u
-.options reltol=1e-4
+* klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
+.options reltol=1e-4 klu
 .include benches/comp_fixture.inc
 .end

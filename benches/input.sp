@@ -27,7 +27,8 @@ vain_n ain_n 0 pwl(0 0.9 {t5} 0.9 {t5+1u} 0.675 {t6} 0.675 {t6+1u} 1.125 {t7} 1.
 + {t8} 0.8 {t8+1u} 1.0 {t9} 1.0 {t9+1u} 0.875 {t10} 0.875 {t10+1u} 0.925)
 * reltol 1e-4: a step is 0.57 mV of x1 on 0.2 V swings; at the default 1e-3 the solver's charge error put
 * +-0.7 mV (input-referred) of scatter on the steps (trim bench at tt: 0.37..2.9 mV at 1e-3, 1.24..1.26 at 1e-4)
-.option reltol=1e-4
+* klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
+.option reltol=1e-4 klu
 .save v(x1p) v(x1n)
 .tran 20n {11*tseg+T}
 .control

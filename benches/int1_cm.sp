@@ -31,6 +31,8 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(vcm) v(vcmi)
+* klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
+.option klu
 .tran 20n {tend}
 .control
 run

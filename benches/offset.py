@@ -43,7 +43,8 @@ vt3 trim3 0 {t3}
 vt2 trim2 0 {t2}
 vt1 trim1 0 {t1}
 vt0 trim0 0 {t0}
-.option reltol=1e-4
+* klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
+.option reltol=1e-4 klu
 .save v(x1p) v(x1n)
 .tran 20n {{{nseg}*tseg+T}}
 .control

@@ -36,7 +36,8 @@ vt1 trim1 0 0
 vt0 trim0 0 0
 * reltol 1e-4: the default 1e-3 leaves a charge error of a few tenths of a mV a step (doc/design-notes.md),
 * as much as the whole 0.3 % of the 11 mV steps
-.options reltol=1e-4
+* klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
+.options reltol=1e-4 klu
 .save v(x1p) v(x1n) v(sum1p) v(sum1n) v(ainp) v(ainn)
 .tran 20n 106u
 .control

@@ -49,7 +49,7 @@ def transistor_run(run_dir, header, netlist, vdd):
 
 def model_run(run_dir):
     params = os.path.join(run_dir, "model.params")
-    if model_params.main([params, "--jobs", "2"]) != 0:
+    if model_params.main([params, "--jobs", "3"]) != 0:
         raise RuntimeError("the block simulations for the model's parameters failed")
     fig = model.run_model(run_dir, "top_reset", params, "+mode=test", "+win_long=0", "+trim=0")
     return model.counts(fig, "test")

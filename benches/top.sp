@@ -55,7 +55,8 @@ cw_sdv sdv vss 50f
 cw_done done vss 50f
 * reltol 1e-4 and .tran 100n: the comparator resolves +-1 mV at this step with its guard (benches/comp_tb.sp at the
 * same step, L-9); the first cut's 20n step gave the same counts and power at tt, in about 50 min against 37 (doc/ci-time.md)
-.option reltol=1e-4
+* klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
+.option reltol=1e-4 klu
 .save v(vdda) v(vddd) v(vrefp_s) v(vrefn_s) v(sdv) v(sdo) v(clk) v(done) v(irst) i(vdda) i(vddd) i(vrp) i(vrn)
 + v(xdsm.x1p) v(xdsm.x1n) v(xdsm.x2p) v(xdsm.x2n) v(dout) v(xdsm.vcm) v(xdsm.vcmi)
 .tran 100n 966u

@@ -29,7 +29,8 @@ vs1 sel1 0 pwl(0 0 {3*tseg+3.5u} 0 {3*tseg+3.505u} {vdd} {5*tseg+3.5u} {vdd} {5*
 vs0 sel0 0 pwl(0 {vdd} {3*tseg+3.5u} {vdd} {3*tseg+3.505u} 0 {4*tseg+3.5u} 0 {4*tseg+3.505u} {vdd})
 * reltol 1e-4: a step is 0.57 mV of x1 on 0.2 V swings; at the default 1e-3 the solver's charge error put
 * +-0.7 mV (input-referred) of scatter on the steps (trim bench at tt: 0.37..2.9 mV at 1e-3, 1.24..1.26 at 1e-4)
-.option reltol=1e-4
+* klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
+.option reltol=1e-4 klu
 .save v(x1p) v(x1n)
 .tran 20n {37*tseg+T}
 .control

@@ -4,8 +4,8 @@
 Used by the command benches model (benches/model.py) and top (benches/top.py): each runs it in its own run
 folder ($SIGNOFF_DIR), on the netlist signoff gives it ($SIGNOFF_NETLIST: the drawn core's leaves ota1 and
 sc1_core extracted, the other blocks schematic) with the corner's header ($SIGNOFF_HEADER: models, corner,
-temperature, supply, mismatch seed). Every figure the model takes comes from one of five ngspice runs made
-here, or from the capacitors of that netlist:
+temperature, supply, mismatch seed). Every figure the model takes comes from one of six ngspice runs made
+here (side by side, --jobs at a time), or from the capacitors of that netlist:
 
   int1    integrator 1 (benches/int1_fixture.inc: sc1 + ota1 with bias, refdiv, clkgen, loaded by sc2 + ota2)
           in segments of 4 cycles (2 reset, 2 integrations, as benches/input.sp): the drift of x1 per
@@ -13,14 +13,16 @@ here, or from the capacitors of that netlist:
           drifts give a1' VFS; with it alternating, the DAC cancels and the drift is a1' (v_in + off1 + trim):
           shorted (off1), plus and minus half (u_half_p, u_half_m), the preamp at +0.45 V (g_in), code +15
           and -15 (trim_step). Every input is referred through the same measured a1' as the DAC, so the
-          model's u / VFS is the circuit's.
+          model's u / VFS is the circuit's. Two runs of 2 lead-in and 4 read segments each (int1a, int1b).
   swing   OTA1 and OTA2 each in the DC fixture of benches/ota1_swing.sp (a linearisation: large-feedback
           fixture, SC-CMFB stand-in), swept over +-1.5 V differential: the incremental gain A(vout) (tables
           ota1_av, ota2_av) and the swing, where A falls to a tenth of its centre value (DR-2).
   step    benches/ota1_step.sp as it is: step_error_pct, the charge error of a 0.33 V step (DR-3): settle1.
           This one run has the sample's mismatch switched off (MC_MM_SWITCH = 0: the corner's nominal
           circuit): the bench reads a difference of two steps' charge errors at the summing node, of which
-          a sample's input offset (a mV against an 11 mV step) would make 10 %.
+          a sample's input offset (a mV against an 11 mV step) would make 10 %. So it is the same run for every
+          sample of a corner, and they share one simulation of it (run_deck_shared, as all six runs at a
+          nominal corner are shared between the model and top benches).
   noise   benches/noise.sp as it is, summed by scripts/noise_total.py (OTA1 .noise, kT/C, taps; an estimate):
           noise1 = in_uvrms sqrt(OSR), a white draw a sample whose in-band part is in_uvrms.
   comp    the comparator as benches/comp_fixture.inc holds it, its input a staircase of 1 mV steps up from
@@ -36,9 +38,12 @@ Writes OUT.params (lagoon_params' `name = value` lines, each with its source) an
 `# name = value`. Exits non-zero when a simulation fails or a figure can't be read.
 """
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -54,23 +59,30 @@ T = 4e-6                 # clock period, s
 SEG = 4                  # cycles a segment: 2 reset, 2 integrations
 TSEG = SEG * T
 T_READ = 2.8e-6          # end of phase 1 inside a cycle (the bench clock rises at 1 us, falls at 3 us)
-LEAD = 3                 # lead-in segments, not read
+LEAD = 2                 # lead-in segments of each int1 run, not read (the shorted drift moves by about
+                         # 0.01 mV after the second; each run reads its offset-sensitive segments last)
 EXT_V = 0.45             # the preamp's differential input in the ext segment, V
 TRIM_END = 15            # trim codes +-15 in the trim segments
 OSR = 250
 COX = 8.3e-3             # F/m2, 1.8 V devices (4.15 nm oxide), for the input pair's gate estimate
 
-# segments after the lead-in: (name, sel1 sel0, trim code, decision: alt | high | low, preamp V)
-SEGMENTS = [
-    ("half_p", "10", 0, "alt", 0.0),
-    ("half_m", "11", 0, "alt", 0.0),
-    ("short", "01", 0, "alt", 0.0),
-    ("ext", "00", 0, "alt", EXT_V),
-    ("trim_p", "01", TRIM_END, "alt", 0.0),
-    ("trim_m", "01", -TRIM_END, "alt", 0.0),
-    ("dac_hi", "01", 0, "high", 0.0),
-    ("dac_lo", "01", 0, "low", 0.0),
-]
+# segments after the lead-in: (name, sel1 sel0, trim code, decision: alt | high | low, preamp V), in two runs
+# of the same circuit made side by side (int1a, int1b: one sample's mismatch draw in both, as the offset
+# bench's runs share theirs), so that a model run waits for about half the integrator time
+INT1_RUNS = {
+    "int1a": [
+        ("half_p", "10", 0, "alt", 0.0),
+        ("half_m", "11", 0, "alt", 0.0),
+        ("ext", "00", 0, "alt", EXT_V),
+        ("short", "01", 0, "alt", 0.0),
+    ],
+    "int1b": [
+        ("dac_hi", "01", 0, "high", 0.0),
+        ("dac_lo", "01", 0, "low", 0.0),
+        ("trim_p", "01", TRIM_END, "alt", 0.0),
+        ("trim_m", "01", -TRIM_END, "alt", 0.0),
+    ],
+}
 
 
 class ParamError(RuntimeError):
@@ -103,6 +115,82 @@ def run_deck(name, body, run_dir, header, netlist):
     return text
 
 
+# ------------------------------------------------------------------ runs shared between run folders
+# A run with the mismatch draw off is the same simulation in every run folder that makes it on the same
+# netlist: the step run at every sample of a corner (the sign-off run read five equal step_error_pct at each
+# corner), and all six runs at a nominal corner, which the model bench and the top bench (the same cells)
+# both make. The first folder simulates it and leaves its log and data under SHARED_DIR/KEY beside the
+# benches' folders (signoff empties them together); the others wait for it, take copies, and say so in
+# mp_NAME.shared. KEY covers all that decides the run, so a changed netlist or deck simulates again.
+SHARED_DIR = "mp_shared"
+OUTPUTS = {"int1a": ["mp_int1a_x1.txt"], "int1b": ["mp_int1b_x1.txt"], "swing": ["mp_swing.txt"],
+           "comp": ["mp_comp.txt"], "step": [], "noise": []}
+
+
+def mismatch_free(text):
+    """True when the deck or header switches both the mismatch and the process draws off."""
+    return bool(re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", text, re.M) and
+                re.search(r"^\.param\s+MC_PR_SWITCH\s*=\s*0\s*$", text, re.M))
+
+
+def shared_key(deck_text, netlist_text, sources):
+    """sha256 of a mismatch-free deck: its text without comment lines, the seed option (no draw is used) and
+    the netlist's path, then the netlist's text without comment lines (which name the bench) and the
+    project's include files (name and text each)."""
+    if not mismatch_free(deck_text):
+        raise ParamError("a shared run must have the mismatch and process draws off")
+    h = hashlib.sha256()
+    for line in deck_text.splitlines():
+        if line.startswith("*") or re.match(r"^\.option\s+seed\s*=", line, re.I):
+            continue
+        if re.match(r"^\.include\s+\S*cells\.spice\s*$", line):
+            line = ".include NETLIST"
+        h.update(line.encode() + b"\n")
+    h.update(b"\0netlist\0")
+    for line in netlist_text.splitlines():
+        if not line.startswith("*"):
+            h.update(line.encode() + b"\n")
+    for name, text in sorted(sources.items()):
+        h.update(b"\0" + name.encode() + b"\0" + text.encode())
+    return h.hexdigest()[:32]
+
+
+def project_sources():
+    """The include files a deck may reach: benches/*.inc and circuits/*.spice, by name."""
+    out = {}
+    for sub, ext in (("benches", ".inc"), ("circuits", ".spice")):
+        for name in sorted(os.listdir(os.path.join(ROOT, sub))):
+            if name.endswith(ext):
+                out[f"{sub}/{name}"] = open(os.path.join(ROOT, sub, name)).read()
+    return out
+
+
+def run_deck_shared(name, body, run_dir, header, netlist):
+    """run_deck for a mismatch-free run, made once for all run folders that need it (see SHARED_DIR)."""
+    deck_text = header.rstrip() + f"\n.include {netlist}\n" + body.rstrip() + "\n"
+    key = shared_key(deck_text, open(netlist).read(), project_sources())
+    shared = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(run_dir))), SHARED_DIR)
+    store = os.path.join(shared, key)
+    os.makedirs(shared, exist_ok=True)
+    files = [f"mp_{name}.log"] + OUTPUTS[name]
+    with open(store + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(os.path.join(store, "done")):
+            for fn in files:
+                shutil.copyfile(os.path.join(store, fn), os.path.join(run_dir, fn))
+            with open(os.path.join(run_dir, f"mp_{name}.shared"), "w") as fh:
+                fh.write(f"{', '.join(files)}: copies from the same mismatch-free run made in "
+                         f"{open(os.path.join(store, 'done')).read().strip()} (key {key})\n")
+            return open(os.path.join(run_dir, f"mp_{name}.log"), errors="replace").read()
+        text = run_deck(name, body, run_dir, header, netlist)
+        os.makedirs(store, exist_ok=True)
+        for fn in files:
+            shutil.copyfile(os.path.join(run_dir, fn), os.path.join(store, fn))
+        with open(os.path.join(store, "done"), "w") as fh:
+            fh.write(run_dir + "\n")
+        return text
+
+
 def deck_body(path):
     """A plain deck of the project without its title line and .end (signoff's header replaces nothing in it)."""
     lines = open(os.path.join(ROOT, path)).read().splitlines()[1:]
@@ -124,9 +212,10 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def int1_body(vdd):
-    """Integrator 1 in segments; sel, trim and the preamp change inside each reset, 3.5 us into a segment."""
-    segs = [("lead", "01", 0, "alt", 0.0)] * LEAD + SEGMENTS
+def int1_body(vdd, name):
+    """Integrator 1 in segments (run `name` of INT1_RUNS); sel, trim and the preamp change inside each reset,
+    3.5 us into a segment. The run writes x1 to mp_NAME_x1.txt."""
+    segs = [("lead", "01", 0, "alt", 0.0)] * LEAD + INT1_RUNS[name]
     nseg = len(segs)
     t_end = nseg * TSEG + T
 
@@ -182,26 +271,31 @@ def int1_body(vdd):
     lines.append(f"vdn dn 0 {pwl(pts_n)}")
     lines += [
         "* reltol 1e-4 as benches/input.sp (a step of x1 is a fraction of a mV on 0.2 V swings)",
-        ".option reltol=1e-4",
+        ".option reltol=1e-4 klu",
         ".save v(x1p) v(x1n)",
         f".tran 20n {t_end:.9g}",
         ".control",
         "run",
         "let x1d = v(x1p) - v(x1n)",
-        "wrdata mp_int1_x1.txt x1d",
+        f"wrdata mp_{name}_x1.txt x1d",
         ".endc",
     ]
     return "\n".join(lines), nseg
 
 
-def int1_figures(time, x1, vfs):
-    """Segment drifts per integration -> a1', off1, u_half_p, u_half_m, g_in, trim_step."""
+def int1_drifts(time, x1, name):
+    """Drift of x1 per integration (V) of each read segment of int1 run `name`, by segment name."""
     drift = {}
-    for j, seg in enumerate(SEGMENTS):
+    for j, seg in enumerate(INT1_RUNS[name]):
         t0 = (LEAD + j) * TSEG
         base = wrdata.sample(time, x1, t0 + 2 * T + T_READ)
         end = wrdata.sample(time, x1, t0 + 4 * T + T_READ)
         drift[seg[0]] = (end - base) / 2
+    return drift
+
+
+def int1_figures(drift, vfs):
+    """Segment drifts per integration (V, by segment name) -> a1', off1, u_half_p, u_half_m, g_in, trim_step."""
     a1m = (drift["dac_lo"] - drift["dac_hi"]) / (2 * vfs)
     if not a1m > 0:
         raise ParamError(f"the DAC step has the wrong sign or none (a1' = {a1m}): decision path reversed or dead")
@@ -319,7 +413,7 @@ def comp_body():
     keep.append(f"vsp sp 0 {pwl(pp)}")
     keep.append(f"vsn sn 0 {pwl(pn)}")
     t_end = 3.5e-6 + 4e-6 * len(COMP_STEPS_MV) + 2e-6
-    keep += [".options reltol=1e-4", ".save v(phc) v(dp) v(dn) v(sp) v(sn)", f".tran 100n {t_end:.9g}",
+    keep += [".options reltol=1e-4 klu", ".save v(phc) v(dp) v(dn) v(sp) v(sn)", f".tran 100n {t_end:.9g}",
              ".control", "run", "wrdata mp_comp.txt v(phc) v(dp) v(dn)", ".endc"]
     return "\n".join(keep)
 
@@ -431,22 +525,26 @@ def ratios(netlist_text, cu9, cu2):
 
 # ------------------------------------------------------------------ all together
 def measure(run_dir, header, netlist, vdd, vfs, temp, jobs):
-    body_int1, _ = int1_body(vdd)
-    bodies = {
-        "int1": body_int1,
+    bodies = {name: int1_body(vdd, name)[0] for name in INT1_RUNS}
+    bodies.update({
+        "step": deck_body("benches/ota1_step.sp"),
         "swing": SWING_BODY.replace("{fixtures}", "\n".join(
             SWING_FIXTURE.format(S=sfx, IB=ib, OTA=ota) for sfx, ib, ota in (("", "ib1", "ota1"), ("2", "ib2", "ota2")))),
-        "step": deck_body("benches/ota1_step.sp"),
         "noise": deck_body("benches/noise.sp"),
         "comp": comp_body(),
-    }
+    })
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {k: pool.submit(run_deck, k, b, run_dir, nominal(header) if k == "step" else header, netlist)
-                for k, b in bodies.items()}
+        futs = {}
+        for k, b in bodies.items():
+            head = nominal(header) if k == "step" else header
+            futs[k] = pool.submit(run_deck_shared if mismatch_free(head) else run_deck, k, b, run_dir, head, netlist)
         logs = {k: f.result() for k, f in futs.items()}
     p = {}
-    time, (x1,) = wrdata.read(os.path.join(run_dir, "mp_int1_x1.txt"), 1)
-    p.update(int1_figures(time, x1, vfs))
+    drift = {}
+    for name in INT1_RUNS:
+        time, (x1,) = wrdata.read(os.path.join(run_dir, f"mp_{name}_x1.txt"), 1)
+        drift.update(int1_drifts(time, x1, name))
+    p.update(int1_figures(drift, vfs))
     _, (vo1, av1, vo2, av2) = wrdata.read(os.path.join(run_dir, "mp_swing.txt"), 4)
     t1, p["swing1"], p["ota1_a0"] = gain_table(vo1, av1)
     t2, p["swing2"], p["ota2_a0"] = gain_table(vo2, av2)

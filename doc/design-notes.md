@@ -261,3 +261,20 @@ reference), which is 10 % of the 11 mV small step. Fix: scripts/model_params.py 
 the mismatch draw switched off (MC_MM_SWITCH = 0, the corner's nominal circuit); the sample's offset
 reaches the model through the int1 run's off1. The step bench itself runs only at the nominal corners in
 CI, where its row is read.
+
+## CI ran past its time limit
+
+Seen: the project's CI stopped at its 7200 s limit in the planted-fault phase of signoff/lagoon.toml; the
+same CI had taken 126 min in a fresh clone on an 8-core machine here (doc/ci-time.md, third run). Cause:
+the model's block simulations (scripts/model_params.py) ran at 30 points (15 in the model bench, 3 in top,
+12 again under the refdiv fault, two at a time), each waiting on integrator 1's 180 us segment run on the
+extracted core, and each repeating the step deck's 106 us run, which has the mismatch draw off and so is
+the same simulation at every sample of a corner (the sign-off run read five equal step_error_pct at each
+corner); every transient also ran on ngspice's default dense solver. Fix: ngspice's KLU solver in every
+transient deck (not in .noise, which it breaks); the step run made once a corner, its log shared by the
+other samples (run_deck_shared, keyed on the deck, netlist and include files); integrator 1's segments in
+two runs side by side (int1a, int1b) with two lead-in segments each. Single-corner runs at tt after the
+change (signoff sim, schematic-and-extracted netlist as in CI) gave the same figures to within the
+solver's scatter: trim span 19.321 mV (19.324 before), the offset bench's two samples within 0.002 mV,
+input gain 0.99888 (0.99888), the model's off1 0.274 mV (0.271) and trim step 1.2911 mV a code (1.2912);
+a model run took 4.4 min where it took 7.3.
