@@ -31,7 +31,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - gain met at the three corners; droop unmet after three recorded attempts (19.1 % tt, 38.4 %
        ss_cold, 13.6 % ff_hot, extracted; the cause is the headroom of a 0.9 V output common mode at
        1.62 V, doc/design-notes.md), printed as unmet in signoff/pending with out_of_reach records. With
-       that A(vout) the model meets sndr_model at every corner (80.3 dB worst over the mismatch samples);
+       that A(vout) the model meets sndr_model at every corner (80.2 dB worst over the mismatch samples);
        x1 peaks at 0.80 to 0.81 V differential, about +-0.40 V a side
    * - DR-3
      - OTA1 current for its slew; step bench at ss_cold, charge error <= 0.3 %
@@ -87,10 +87,11 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - runtime budgets, a 10-cycle probe, CI's wall time recorded; the model's comparison inside top
      - scripts/probe.sh (make probe, not run yet); CI's wall time in doc/ci-time.md; benches/top.py runs
        the block simulations and the model beside the transistor run (top.model_delta); 4 mismatch samples
-       a corner for the model rows
+       a corner for the model rows; KLU in the transient decks; the mismatch-free block simulations made
+       once for the model and top benches (scripts/model_params.py, tests/test_model_params.py)
      - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges);
-       the top bench takes about 56 minutes a corner in CI against 20; a model run about 4.5 minutes against 4
-       (its integrator-1 segment run on the extracted core); CI takes 126 min, not 30 (doc/ci-time.md)
+       the top bench takes about 41 minutes a corner in CI against 20; a model run 3.6 minutes on average
+       (5.3 the longest) against 4; CI takes 71 min, not 30 (doc/ci-time.md)
    * - L-1
      - vcmi tapped; the top run prints it
      - circuits/refdiv.spice (vcmi three units above vrefn, 0.60 V); int1_cm prints vcmi_mv (600 mV at tt);
@@ -166,9 +167,9 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        run, the noise estimate, the comparator, the netlist's capacitors; then the trim search through
        scripts/trimcode.tcl and a -4 dBFS tone, scripts/spectrum.py); benches/top.py (model_delta); rows
        sndr_model, model_short_count, model_half_span, model_agreement
-     - closed: SNDR 83.06 / 82.64 / 83.16 dB at tt / ss_cold / ff_hot (80.3 dB worst of the 12 mismatch
-       samples); short counts 2047 to 2049 and spans 2043 to 2048 over the 12 samples after trim;
-       model_delta 0 at tt (the model's counts equal the transistors' 16 / 32 / 48)
+     - closed: SNDR 82.71 / 82.86 / 83.14 dB at tt / ss_cold / ff_hot (80.2 dB worst of the 12 mismatch
+       samples); short counts 2047 to 2050 and spans 2043 to 2048 over the 12 samples after trim;
+       model_delta 0 at the three corners (the model's counts equal the transistors' 16 / 32 / 48)
    * - logic
      - the sequencer's self-checking bench around the model; an Icarus reset test that fails on any
        unknown output; the sequencer's planted fault

@@ -38,7 +38,7 @@ d_cosim and the kit's buffer cells.
 
 ## Results
 
-From one `make test` run in a fresh clone (.ci/run, empty HOME, 126 min; doc/ci-time.md) at tt (1.8 V,
+From one `make test` run in a fresh clone (.ci/run, empty HOME, 71 min; doc/ci-time.md) at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). OTA1
 and sc1_core (the drawn core's leaves) are simulated as their extracted layouts (capacitance only, signoff's
 Magic extraction of build/layout/); every other block as its schematic (junction areas, estimated wire
@@ -61,24 +61,24 @@ marks a row of the project's own; the others are the locked rows.
 | OTA2 lesser margin / common-mode margin | 77.0 / 71.0 deg | 79.9 / 67.9 | 74.4 / 74.0 | >= 45 / 45 | ota2_ac |
 | OTA2 node-x ratio / gain / unity gain (own) | 4.49 / 55.1 dB / 2.45 MHz | 4.81 / 54.3 / 2.20 | 3.99 / 55.4 / 2.60 | >= 3 / 42 / 1.5 | ota2_ac |
 | input-referred noise 0.5..500 Hz (an estimate: OTA1 .noise 1:1, kT/C, taps by hand) | 27.4 uVrms | 28.2 | 26.7 | <= 60 | noise |
-| trim span / least step / largest step, extracted | 19.3 / 1.198 / 1.304 mV | 20.3 / 1.271 / 1.368 | 18.4 / 1.125 / 1.245 | >= 15 / 1.0 / 1.5 | trim |
+| trim span / least step / largest step, extracted | 19.3 / 1.199 / 1.306 mV | 20.3 / 1.273 / 1.369 | 18.4 / 1.125 / 1.243 | >= 15 / 1.0 / 1.5 | trim |
 | residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.17 to 1.16 mV | | | <= 2 | offset |
 | offset before trim, 6 samples a corner | all 18: 1.1 to 9.9 mV | | | stretch 15 | offset |
 | integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9987 | 0.98..1.02 | input |
 | OTA1 output common mode from vcm after reset / while counting (own, L-3) | 12.2 / 22.3 mV | 10.2 / 18.8 | 13.6 / 22.7 | <= 50 | int1_cm |
 | OTA2 output common mode from vcm while counting (own) | 11.5 mV | 10.3 | 11.9 | <= 50 | int1_cm |
 | drawn core int1 alone: a1 (own, signoff/core.toml) | 0.2239 | 0.2241 | 0.2236 | 0.2228..0.2318 | core_a1 |
-| comparator: wrong decisions at +-1 mV / decide time (own, L-9) | 0 / 3.49 ns | 0 / 4.95 | 0 / 2.95 | 0 / 10 | comp_tb |
+| comparator: wrong decisions at +-1 mV / decide time (own, L-9) | 0 / 3.49 ns | 0 / 4.95 | 0 / 2.96 | 0 / 10 | comp_tb |
 | clock non-overlap, least (own) | 59.6 ns | 81.3 | 52.7 | 50..100 | clkgen_tb |
 | clock generator's vddd current (own, L-10) | 0.37 uA | 0.32 | 0.45 | <= 0.5 | clkgen_tb |
 | switch time constants in a phase / summing-node switch leakage (own, DR-6) | 95 / 0.60 pA | 32 / 0.42 | 160 / 0.62 | >= 8 / <= 50 | sw_tb |
 | OTA1 gain over +-0.5 V a side: least / droop (own, DR-2), extracted | 49.6 dB / 19.1 % | 46.0 / 38.4 | 50.9 / 13.6 | >= 40 / <= 10 (unmet) | ota1_swing |
-| charge error, large step against small (own, DR-3), extracted | 0.036 % | 0.112 | 0.016 | <= 0.3 | ota1_step |
+| charge error, large step against small (own, DR-3), extracted | 0.019 % | 0.107 | 0.017 | <= 0.3 | ota1_step |
 | sequencer through kit buffers: count error of a known pattern / irst cycles after reset (own) | 0 / 16 | 0 / 16 | 0 / 16 | 0 / >= 16 | seq_cosim |
 | sequencer: failed checks / unknown outputs after reset (Icarus) | 0 / 0 | | | 0 / 0 | logic |
-| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 83.06 dB (81.01) | 82.64 (80.34) | 83.16 (81.65) | >= 72 (stretch 78) | model |
-| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2048 | 2048..2049 | 2040..2056 | model |
-| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2045..2046 | 2043..2044 | 2046..2048 | 2017.28..2078.72 | model |
+| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 82.71 dB (80.67) | 82.86 (80.20) | 83.14 (81.42) | >= 72 (stretch 78) | model |
+| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2050 | 2047..2049 | 2040..2056 | model |
+| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2046 | 2043..2045 | 2046..2048 | 2017.28..2078.72 | model |
 | model against transistors: worst count difference, same reset | 0 | 0 | 0 | <= 2 | top |
 | sequencer through OpenROAD (sky130hd): violations / setup / hold slack, ss and ff Liberty with 5 % derate | 0 / 1796 ns / 0.125 ns | | | 0 / >= 0 / >= 0 | flow |
 
@@ -94,8 +94,8 @@ wiring of its switch controls, which sc1_gates drives every cycle.
 Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts recorded in doc/attempts/;
 the model's SNDR includes it) and the clock non-overlap at the ff, 1.98 V, 0 C crossing. Crossings:
 doc/crossings.md; offset over mismatch: doc/mc.md (both run before the core was drawn). The top bench
-takes about 56 minutes a corner in CI on the drawn core (DR-9 budgets 20), a model run about 4.5 minutes
-(budget 4): doc/ci-time.md.
+takes about 41 minutes a corner in CI on the drawn core (DR-9 budgets 20), a model run about 3.6 minutes
+(budget 4), and CI 71 minutes against its 30-minute aim: doc/ci-time.md.
 
 ## Set-up
 

@@ -9,6 +9,7 @@ tcltest, the logic bench, then `signoff run signoff/lagoon.toml` whole and the p
 | fresh clone, make test | 65 min (16:54 to 17:59 on the day of the run) | the spec check, 3438 s: the top bench, about 50 min a corner on one core, its three corners in parallel; then the planted faults, 416 s |
 | fresh clone, make test, drawn core extracted (ota1, sc1_core), top at .tran 100n | 71 min (22:12 to 23:24 on the day of the run) | the spec check of signoff/lagoon.toml, 3742 s: the top bench about 54 min a corner; the faults, 538 s; signoff/core.toml (DRC, LVS, extraction, core_a1, its fault) under a minute |
 | fresh clone, make test, with the model (model and top benches), the flow bench and the model fault | 126 min (02:27 to 04:33 on the day of the run) | the spec check of signoff/lagoon.toml, 5323 s: 51 rows; the offset bench (18 sample runs of about 15 min each on the extracted core) and the model bench (15 runs of about 4.5 min, two ngspice runs at a time each) shared the cores with the three top runs (about 56 min each); then the faults, 2216 s, of which the model fault re-ran model_short_count at 12 mismatch samples on two cores |
+| fresh clone, make test, after the changes below (KLU, shared mismatch-free block simulations, integrator 1's segments in two runs) | 71 min (07:53 to 09:04 on the day of the run) | the spec check of signoff/lagoon.toml, 3318 s: the three top runs 41 min each on average, the 18 offset samples 10 min each, trim 18 min a corner, 15 model runs 3.6 min each; then the faults, 886 s |
 
 That run's verdict was SIGNOFF FAIL on two items that the configuration then took in: the int1_cm
 common-mode figures (a few mV against a 50 mV bound, which signoff took for a lost unit prefix: the bench
@@ -37,3 +38,22 @@ simulations run at 15 points in the model bench, 3 in top and 12 again in the fa
 (integrator 1 in 11 segments on the extracted core is 4.5 of them). The 30-minute aim stays missed; a
 shorter integrator-1 run for the model (fewer lead-in segments, a coarser step) and fewer cores for the
 offset bench's samples are the levers, none built.
+
+Fourth run (after CI on the project's own machine stopped at its 7200 s limit in the faults of the third
+run's configuration): SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/lagoon.toml (50 of 51
+rows met; ota1_swing_droop unmet, recorded as out of reach with its three attempt files, and on
+signoff/pending), 4 of 4 planted faults caught (refdiv_trim_taps_swapped: 11 of 12 sample runs outside
+2040..2056), rc 0, 71 min. What changed (doc/design-notes.md, "CI ran past its time limit"): ngspice's KLU
+solver in every transient deck and in the decks that benches/offset.py and scripts/model_params.py write
+(a scratch run of one offset deck alone, tt sample 3: 1 min 33 s against 2 min 7 s); the step run, which has
+the mismatch draw off, made once a corner and shared by the samples, and all six block simulations at a
+nominal corner made once for the model and top benches (the model bench now lists top's cells, so both
+have one netlist; the run folders hold the copies and an mp_NAME.shared note); integrator 1's eight
+segments in two runs side by side with two lead-in segments each. Per bench in that run: top 41 min a
+corner (43 the longest), offset 10 min a sample (16 the longest), trim 18 min, a model run 3.6 min (5.3),
+input 3.1, ota1_step 1.9, int1_cm 2.1, flow 3.7. The 30-minute aim stays missed: the top bench alone is
+41 minutes, and the offset bench's 18 samples of six or seven power-up transients each are the largest
+share of the CPU time. Their lead-in stays at three segments: in scratch runs of one offset deck (tt
+sample 3) over nine segments, the shorted drift read 0.21, 0.44, 0.52, 0.48 and then 0.474 mV from
+power-up, and 1.13, 0.58, 0.50, 0.477 mV from a DC operating point at full supply, so the slow part is the
+circuit's own settling, not the power-up ramp.

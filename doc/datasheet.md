@@ -19,7 +19,7 @@ signoff/lagoon.toml at tt, ss_cold and ff_hot; see "Performance" for the run).
 
 | | value | conditions, source |
 |---|---|---|
-| resolution | SNDR 82.6 dB worst corner at -4 dBFS (83.1 dB at tt); 80.3 dB worst of 12 mismatch samples | 500 Hz band, model at tt, ss_cold, ff_hot (bench model) |
+| resolution | SNDR 82.7 dB worst corner at -4 dBFS (at tt; 83.1 dB at ff_hot); 80.2 dB worst of 12 mismatch samples | 500 Hz band, model at tt, ss_cold, ff_hot (bench model) |
 | dynamic range | about 87 dB, extrapolated (SNDR 6.7 dB at -80 dBFS, rising 1 dB a dB) | model at tt (make datasheet) |
 | full scale | +-0.9 V differential (vrefp - vrefn), input common mode 0.9 V | |
 | clock, band, OSR | 250 kHz, 500 Hz, 250 | |
@@ -145,8 +145,8 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 |---|---|---|---|---|---|---|---|
 | counts_tt | transistors: worst \|count - ideal\| of the three 64-cycle windows (ideal 16, 32, 48) from ... | 0 | - | - | <= 3 counts | yes, -, - | schematic, ota1 and sc1_core extracted (top) |
 | counts_all | transistors: worst \|count - ideal\| of the three 64-cycle windows (ideal 16, 32, 48) from ... | 0 | 0 | 0 | <= 3 counts | yes, yes, yes | schematic, ota1 and sc1_core extracted (top) |
-| power_analog | transistors: mean power from the analog supply over the three windows, 1.8 V, 27 C | 8.9871 | - | - | <= 10 uW | yes, -, - | schematic, ota1 and sc1_core extracted (top) |
-| power_analog_stretch (stretch) | transistors: stretch bar for analog supply power | 8.9871 | - | - | <= 6 uW | no, -, - | schematic, ota1 and sc1_core extracted (top) |
+| power_analog | transistors: mean power from the analog supply over the three windows, 1.8 V, 27 C | 8.9866 | - | - | <= 10 uW | yes, -, - | schematic, ota1 and sc1_core extracted (top) |
+| power_analog_stretch (stretch) | transistors: stretch bar for analog supply power | 8.9866 | - | - | <= 6 uW | no, -, - | schematic, ota1 and sc1_core extracted (top) |
 | ota1_gain | OTA1 with its integrator load: DC gain at the output common mode (extracted layout once ... | 51.451 | 50.23 | 52.188 | >= 40 dB | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
 | ota1_ugb | OTA1 with its integrator load: unity-gain frequency on the heavier (phase-2) load ... | 1.9247 | 1.6236 | 2.2118 | >= 1 MHz | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
 | ota1_pm | OTA1 with its integrator load: the lesser phase margin of its phase-1 and phase-2 ... | 78.515 | 81.716 | 74.073 | >= 50 deg | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
@@ -154,15 +154,15 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | ota2_pm | OTA2 with its integrator load: the lesser phase margin of its phase-1 and phase-2 networks | 77.001 | 79.909 | 74.405 | >= 45 deg | yes, yes, yes | schematic (ota2_ac) |
 | ota2_cm_pm | OTA2: least phase margin of its common-mode loops, both phase networks | 70.968 | 67.893 | 73.998 | >= 45 deg | yes, yes, yes | schematic (ota2_ac) |
 | noise | estimate: input-referred noise 0.5 Hz to 500 Hz: OTA1 .noise referred 1:1 plus sampled ... | 27.352 | 28.198 | 26.681 | <= 60 uVrms | yes, yes, yes | schematic, ota1 extracted (noise) |
-| trim_span | integrator 1: the lesser of the two ends of the trim range, input-referred | 19.324 | 20.263 | 18.392 | >= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| trim_step_min | integrator 1: least step between adjacent codes, signed in the code's direction ... | 1.1979 | 1.2714 | 1.1246 | >= 1 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| trim_step_max | integrator 1: largest step between adjacent codes | 1.3041 | 1.3683 | 1.2449 | <= 1.5 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| offset_trimmed | transistors: \|residual offset\| after trim set at 1.8 V 27 C, worst over 1.62 and 1.98 V ... | 0.9733 (6 of 6 pass) | 1.1565 (6 of 6 pass) | 0.7914 (6 of 6 pass) | <= 2 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
-| offset_untrimmed (stretch) | transistors: \|offset\| before trim at 1.8 V 27 C, reported | 9.726 (6 of 6 pass) | 9.9191 (6 of 6 pass) | 9.5532 (6 of 6 pass) | <= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
-| sndr_model | model: SNDR at -4 dBFS in the 500 Hz band, parameters from block simulations at the same ... | 83.06 | 82.64 | 83.16 | >= 72 dB | yes, yes, yes | model |
-| sndr_model_stretch (stretch) | model: stretch bar for SNDR at -4 dBFS | 83.06 | 82.64 | 83.16 | >= 78 dB | yes, yes, yes | model |
-| model_short_count | model: shorted-input count of a 4096-cycle window after trim (2048 +- 8) | 2047 (4 of 4 pass) | 2047 (4 of 4 pass) | 2049 (4 of 4 pass) | 2040 .. 2056 counts | yes, yes, yes | model |
-| model_half_span | model: plus-half count less minus-half count in 4096-cycle windows after trim (2048 +- ... | 2045 (4 of 4 pass) | 2043 (4 of 4 pass) | 2046 (4 of 4 pass) | 2017.28 .. 2078.72 counts | yes, yes, yes | model |
+| trim_span | integrator 1: the lesser of the two ends of the trim range, input-referred | 19.321 | 20.259 | 18.395 | >= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| trim_step_min | integrator 1: least step between adjacent codes, signed in the code's direction ... | 1.1991 | 1.2729 | 1.1247 | >= 1 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| trim_step_max | integrator 1: largest step between adjacent codes | 1.3055 | 1.3691 | 1.243 | <= 1.5 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| offset_trimmed | transistors: \|residual offset\| after trim set at 1.8 V 27 C, worst over 1.62 and 1.98 V ... | 0.9731 (6 of 6 pass) | 1.1561 (6 of 6 pass) | 0.7941 (6 of 6 pass) | <= 2 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
+| offset_untrimmed (stretch) | transistors: \|offset\| before trim at 1.8 V 27 C, reported | 9.7257 (6 of 6 pass) | 9.9199 (6 of 6 pass) | 9.5506 (6 of 6 pass) | <= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
+| sndr_model | model: SNDR at -4 dBFS in the 500 Hz band, parameters from block simulations at the same ... | 82.71 | 82.86 | 83.14 | >= 72 dB | yes, yes, yes | model |
+| sndr_model_stretch (stretch) | model: stretch bar for SNDR at -4 dBFS | 82.71 | 82.86 | 83.14 | >= 78 dB | yes, yes, yes | model |
+| model_short_count | model: shorted-input count of a 4096-cycle window after trim (2048 +- 8) | 2047 (4 of 4 pass) | 2050 (4 of 4 pass) | 2049 (4 of 4 pass) | 2040 .. 2056 counts | yes, yes, yes | model |
+| model_half_span | model: plus-half count less minus-half count in 4096-cycle windows after trim (2048 +- ... | 2046 (4 of 4 pass) | 2043 (4 of 4 pass) | 2046 (4 of 4 pass) | 2017.28 .. 2078.72 counts | yes, yes, yes | model |
 | model_agreement | model against transistors: worst \|model count - transistor count\| of the three 64-cycle ... | 0 | 0 | 0 | <= 2 counts | yes, yes, yes | model |
 | logic_bench | sequencer: failed checks of its self-checking bench around the model | 0 | - | - | <= 0 failures | yes, -, - | configured (logic) |
 | logic_reset | sequencer: outputs unknown after reset in Icarus | 0 | - | - | <= 0 outputs | yes, -, - | configured (logic) |
@@ -171,9 +171,9 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | flow_hold | sequencer: worst hold slack at the slow and fast corners with a 5% derate | 0.12483 | - | - | >= 0 ns | yes, -, - | configured (flow) |
 | seq_cosim_counts (own) | sequencer RTL co-simulated (d_cosim, Icarus) through kit buffers: worst \|count - ... | 0 | 0 | 0 | <= 0 counts | yes, yes, yes | schematic (seq_cosim) |
 | seq_cosim_reset_hold (own) | sequencer through kit buffers: cycles with irst high after the first clock edge following ... | 16 | 16 | 16 | >= 16 cycles | yes, yes, yes | schematic (seq_cosim) |
-| ota1_outcm_reset (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of the ... | 12.156 | 10.193 | 13.57 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
-| ota1_outcm_count (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of every ... | 22.322 | 18.823 | 22.662 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
-| ota2_outcm_count (own) | OTA2 schematic (integrator 1 extracted): OTA2's output common mode against vcm at the end ... | 11.528 | 10.299 | 11.851 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota1_outcm_reset (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of the ... | 12.16 | 10.192 | 13.574 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota1_outcm_count (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of every ... | 22.324 | 18.82 | 22.751 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota2_outcm_count (own) | OTA2 schematic (integrator 1 extracted): OTA2's output common mode against vcm at the end ... | 11.529 | 10.294 | 11.879 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
 | input_gain (own) | extracted OTA1 and sc1_core: integrator 1's step through sel = 00 at +-0.45, +-0.2 ... | 0.99888 | 0.99896 | 0.99867 | 0.98 .. 1.02 ratio | yes, yes, yes | schematic, ota1 and sc1_core extracted (input) |
 | ota1_xpole (own) | extracted OTA1: OTA1's node-x pole over the loop crossover, the lesser of the phase-1 and ... | 4.3644 | 4.8182 | 3.5911 | >= 3 x | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
 | ota2_xpole (own) | schematic: OTA2's node-x pole over the loop crossover, the lesser of both phase networks ... | 4.485 | 4.8103 | 3.985 | >= 3 x | yes, yes, yes | schematic (ota2_ac) |
@@ -182,12 +182,12 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | ota2_idd (own) | schematic: OTA2's supply current at its operating point, bias from ... | 0.77162 | - | - | <= 0.8 uA | yes, -, - | schematic (ota2_ac) |
 | ota1_swing_gain (own) | extracted OTA1: OTA1's least incremental gain over +-0.5 V a side of output swing (DR-2) | 49.61 | 46.026 | 50.851 | >= 40 dB | yes, yes, yes | schematic, ota1 extracted (ota1_swing) |
 | ota1_swing_droop (own) | extracted OTA1: OTA1's gain droop over +-0.5 V a side against the centre (DR-2) | 19.131 | 38.375 | 13.55 | <= 10 % | no, no, no | schematic, ota1 extracted (ota1_swing) |
-| ota1_step_error (own) | extracted OTA1 and sc1_core: integrator 1's charge error of a 0.33 V step against an 11 ... | 0.036016 | 0.11197 | 0.015813 | <= 0.3 % | yes, yes, yes | schematic, ota1 and sc1_core extracted (ota1_step) |
+| ota1_step_error (own) | extracted OTA1 and sc1_core: integrator 1's charge error of a 0.33 V step against an 11 ... | 0.018571 | 0.10666 | 0.017272 | <= 0.3 % | yes, yes, yes | schematic, ota1 and sc1_core extracted (ota1_step) |
 | comp_errors (own) | schematic: wrong +-1 mV / +-1 V decisions at the top bench's step (.tran 100n, reltol ... | 0 | 0 | 0 | <= 0 decisions | yes, yes, yes | schematic (comp_tb) |
-| comp_decide (own) | schematic: worst phc rise to the later of dp/dn at vdd/2, +-1 mV input | 3.49 | 4.95 | 2.95 | <= 10 ns | yes, yes, yes | schematic (comp_tb) |
-| comp_latch_inputs (own) | schematic: highest min(opb, onb): the SR latch's set and reset never active together | 0.0035619 | 0.0041829 | 0.0027985 | <= 0.5 V | yes, yes, yes | schematic (comp_tb) |
-| comp_outputs_overlap (own) | schematic: highest min(dp, dn): the decision outputs never both high | 0.44307 | 0.33382 | 0.47982 | <= 0.8 V | yes, yes, yes | schematic (comp_tb) |
-| comp_ivddd (own) | schematic: comparator vddd current, a decision flipping every cycle | 18.199 | - | - | <= 20 nA | yes, -, - | schematic (comp_tb) |
+| comp_decide (own) | schematic: worst phc rise to the later of dp/dn at vdd/2, +-1 mV input | 3.49 | 4.95 | 2.96 | <= 10 ns | yes, yes, yes | schematic (comp_tb) |
+| comp_latch_inputs (own) | schematic: highest min(opb, onb): the SR latch's set and reset never active together | 0.0035439 | 0.0041829 | 0.002802 | <= 0.5 V | yes, yes, yes | schematic (comp_tb) |
+| comp_outputs_overlap (own) | schematic: highest min(dp, dn): the decision outputs never both high | 0.44489 | 0.33135 | 0.48369 | <= 0.8 V | yes, yes, yes | schematic (comp_tb) |
+| comp_ivddd (own) | schematic: comparator vddd current, a decision flipping every cycle | 18.085 | - | - | <= 20 nA | yes, -, - | schematic (comp_tb) |
 | clk_nonoverlap_min (own) | schematic: least delayed-phase fall to other-phase rise, real gate loads | 59.612 | 81.274 | 52.708 | >= 50 ns | yes, yes, yes | schematic (clkgen_tb) |
 | clk_nonoverlap_max (own) | schematic: largest non-overlap gap | 59.974 | 81.554 | 53.492 | <= 100 ns | yes, yes, yes | schematic (clkgen_tb) |
 | clk_bottom_plate (own) | schematic: ph opens before phd (bottom-plate sampling), least delay | 10.022 | 14.054 | 8.1019 | >= 3 ns | yes, yes, yes | schematic (clkgen_tb) |
@@ -197,6 +197,8 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | sw_tau (own) | schematic: lesser of tgl (1 pF, worst over 0.45..1.35 V) and tgs (2.2 pF near 0.6 V) time ... | 94.741 | 32.309 | 160 | >= 8 time constants | yes, yes, yes | schematic (sw_tb) |
 | sw_tgs_pole (own) | schematic: 1/(2 pi Ron(tgs) 2.2 pF), at least 5x OTA1's 2 MHz unity gain | 61.888 | 12.067 | 105.86 | >= 10 MHz | yes, yes, yes | schematic (sw_tb) |
 | sw_tgs_leak (own) | schematic: tgs off, 0.1 V across, into the summing-node side; 50 pA is 0.1 mV ... | 0.6022 | 0.42036 | 0.62444 | <= 50 pA | yes, yes, yes | schematic (sw_tb) |
+
+A row with mismatch samples shows its worst sample at each corner (the least margin to the limit) and how many samples pass. "not run": no value in the csv; "-": not a corner of the row. met: the value within the limit, ends included (the verdict is signoff's). (stretch): a stretch bar; (own): a row of the project's own, the others are locked.
 
 A row with mismatch samples shows its worst sample at each corner (the least margin to the limit) and how many samples pass. "not run": no value in the csv; "-": not a corner of the row. met: the value within the limit, ends included (the verdict is signoff's). (stretch): a stretch bar; (own): a row of the project's own, the others are locked.
 

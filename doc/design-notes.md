@@ -276,5 +276,6 @@ other samples (run_deck_shared, keyed on the deck, netlist and include files); i
 two runs side by side (int1a, int1b) with two lead-in segments each. Single-corner runs at tt after the
 change (signoff sim, schematic-and-extracted netlist as in CI) gave the same figures to within the
 solver's scatter: trim span 19.321 mV (19.324 before), the offset bench's two samples within 0.002 mV,
-input gain 0.99888 (0.99888), the model's off1 0.274 mV (0.271) and trim step 1.2911 mV a code (1.2912);
-a model run took 4.4 min where it took 7.3.
+input gain 0.99888 (0.99888), the model's off1 0.274 mV (0.271) and trim step 1.2911 mV a code (1.2912),
+top's counts, power (8.987 uW) and model_delta 0 unchanged. A model run at tt took 4.4 min of wall time
+with the two integrator runs side by side, against 7.3 with the one run (both with other benches running).
