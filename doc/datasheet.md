@@ -20,7 +20,7 @@ signoff/lagoon.toml at tt, ss_cold and ff_hot; see "Performance" for the run).
 | | value | conditions, source |
 |---|---|---|
 | resolution | SNDR 82.7 dB worst corner at -4 dBFS (at tt; 83.1 dB at ff_hot); 80.2 dB worst of 12 mismatch samples | 500 Hz band, model at tt, ss_cold, ff_hot (bench model) |
-| dynamic range | about 87 dB, extrapolated (SNDR 6.7 dB at -80 dBFS, rising 1 dB a dB) | model at tt (make datasheet) |
+| dynamic range | about 86 dB, extrapolated (SNDR 6.3 dB at -80 dBFS, rising 1 dB a dB) | model at tt (make datasheet) |
 | full scale | +-0.9 V differential (vrefp - vrefn), input common mode 0.9 V | |
 | clock, band, OSR | 250 kHz, 500 Hz, 250 | |
 | analog supply power | 8.99 uW (7.88 ss_cold, 10.22 ff_hot) | transistors from reset, OTA1 and sc1_core extracted (bench top) |
