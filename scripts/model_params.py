@@ -59,8 +59,10 @@ T = 4e-6                 # clock period, s
 SEG = 4                  # cycles a segment: 2 reset, 2 integrations
 TSEG = SEG * T
 T_READ = 2.8e-6          # end of phase 1 inside a cycle (the bench clock rises at 1 us, falls at 3 us)
-LEAD = 2                 # lead-in segments of each int1 run, not read (the shorted drift moves by about
-                         # 0.01 mV after the second; each run reads its offset-sensitive segments last)
+LEAD = 2                 # lead-in segments of each int1 run, not read. In the model bench's int1 runs at tt
+                         # (nominal, samples 1 and 2) the shorted drift moved by about 0.01 mV after the
+                         # second; a scratch offset deck took up to five to settle within 0.01 mV
+                         # (doc/ci-time.md), so each run reads its offset-sensitive segments last
 EXT_V = 0.45             # the preamp's differential input in the ext segment, V
 TRIM_END = 15            # trim codes +-15 in the trim segments
 OSR = 250
@@ -280,7 +282,7 @@ def int1_body(vdd, name):
         f"wrdata mp_{name}_x1.txt x1d",
         ".endc",
     ]
-    return "\n".join(lines), nseg
+    return "\n".join(lines)
 
 
 def int1_drifts(time, x1, name):
@@ -525,7 +527,7 @@ def ratios(netlist_text, cu9, cu2):
 
 # ------------------------------------------------------------------ all together
 def measure(run_dir, header, netlist, vdd, vfs, temp, jobs):
-    bodies = {name: int1_body(vdd, name)[0] for name in INT1_RUNS}
+    bodies = {name: int1_body(vdd, name) for name in INT1_RUNS}
     bodies.update({
         "step": deck_body("benches/ota1_step.sp"),
         "swing": SWING_BODY.replace("{fixtures}", "\n".join(
