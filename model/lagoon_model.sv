@@ -21,6 +21,10 @@
 //                  decisions and writes the next +n=N, one a line "1" or "0", to +bits=FILE.
 //                  +amp_dbfs=X +bin=K +n=N +settle=M +bits=FILE are all required.
 // Both print x1_peak_v and x2_peak_v, the largest |x1| and |x2| (differential V) of the run.
+// Every plusarg on the command line must be one of the names above, written +name=value with a value
+// (a misspelt +trm=4 or an empty +trim= must not run at trim 0): the model reads its own command line from
+// /proc/self/cmdline (Linux; Icarus's vvp and the Verilator binary alike) and stops with a fatal message
+// naming the first unknown or empty one. Verilator's own +verilator+... options pass.
 module lagoon_model;
   import lagoon_params::*;
 
@@ -59,6 +63,49 @@ module lagoon_model;
   bit    tone = 1'b0;
   real   amp = 0.0;                 // tone amplitude (V)
   longint unsigned n_tone = 0, bin = 0;
+
+  // the names the model reads; anything else on the command line is refused (check_plusargs)
+  function automatic bit known(input string name);
+    return name == "params" || name == "seed" || name == "trim" || name == "mode" || name == "win_long" ||
+           name == "amp_dbfs" || name == "bin" || name == "n" || name == "settle" || name == "bits";
+  endfunction
+
+  // one command-line word (NUL-ended in /proc/self/cmdline) -> fatal if it is a plusarg the model does not know
+  // or one without a value
+  function automatic void check_word(input string w);
+    string name;
+    int    eq;
+    if (w.len() == 0 || w[0] != "+") return;
+    if (w.len() >= 10 && w.substr(0, 9) == "+verilator") return;
+    eq = -1;
+    for (int i = 1; i < w.len(); i++) if (w[i] == "=") begin eq = i; break; end
+    if (eq < 0) $fatal(1, "lagoon_model: plusarg '%s' has no =value", w);
+    name = w.substr(1, eq - 1);
+    if (!known(name)) $fatal(1, "lagoon_model: unknown plusarg '%s'", w);
+    if (eq == w.len() - 1) $fatal(1, "lagoon_model: plusarg '%s' has an empty value", w);
+  endfunction
+
+  function automatic void check_plusargs();
+    int    fd, c;
+    byte   b;
+    string w;
+    fd = $fopen("/proc/self/cmdline", "r");
+    if (fd == 0) $fatal(1, "lagoon_model: cannot read /proc/self/cmdline to check the plusargs");
+    w = "";
+    c = $fgetc(fd);
+    while (c != -1) begin
+      if (c == 0) begin
+        check_word(w);
+        w = "";
+      end else begin
+        b = c[7:0];
+        w = {w, string'(b)};
+      end
+      c = $fgetc(fd);
+    end
+    check_word(w);
+    $fclose(fd);
+  endfunction
 
   function automatic string arg_str(input string name, input bit required);
     string s;
@@ -147,6 +194,7 @@ module lagoon_model;
   initial begin
     string f, s;
     int    code;
+    check_plusargs();
     f = arg_str("params", 1'b0);
     if (f != "") load_params(f);
     s = arg_str("seed", 1'b0);

@@ -9,7 +9,7 @@
 #      design defaults (A = 350) read 1024 A/(1 + A) = 1021.1 either side of 2048 (4096-cycle windows)
 #   3. trim sign: off1 = +5 mV puts the shorted 4096 count 2048 x 5 mV / 0.9 V x A/(1 + A) = 11.3 above
 #      2048; trim -4 (1.25 mV a step) brings it back to 2048, trim +4 doubles it (22.7)
-#   4. garbled or missing parameter files, bad plusargs, and a garbled sequencer (12-bit frames, two
+#   4. garbled or missing parameter files, bad plusargs (unknown, misspelt or empty ones too), and a garbled sequencer (12-bit frames, two
 #      windows) end the run non-zero, with the fatal message of the part that refused them
 #   5. seeds: the same seed (from the file or +seed) gives the same bitstream, another seed another;
 #      Verilator gives Icarus's bits; the tone in the bits (ideal parameters, -6 dBFS) has the amplitude
@@ -167,6 +167,20 @@ refuse mode          lagoon_model:  +mode=sine
 refuse win_long      lagoon_model:  +win_long=2
 refuse tone_no_bits  lagoon_model:  +mode=tone +amp_dbfs=-6 +bin=5 +n=4096 +settle=100
 refuse tone_bin      lagoon_model:  +mode=tone +amp_dbfs=-6 +bin=2048 +n=4096 +settle=100 +bits=$out/x.txt
+# a misspelt or empty plusarg must stop the model, not run at its default (trim 0)
+refuse misspelt_trim "lagoon_model: unknown plusarg '+trm=4'" +trm=4
+refuse empty_trim    "lagoon_model: plusarg '+trim=' has an empty value" +trim=
+refuse bare_trim     "lagoon_model: plusarg '+trim' has no =value" +trim
+refuse misspelt_last "lagoon_model: unknown plusarg '+win-long=1'" +params=$cases/model_ideal.params +win-long=1
+if [[ ! -x $vl ]]; then
+    bad "4 Verilator misspelt plusarg: $vl not built"
+elif "$vl" +trm=4 > "$out/refuse_vl_trm.log" 2>&1; then
+    bad "4 Verilator misspelt plusarg: the model ran ($out/refuse_vl_trm.log)"
+elif ! grep -q "unknown plusarg '+trm=4'" "$out/refuse_vl_trm.log"; then
+    bad "4 Verilator misspelt plusarg: failed without the message ($out/refuse_vl_trm.log)"
+else
+    ok "4 Verilator misspelt plusarg: refused"
+fi
 
 # the count decoder of test mode against a garbled sequencer (copies of rtl/seq.sv changed by sed):
 # frames of 12 bits, and a test that ends after two windows, must each be fatal
