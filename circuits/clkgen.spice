@@ -10,22 +10,25 @@
 * starts, so the comparator precharges through phase 2 and fires at its end.
 * The sequencer's clock is ph2 itself (rising edge = start of phase 2).
 *
-* Delay elements (clkgen_dly): a node precharged high, discharged by one long
-* nfet with full gate drive, an nfet-gate timing capacitor and a detector with
-* positive feedback (sharp output edge, short crowbar). The slow edges are all
-* nfet discharges: a long nfet's current spreads less over the corners than an
-* hvt pfet's. The timing capacitor is an nfet gate (in inversion over the
-* swing), so Cox cancels between current and capacitor and the MIM cap's
-* corner (high at ss, low at ff) does not widen the spread.
+* Non-overlap (clkgen_rcdly, one in each phase's path): a node precharged to vddd and discharged through a
+* poly resistor into an nfet-gate capacitor, read by a long-channel inverter with positive feedback. The
+* gap is about R C ln(1/k), with k the detector's trip over vddd (near 0.4): a ratio, so it moves little
+* with the supply and the transistors. The resistor sets most of the corner spread (res_high_po -15/+14 %);
+* the gate capacitor's oxide corner (+-3.6 %) goes with the transistor corner, not with the resistor's.
+* The previous gap was a long nfet discharging an nfet gate, a gate delay that moved 2.4 times over the
+* crossings (40 to 95 ns) against the window's 2:1 (doc/design-notes.md).
 * benches/clkgen_tb.sp (schematic, with the gates each phase really drives in sc1, sc2, ota1 and ota2):
-* non-overlap 59.6 ns at tt, 81.3 ns at ss_cold, 52.7 ns at ff_hot (row: 50 to 100 ns); bottom-plate
-* delay (ph fall to phd fall) 10.0 / 14.1 / 8.1 ns; vddd current with those loads 0.37 / 0.32 / 0.45 uA,
-* 0.23 / 0.20 / 0.31 uA of it the generator's own, most of that the four timing capacitors and long
-* timing gates (C V f of about 0.6 pF). The bottom-plate delay needs only to be clearly positive: it was
-* 27 ns (twice the timing charge of today's 10 ns), and the drivers were sized for 150/250 fF loads that
-* the phases do not have (design review L-10; doc/design-notes.md).
-* Devices: nfet_01v8 and pfet_01v8_hvt only; logic uses short channels (less switched gate charge than
-* long ones) and only the timing devices are long.
+* non-overlap 68.3 ns at tt, 86.3 ns at ss_cold, 57.0 ns at ff_hot (row: 50 to 100 ns), and 57.0 to 86.3 ns
+* over the three corners and the seven crossings of `make crossings` (doc/crossings.md); bottom-plate delay
+* (ph fall to phd fall) 10.1 / 14.0 / 8.3 ns; vddd current with those loads 0.33 / 0.28 / 0.41 uA,
+* 0.19 / 0.16 / 0.25 uA of it the generator's own (before the RC delay: 0.37 / 0.32 / 0.45 and
+* 0.23 / 0.20 / 0.31 uA; the long nfet's gate no longer switches every cycle). The bottom-plate delay needs
+* only to be clearly positive: it was 27 ns (twice the timing charge of today's 10 ns), and the drivers were
+* sized for 150/250 fF loads that the phases do not have (design review L-10; doc/design-notes.md).
+* Devices: nfet_01v8, pfet_01v8_hvt, one pfet_01v8 in each detector, res_high_po; logic uses short
+* channels (less switched gate charge than long ones) and only the timing devices are long. No
+* pfet_01v8_hvt of W 0.42 um and L 0.4 or 0.5 um: at ss that size passes microamps with its gate at its
+* source (doc/design-notes.md).
 
 * ---------------------------------------------------------------------------
 * inverter, small (internal logic): n 0.42/0.15, p hvt 0.84/0.15
@@ -49,8 +52,8 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XMP y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
-* 2-input NOR; series hvt pfets 1.5 um so the rising edge into the long gate
-* of the next delay element stays a few ns at ss_cold
+* 2-input NOR; series hvt pfets 1.5 um so the rising edge into the next delay
+* element, which is part of the non-overlap, stays a few ns at ss_cold
 .subckt clkgen_nor2 a b y vddd vss
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,13 +70,16 @@ XMPA m a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XMPB y b m vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* Delay element: out rises td after in rises; out falls a few ns after in falls.
-* ls: length of the timing nfet (W 0.42 um, gate at full drive); wc x lc: nfet
-* gate used as timing capacitor. The delays are set by clkgen_tb's figures.
+* Short delay element (bottom-plate delay, about 10 ns at tt): out rises td after
+* in rises; out falls a few ns after in falls. ls: length of the timing nfet
+* (W 0.42 um, gate at full drive); wc x lc: nfet gate used as timing capacitor.
+* Its spread over the corners does not matter: the bottom-plate delay needs only
+* to be clearly positive (clk_bottom_plate >= 3 ns).
 .subckt clkgen_dly in out vddd vss ls=20 wc=3 lc=3
-* precharge of x while in is low: minimum p hvt, no faster, so a delayed phase
-* rises after its own phase (clkgen_tb: phd_rise_lag_ns >= 0 at every corner)
-XMPR x in vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* precharge of x while in is low: minimum-width p hvt, L 0.25 um, so that a delayed
+* phase rises clearly after its own phase (clkgen_tb: phd_rise_lag_ns; at L 0.15 it
+* came within 0.03 ns of zero at ff); not L 0.4..0.5 (leaky at ss, header)
+XMPR x in vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timing current sink: long nfet, full gate drive (least corner spread),
 * drawn as two series halves: the kit's model gives no operating point for a
 * single L = 20 um nfet at ss, 0 C with Vds = 0 (checked: L <= 16 um converges)
@@ -92,6 +98,44 @@ XMB1 x out nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XMB2 nb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
+* Non-overlap delay element: out rises about R C ln(1/k) after in rises; out falls
+* a few ns after in falls. Figures: benches/clkgen_tb.sp, schematic.
+.subckt clkgen_rcdly in out vddd vss
+* precharge of x while in is low (the phase before): minimum p hvt; x is back at
+* vddd within a few ns, so the phase this element starts ends promptly
+XMPR x in vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* timing resistor: 6 units res_high_po 0.35 x 125 um (the divider's unit, 125 kOhm
+* each), 750 kOhm. res_high_po, not the 6 times denser res_xhigh_po: its model is a
+* plain resistor that keeps its temperature coefficient in ngspice (+0.05 %/K).
+* Not longer: its poly-to-substrate capacitance (about 4.5 fF a unit) moves
+* +-19 % with the cap corner, which is paired with the resistor's, and widens the
+* spread; not shorter: a larger capacitor costs vddd current (C vddd f)
+XR1 x r1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR6 r5 r vss sky130_fd_pr__res_high_po w=0.35 l=125
+* discharge switch: minimum nfet, some kOhm against 750 kOhm
+XMS r in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* timing capacitor: nfet gate 3 x 3 um (about 75 fF), channel and body on vss,
+* inverted from vddd down to the trip; four times denser than MIM, and its oxide
+* corner is the transistors' (thin at ff), not the cap corner that goes with the
+* resistor's. Sized so that the gap is centred in 50..100 ns (by ratio) over the
+* corners and crossings: 68.3 ns at tt (clkgen_tb)
+XMC vss x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* detector: inverter of long devices, nfet 0.42/1 against pfet 1/1 (standard Vt,
+* whose threshold moves with the nfet's more closely than hvt's), trip near
+* 0.4 vddd at tt, ss and ff alike; L 1 um keeps the crowbar current while x
+* ramps slowly through the trip to a couple of uA, for a few ns
+XMDN out x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP out x vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* positive feedback: once out starts to rise, pull x to ground (sharp edge, ends
+* the crowbar); series device on in keeps it off during precharge
+XMB1 x out nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2 nb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
 * ---------------------------------------------------------------------------
 .subckt clkgen clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vddd vss
 * input buffer: clk arrives with 10 ns edges through 1 kOhm; L = 0.5 um limits
@@ -102,7 +146,7 @@ XI1 ckb ck vddd vss clkgen_inv
 
 * phase 1: starts when clk is high and ph2d is low
 XNOR1 ckb ph2d a1 vddd vss clkgen_nor2
-XD1 a1 g1 vddd vss clkgen_dly ls=23.2 wc=3.25 lc=3.25
+XD1 a1 g1 vddd vss clkgen_rcdly
 XI1N g1 n1 vddd vss clkgen_invm
 XI1P n1 p1 vddd vss clkgen_inv
 XDR1 n1 ph1 vddd vss clkgen_drv1
@@ -115,7 +159,7 @@ XDR1DB hb1 ph1db vddd vss clkgen_drv1
 
 * phase 2: starts when clk is low and ph1d is low
 XNOR2 ck ph1d a2 vddd vss clkgen_nor2
-XD2 a2 g2 vddd vss clkgen_dly ls=23.2 wc=3.25 lc=3.25
+XD2 a2 g2 vddd vss clkgen_rcdly
 XI2N g2 n2 vddd vss clkgen_invm
 XI2P n2 p2 vddd vss clkgen_inv
 XDR2 n2 ph2 vddd vss clkgen_drv1

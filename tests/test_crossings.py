@@ -114,3 +114,87 @@ def test_pending_rows_read_spec_keys_only(tmp_path):
     p = tmp_path / "pending"
     p.write_text("# comment\nlagoon:spec:ota1_swing_droop  DR-2 ...\nmodel   not built\n")
     assert crossings.pending_rows(str(p)) == {"ota1_swing_droop"}
+
+
+# ---------------------------------------------------------------- a run of a few benches (--bench)
+
+CLK_CROSS = crossings.Crossing("ff_cold", "ff", 1.98, 0, "low", "test", ("comp_tb", "clkgen_tb"))
+CLK_ROWS = [("comp_errors", "comp_tb.errors", "wrong decisions", None),
+            ("clk_nonoverlap_min", "clkgen_tb.nonoverlap_min_ns", "least non-overlap", None)]
+
+
+def two_bench_results():
+    return {"ff_cold": [("comp_tb", "comp_errors", "", 0.0, "decisions", "met", "at most 0", False),
+                        ("clkgen_tb", "clk_nonoverlap_min", "", 40.06, "ns", "missed", "at least 50", False)]}
+
+
+def test_document_reads_back_as_written(tmp_path):
+    doc = tmp_path / "crossings.md"
+    dr7 = {"top_late_clock": ({"count_m": 16.0, "count_s": 32.0, "count_p": 48.0, "count_err": 0.0,
+                               "power_analog_uw": 9.3, "x1_peak_mv": 922.3}, True), "top_overload": None}
+    text = crossings.document(two_bench_results(), dr7, [], "2026-12-22 22:11 UTC", finished={"ff_cold": "t1"})
+    doc.write_text(text)
+    results, row_run, dr7_back, runs = crossings.read_document(str(doc))
+    assert results["ff_cold"] == two_bench_results()["ff_cold"] and results["ss_hot"] is None
+    assert row_run == {"comp_tb": "2026-12-22 22:11 UTC", "clkgen_tb": "2026-12-22 22:11 UTC"}
+    assert dr7_back == dr7
+    assert [(r.label, r.finished) for r in runs] == [("2026-12-22 22:11 UTC", {"ff_cold": "t1"})]
+    again = crossings.document(results, dr7_back, [], "2026-12-22 22:11 UTC", runs=runs, row_run=row_run)
+    assert again == text
+
+
+def test_earlier_layout_reads_with_its_one_run(tmp_path):
+    text = crossings.document(two_bench_results(), {}, [], "2026-12-22 22:11 UTC", finished={"ff_cold": "t1"})
+    # the layout before --bench: run-ended column in the crossings table, no Runs section, no run column
+    head, rest = text.split("## Runs", 1)
+    rows = "## Rows at each crossing" + rest.split("## Rows at each crossing", 1)[1]
+    head = head.replace("| benches |\n|---|---|---|---|---|---|---|", "| benches | run ended |\n"
+                        "|---|---|---|---|---|---|---|---|")
+    head = "\n".join(ln + (" t1 |" if ln.startswith("| ff_cold |") else " |") if ln.startswith("| ") and
+                     not ln.startswith("| crossing") else ln for ln in head.splitlines()) + "\n"
+    rows = "\n".join(ln.rsplit(" |", 2)[0] + " |" if ln.startswith("| ") and "UTC" in ln else
+                     ln.replace(" | run |", " |").replace("|---|---|---|---|---|---|---|---|---|---|---|",
+                                                         "|---|---|---|---|---|---|---|---|---|---|")
+                     for ln in rows.splitlines())
+    doc = tmp_path / "old.md"
+    doc.write_text(head + rows)
+    results, row_run, _, runs = crossings.read_document(str(doc))
+    assert results["ff_cold"] == two_bench_results()["ff_cold"]
+    assert row_run == {} and [(r.label, r.finished) for r in runs] == [("2026-12-22 22:11 UTC", {"ff_cold": "t1"})]
+
+
+def test_merge_replaces_only_the_named_bench(tmp_path):
+    doc = tmp_path / "crossings.md"
+    doc.write_text(crossings.document(two_bench_results(), {}, [], "2026-12-22 22:11 UTC"))
+    old = crossings.read_document(str(doc))
+    table = TABLE.replace("switch time constants", "least non-overlap").replace("| 7.5 | time constants |",
+                                                                              "| 57.2 | ns |")
+    table = "\n".join(ln for ln in table.splitlines() if "wrong decisions" not in ln and "comparator" not in ln)
+    values = "row,where,value,unit,netlist\nclk_nonoverlap_min,ff_cold,57.2,ns,schematic\n"
+    new = crossings.crossing_results(out_folder(tmp_path, values, table.replace("at least 8", "at least 50")
+                                                .replace("missed on the schematic", "met on the schematic")
+                                                .replace("fs_cold", "ff_cold")), CLK_CROSS, CLK_ROWS)
+    run = crossings.Run("2026-12-23 13:30 UTC", "only clkgen_tb (--bench)", {"ff_cold": "t2"})
+    results, row_run, _, runs = crossings.merge(old, {"ff_cold": new}, ("clkgen_tb",), run)
+    got = {r[1]: (r[3], r[5]) for r in results["ff_cold"]}
+    assert got == {"comp_errors": (0.0, "met"), "clk_nonoverlap_min": (57.2, "met")}
+    assert row_run == {"comp_tb": "2026-12-22 22:11 UTC", "clkgen_tb": "2026-12-23 13:30 UTC"}
+    assert [r.label for r in runs] == ["2026-12-22 22:11 UTC", "2026-12-23 13:30 UTC"]
+    text = crossings.document(results, {}, [], run.label, runs=runs, row_run=row_run)
+    assert "| clkgen_tb | clk_nonoverlap_min | at least 50 ns | (not run) | (not run) | 57.2 met |" in text
+    assert text.split("## Misses")[1].split("## DR-7")[0].count("| ff_cold |") == 0
+
+
+def test_bench_option_runs_only_the_named_benches():
+    ff_cold = [c for c in crossings.CROSSINGS if c.name == "ff_cold"][0]
+    assert crossings.crossing_benches(ff_cold, ("clkgen_tb",)) == ("clkgen_tb",)
+    assert crossings.crossing_benches(ff_cold, ("ota1_ac", "clkgen_tb")) == ("clkgen_tb", "ota1_ac")
+    assert crossings.crossing_benches(ff_cold) == ff_cold.benches
+    sf_cold = [c for c in crossings.CROSSINGS if c.name == "sf_cold"][0]
+    assert crossings.crossing_benches(sf_cold, ("ota1_ac",)) == ()
+
+
+def test_bench_option_without_a_readable_document_runs_nothing(tmp_path):
+    out = tmp_path / "out"
+    rc = crossings.main(["--bench", "clkgen_tb", "--doc", str(tmp_path / "missing.md"), "--out", str(out)])
+    assert rc == 2 and not out.exists()
