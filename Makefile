@@ -40,12 +40,18 @@ build/seq.vvp: rtl/seq.sv
 
 # the real-number model in Verilator (plusargs in model/lagoon_model.sv)
 build/model/Vlagoon_model: $(MODEL_SRC)
+	@mkdir -p build/model
 	verilator --binary --timing -O2 -j 2 -Mdir build/model --top-module lagoon_model -o Vlagoon_model $(MODEL_SRC)
 
+# the top bench at tt (about 45 minutes; README): scripts/sim_progress.sh prints how far its transient has gone
+# at least once a minute while signoff runs it, and is stopped when signoff returns (signoff's verdict stands)
 sim: build
-	$(SIGNOFF) sim signoff/lagoon.toml top --corner tt
+	@rm -rf build/sim; mkdir -p build/sim
+	@bash scripts/sim_progress.sh build/sim & watcher=$$!; \
+	$(SIGNOFF) sim signoff/lagoon.toml top --corner tt -j 1 --out build/sim; rc=$$?; \
+	kill $$watcher 2>/dev/null; exit $$rc
 
-unit: model-test
+unit: model-test build/seq.vvp
 	$(PYTHON) -m pytest -q tests
 	tclsh tests/tcl/trimcode.test
 

@@ -19,9 +19,15 @@ rainp ain_p ainp 10k
 rainn ain_n ainn 10k
 XBIAS ibias ib1 ib2 vdda 0 bias
 XREF vrefp vrefn vcm vcmi vtp vtn 0 refdiv
-* the divider's nodes start at 0 V with everything else (power-up from 0 V; kept from the first cut's
-* res_xhigh_po string, whose expression body gave a false start with a string node at -303 V at ff_hot)
-.nodeset v(vcm)=0 v(vcmi)=0 v(vtp)=0 v(vtn)=0 v(xref.ru1)=0 v(xref.ru2)=0 v(xref.ru3)=0 v(xref.ru4)=0 v(xref.ru5)=0 v(xref.ru6)=0 v(xref.ru7)=0 v(xref.rl1)=0 v(xref.rl2)=0 v(xref.rl3)=0 v(xref.rl4)=0 v(xref.rl6)=0 v(xref.rl7)=0
+* the divider's nodes at their ideal taps at the operating point (t = 0, references at 0 V: 0 V; the trim
+* pins' DC lifts the string to 0.01 to 0.41 V through the unpowered gates, a nodeset only seeds the iteration),
+* the kit's internal body nodes t1/t2 of each res_xhigh_po unit included: the expression body has a negative
+* branch a few hundred volts away, and an operating-point iteration that starts a string node elsewhere can
+* end there (a string node at -303 V at ff_hot in the first cut; doc/design-notes.md)
+.nodeset v(vcm)=0 v(vcmi)=0 v(vtp)=0 v(vtn)=0
+.nodeset v(xref.ru1)=0 v(xref.ru2)=0 v(xref.ru3)=0 v(xref.ru4)=0 v(xref.ru5)=0 v(xref.ru6)=0 v(xref.ru7)=0 v(xref.rl1)=0 v(xref.rl2)=0 v(xref.rl3)=0 v(xref.rl4)=0 v(xref.rl6)=0 v(xref.rl7)=0
+.nodeset v(xref.xru1.t1)=0 v(xref.xru1.t2)=0 v(xref.xru2.t1)=0 v(xref.xru2.t2)=0 v(xref.xru3.t1)=0 v(xref.xru3.t2)=0 v(xref.xru4.t1)=0 v(xref.xru4.t2)=0 v(xref.xru5.t1)=0 v(xref.xru5.t2)=0 v(xref.xru6.t1)=0 v(xref.xru6.t2)=0 v(xref.xru7.t1)=0 v(xref.xru7.t2)=0 v(xref.xru8.t1)=0 v(xref.xru8.t2)=0 v(xref.xrm1.t1)=0 v(xref.xrm1.t2)=0 v(xref.xrm2.t1)=0 v(xref.xrm2.t2)=0
+.nodeset v(xref.xrl1.t1)=0 v(xref.xrl1.t2)=0 v(xref.xrl2.t1)=0 v(xref.xrl2.t2)=0 v(xref.xrl3.t1)=0 v(xref.xrl3.t2)=0 v(xref.xrl4.t1)=0 v(xref.xrl4.t2)=0 v(xref.xrl5.t1)=0 v(xref.xrl5.t2)=0 v(xref.xrl6.t1)=0 v(xref.xrl6.t2)=0 v(xref.xrl7.t1)=0 v(xref.xrl7.t2)=0 v(xref.xrl8.t1)=0 v(xref.xrl8.t2)=0
 XCLK clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vddd 0 clkgen
 .include circuits/sc1.spice
 XSC1 ainp ainn vrefp vrefn vcm vcmi vtp vtn sel1 sel0 trim4 trim3 trim2 trim1 trim0 dp dn irst

@@ -89,7 +89,8 @@ def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     params = os.path.join(run_dir, "model.params")
     try:
-        if model_params.main([params, "--jobs", "3"]) != 0:
+        # two block simulations at a time (signoff runs as many benches side by side as there are cores)
+        if model_params.main([params, "--jobs", "2"]) != 0:
             raise ModelError("the block simulations for the model's parameters failed")
         code, (cm, cs, cp), clamped = trim_search(run_dir, params)
         k = spectrum.coherent_bin(F_TONE, N_TONE, FS)

@@ -3,8 +3,8 @@
 sample a run (command bench; signoff runs it for each corner and sample).
 
 Each measurement is a short transient of integrator 1 (benches/int1_fixture.inc: sc1 + ota1 with bias, refdiv,
-clkgen, loaded by sc2 + ota2) with the input shorted (sel = 01) and the decision alternating: after trim_post.LEAD
-lead-in segments of 4 cycles, one segment's drift of x1 over 2 integrations is 2 a1 (offset + trim). The
+clkgen, loaded by sc2 + ota2) with the input shorted (sel = 01) and the decision alternating: after LEAD lead-in
+segments of 4 cycles from power-up, one segment's drift of x1 over 2 integrations is 2 a1 (offset + trim). The
 offset is referred to the input through the capacitor ratio a1 = CS1/CI1 = 10/44 (finite OTA gain lowers it by
 about 1 %, which moves a 2 mV figure by 0.02 mV).
 Search (DR-8, scripts/trimcode.tcl): code from the code-0 offset with the design step of 1.25 mV, applied,
@@ -12,6 +12,9 @@ measured again, moved by one if the residual exceeds half a step, clamped to +-1
 sample uses the same header, netlist and seed, so they share one mismatch draw; only .temp and vdd change.
 Prints untrimmed_mv (|offset| at code 0, 1.8 V 27 C), trimmed_mv (worst |residual| at 1.62 and 1.98 V, 0 and
 70 C), trimmed_nom_mv, trim_code, clamped. Exits non-zero when a simulation fails.
+Every transient runs after the last (each code depends on the last reading), the four at the extremes too:
+signoff already runs as many sample runs side by side as there are cores, and more processes than cores starve
+the top bench, the longest run of CI (doc/ci-time.md).
 """
 import os
 import re
@@ -27,6 +30,11 @@ A1_NOM = 10.0 / 44.0
 STEP_MV = 1.25
 NOMINAL = (1.8, 27.0)
 EXTREMES = [(1.62, 0.0), (1.62, 70.0), (1.98, 0.0), (1.98, 70.0)]
+# lead-in segments of each transient, not read. Two: in a nine-segment scratch run of the code-0 deck (tt, sample 1,
+# extracted core) the shorted drift read -1.107, -1.166, -1.171, -1.171 ... -1.174 mV, so the third segment
+# (read after two lead-in segments) is within 0.01 mV of the settled drift; an earlier scratch run (doc/ci-time.md)
+# was 0.05 mV off after two, against the 2 mV of offset_trimmed
+LEAD = 2
 
 BODY = """
 .param T=4u tseg={{4*T}}
@@ -85,10 +93,12 @@ def measure(tag, header, netlist, run_dir, code, vdd, temp):
     with open(deck, "w") as fh:
         fh.write(f"* offset {tag}: code {code}, {vdd} V, {temp} C\n")
         fh.write(header_at(header, vdd, temp) + "\n")
-        fh.write(f".include {netlist}\n")
-        fh.write(BODY.format(fixture=os.path.join(ROOT, "benches", "int1_fixture.inc"),
+        # paths relative to the run folder (where ngspice runs) or to the project (signoff's sourcepath): no
+        # absolute path in a deck
+        fh.write(f".include {os.path.relpath(netlist, run_dir)}\n")
+        fh.write(BODY.format(fixture="benches/int1_fixture.inc",
                              t4=bits[0], t3=bits[1], t2=bits[2], t1=bits[3], t0=bits[4],
-                             nseg=trim_post.LEAD + 1, out=out))
+                             nseg=LEAD + 1, out=os.path.basename(out)))
     if os.path.exists(out):
         os.remove(out)
     log = os.path.join(run_dir, f"offset_{tag}.log")
@@ -98,7 +108,7 @@ def measure(tag, header, netlist, run_dir, code, vdd, temp):
     if res.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", text, re.I | re.M):
         raise RuntimeError(f"ngspice failed on {deck}; see {log}")
     time, (x1,) = wrdata.read(out, 1)
-    drift = trim_post.segment_drifts(time, x1, 1)[0]
+    drift = trim_post.segment_drifts(time, x1, 1, lead=LEAD)[0]
     off = drift / A1_NOM * 1e3
     print(f"# {tag}: code {code}, {vdd} V, {temp} C: offset {off:.4f} mV", flush=True)
     return off
@@ -115,10 +125,8 @@ def main():
     if code2 != code:
         code = code2
         res = measure("closed", header, netlist, run_dir, code, *NOMINAL)
-    worst = 0.0
-    for vdd, temp in EXTREMES:
-        r = measure(f"{vdd}V_{temp:g}C", header, netlist, run_dir, code, vdd, temp)
-        worst = max(worst, abs(r))
+    residuals = [measure(f"{vdd}V_{temp:g}C", header, netlist, run_dir, code, vdd, temp) for vdd, temp in EXTREMES]
+    worst = max(abs(r) for r in residuals)
     print(f"untrimmed_mv = {abs(off0):.4f}")
     print(f"trimmed_nom_mv = {abs(res):.4f}")
     print(f"trimmed_mv = {worst:.4f}")

@@ -1,10 +1,13 @@
 ota1_ac: OTA1 open loop on its phase-1 and phase-2 integrator networks (kit MIM), loop gains by injection
 * (sky130A, schematic). Two copies of OTA1, each inside a bench half (ota1_half below) with its own bias block
-* fed by benches/bias_fixture.inc (L-11: 100 nA with 100 MOhm from vdda), the same current as every bench.
-*   copy 1 (phase 1, sampling): ph1 closed; summing node 0.2 pF parasitic + 0.2 pF trim units, CI1 8.8 pF
-*        holds (summing node to the opposite output), output drives CS2 0.3 pF + 50 fF wiring.
-*   copy 2 (phase 2, integrating): ph2 closed; CS1 2 pF to a 1 kOhm reference, 0.2 pF parasitic, CI1 8.8 pF,
-*        50 fF wiring a side. beta = 8.8/(8.8 + 2 + 0.2) = 0.8.
+* fed by benches/bias_fixture.inc (L-11: 100 nA into the pin, Norton with 100 MOhm from vdda), the same current as
+* every bench.
+*   copy 1 (phase 1, sampling): ph1 closed; summing node 0.2 pF parasitic, CI1 8.8 pF holds (summing node to
+*        the opposite output), output drives CS2 0.3 pF + 50 fF wiring. The trim units share CS1's top plate
+*        (circuits/sc1_core.spice, tp_p/tp_n), which sits on vcmi in phase 1: they are off the summing node.
+*   copy 2 (phase 2, integrating): ph2 closed; CS1 2 pF to a 1 kOhm reference, 0.2 pF parasitic, the trim
+*        units' 0.2 pF (15 units, on CS1's top plate, which is on the summing node in phase 2), CI1 8.8 pF,
+*        50 fF wiring a side. beta = 8.8/(8.8 + 2 + 0.2 + 0.2) = 0.79.
 * The DC fixture of this bench is a LINEARISATION, not the circuit's own DC:
 *   - a large-feedback fixture: each summing node sits between vcmi (1 TOhm) and a bench source at
 *     vcmi + (v(opposite out) - v(same-side out))/2 (1 TOhm), so the differential DC loop is closed (beta 1/4)
@@ -15,9 +18,8 @@ ota1_ac: OTA1 open loop on its phase-1 and phase-2 integrator networks (kit MIM)
 *     stands for; at the loop crossovers (MHz) 10 MOhm is negligible beside cmfb's capacitance. The
 *     switches are held in one phase, so Cs sits on cmfb in phase 1 (beside Cc) and on vcm..vbp in phase 2.
 * The time-domain proof that the SC CMFB really settles there is benches/int1_cm.sp (clocked, from power-up).
-* bias_fixture.inc's PWL source is 0 A at an operating point (ngspice takes its t = 0 value; tpu = 0 does not
-* change that), so the control block sets that source's DC value to the fixture's 100 nA (alter); its
-* 100 MOhm stays.
+* bias_fixture.inc's operating point takes its source's dc term, which with its 100 MOhm gives the pin 100 nA
+* (ngspice 45 takes a source's dc value for an operating point, not its PWL's t = 0 value).
 * Loops:
 *   differential: Middlebrook/Tian double injection (series voltage, shunt current) at the OTA inputs;
 *   SC CMFB (cmfb -> pull-ups M6/M6B -> outputs -> Cc/Cs -> cmfb): shunt current injections at the control
@@ -74,8 +76,6 @@ xci1p sp1 on1 sky130_fd_pr__cap_mim_m3_1 w=66.18 l=66.18
 xci1n sn1 op1 sky130_fd_pr__cap_mim_m3_1 w=66.18 l=66.18
 xcp1p sp1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcp1n sn1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xct1p sp1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xct1n sn1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcs21p op1 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcs21n on1 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcw1p op1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -109,6 +109,9 @@ xcs12n sn2 vr2 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 rvr2 vr2 vrefs 1k
 xcp2p sp2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcp2n sn2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* the trim units (0.2 pF a side; their bottom plates on the reference taps, AC ground)
+xct2p sp2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xct2n sn2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcw2p op2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcw2n on2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 bf2p fp2 0 v = {vcmi} + 0.5*(v(on2)-v(op2))
@@ -127,8 +130,6 @@ ic2 0 xh2.xd.c dc 0 ac 0
 .nodeset v(xh1.xd.x1)=0.45 v(xh1.xd.x2)=0.45 v(xh1.xd.c)=0.45 v(xh1.xd.c1)=0.15 v(xh1.xd.c2)=0.15
 .nodeset v(xh2.xd.x1)=0.45 v(xh2.xd.x2)=0.45 v(xh2.xd.c)=0.45 v(xh2.xd.c1)=0.15 v(xh2.xd.c2)=0.15
 .control
-alter @i.xh1.ibias[dc] = 100n
-alter @i.xh2.ibias[dc] = 100n
 op
 * ---- operating point: both copies must sit where the integrator puts them, or no figure is printed ----
 let ocm1 = 0.5*(v(op1)+v(on1))

@@ -1,8 +1,8 @@
 ota1_swing: OTA1's incremental gain across its output swing, DC sweep (DR-2) (sky130A, schematic)
 * DR-2: x1 reaches +-0.37 to 0.45 V a side at -4 dBFS; OTA1 must keep >= 40 dB and lose <= 10 % of its gain
 * across +-0.5 V a side (+-1.0 V differential) about vcm, at ss_cold above all (the bench runs at every corner).
-* One OTA1 with its bias block from benches/bias_fixture.inc (whose PWL source is 0 A at an operating point,
-* so the control block sets its DC value to the fixture's 100 nA; its 100 MOhm stays). DC only: the
+* One OTA1 with its bias block from benches/bias_fixture.inc (its operating point takes the source's dc
+* term: 100 nA into the pin with the 100 MOhm). DC only: the
 * integrator's capacitors are open, so the network is the DC fixture of benches/ota1_ac.sp (a linearisation:
 * a large-feedback fixture and the SC-CMFB stand-in cmfb - outcm = vbp - vcm through 10 MOhm; the
 * time-domain proof of the common mode is benches/int1_cm.sp), with a set point vset added: each input sits
@@ -40,7 +40,6 @@ rfx fx xd.cmfb 10meg
 .options reltol=1e-6 vntol=1e-10 abstol=1e-16 gmin=1e-15
 .nodeset v(op)=0.9 v(on)=0.9 v(ip)=0.6 v(in)=0.6 v(xd.x1)=0.45 v(xd.x2)=0.45 v(xd.c)=0.45
 .control
-alter @ibias[dc] = 100n
 dc vset -1.1 1.1 0.025
 let vout = v(op)-v(on)
 let vin = v(ip)-v(in)

@@ -1,6 +1,6 @@
 ota2_ac: OTA2 open loop on its phase-1 and phase-2 integrator networks (kit MIM), loop gains by injection
 * (sky130A, schematic). Two copies of OTA2, each inside a bench half (ota2_half below) with its own bias block
-* fed by benches/bias_fixture.inc (L-11: 100 nA with 100 MOhm from vdda); OTA2 takes the bias block's ib2.
+* fed by benches/bias_fixture.inc (L-11: 100 nA into the pin, Norton with 100 MOhm from vdda); OTA2 takes the bias block's ib2.
 *   copy 1 (phase 1, sampling): ph1 closed; CS2 is off the summing node, CI2 1 pF holds (summing node to the
 *        opposite output), the summing node has only its parasitic (sc2's 20 fF of wiring); each output drives
 *        the comparator (10 fF) and wiring (30 fF). beta ~ 1.
@@ -18,9 +18,8 @@ ota2_ac: OTA2 open loop on its phase-1 and phase-2 integrator networks (kit MIM)
 *     phase, so Cs sits on cmfb in phase 1 (beside Cc) and on vcm..vbp in phase 2.
 * The time-domain proof that the SC CMFB really settles there is benches/int1_cm.sp (clocked, from power-up,
 * OTA2 inside integrator 2: cm2_count_mv).
-* bias_fixture.inc's PWL source is 0 A at an operating point (ngspice takes its t = 0 value; tpu = 0 does not
-* change that), so the control block sets that source's DC value to the fixture's 100 nA (alter); its
-* 100 MOhm stays.
+* bias_fixture.inc's operating point takes its source's dc term, which with its 100 MOhm gives the pin 100 nA
+* (ngspice 45 takes a source's dc value for an operating point, not its PWL's t = 0 value).
 * Loops and figures: as benches/ota1_ac.sp (differential loop by Middlebrook/Tian double injection at the
 * inputs; SC CMFB loop by the return ratio of the pull-ups M6/M6B; the first stage's CT CMFB by the return
 * ratio of the follower's MFB; node-x pole from the first stage's own transfer on each copy).
@@ -114,8 +113,6 @@ ic2 0 xh2.xd.c dc 0 ac 0
 .nodeset v(xh1.xd.x1)=0.45 v(xh1.xd.x2)=0.45 v(xh1.xd.c)=0.45 v(xh1.xd.c1)=0.15 v(xh1.xd.c2)=0.15
 .nodeset v(xh2.xd.x1)=0.45 v(xh2.xd.x2)=0.45 v(xh2.xd.c)=0.45 v(xh2.xd.c1)=0.15 v(xh2.xd.c2)=0.15
 .control
-alter @i.xh1.ibias[dc] = 100n
-alter @i.xh2.ibias[dc] = 100n
 op
 * ---- operating point: both copies must sit where the integrator puts them, or no figure is printed ----
 let ocm1 = 0.5*(v(op1)+v(on1))

@@ -4,7 +4,9 @@
 *   analog outputs: sel1 sel0 irst sdo sdv done          (kit sky130_fd_sc_hd__buf_2 on vddd)
 * The Verilog is compiled beforehand, into the project's build folder:
 *   iverilog -g2012 -o build/seq.vvp rtl/seq.sv        (make build/seq.vvp)
-* signoff replaces $ROOT with the project's root and links the file into the run's folder.
+* For a deck, signoff links the file into the run's folder and puts that link's relative name in place of
+* the path below; a command bench (benches/top.py) links it as ./seq.vvp itself. ngspice lower-cases
+* deck lines, so an absolute path with a capital letter in it would lose the sequencer.
 * d_cosim maps its one input vector onto the module's inputs in declaration order
 * (clk rst_n test_en win_long dout) and its one output vector onto the outputs, most significant
 * bit first (sel[1] sel[0] irst sdo sdv done).

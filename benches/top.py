@@ -28,18 +28,51 @@ import top_post  # noqa: E402
 DECK_FIGURES = ("power_analog_uw", "power_digital_uw", "power_ref_uw", "vcm_exc_mv", "vcmi_exc_mv", "x1_peak_mv")
 
 
+COSIM_VVP = "$ROOT/build/seq.vvp"
+
+
+def link_vvp(run_dir):
+    """Link the compiled sequencer into the run folder as seq.vvp (ngspice lower-cases deck lines, so the deck
+    names it by a path relative to the run folder, never by the clone's absolute path)."""
+    src = os.path.join(ROOT, "build", "seq.vvp")
+    if not os.path.isfile(src):
+        raise RuntimeError(f"{src} is not built (make build)")
+    dst = os.path.join(run_dir, "seq.vvp")
+    if os.path.lexists(dst):
+        os.remove(dst)
+    os.symlink(src, dst)
+
+
 def top_body():
-    """benches/top.sp without its title and .end, the co-simulation include put inline with $ROOT set."""
+    """benches/top.sp without its title and .end, the co-simulation include put inline, the sequencer named
+    ./seq.vvp (link_vvp puts it in the run folder, where ngspice runs)."""
     body = model_params.deck_body("benches/top.sp")
-    cosim = open(os.path.join(ROOT, "benches", "seq_cosim.inc")).read().replace("$ROOT", ROOT)
+    cosim = open(os.path.join(ROOT, "benches", "seq_cosim.inc")).read()
+    if cosim.count(COSIM_VVP) != 1:
+        raise RuntimeError(f"benches/seq_cosim.inc does not name {COSIM_VVP} once")
+    cosim = cosim.replace(COSIM_VVP, "./seq.vvp")
+    if "$ROOT" in cosim:
+        raise RuntimeError("benches/seq_cosim.inc names $ROOT other than for the sequencer")
     body, n = re.subn(r"^\.include\s+benches/seq_cosim\.inc\s*$", lambda m: cosim, body, flags=re.M)
     if n != 1:
         raise RuntimeError("benches/top.sp does not include benches/seq_cosim.inc once")
     return body
 
 
+def t_stop(body):
+    """The transient's end (s) from the deck's one .tran line."""
+    found = re.findall(r"^\.tran\s+\S+\s+(\S+)", body, flags=re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"benches/top.sp has {len(found)} .tran lines, not one")
+    return model_params.spice_number(found[0])
+
+
 def transistor_run(run_dir, header, netlist, vdd):
-    text = model_params.run_deck("top", top_body(), run_dir, header, netlist)
+    link_vvp(run_dir)
+    body = top_body()
+    # progress.txt: a line at least every 30 s of how far the transient has gone (make sim prints it)
+    text = model_params.run_deck("top", body, run_dir, header, netlist,
+                                 progress=os.path.join(run_dir, "progress.txt"), t_stop=t_stop(body))
     figs = {}
     for name in DECK_FIGURES:
         figs[name] = model_params.figure(text, name)
@@ -49,7 +82,9 @@ def transistor_run(run_dir, header, netlist, vdd):
 
 def model_run(run_dir):
     params = os.path.join(run_dir, "model.params")
-    if model_params.main([params, "--jobs", "3"]) != 0:
+    # one block simulation at a time beside the transistor run: the bench holds two cores at most (signoff
+    # runs as many benches side by side as there are cores; doc/ci-time.md)
+    if model_params.main([params, "--jobs", "1"]) != 0:
         raise RuntimeError("the block simulations for the model's parameters failed")
     fig = model.run_model(run_dir, "top_reset", params, "+mode=test", "+win_long=0", "+trim=0")
     return model.counts(fig, "test")

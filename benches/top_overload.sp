@@ -53,8 +53,13 @@ XDSM ainp ainn vrefp vrefn ibias clk sel1 sel0 irst trim4 trim3 trim2 trim1 trim
 + vdda vddd vss lagoon_dsm
 .include circuits/lagoon_dsm.spice
 .include circuits/sc1.spice
-* the divider's nodes start at 0 V with everything else (power-up from 0 V)
-.nodeset v(xdsm.xref.ru1)=0 v(xdsm.xref.ru2)=0 v(xdsm.xref.ru3)=0 v(xdsm.xref.ru4)=0 v(xdsm.xref.ru5)=0 v(xdsm.xref.ru6)=0 v(xdsm.xref.ru7)=0 v(xdsm.xref.rl1)=0 v(xdsm.xref.rl2)=0 v(xdsm.xref.rl3)=0 v(xdsm.xref.rl4)=0 v(xdsm.xref.rl6)=0 v(xdsm.xref.rl7)=0 v(xdsm.vcm)=0 v(xdsm.vcmi)=0 v(xdsm.vtp)=0 v(xdsm.vtn)=0
+* the divider's nodes at their ideal taps at the operating point (t = 0, references at 0 V: 0 V; the trim
+* pins' DC lifts the string to 0.01 to 0.41 V through the unpowered gates, a nodeset only seeds the iteration),
+* the kit's internal body nodes t1/t2 of each res_xhigh_po unit included (circuits/refdiv.spice)
+.nodeset v(xdsm.vcm)=0 v(xdsm.vcmi)=0 v(xdsm.vtp)=0 v(xdsm.vtn)=0
+.nodeset v(xdsm.xref.ru1)=0 v(xdsm.xref.ru2)=0 v(xdsm.xref.ru3)=0 v(xdsm.xref.ru4)=0 v(xdsm.xref.ru5)=0 v(xdsm.xref.ru6)=0 v(xdsm.xref.ru7)=0 v(xdsm.xref.rl1)=0 v(xdsm.xref.rl2)=0 v(xdsm.xref.rl3)=0 v(xdsm.xref.rl4)=0 v(xdsm.xref.rl6)=0 v(xdsm.xref.rl7)=0
+.nodeset v(xdsm.xref.xru1.t1)=0 v(xdsm.xref.xru1.t2)=0 v(xdsm.xref.xru2.t1)=0 v(xdsm.xref.xru2.t2)=0 v(xdsm.xref.xru3.t1)=0 v(xdsm.xref.xru3.t2)=0 v(xdsm.xref.xru4.t1)=0 v(xdsm.xref.xru4.t2)=0 v(xdsm.xref.xru5.t1)=0 v(xdsm.xref.xru5.t2)=0 v(xdsm.xref.xru6.t1)=0 v(xdsm.xref.xru6.t2)=0 v(xdsm.xref.xru7.t1)=0 v(xdsm.xref.xru7.t2)=0 v(xdsm.xref.xru8.t1)=0 v(xdsm.xref.xru8.t2)=0 v(xdsm.xref.xrm1.t1)=0 v(xdsm.xref.xrm1.t2)=0 v(xdsm.xref.xrm2.t1)=0 v(xdsm.xref.xrm2.t2)=0
+.nodeset v(xdsm.xref.xrl1.t1)=0 v(xdsm.xref.xrl1.t2)=0 v(xdsm.xref.xrl2.t1)=0 v(xdsm.xref.xrl2.t2)=0 v(xdsm.xref.xrl3.t1)=0 v(xdsm.xref.xrl3.t2)=0 v(xdsm.xref.xrl4.t1)=0 v(xdsm.xref.xrl4.t2)=0 v(xdsm.xref.xrl5.t1)=0 v(xdsm.xref.xrl5.t2)=0 v(xdsm.xref.xrl6.t1)=0 v(xdsm.xref.xrl6.t2)=0 v(xdsm.xref.xrl7.t1)=0 v(xdsm.xref.xrl7.t2)=0 v(xdsm.xref.xrl8.t1)=0 v(xdsm.xref.xrl8.t2)=0
 .include benches/seq_cosim.inc
 .include benches/comp_guard.inc
 xguard xdsm.phc vss comp_step_guard

@@ -15,20 +15,30 @@
 *    and out..cmfb in ph1. Steady state: cmfb - outcm = vbp - vcm, so the pull-ups carry what the gain
 *    devices ask with the outputs at vcm (a few mV of cmfb above vbp for the 24/26 ratio). The loop is
 *    one gain stage (pull-ups into the output node), with no slow internal node.
-*  - stability (DR-4, L-5), benches/ota1_ac.sp on the extracted layout (layout/ota1.py), tt / ss_cold /
-*    ff_hot: differential margin 78.5 / 81.7 / 74.1 deg, common-mode loops at least 57.6 / 57.3 / 53.0 deg,
-*    node-x pole 4.36 / 4.82 / 3.59 times the loop crossover (the lesser network), unity gain on the phase-2
-*    load 1.92 / 1.62 / 2.21 MHz, gain 51.5 / 50.2 / 52.2 dB.
+*  - stability (DR-4, L-5), benches/ota1_ac.sp on the extracted layout (layout/ota1.py), 100 nA into the
+*    bias pin, tt / ss_cold / ff_hot: differential margin 78.0 / 81.7 / 73.8 deg, common-mode loops at
+*    least 56.9 / 58.0 / 52.4 deg, node-x pole 4.27 / 4.85 / 3.57 times the loop crossover (the lesser
+*    network), unity gain on the phase-2 load 1.75 / 1.48 / 1.96 MHz, gain 51.6 / 50.3 / 52.2 dB.
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode (vcmi) 0.6 V; output common mode = vcm (0.9 V).
-* ib: the bias block sinks one unit out of this pin (about 59 nA with benches/bias_fixture.inc's 113 nA;
-*     50 nA at the architecture's 100 nA); MB (diode) makes vbp on the ib net.
+* ib: the bias block sinks one unit out of this pin: 52.5 nA at tt with 100 nA into the bias pin (its output
+*     drains sit at this diode, above its own diode's drain, so it gives a little over half the pin current),
+*     35.6 to 70.1 nA over the 70 to 130 nA bias range and the corners (benches/int1_cm.sp's ib1_na figures);
+*     MB (diode) makes vbp on the ib net.
 * vdda current: 1 (ref) + 5 (tail) + 1 (replica stack) + 1 (load bias) + 2 (follower) + 2 x ~24 = ~58
-*     units: 3.55 / 3.36 / 3.77 uA at tt / ss_cold / ff_hot (benches/ota1_ac.sp, extracted layout).
+*     units: 3.15 / 3.03 / 3.30 uA at tt / ss_cold / ff_hot with 100 nA into the bias pin
+*     (benches/ota1_ac.sp, extracted layout).
 .subckt ota1 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbp decoupling (bottom plate on vdda): 1 pF takes the SC CMFB's Cs refresh charge and the tail's kicks
-XCB ib vdda sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* vbp decoupling, bottom plate on vss: 1 pF takes the SC CMFB's Cs refresh charge and the tail's kicks. On
+* vss, not vdda (review finding R-2): at power-up the ramping vdda no longer drags vbp up with it, so vbp
+* starts low and the diode MB, which sources freely, pulls it to its level in a few us; on vdda, vbp started
+* near vdda and only the bias unit (35 to 71 nA) could pull it down, through about 3.5 pF with the Cs refresh:
+* 25 to 30 us, then vn4 charged behind it, and at 35 nA, ss_cold the first integration was right only with
+* irst ending 58 us or more after the bias became valid (benches/core_a1.sp's reset moved in a scratch run,
+* extracted). Now 6 us is enough (core_a1_early_ib70). The price: vbp holds to vss, not vdda, at high
+* frequency, so vdda noise reaches the pmos sources as common-mode current, which both CMFBs take.
+XCB ib vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ---------- first stage ----------
 * tail: 5 units (~0.3 uA)
 XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
@@ -91,8 +101,9 @@ XMS_1 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMS_2 c vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---------- second stage (class A) ----------
 * gain devices: low-Vt nmos, 20 copies of M5R a side at about 1.2 units each (weak inversion; about
-* 1.5 uA a side at tt, 1.45 at ss_cold: benches/ota1_ac.sp's supply current less the first stage's 10
-* units; DR-3 asks 1.4 uA of pull-up a side); short L keeps x light (the cascode supplies the output
+* 1.3 uA a side at tt, 1.25 at ss_cold with 100 nA into the bias pin: benches/ota1_ac.sp's supply current
+* less the first stage's 10 units; DR-3 asked 1.4 uA of pull-up a side, and benches/ota1_step.sp checks the
+* charge error that slewing leaves); short L keeps x light (the cascode supplies the output
 * resistance). Separate instances: a multi-finger device does not keep its ratio to a one-finger replica
 * over the kit's corners
 XM5_1 c1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -139,7 +150,7 @@ XM5B_20 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145
 XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
 XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
 * pull-ups: 26 units a side at vbp (about two more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates
-* on the SC-CMFB node: they carry exactly what the gain devices ask (about 1.5 uA a side at tt, DR-3)
+* on the SC-CMFB node: they carry exactly what the gain devices ask (about 1.3 uA a side at tt, DR-3)
 XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5
 XM6B outn cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5
 * ---------- switched-capacitor CMFB on the second stage (MIM top plate first) ----------

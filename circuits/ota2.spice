@@ -2,8 +2,8 @@
 * unit devices, see circuits/ota1.spice for the reasons of the topology), after "A 2.1 uW 80 dB SNR DT
 * delta-sigma modulator for medical implant devices in 65 nm CMOS" (Fazli Yeknami and Alvandpour, 2013),
 * section 3.1 ("the second integrator uses a scaled version").
-* Scaling: the bias block gives OTA2 a unit of 25 nA (half of OTA1's; about 30 nA with
-* benches/bias_fixture.inc's 113 nA). The first stage keeps OTA1's device counts at half the current: the
+* Scaling: the bias block gives OTA2 a unit of 25 nA (half of OTA1's; 26.4 nA at tt with 100 nA into
+* the bias pin: benches/int1_cm.sp's ib2_na). The first stage keeps OTA1's device counts at half the current: the
 * pair at half the width (same density, same gm1/I), the triode devices at 4.5 um, whose conductance
 * follows the unit (R2 ~ Vt/(2 units)), so A1 is about 0.8 (benches/ota2_ac.sp, schematic) and node x is
 * lighter than OTA1's. The follower and the 4-of-5 loads are OTA1's (MBF 2 units, MS sinking 1 unit,
@@ -14,17 +14,19 @@
 * Load: integrator 2 alone (CS2 0.3 pF in series with CI2 1 pF, about 0.25 pF, comparator and wiring). The
 * first cut added CL 0.2 pF a side to keep node x's pole 3x above the phase-1 crossover; benches/ota2_ac.sp
 * showed 17x with it and a unity gain of 1.06 MHz (architecture: 1.5 MHz), so CL is gone: node-x pole
-* 4.5 / 4.8 / 4.0 times the crossover (the lesser network), unity gain 2.45 / 2.20 / 2.60 MHz on the
-* phase-2 load, differential margin 77 / 80 / 74 deg, common-mode loops at least 67 deg, DC gain at least
-* 54.2 dB at tt / ss_cold / ff_hot (benches/ota2_ac.sp, schematic).
+* 4.45 / 4.66 / 3.95 times the crossover (the lesser network), unity gain 2.21 / 2.06 / 2.31 MHz on the
+* phase-2 load, differential margin 77 / 80 / 74 deg, common-mode loops at least 67.9 deg, DC gain at least
+* 54.5 dB at tt / ss_cold / ff_hot (benches/ota2_ac.sp, schematic, 100 nA into the bias pin).
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode vcmi 0.6 V; output common mode vcm 0.9 V.
-* vdda current: 1 + 5 + 1 + 1 + 2 + 2 x ~7.5 = ~25 units: 0.77 / 0.74 / 0.81 uA at tt / ss_cold / ff_hot
-* (benches/ota2_ac.sp, schematic; budget 0.8 uA at tt).
+* vdda current: 1 + 5 + 1 + 1 + 2 + 2 x ~7.5 = ~25 units: 0.68 / 0.67 / 0.71 uA at tt / ss_cold / ff_hot
+* (benches/ota2_ac.sp, schematic, 100 nA into the bias pin; budget 0.8 uA at tt).
 .subckt ota2 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbp decoupling (bottom plate on vdda): 1 pF takes the SC CMFB's Cs refresh charge and the tail's kicks
-XCB ib vdda sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* vbp decoupling, bottom plate on vss (as OTA1's, for its start-up: see circuits/ota1.spice; OTA2's unit is
+* half of OTA1's, so a cap on vdda would start it slower still): 1 pF takes the SC CMFB's Cs refresh charge
+* and the tail's kicks
+XCB ib vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ---------- first stage ----------
 * tail: 5 units (~0.15 uA)
 XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8

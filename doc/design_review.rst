@@ -1,8 +1,9 @@
 lagoon_dsm review table
 =======================
 
-Each finding of the design review (DR-1 to DR-9), of the review of the first landing (L-1 to L-11) and
-each case of the second review of the plan (C-1, C-2), with the bench, test or run that covers it and
+Each finding of the design review (DR-1 to DR-9), of the review of the first landing (L-1 to L-11), each
+case of the second review of the plan (C-1, C-2) and each finding of the review of the landings that built
+the specification (R-1 to R-10), with the bench, test or run that covers it and
 its status. "signoff row" names a row of signoff/lagoon.toml (locked rows come from
 signoff/lagoon.limits.toml); figures are schematic simulations at tt unless the line says otherwise, and
 come from the bench named. Status: *closed* (the run shows it met), *open* (listed in signoff/pending),
@@ -27,7 +28,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - OTA1 swing +-0.5 V a side at ss_cold, gain >= 40 dB, droop <= 10 %; the model's x1 range
      - benches/ota1_swing.sp (extracted OTA1); rows ota1_swing_gain, ota1_swing_droop; the model takes
        A(vout) from the same fixture swept over +-1.5 V (scripts/model_params.py) and the model bench prints
-       x1_peak_v, integrator 1's largest |x1| at -4 dBFS
+       x1_peak_v, integrator 1's largest \|x1\| at -4 dBFS
      - gain met at the three corners; droop unmet after three recorded attempts (19.1 % tt, 38.4 %
        ss_cold, 13.6 % ff_hot, extracted; the cause is the headroom of a 0.9 V output common mode at
        1.62 V, doc/design-notes.md), printed as unmet in signoff/pending with out_of_reach records. With
@@ -67,7 +68,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        benches/offset.py (closed search per mismatch sample); benches/trim.sp (rows trim_span,
        trim_step_min, trim_step_max)
      - trim rows met at tt, ss_cold and ff_hot on the schematic (steps 1.174 to 1.327 mV, span at least
-       17.7 mV, schematic); offset_trimmed met on all 18 sample runs after refdiv moved to res_high_po
+       17.7 mV, schematic); offset_trimmed met on all 18 sample runs after refdiv moved to res_high_po (and again on res_xhigh_po, R-4)
        (ff_hot sample 6 had been lost to the res_xhigh_po model, doc/design-notes.md); trim and offset
        now run on the extracted sc1_core and OTA1 in signoff/lagoon.toml
    * - crossings
@@ -75,8 +76,9 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        passives against transistors, sf and fs cold)
      - make crossings (scripts/crossings.py), doc/crossings.md: schematic netlists before the core was
        drawn (OTA1's M2 at 5 um; ss_hot and ff_hot_low with the first divider)
-     - every row met except OTA1's droop (DR-2) and the clock non-overlap at ff, 1.98 V, 0 C (40.1 ns
-       against 50), listed in signoff/pending; not rerun on the drawn core
+     - every row met except OTA1's droop (DR-2), listed in signoff/pending; the clock non-overlap at ff,
+       1.98 V, 0 C (40.1 ns) mended by the RC delay (R-5: clkgen_tb and comp_tb rerun at the crossings);
+       the other benches not rerun on the drawn core
    * - mismatch
      - offset trim over mismatch, yield and histogram
      - make mc (scripts/mc.py), doc/mc.md and doc/mc_offset.png: 37 of the 50 samples at tt (cut short),
@@ -87,11 +89,11 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - runtime budgets, a 10-cycle probe, CI's wall time recorded; the model's comparison inside top
      - scripts/probe.sh (make probe, not run yet); CI's wall time in doc/ci-time.md; benches/top.py runs
        the block simulations and the model beside the transistor run (top.model_delta); 4 mismatch samples
-       a corner for the model rows; KLU in the transient decks; the mismatch-free block simulations made
-       once for the model and top benches (scripts/model_params.py, tests/test_model_params.py)
+       a corner for the model rows; KLU in the transient decks; every run folder makes its own block
+       simulations (R-1)
      - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges);
-       the top bench takes about 41 minutes a corner in CI against 20; a model run 3.6 minutes on average
-       (5.3 the longest) against 4; CI takes 71 min, not 30 (doc/ci-time.md)
+       the top bench takes about 61 minutes a corner in CI against 20; a model run 6.7 minutes on average
+       (7.5 the longest) against 4; CI takes 83 min, not 30 (doc/ci-time.md)
    * - L-1
      - vcmi tapped; the top run prints it
      - circuits/refdiv.spice (vcmi three units above vrefn, 0.60 V); int1_cm prints vcmi_mv (600 mV at tt);
@@ -114,7 +116,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
    * - L-5
      - node-x pole over crossover >= 3 on both networks
      - rows ota1_xpole, ota2_xpole (benches/ota1_ac.sp, ota2_ac.sp)
-     - closed: OTA1 on its extracted layout 3.59 worst (ff_hot) after M2 went to 6 um (5 um gave 2.30
+     - closed: OTA1 on its extracted layout 3.13 worst (ff_hot, CI run, with the trim units in the phase-2 network, R-9; 3.59 before) after M2 went to 6 um (5 um gave 2.30
        extracted, doc/design-notes.md); OTA2 on the schematic
    * - L-6
      - a planted circuit fault on a short bench; one circuit fault moves a figure of the model
@@ -147,7 +149,8 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        vdda 9.29 uW, references 0.59 uW (README states all rails; the whole IP is 10.4 uW at tt)
    * - L-11
      - one bias fixture for every bench
-     - benches/bias_fixture.inc, included by int1_fixture.inc, top.sp, ota1_ac.sp, ota2_ac.sp, noise.sp
+     - benches/bias_fixture.inc, included by int1_fixture.inc, top.sp, ota1_ac.sp, ota2_ac.sp, noise.sp;
+       100 nA into the pin at its operating point (R-2)
      - closed
    * - C-1
      - the external input on transistors: gain through sel = 00 against the half reference
@@ -167,9 +170,9 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        run, the noise estimate, the comparator, the netlist's capacitors; then the trim search through
        scripts/trimcode.tcl and a -4 dBFS tone, scripts/spectrum.py); benches/top.py (model_delta); rows
        sndr_model, model_short_count, model_half_span, model_agreement
-     - closed: SNDR 82.71 / 82.86 / 83.14 dB at tt / ss_cold / ff_hot (80.2 dB worst of the 12 mismatch
-       samples); short counts 2047 to 2050 and spans 2043 to 2048 over the 12 samples after trim;
-       model_delta 0 at the three corners (the model's counts equal the transistors' 16 / 32 / 48)
+     - closed (CI run, with the noise estimate's sampled white noise, R-3): SNDR 81.48 / 81.69 / 81.13 dB at tt /
+       ss_cold / ff_hot (79.65 dB worst of the 12 mismatch samples); short counts 2047 to 2049 and spans 2043
+       to 2048 over the 12 samples after trim; model_delta 0 at the three corners
    * - logic
      - the sequencer's self-checking bench around the model; an Icarus reset test that fails on any
        unknown output; the sequencer's planted fault
@@ -184,3 +187,73 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - closed: 0 violations, setup slack 1796 ns, hold slack 0.125 ns (ff, -40 C); rst_n, test_en and
        win_long are false paths into their two-flop synchronisers, so those synchronisers' first flops
        are not timed
+   * - R-1
+     - no runs shared between run folders; CI under 90 minutes on 8 cores without dropping a row, sample,
+       corner or fault
+     - scripts/model_params.py (the store of shared runs removed; tests/test_model_params.py checks it is
+       gone); benches/offset.py (two lead-in segments a transient, one process); benches/top.py and
+       benches/model.py (one and two block simulations at a time); doc/ci-time.md
+     - closed: the CI run below (fresh clone, empty HOME) took 83 min with every bench making its own runs; no row, sample, corner or fault dropped (doc/ci-time.md)
+   * - R-2
+     - 100 nA into the bias pin in every bench; first integration right and output common mode settled at
+       70 and 130 nA at every corner from the product's reset; start-up mended at its cause; the datasheet's
+       bias range and least time from a valid bias to rst_n release
+     - benches/bias_fixture.inc (ib_pin, 100 nA at the pin's operating point); circuits/ota1.spice,
+       ota2.spice and layout/ota1.py (the vbp capacitor on vss); benches/core_a1.sp (signoff/core.toml rows
+       core_a1, core_a1_ib70, core_a1_ib130, core_a1_early_ib70, extracted int1); benches/int1_cm.sp (rows
+       ota1_outcm_reset/count, ota2_outcm_count at 100, 70 and 130 nA, and the early-reset rows); notes in
+       doc/design-notes.md
+     - closed at tt, ss_cold, ff_hot (CI run): core_a1 0.2239 / 0.2241 / 0.2236 at 100 nA, 0.2239 / 0.2240 / 0.2236 at 70 nA, 0.2239 / 0.2240 / 0.2235 at 130 nA, early reset 0.2239 / 0.2242 / 0.2235; OTA1's common mode while counting 17.9 / 15.1 / 18.0 mV at 70 nA and 19.4 / 16.5 / 19.9 mV at 130 nA; least time from a valid bias to rst_n release 0 (doc/datasheet.md)
+   * - R-3
+     - OTA1's sampled white noise in the estimate with a known-answer test; OTA2's and the comparator's
+       noise stated; the model takes the new total
+     - benches/noise.sp (OTA1's 1 kHz..20 MHz output noise, the network's noise gain, OTA2 on integrator
+       2's network); scripts/noise_total.py (sampled_white_uvrms, ota2_referred_uvrms, comp_bound_uvrms;
+       tests/test_noise_total.py); scripts/model_params.py (noise1 from the total)
+     - closed (CI run): in_uvrms 32.9 / 32.8 / 34.2 uV, of it OTA1's sampled white noise 18.8 / 16.8 / 21.5 uV and OTA2 referred 2.0 uV; comparator bound 1.3 uV; the model's SNDR at -4 dBFS 81.5 / 81.7 / 81.1 dB (82.7 / 82.9 / 83.1 before)
+   * - R-4
+     - refdiv on res_xhigh_po, its false operating point guarded in every deck, its thermal noise by hand
+     - circuits/refdiv.spice (18 units of 0.35 x 16 um); .nodeset lines in benches/int1_fixture.inc, top.sp,
+       top_late_clock.sp, top_overload.sp, noise.sp (the string and the kit's internal body nodes);
+       benches/noise.sp's twin string (tap_sim_uvrms against tap_lin_uvrms); the offset bench's 18 sample
+       runs
+     - closed on the CI run's 18 offset sample runs (0.12 to 1.15 mV after trim) and every other bench; the nodesets act on the operating point only and are not shown to prevent a false transient step (doc/design-notes.md); no attempt failed, so no refdiv_res_xhigh_po row
+   * - R-5
+     - clock non-overlap met at ff, 1.98 V, 0 C and at every crossing, by a delay that tracks the process less
+     - circuits/clkgen.spice (clkgen_rcdly: res_high_po and an nfet-gate capacitor); benches/clkgen_tb.sp
+       (rows clk_*); scripts/crossings.py --bench clkgen_tb, doc/crossings.md
+     - closed on the schematic: least non-overlap 68.3 / 86.3 / 57.0 ns at tt / ss_cold / ff_hot (CI run); at the seven crossings 57.2 to 80.2 ns (ff_cold,
+       40.1 ns before); the crossing rows for the other benches are from the earlier run (doc/crossings.md)
+   * - R-6
+     - counts read as decimal whatever their leading zeros or blanks; every other form and out-of-range
+       steps and offsets refused with a message naming the value and the procedure
+     - scripts/trimcode.tcl; tests/tcl/trimcode.test (70 cases: zero-padded counts, blanks, hexadecimal,
+       signs, fractions, exponents, empty values, windows, offsets and steps out of range, unequal values
+       in both orders, the command line)
+     - closed: 70 of 70 pass in make unit
+   * - R-7
+     - the main job from a path with capitals; no absolute path in a deck; make sim tells how far it is;
+       make model-test alone in a fresh clone
+     - benches/top.py (./seq.vvp linked into its run folder), benches/top.sp (paused every 16 us, prints
+       the simulated time), scripts/model_params.py (run_with_progress, paused_ok), scripts/sim_progress.sh,
+       Makefile; tests/test_top_deck.py (the co-simulation deck run from a folder with capitals; it fails
+       with the absolute path); offset.py and model_params.py decks name paths relative to the run folder
+     - closed: make sim in a fresh clone under /tmp/Caps/LagoonClone ran 33 minutes, printed its progress
+       every 30 to 60 s, and read counts 16 / 32 / 48, 8.99 uW (before the bias and divider changes);
+       make model-test in a fresh clone: 35 of 35
+   * - R-8
+     - layout matching: OTA1's triode pair and bias mirror interleaved with dummies, shields between the
+       summing-node stubs and the clocks, a smaller core
+     - comes with the drawing of the whole IP (integrator 2, comparator, clock generator; then the IP
+       assembled)
+     - later
+   * - R-9
+     - the AC benches' networks as sc1_core switches them (trim units on vcmi in phase 1, on the summing
+       node in phase 2)
+     - benches/ota1_ac.sp and benches/noise.sp (the trim units in the phase-2 network only)
+     - closed (CI run, extracted OTA1): node-x ratio 3.72 / 4.05 / 3.13, margin 76.8 / 82.3 / 72.0 deg, common-mode 57.6 / 54.5 / 53.2 deg
+   * - R-10
+     - the IP placeable and simulable at chip level: every block drawn, a LEF, a pin-level model, the
+       datasheet's integration and wafer-test sections
+     - comes with the drawing and assembly of the whole IP
+     - later

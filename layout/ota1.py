@@ -266,7 +266,7 @@ SPX["x1"], SPX["x2"] = {"L": -11.5}, {"R": 11.5}
 XL, XR = -W - 1.5 - 0.9 * len(LEFT) - 1.0, W + 1.5 + 0.9 * len(RIGHT) + 1.0
 
 # ---------------- MIM capacitors beyond the spines ----------------
-CAPS_L = [("XCB", 22.4, "ib", V), ("XCS1", 17.2, "sb1", "sa1"), ("XCC1", 6.92, "cmfb", "outp")]
+CAPS_L = [("XCB", 22.4, "ib", "vss"), ("XCS1", 17.2, "sb1", "sa1"), ("XCC1", 6.92, "cmfb", "outp")]
 CAPS_R = [("XCF", 10.0, "fd", "vss"), ("XCS2", 17.2, "sb2", "sa2"), ("XCC2", 6.92, "cmfb", "outn")]
 for caps, side in ((CAPS_L, "L"), (CAPS_R, "R")):
     y = 0.0

@@ -20,10 +20,10 @@ here (side by side, --jobs at a time), or from the capacitors of that netlist:
   step    benches/ota1_step.sp as it is: step_error_pct, the charge error of a 0.33 V step (DR-3): settle1.
           This one run has the sample's mismatch switched off (MC_MM_SWITCH = 0: the corner's nominal
           circuit): the bench reads a difference of two steps' charge errors at the summing node, of which
-          a sample's input offset (a mV against an 11 mV step) would make 10 %. So it is the same run for every
-          sample of a corner, and they share one simulation of it (run_deck_shared, as all six runs at a
-          nominal corner are shared between the model and top benches).
-  noise   benches/noise.sp as it is, summed by scripts/noise_total.py (OTA1 .noise, kT/C, taps; an estimate):
+          a sample's input offset (a mV against an 11 mV step) would make 10 %. Every run folder makes its
+          own, as it makes every other simulation: nothing is shared between run folders or kept for later.
+  noise   benches/noise.sp as it is, summed by scripts/noise_total.py (OTA1 .noise in band and its sampled
+          white noise, OTA2 referred through integrator 1, kT/C, taps; an estimate):
           noise1 = in_uvrms sqrt(OSR), a white draw a sample whose in-band part is in_uvrms.
   comp    the comparator as benches/comp_fixture.inc holds it, its input a staircase of 1 mV steps up from
           -16 to +16 mV and down again: comp_off (the mid-point of the two switching thresholds) and
@@ -38,14 +38,12 @@ Writes OUT.params (lagoon_params' `name = value` lines, each with its source) an
 `# name = value`. Exits non-zero when a simulation fails or a figure can't be read.
 """
 import argparse
-import fcntl
-import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -100,97 +98,87 @@ def nominal(header):
     return out
 
 
-def run_deck(name, body, run_dir, header, netlist):
-    """Write header + netlist + body as NAME.sp in run_dir, run ngspice there, return the log's text."""
+def run_deck(name, body, run_dir, header, netlist, progress=None, t_stop=None):
+    """Write header + netlist + body as NAME.sp in run_dir, run ngspice there, return the log's text.
+    With progress (a file path) and t_stop (the transient's end, s), the deck is one that pauses its transient
+    with stop/resume and prints "simulated_to = TIME" at each pause and "done_to = TIME" at its end
+    (benches/top.sp): those lines are read as they come, a line "NAME: simulated X of Y us" is appended to
+    the progress file at least every PROGRESS_S seconds of wall time, each "simulation interrupted" must be
+    one of those pauses, and the run must reach t_stop."""
     deck = os.path.join(run_dir, f"mp_{name}.sp")
     with open(deck, "w") as fh:
         fh.write(f"* model_params {name}: block simulation for the model\n")
         fh.write(header.rstrip() + "\n")
-        fh.write(f".include {netlist}\n")
+        fh.write(f".include {os.path.relpath(netlist, run_dir)}\n")   # no absolute path in a deck
         fh.write(body.rstrip() + "\n.end\n")
     log = os.path.join(run_dir, f"mp_{name}.log")
     with open(log, "w") as fh:
-        res = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir)
+        if progress is None:
+            res = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir)
+            rc = res.returncode
+        else:
+            # stdbuf -oL: ngspice's stdout into a pipe is block-buffered, which would hold the lines back
+            rc = run_with_progress(["stdbuf", "-oL", "ngspice", "-b", deck], run_dir, fh, progress, name, t_stop)
     text = open(log, errors="replace").read()
-    if res.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted|failed", text, re.I | re.M):
+    failed = r"^\s*Error|aborted|failed" if progress else r"^\s*Error|simulation interrupted|aborted|failed"
+    if rc != 0 or re.search(failed, text, re.I | re.M):
         raise ParamError(f"ngspice failed on {deck}; see {log}")
+    if progress is not None:
+        paused_ok(text, t_stop, deck, log)
     return text
 
 
-# ------------------------------------------------------------------ runs shared between run folders
-# A run with the mismatch draw off is the same simulation in every run folder that makes it on the same
-# netlist: the step run at every sample of a corner (the sign-off run read five equal step_error_pct at each
-# corner), and all six runs at a nominal corner, which the model bench and the top bench (the same cells)
-# both make. The first folder simulates it and leaves its log and data under SHARED_DIR/KEY beside the
-# benches' folders (signoff empties them together); the others wait for it, take copies, and say so in
-# mp_NAME.shared. KEY covers all that decides the run, so a changed netlist or deck simulates again.
-SHARED_DIR = "mp_shared"
-OUTPUTS = {"int1a": ["mp_int1a_x1.txt"], "int1b": ["mp_int1b_x1.txt"], "swing": ["mp_swing.txt"],
-           "comp": ["mp_comp.txt"], "step": [], "noise": []}
+PROGRESS_S = 30.0
+SIMULATED_TO = re.compile(r"^simulated_to = (\S+)\s*$", re.M)
 
 
-def mismatch_free(text):
-    """True when the deck or header switches both the mismatch and the process draws off."""
-    return bool(re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", text, re.M) and
-                re.search(r"^\.param\s+MC_PR_SWITCH\s*=\s*0\s*$", text, re.M))
+def paused_ok(text, t_stop, deck, log):
+    """A paused run's log: every interruption is one of its own pauses, and the transient reached t_stop."""
+    pauses = len(re.findall(r"condition met: stop", text))
+    interrupted = len(re.findall(r"simulation interrupted", text))
+    if interrupted != pauses:
+        raise ParamError(f"ngspice interrupted {interrupted} times for {pauses} pauses on {deck}; see {log}")
+    done = re.findall(r"^done_to = (\S+)\s*$", text, re.M)
+    if len(done) != 1 or not t_stop or float(done[0]) < t_stop * (1 - 1e-6):
+        raise ParamError(f"the transient of {deck} did not reach {t_stop} s; see {log}")
 
 
-def shared_key(deck_text, netlist_text, sources):
-    """sha256 of a mismatch-free deck: its text without comment lines, the seed option (no draw is used) and
-    the netlist's path, then the netlist's text without comment lines (which name the bench) and the
-    project's include files (name and text each)."""
-    if not mismatch_free(deck_text):
-        raise ParamError("a shared run must have the mismatch and process draws off")
-    h = hashlib.sha256()
-    for line in deck_text.splitlines():
-        if line.startswith("*") or re.match(r"^\.option\s+seed\s*=", line, re.I):
-            continue
-        if re.match(r"^\.include\s+\S*cells\.spice\s*$", line):
-            line = ".include NETLIST"
-        h.update(line.encode() + b"\n")
-    h.update(b"\0netlist\0")
-    for line in netlist_text.splitlines():
-        if not line.startswith("*"):
-            h.update(line.encode() + b"\n")
-    for name, text in sorted(sources.items()):
-        h.update(b"\0" + name.encode() + b"\0" + text.encode())
-    return h.hexdigest()[:32]
+def progress_line(name, t_sim, t_stop, now):
+    """One progress line: 'NAME: simulated 123.4 of 966.0 us (12.8 %) at 13:04:05'."""
+    pct = f" ({100.0 * t_sim / t_stop:.1f} %)" if t_stop else ""
+    stop = f" of {t_stop * 1e6:.1f}" if t_stop else ""
+    return f"{name}: simulated {t_sim * 1e6:.1f}{stop} us{pct} at {time.strftime('%H:%M:%S', time.localtime(now))}"
 
 
-def project_sources():
-    """The include files a deck may reach: benches/*.inc and circuits/*.spice, by name."""
-    out = {}
-    for sub, ext in (("benches", ".inc"), ("circuits", ".spice")):
-        for name in sorted(os.listdir(os.path.join(ROOT, sub))):
-            if name.endswith(ext):
-                out[f"{sub}/{name}"] = open(os.path.join(ROOT, sub, name)).read()
-    return out
+def last_simulated(text):
+    """The last simulated time a paused run has printed ("simulated_to = TIME"), or None."""
+    found = SIMULATED_TO.findall(text)
+    return float(found[-1]) if found else None
 
 
-def run_deck_shared(name, body, run_dir, header, netlist):
-    """run_deck for a mismatch-free run, made once for all run folders that need it (see SHARED_DIR)."""
-    deck_text = header.rstrip() + f"\n.include {netlist}\n" + body.rstrip() + "\n"
-    key = shared_key(deck_text, open(netlist).read(), project_sources())
-    shared = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(run_dir))), SHARED_DIR)
-    store = os.path.join(shared, key)
-    os.makedirs(shared, exist_ok=True)
-    files = [f"mp_{name}.log"] + OUTPUTS[name]
-    with open(store + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.exists(os.path.join(store, "done")):
-            for fn in files:
-                shutil.copyfile(os.path.join(store, fn), os.path.join(run_dir, fn))
-            with open(os.path.join(run_dir, f"mp_{name}.shared"), "w") as fh:
-                fh.write(f"{', '.join(files)}: copies from the same mismatch-free run made in "
-                         f"{open(os.path.join(store, 'done')).read().strip()} (key {key})\n")
-            return open(os.path.join(run_dir, f"mp_{name}.log"), errors="replace").read()
-        text = run_deck(name, body, run_dir, header, netlist)
-        os.makedirs(store, exist_ok=True)
-        for fn in files:
-            shutil.copyfile(os.path.join(run_dir, fn), os.path.join(store, fn))
-        with open(os.path.join(store, "done"), "w") as fh:
-            fh.write(run_dir + "\n")
-        return text
+def run_with_progress(cmd, run_dir, log_fh, progress, name, t_stop):
+    """Run cmd with its output into log_fh, line by line, appending progress lines to the file `progress`."""
+    proc = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, cwd=run_dir, text=True,
+                            errors="replace")
+    t_sim = 0.0
+    with open(progress, "a") as pf:
+        pf.write(progress_line(name, 0.0, t_stop, time.time()) + " (started)\n")
+        pf.flush()
+        last = time.time()
+        for line in proc.stdout:
+            log_fh.write(line)
+            t = last_simulated(line)
+            if t is not None:
+                t_sim = t
+                now = time.time()
+                if now - last >= PROGRESS_S:
+                    pf.write(progress_line(name, t_sim, t_stop, now) + "\n")
+                    pf.flush()
+                    last = now
+        rc = proc.wait()
+        pf.write(progress_line(name, t_sim, t_stop, time.time()) + f" (ngspice ended, rc {rc})\n")
+    log_fh.flush()
+    return rc
 
 
 def deck_body(path):
@@ -352,7 +340,6 @@ vcu2 cu2 0 0
 .nodeset v(op)=0.9 v(on)=0.9 v(ip)=0.6 v(in)=0.6 v(xd.x1)=0.45 v(xd.x2)=0.45 v(xd.c)=0.45
 .nodeset v(op2)=0.9 v(on2)=0.9 v(ip2)=0.6 v(in2)=0.6 v(xd2.x1)=0.45 v(xd2.x2)=0.45 v(xd2.c)=0.45
 .control
-alter @ibias[dc] = 100n
 op
 echo cu9_f = $&@c.xcu9.c1[capacitance]
 echo cu2_f = $&@c.xcu2.c1[capacitance]
@@ -539,7 +526,7 @@ def measure(run_dir, header, netlist, vdd, vfs, temp, jobs):
         futs = {}
         for k, b in bodies.items():
             head = nominal(header) if k == "step" else header
-            futs[k] = pool.submit(run_deck_shared if mismatch_free(head) else run_deck, k, b, run_dir, head, netlist)
+            futs[k] = pool.submit(run_deck, k, b, run_dir, head, netlist)
         logs = {k: f.result() for k, f in futs.items()}
     p = {}
     drift = {}
@@ -552,9 +539,10 @@ def measure(run_dir, header, netlist, vdd, vfs, temp, jobs):
     t2, p["swing2"], p["ota2_a0"] = gain_table(vo2, av2)
     cu9, cu2 = figure(logs["swing"], "cu9_f"), figure(logs["swing"], "cu2_f")
     p["settle1"] = figure(logs["step"], "step_error_pct") / 100
-    ota = noise_total.read_ota_uvrms(logs["noise"])
-    total = noise_total.total_uvrms(ota, noise_total.ktc_uvrms(temp), noise_total.tap_uvrms(temp))
+    noise = noise_total.parts_from_log(logs["noise"], temp)
+    total = noise["total"]
     p["noise_uvrms"] = total
+    p["noise_ota_sampled_uvrms"] = noise["ota_sampled"]
     p["noise1"] = total * 1e-6 * math.sqrt(OSR)
     tc, (phc, dp, dn) = wrdata.read(os.path.join(run_dir, "mp_comp.txt"), 3)
     p["comp_off"], p["comp_hyst"] = comp_figures(tc, phc, dp, dn, vdd)

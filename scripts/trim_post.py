@@ -30,11 +30,11 @@ LEAD = 3          # lead-in segments, not read
 NSEG = 34         # segments read: two half references, 32 raw codes
 
 
-def segment_drifts(time, x1, nseg=NSEG):
-    """Drift of x1 per integration, volts, for each segment."""
+def segment_drifts(time, x1, nseg=NSEG, lead=LEAD):
+    """Drift of x1 per integration, volts, for each segment after `lead` lead-in segments."""
     out = []
     for j in range(nseg):
-        t0 = (LEAD + j) * SEG * T
+        t0 = (lead + j) * SEG * T
         base = wrdata.sample(time, x1, t0 + N_RST * T + T_READ)
         end = wrdata.sample(time, x1, t0 + (N_RST + N_INT) * T + T_READ)
         out.append((end - base) / N_INT)

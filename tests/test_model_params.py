@@ -1,4 +1,4 @@
-"""Tests of scripts/model_params.py's key for the mismatch-free step run that the samples of a corner share."""
+"""Tests of scripts/model_params.py: the nominal header of the step run, and integrator 1's figures from segment drifts."""
 import os
 import sys
 
@@ -18,44 +18,28 @@ HEAD = """* tt sample {n}
 vin a 0 {v}
 .tran 20n 1u
 """
-NET = ".subckt ota1 a b\nr1 a b 1k\n.ends\n"
-SRC = {"benches/int1_fixture.inc": "* fixture\n", "circuits/sc1.spice": "* sc1\n"}
 
 
-def key(n=1, mm=0, v=0.9, net=NET, src=SRC):
-    return mp.shared_key(HEAD.format(n=n, mm=mm, v=v), net, src)
+def test_nominal_switches_the_mismatch_draw_off():
+    # the step run (a difference of two steps' charge errors) runs the corner's nominal circuit, in the
+    # sample's own run folder (nothing is shared between run folders)
+    out = mp.nominal(HEAD.format(n=3, mm=1, v=0.9))
+    assert ".param MC_MM_SWITCH=0" in out.splitlines()
+    assert ".param MC_MM_SWITCH=1" not in out
+    assert ".option seed=3" in out          # the rest of the header is kept
 
 
-def test_samples_of_a_corner_share_the_key():
-    # only the comment line, the seed and the run folder's netlist path differ between samples
-    assert key(n=1) == key(n=2) == key(n=3)
-    # the netlist's comment lines name the bench (model, top); the cells are the same
-    assert key(net="* The cells of bench model\n" + NET) == key(net="* The cells of bench top\n" + NET)
-
-
-def test_the_circuit_or_stimulus_changes_the_key():
-    base = key()
-    assert key(v=0.91) != base                                    # the deck's own text
-    assert key(net=NET.replace("1k", "2k")) != base               # the netlist (a planted fault's copy)
-    assert key(src={**SRC, "circuits/sc1.spice": "* sc1 swapped\n"}) != base   # an include file
-    assert key(src={**SRC, "circuits/extra.spice": ""}) != base    # one more include file
-    assert key(net=NET + ".subckt buf a b\nr1 a b 1\n.ends\n") != base   # one more cell
-
-
-def test_mismatch_free():
-    assert mp.mismatch_free(HEAD.format(n=1, mm=0, v=0.9))
-    assert not mp.mismatch_free(HEAD.format(n=1, mm=1, v=0.9))
-    assert not mp.mismatch_free(HEAD.format(n=1, mm=0, v=0.9).replace("MC_PR_SWITCH=0", "MC_PR_SWITCH=1"))
-    assert not mp.mismatch_free("vin a 0 1\n")
-
-
-def test_a_mismatch_draw_is_never_shared():
+def test_nominal_refuses_a_header_without_one_switch_line():
     with pytest.raises(mp.ParamError):
-        key(mm=1)
+        mp.nominal("vin a 0 1\n")
     with pytest.raises(mp.ParamError):
-        mp.shared_key(HEAD.format(n=1, mm=0, v=0.9).replace("MC_PR_SWITCH=0", "MC_PR_SWITCH=1"), NET, SRC)
-    with pytest.raises(mp.ParamError):
-        mp.shared_key("vin a 0 1\n.tran 1n 1u\n", NET, SRC)        # no switch lines at all
+        mp.nominal(HEAD.format(n=1, mm=1, v=0.9) + ".param MC_MM_SWITCH=1\n")
+
+
+def test_nothing_is_shared_between_run_folders():
+    # the store of simulations shared between run folders is gone: each bench makes its own runs
+    for name in ("run_deck_shared", "shared_key", "SHARED_DIR", "project_sources"):
+        assert not hasattr(mp, name)
 
 
 # ---- integrator 1's figures from segment drifts (volts per integration)
@@ -118,3 +102,46 @@ def test_int1_drifts_reads_each_segment_after_the_lead():
     names = [s[0] for s in mp.INT1_RUNS["int1b"]]
     for j, name in enumerate(names):
         assert d[name] == pytest.approx((j + 1) * 1e-3, rel=1e-6)
+
+
+# ---- progress of a long run (make sim): the paused transient's "simulated_to" lines read as they come
+def test_last_simulated_reads_the_latest_pause():
+    assert mp.last_simulated("simulated_to = 1.6e-05\n") == pytest.approx(16e-6)
+    # in order of appearance, not the largest
+    assert mp.last_simulated("simulated_to = 9e-05\nsimulated_to = 2e-05\n") == pytest.approx(2e-5)
+    assert mp.last_simulated("Doing analysis at TEMP = 27.000000\n") is None
+    assert mp.last_simulated("") is None
+
+
+def test_progress_line_known_answer():
+    line = mp.progress_line("top", 483e-6, 966e-6, 0.0)
+    assert line.startswith("top: simulated 483.0 of 966.0 us (50.0 %) at ")
+    assert mp.progress_line("x", 1e-6, None, 0.0).startswith("x: simulated 1.0 us at ")
+
+
+PAUSED = """1 : condition met: stop  when time > 1.6e-05
+doAnalyses: pause requested
+run simulation interrupted
+simulated_to = 1.6e-05
+2 : condition met: stop  when time > 3.2e-05
+doAnalyses: pause requested
+simulation interrupted
+simulated_to = 3.2e-05
+done_to = 4e-05
+"""
+
+
+def test_paused_ok_takes_its_own_pauses():
+    mp.paused_ok(PAUSED, 40e-6, "d.sp", "d.log")
+
+
+def test_paused_ok_refuses_an_interruption_that_is_not_a_pause():
+    with pytest.raises(mp.ParamError, match="interrupted 3 times for 2 pauses"):
+        mp.paused_ok(PAUSED + "simulation interrupted\n", 40e-6, "d.sp", "d.log")
+
+
+def test_paused_ok_refuses_a_short_or_unfinished_run():
+    with pytest.raises(mp.ParamError, match="did not reach"):
+        mp.paused_ok(PAUSED, 50e-6, "d.sp", "d.log")
+    with pytest.raises(mp.ParamError, match="did not reach"):
+        mp.paused_ok(PAUSED.replace("done_to = 4e-05\n", ""), 40e-6, "d.sp", "d.log")

@@ -38,64 +38,63 @@ d_cosim and the kit's buffer cells.
 
 ## Results
 
-From one `make test` run in a fresh clone (.ci/run, empty HOME, 71 min; doc/ci-time.md) at tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). OTA1
-and sc1_core (the drawn core's leaves) are simulated as their extracted layouts (capacitance only, signoff's
-Magic extraction of build/layout/); every other block as its schematic (junction areas, estimated wire
-loads). "sch" columns are the schematic of the same circuits from scratch runs of the same benches
-(`signoff sim ... --schematic`), for the rows that the specification takes on the extracted layout. "own"
-marks a row of the project's own; the others are the locked rows.
+From one `make test` run in a fresh clone (.ci/run, empty HOME, 83 min; doc/ci-time.md) at tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), with
+100 nA into the bias pin. OTA1 and sc1_core (the drawn core's leaves) are simulated as their extracted
+layouts (capacitance only, signoff's Magic extraction of build/layout/); every other block as its schematic
+(junction areas, estimated wire loads). "own" marks a row of the project's own; the others are the locked
+rows. Earlier runs' schematic-against-extracted columns were not rerun and are left out.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
 | worst count error of the three 64-cycle windows from reset (16 / 32 / 48 at every corner) | 0 | 0 | 0 | <= 3 | top |
-| vdda power over the test | 8.99 uW | 7.88 | 10.22 | <= 10 uW at tt (stretch 6) | top |
-| vddd power: clocks, gates, comparator, kit buffers | 0.99 uW | 0.78 | 1.30 | printed | top |
-| power drawn from the two references | 0.62 uW | 0.62 | 0.63 | printed | top |
-| OTA1 gain, extracted (sch) | 51.5 dB (51.6) | 50.2 (50.8) | 52.2 (52.1) | >= 40 | ota1_ac |
-| OTA1 unity gain on the phase-2 load, extracted (sch) | 1.92 MHz (2.00) | 1.62 (1.78) | 2.21 (2.27) | >= 1 | ota1_ac |
-| OTA1 lesser margin of both networks, extracted (sch) | 78.5 deg (83.4) | 81.7 (84.4) | 74.1 (79.9) | >= 50 | ota1_ac |
-| OTA1 common-mode loops, least margin, extracted (sch) | 57.6 deg (68.1) | 57.3 (68.2) | 53.0 (65.0) | >= 45 | ota1_ac |
-| OTA1 node-x pole over crossover, extracted (sch) (own, L-5) | 4.36 (6.46) | 4.82 (6.60) | 3.59 (5.38) | >= 3 | ota1_ac |
-| OTA1 supply current, extracted | 3.55 uA | 3.36 | 3.77 | | ota1_ac |
-| OTA2 lesser margin / common-mode margin | 77.0 / 71.0 deg | 79.9 / 67.9 | 74.4 / 74.0 | >= 45 / 45 | ota2_ac |
-| OTA2 node-x ratio / gain / unity gain (own) | 4.49 / 55.1 dB / 2.45 MHz | 4.81 / 54.3 / 2.20 | 3.99 / 55.4 / 2.60 | >= 3 / 42 / 1.5 | ota2_ac |
-| input-referred noise 0.5..500 Hz (an estimate: OTA1 .noise 1:1, kT/C, taps by hand) | 27.4 uVrms | 28.2 | 26.7 | <= 60 | noise |
-| trim span / least step / largest step, extracted | 19.3 / 1.199 / 1.306 mV | 20.3 / 1.273 / 1.369 | 18.4 / 1.125 / 1.243 | >= 15 / 1.0 / 1.5 | trim |
-| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.17 to 1.16 mV | | | <= 2 | offset |
-| offset before trim, 6 samples a corner | all 18: 1.1 to 9.9 mV | | | stretch 15 | offset |
-| integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9987 | 0.98..1.02 | input |
-| OTA1 output common mode from vcm after reset / while counting (own, L-3) | 12.2 / 22.3 mV | 10.2 / 18.8 | 13.6 / 22.7 | <= 50 | int1_cm |
-| OTA2 output common mode from vcm while counting (own) | 11.5 mV | 10.3 | 11.9 | <= 50 | int1_cm |
-| drawn core int1 alone: a1 (own, signoff/core.toml) | 0.2239 | 0.2241 | 0.2236 | 0.2228..0.2318 | core_a1 |
-| comparator: wrong decisions at +-1 mV / decide time (own, L-9) | 0 / 3.49 ns | 0 / 4.95 | 0 / 2.96 | 0 / 10 | comp_tb |
-| clock non-overlap, least (own) | 59.6 ns | 81.3 | 52.7 | 50..100 | clkgen_tb |
-| clock generator's vddd current (own, L-10) | 0.37 uA | 0.32 | 0.45 | <= 0.5 | clkgen_tb |
-| switch time constants in a phase / summing-node switch leakage (own, DR-6) | 95 / 0.60 pA | 32 / 0.42 | 160 / 0.62 | >= 8 / <= 50 | sw_tb |
-| OTA1 gain over +-0.5 V a side: least / droop (own, DR-2), extracted | 49.6 dB / 19.1 % | 46.0 / 38.4 | 50.9 / 13.6 | >= 40 / <= 10 (unmet) | ota1_swing |
-| charge error, large step against small (own, DR-3), extracted | 0.019 % | 0.107 | 0.017 | <= 0.3 | ota1_step |
-| sequencer through kit buffers: count error of a known pattern / irst cycles after reset (own) | 0 / 16 | 0 / 16 | 0 / 16 | 0 / >= 16 | seq_cosim |
-| sequencer: failed checks / unknown outputs after reset (Icarus) | 0 / 0 | | | 0 / 0 | logic |
-| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 82.71 dB (80.67) | 82.86 (80.20) | 83.14 (81.42) | >= 72 (stretch 78) | model |
-| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2050 | 2047..2049 | 2040..2056 | model |
-| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2046 | 2043..2045 | 2046..2048 | 2017.28..2078.72 | model |
+| vdda power over the test | 8.14 uW | 7.22 | 9.10 | <= 10 uW at tt (stretch 6) | top |
+| vddd power: clocks, gates, comparator, kit buffers | 0.91 uW | 0.72 | 1.19 | printed | top |
+| power drawn from the two references | 0.65 uW | 0.63 | 0.69 | printed | top |
+| OTA1 gain, extracted | 51.6 dB | 50.3 | 52.2 | >= 40 | ota1_ac |
+| OTA1 unity gain on the phase-2 load, extracted | 1.65 MHz | 1.39 | 1.85 | >= 1 | ota1_ac |
+| OTA1 lesser margin of both networks, extracted | 76.8 deg | 82.3 | 72.0 | >= 50 | ota1_ac |
+| OTA1 common-mode loops, least margin, extracted | 57.6 deg | 54.5 | 53.2 | >= 45 | ota1_ac |
+| OTA1 node-x pole over crossover, extracted (own, L-5) | 3.72 | 4.05 | 3.13 | >= 3 | ota1_ac |
+| OTA1 supply current, extracted | 3.15 uA | 3.03 | 3.30 | | ota1_ac |
+| OTA2 lesser margin / common-mode margin | 76.8 / 70.9 deg | 79.6 / 67.9 | 74.2 / 74.1 | >= 45 / 45 | ota2_ac |
+| OTA2 node-x ratio / gain / unity gain (own) | 4.45 / 55.2 dB / 2.21 MHz | 4.66 / 54.6 / 2.06 | 3.95 / 55.5 / 2.31 | >= 3 / 42 / 1.5 | ota2_ac |
+| input-referred noise 0.5..500 Hz (an estimate: OTA1 in band and sampled white, OTA2 referred, kT/C, taps) | 32.9 uVrms | 32.8 | 34.2 | <= 60 | noise |
+| of it: OTA1's sampled white noise / OTA2 referred through integrator 1 | 18.8 / 2.0 uV | 16.8 / 2.0 | 21.5 / 2.0 | | noise |
+| trim span / least step / largest step, extracted | 19.3 / 1.200 / 1.305 mV | 20.3 / 1.273 / 1.367 | 18.4 / 1.125 / 1.243 | >= 15 / 1.0 / 1.5 | trim |
+| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.12 to 1.15 mV | | | <= 2 | offset |
+| offset before trim, 6 samples a corner | all 18: 0.38 to 9.8 mV | | | stretch 15 | offset |
+| integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9988 | 0.98..1.02 | input |
+| OTA1 output common mode from vcm after reset / while counting (own, L-3) | 11.1 / 19.8 mV | 9.4 / 16.8 | 12.8 / 20.2 | <= 50 | int1_cm |
+| OTA1 output common mode while counting at 70 / 130 nA of bias (own, R-2) | 17.9 / 19.4 mV | 15.1 / 16.5 | 18.0 / 19.9 | <= 50 | int1_cm |
+| OTA2 output common mode from vcm while counting (own) | 11.6 mV | 9.7 | 12.0 | <= 50 | int1_cm |
+| drawn core int1 alone: a1 at 100 / 70 / 130 nA (own, signoff/core.toml) | 0.2239 / 0.2239 / 0.2239 | 0.2241 / 0.2240 / 0.2240 | 0.2236 / 0.2236 / 0.2235 | 0.2228..0.2318 | core_a1 |
+| comparator: wrong decisions at +-1 mV (own, L-9) | 0 | 0 | 0 | 0 | comp_tb |
+| clock non-overlap, least (own) | 68.3 ns | 86.3 | 57.0 | 50..100 | clkgen_tb |
+| clock generator's vddd current (own, L-10) | 0.33 uA | 0.28 | 0.41 | <= 0.5 | clkgen_tb |
+| OTA1 gain over +-0.5 V a side: least / droop (own, DR-2), extracted | 49.7 dB / 19.0 % | 46.1 / 38.0 | 50.9 / 13.4 | >= 40 / <= 10 (unmet) | ota1_swing |
+| charge error, large step against small (own, DR-3), extracted | 0.026 % | 0.121 | 0.011 | <= 0.3 | ota1_step |
+| sequencer through kit buffers: count error of a known pattern (own) | 0 | 0 | 0 | 0 | seq_cosim |
+| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 81.48 dB (79.90) | 81.69 (79.65) | 81.13 (80.00) | >= 72 (stretch 78) | model |
+| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2049 | 2047..2049 | 2040..2056 | model |
+| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2046..2047 | 2043..2044 | 2047..2048 | 2017.28..2078.72 | model |
 | model against transistors: worst count difference, same reset | 0 | 0 | 0 | <= 2 | top |
-| sequencer through OpenROAD (sky130hd): violations / setup / hold slack, ss and ff Liberty with 5 % derate | 0 / 1796 ns / 0.125 ns | | | 0 / >= 0 / >= 0 | flow |
 
 The drawn core (signoff/core.toml, SIGNOFF PASS in the same run): int1 is 353.9 x 172.8 um (61,140 um2),
-zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS match (316 devices, 46 ports),
-and the planted layout fault (one CI1 unit's top plate off its net) fails LVS. Picture: doc/layout_int1.png.
+zero DRC errors, LVS match, and the planted layout fault fails LVS. Picture: doc/layout_int1.png. The
+reference divider is the specification's res_xhigh_po string (18 units of 0.35 x 16 um, with nodesets at
+its nodes and the kit's internal body nodes in every deck that holds it); the clock generator's
+non-overlap comes from a poly-resistor RC delay.
 
-All rails together draw 10.6 uW at tt (vdda 8.99, vddd 0.99, references 0.62; top bench). The locked row
-counts the analog supply and is met; the architecture's plan keeps all rails under 10 uW, which this cut
-misses by 0.6 uW. vddd rose from 0.54 uW on the schematic to 0.99 uW once sc1_core was extracted: the
-wiring of its switch controls, which sc1_gates drives every cycle.
+All rails together draw 9.70 uW at tt (vdda 8.14, vddd 0.91, references 0.65; top bench), under the
+architecture's 10 uW. The bias range is 70 to 130 nA; rst_n may be released as the bias becomes valid
+(doc/datasheet.md, "Bias and start-up").
 
 Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts recorded in doc/attempts/;
-the model's SNDR includes it) and the clock non-overlap at the ff, 1.98 V, 0 C crossing. Crossings:
-doc/crossings.md; offset over mismatch: doc/mc.md (both run before the core was drawn). The top bench
-takes about 41 minutes a corner in CI on the drawn core (DR-9 budgets 20), a model run about 3.6 minutes
-(budget 4), and CI 71 minutes against its 30-minute aim: doc/ci-time.md.
+the model's SNDR includes it). Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the new clock
+generator; the other rows are from the earlier run, before the core was drawn); offset over mismatch:
+doc/mc.md (run before the core was drawn). In CI the top bench takes about 61 minutes a corner with every
+core busy (DR-9 budgets 20) and CI 83 minutes: doc/ci-time.md.
 
 ## Set-up
 
@@ -104,6 +103,14 @@ FLOW_HOME, tclsh, Python 3, the sky130A kit under PDK_ROOT and `signoff`:
 
     make sim     # the whole modulator on transistors at the typical corner: counts and power
     make test    # builds from source, unit tests, tcltest, logic bench, then signoff run on each configuration
+
+`make sim` is the top bench at tt: 33 minutes in a fresh clone here (before the bias, divider and clock-generator changes of this cut, with
+other runs on the machine; 61 minutes a corner in CI with every core busy) on one core for the transistor run (a second core makes
+the model's block simulations beside it). It prints a line of how far the transient has gone at least
+once a minute (benches/top.sp pauses the transient every 16 us to say so; scripts/sim_progress.sh prints
+the lines while signoff runs) and ends with signoff's rows: the three counts, the analog power and the
+model's agreement. It runs from any folder, capitals in its path included (the sequencer is linked into
+the run folder; tests/test_top_deck.py runs the co-simulation deck from such a folder).
 
 `signoff` is a tool this project needs: it is the project's sign-off (`signoff help`). Its last line is
 the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
@@ -140,7 +147,7 @@ procedure for a wafer tester, and every row at each corner.
   test; flow/: its OpenROAD configuration and constraints, run by scripts/flow.sh.
 - scripts/: the measurements the project makes (count decoding, trim, input gain, noise sum, trim code in
   Tcl, the model's parameters from block simulations, the spectrum, the datasheet's tables and plots), each
-  with tests in tests/.
+  with tests in tests/; sim_progress.sh (make sim's progress lines).
 - signoff/: lagoon.limits.toml (the specification's locked limits), lagoon.toml (blocks, benches, the
   project's own rows, planted faults; ota1 and sc1_core as their extracted layouts), core.toml (the drawn
   core, kind analog: DRC, LVS, extraction, the core_a1 row, the planted layout fault), pending.

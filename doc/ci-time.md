@@ -10,6 +10,7 @@ tcltest, the logic bench, then `signoff run signoff/lagoon.toml` whole and the p
 | fresh clone, make test, drawn core extracted (ota1, sc1_core), top at .tran 100n | 71 min (22:12 to 23:24 on the day of the run) | the spec check of signoff/lagoon.toml, 3742 s: the top bench about 54 min a corner; the faults, 538 s; signoff/core.toml (DRC, LVS, extraction, core_a1, its fault) under a minute |
 | fresh clone, make test, with the model (model and top benches), the flow bench and the model fault | 126 min (02:27 to 04:33 on the day of the run) | the spec check of signoff/lagoon.toml, 5323 s: 51 rows; the offset bench (18 sample runs of about 15 min each on the extracted core) and the model bench (15 runs of about 4.5 min, two ngspice runs at a time each) shared the cores with the three top runs (about 56 min each); then the faults, 2216 s, of which the model fault re-ran model_short_count at 12 mismatch samples on two cores |
 | fresh clone, make test, after the changes below (KLU, shared mismatch-free block simulations, integrator 1's segments in two runs) | 71 min (07:53 to 09:04 on the day of the run) | the spec check of signoff/lagoon.toml, 3318 s: the three top runs 41 min each on average, the 18 offset samples 10 min each, trim 18 min a corner, 15 model runs 3.6 min each; then the faults, 886 s |
+| fresh clone under a path with capitals, empty HOME, no run shared between run folders, 100 nA bias, res_xhigh_po divider, RC-delay clock generator, bias-range rows | 83 min (15:44 to 17:07 on the day of the run) | the spec check of signoff/lagoon.toml, 3706 s: the three top runs 61 min each; then the faults, 1168 s |
 
 That run's verdict was SIGNOFF FAIL on two items that the configuration then took in: the int1_cm
 common-mode figures (a few mV against a 50 mV bound, which signoff took for a lost unit prefix: the bench
@@ -57,3 +58,23 @@ share of the CPU time. Their lead-in stays at three segments: in scratch runs of
 sample 3) over nine segments, the shorted drift read 0.21, 0.44, 0.52, 0.48 and then 0.474 mV from
 power-up, and 1.13, 0.58, 0.50, 0.477 mV from a DC operating point at full supply, so the slow part is the
 circuit's own settling, not the power-up ramp.
+
+Fifth run (the review's repairs R-1 to R-7 and R-9): `env HOME=EMPTY CI=true bash .ci/run` in a fresh clone
+under /tmp/CI_Run/Lagoon, 15:44:07 to 17:07:25, rc 0: SIGNOFF PASS for signoff/core.toml (76 s for its
+rows, now four core_a1 rows), SIGNOFF OPEN for signoff/lagoon.toml (59 of 60 rows met; ota1_swing_droop
+unmet, recorded as out of reach, on signoff/pending), 4 of 4 planted faults caught. No block simulation is
+shared between run folders any more: the model and top benches and each sample make their own. Wall time
+of each run folder in that run (first to last file written, every core busy), minutes, mean (longest):
+top 61.0 (61.7) a corner; trim 16.4 (16.9); offset 6.8 (10.6) a sample, 18 samples; model 6.7 (7.5) a
+run, 15 runs; int1_cm 3.9 (4.2); input 3.0 (3.4); flow 2.6; ota1_step 1.6; seq_cosim 1.5; clkgen_tb 0.4;
+the others under 0.2. What cut the time against the shared-run design: the offset bench reads each
+transient after two lead-in segments (three before; a nine-segment scratch run at tt put the third segment
+within 0.01 mV of the settled drift), and no bench holds more processes than it needs (top's block
+simulations one at a time beside its transistor run, the offset bench's extremes one after another, the
+model's two at a time). A first attempt of this run, with those at three, two and three processes, put
+11 to 17 processes on the 8 cores; its top runs went at 11 us of simulated time a minute and would have
+taken about 85 minutes, so it was stopped after 24 minutes and not counted. The top bench itself became
+slower than in the fourth run (61 against 41 minutes a corner); which of this cut's changes (the
+res_xhigh_po string's expression bodies, the clock generator's RC delay, the 16 us pauses for the progress
+lines) costs most was not measured. Against DR-9's budgets: CI aims at 30 minutes and takes 83 (under the
+90 that CI must hold); the top bench is budgeted 20 minutes a corner and takes 61.

@@ -19,15 +19,15 @@ signoff/lagoon.toml at tt, ss_cold and ff_hot; see "Performance" for the run).
 
 | | value | conditions, source |
 |---|---|---|
-| resolution | SNDR 82.7 dB worst corner at -4 dBFS (at tt; 83.1 dB at ff_hot); 80.2 dB worst of 12 mismatch samples | 500 Hz band, model at tt, ss_cold, ff_hot (bench model) |
-| dynamic range | about 86 dB, extrapolated (SNDR 6.3 dB at -80 dBFS, rising 1 dB a dB) | model at tt (make datasheet) |
+| resolution | SNDR 81.1 dB worst corner at -4 dBFS (ff_hot; 81.5 dB at tt); 79.7 dB worst of 12 mismatch samples | 500 Hz band, model at tt, ss_cold, ff_hot (bench model) |
+| dynamic range | about 85 dB, extrapolated (SNDR 5.0 dB at -80 dBFS, rising about 1 dB a dB) | model at tt (make datasheet) |
 | full scale | +-0.9 V differential (vrefp - vrefn), input common mode 0.9 V | |
 | clock, band, OSR | 250 kHz, 500 Hz, 250 | |
-| analog supply power | 8.99 uW (7.88 ss_cold, 10.22 ff_hot) | transistors from reset, OTA1 and sc1_core extracted (bench top) |
-| whole IP, all rails | 10.6 uW at tt (vdda 8.99, vddd 0.99, references 0.62) | bench top |
-| input-referred noise | 27.4 uVrms (28.2 worst corner), 0.5 to 500 Hz | an estimate: OTA1 .noise (extracted) 1:1, kT/C and taps by hand (bench noise) |
-| offset | 1.1 to 9.9 mV before trim; 0.17 to 1.16 mV after trim over 1.62 to 1.98 V and 0 to 70 C | 6 mismatch samples a corner, transistors, core extracted (bench offset) |
-| trim | 5-bit sign-magnitude, +-15 codes, steps 1.13 to 1.37 mV, span at least 18.4 mV | extracted integrator 1 (bench trim) |
+| analog supply power | 8.14 uW (7.22 ss_cold, 9.10 ff_hot) | transistors from reset, OTA1 and sc1_core extracted, 100 nA bias (bench top) |
+| whole IP, all rails | 9.70 uW at tt (vdda 8.14, vddd 0.91, references 0.65) | bench top |
+| input-referred noise | 32.9 uVrms (34.2 worst corner), 0.5 to 500 Hz | an estimate: OTA1 .noise (extracted) in band 1:1 and its sampled white noise (18.8 uV at tt), OTA2 referred through integrator 1, kT/C and taps by hand (bench noise) |
+| offset | 0.38 to 9.8 mV before trim; 0.12 to 1.15 mV after trim over 1.62 to 1.98 V and 0 to 70 C | 6 mismatch samples a corner, transistors, core extracted (bench offset) |
+| trim | 5-bit sign-magnitude, +-15 codes, steps 1.12 to 1.37 mV, span at least 18.4 mV | extracted integrator 1 (bench trim) |
 | supply, temperature | 1.62 to 1.98 V, 0 to 70 C | |
 | core area | integrator 1 drawn: 353.9 x 172.8 um (61,140 um2) | layout/ (signoff/core.toml: DRC clean, LVS match) |
 | test sequencer | 409 logic cells + 143 taps, 110 x 110 um die in sky130hd; slack 1796 ns setup, 0.125 ns hold | scripts/flow.sh (bench flow) |
@@ -57,7 +57,7 @@ Logic levels are 0 / vddd (1.8 V nominal); benches read them at vddd/2.
 |---|---|---|---|
 | ainp, ainn | in | 0.45..1.35 V, around 0.9 V | external preamplifier output (sel = 00); full scale +-0.9 V differential |
 | vrefp, vrefn | in | 1.35 V, 0.45 V | references (through the chip's source impedance) |
-| ibias | in | about 0.5 V | 100 nA bias current into the pin |
+| ibias | in | about 0.49 V (0.43 to 0.53 V over the corners) | bias current into the pin: 100 nA nominal, 70 to 130 nA (see "Bias and start-up") |
 | vdda, vddd, vss | supply | 1.62..1.98 V | analog supply (OTAs, bias), digital supply (clocks, switch drivers, comparator), ground |
 | clk | in | 0/vddd | 250 kHz cycle clock; high = phase 1, low = phase 2 |
 | clks | out | 0/vddd | ph2 from clkgen; the sequencer's clock (rising = start of phase 2) |
@@ -102,6 +102,25 @@ A test entered later (test_en seen high at edge e, two edges after it rises) has
 settles in e+2 to e+5 and counts from e+6. Counts saturate at 8191 and never wrap. Over 64-cycle windows
 the ideal counts are 16 (minus half), 32 (shorted) and 48 (plus half).
 
+## Bias and start-up
+
+| | value | conditions, source |
+|---|---|---|
+| bias current into ibias | 100 nA nominal; the IP works from 70 to 130 nA | checked at 70, 100 and 130 nA at tt, ss_cold and ff_hot: rows core_a1_ib70 / _ib130 (signoff/core.toml, int1 extracted) and ota1_outcm_*_ib70 / _ib130, ota2_outcm_count_ib70 / _ib130 (int1_cm, OTA1 and sc1_core extracted); nothing outside that range was run |
+| pin voltage at 100 nA | 0.486 V (0.528 ss_cold, 0.428 ff_hot) | int1_cm (ibias_pin_v, schematic bias block) |
+| OTA1 / OTA2 unit currents at 100 nA | 52.5 / 26.4 nA at tt (50.6 / 25.4 ss_cold, 54.3 / 27.3 ff_hot) | int1_cm (ib1_na, ib2_na) |
+| least time from a valid bias to rst_n release | 0: rst_n may be released as the bias becomes valid | the product's reset (irst high while rst_n is low and for 16 cycles after its release, 64 us) covers the start-up at every corner and at 70, 100 and 130 nA (core_a1, int1_cm rows) |
+| start-up without the reset's margin | integrator 1 alone integrates right with irst ending 6 us after a valid bias; integrator 1 with integrator 2, its bias, divider and clocks, 26 us | rows core_a1_early_ib70 and int1_cm's early rows at 70 nA (rst_n released before the bias was valid) |
+
+"Valid bias" means the supplies and references up and 70 to 130 nA flowing into ibias. The bias block
+mirrors the pin current to the OTAs (OTA1 takes about half of it, OTA2 a quarter); the OTAs' vbp
+capacitor sits on vss, so at power-up vbp starts low and the pmos diode sets it within a few microseconds
+(doc/design-notes.md, "OTA1 started late because its vbp capacitor sat on vdda"). At 70 nA the OTAs'
+bandwidth falls with their current (OTA1's unity gain about 1.1 MHz at ss_cold in a scratch run of
+benches/ota1_ac.sp with ib_pin at 70 nA, not part of CI, against the 1 MHz of ota1_ugb, which is judged at
+100 nA): 70 nA is the low end, not a
+margin.
+
 ## Test mode and trim, for a wafer tester
 
 The tester drives clk (250 kHz), rst_n, test_en and win_long, and reads sdo, sdv and done at the rising
@@ -145,24 +164,24 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 |---|---|---|---|---|---|---|---|
 | counts_tt | transistors: worst \|count - ideal\| of the three 64-cycle windows (ideal 16, 32, 48) from ... | 0 | - | - | <= 3 counts | yes, -, - | schematic, ota1 and sc1_core extracted (top) |
 | counts_all | transistors: worst \|count - ideal\| of the three 64-cycle windows (ideal 16, 32, 48) from ... | 0 | 0 | 0 | <= 3 counts | yes, yes, yes | schematic, ota1 and sc1_core extracted (top) |
-| power_analog | transistors: mean power from the analog supply over the three windows, 1.8 V, 27 C | 8.9866 | - | - | <= 10 uW | yes, -, - | schematic, ota1 and sc1_core extracted (top) |
-| power_analog_stretch (stretch) | transistors: stretch bar for analog supply power | 8.9866 | - | - | <= 6 uW | no, -, - | schematic, ota1 and sc1_core extracted (top) |
-| ota1_gain | OTA1 with its integrator load: DC gain at the output common mode (extracted layout once ... | 51.451 | 50.23 | 52.188 | >= 40 dB | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
-| ota1_ugb | OTA1 with its integrator load: unity-gain frequency on the heavier (phase-2) load ... | 1.9247 | 1.6236 | 2.2118 | >= 1 MHz | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
-| ota1_pm | OTA1 with its integrator load: the lesser phase margin of its phase-1 and phase-2 ... | 78.515 | 81.716 | 74.073 | >= 50 deg | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
-| ota1_cm_pm | OTA1: least phase margin of its common-mode loops, both phase networks | 57.578 | 57.348 | 53.002 | >= 45 deg | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
-| ota2_pm | OTA2 with its integrator load: the lesser phase margin of its phase-1 and phase-2 networks | 77.001 | 79.909 | 74.405 | >= 45 deg | yes, yes, yes | schematic (ota2_ac) |
-| ota2_cm_pm | OTA2: least phase margin of its common-mode loops, both phase networks | 70.968 | 67.893 | 73.998 | >= 45 deg | yes, yes, yes | schematic (ota2_ac) |
-| noise | estimate: input-referred noise 0.5 Hz to 500 Hz: OTA1 .noise referred 1:1 plus sampled ... | 27.352 | 28.198 | 26.681 | <= 60 uVrms | yes, yes, yes | schematic, ota1 extracted (noise) |
-| trim_span | integrator 1: the lesser of the two ends of the trim range, input-referred | 19.321 | 20.259 | 18.395 | >= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| trim_step_min | integrator 1: least step between adjacent codes, signed in the code's direction ... | 1.1991 | 1.2729 | 1.1247 | >= 1 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| trim_step_max | integrator 1: largest step between adjacent codes | 1.3055 | 1.3691 | 1.243 | <= 1.5 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| offset_trimmed | transistors: \|residual offset\| after trim set at 1.8 V 27 C, worst over 1.62 and 1.98 V ... | 0.9731 (6 of 6 pass) | 1.1561 (6 of 6 pass) | 0.7941 (6 of 6 pass) | <= 2 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
-| offset_untrimmed (stretch) | transistors: \|offset\| before trim at 1.8 V 27 C, reported | 9.7257 (6 of 6 pass) | 9.9199 (6 of 6 pass) | 9.5506 (6 of 6 pass) | <= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
-| sndr_model | model: SNDR at -4 dBFS in the 500 Hz band, parameters from block simulations at the same ... | 82.71 | 82.86 | 83.14 | >= 72 dB | yes, yes, yes | model |
-| sndr_model_stretch (stretch) | model: stretch bar for SNDR at -4 dBFS | 82.71 | 82.86 | 83.14 | >= 78 dB | yes, yes, yes | model |
-| model_short_count | model: shorted-input count of a 4096-cycle window after trim (2048 +- 8) | 2047 (4 of 4 pass) | 2050 (4 of 4 pass) | 2049 (4 of 4 pass) | 2040 .. 2056 counts | yes, yes, yes | model |
-| model_half_span | model: plus-half count less minus-half count in 4096-cycle windows after trim (2048 +- ... | 2046 (4 of 4 pass) | 2043 (4 of 4 pass) | 2046 (4 of 4 pass) | 2017.28 .. 2078.72 counts | yes, yes, yes | model |
+| power_analog | transistors: mean power from the analog supply over the three windows, 1.8 V, 27 C | 8.1372 | - | - | <= 10 uW | yes, -, - | schematic, ota1 and sc1_core extracted (top) |
+| power_analog_stretch (stretch) | transistors: stretch bar for analog supply power | 8.1372 | - | - | <= 6 uW | no, -, - | schematic, ota1 and sc1_core extracted (top) |
+| ota1_gain | OTA1 with its integrator load: DC gain at the output common mode (extracted layout once ... | 51.632 | 50.293 | 52.229 | >= 40 dB | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
+| ota1_ugb | OTA1 with its integrator load: unity-gain frequency on the heavier (phase-2) load ... | 1.6544 | 1.3943 | 1.8503 | >= 1 MHz | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
+| ota1_pm | OTA1 with its integrator load: the lesser phase margin of its phase-1 and phase-2 ... | 76.777 | 82.307 | 71.971 | >= 50 deg | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
+| ota1_cm_pm | OTA1: least phase margin of its common-mode loops, both phase networks | 57.552 | 54.479 | 53.157 | >= 45 deg | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
+| ota2_pm | OTA2 with its integrator load: the lesser phase margin of its phase-1 and phase-2 networks | 76.79 | 79.591 | 74.247 | >= 45 deg | yes, yes, yes | schematic (ota2_ac) |
+| ota2_cm_pm | OTA2: least phase margin of its common-mode loops, both phase networks | 70.939 | 67.913 | 74.067 | >= 45 deg | yes, yes, yes | schematic (ota2_ac) |
+| noise | estimate: input-referred noise 0.5 Hz to 500 Hz: OTA1 .noise referred 1:1 plus sampled ... | 32.877 | 32.754 | 34.201 | <= 60 uVrms | yes, yes, yes | schematic, ota1 extracted (noise) |
+| trim_span | integrator 1: the lesser of the two ends of the trim range, input-referred | 19.326 | 20.259 | 18.394 | >= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| trim_step_min | integrator 1: least step between adjacent codes, signed in the code's direction ... | 1.2003 | 1.2731 | 1.1248 | >= 1 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| trim_step_max | integrator 1: largest step between adjacent codes | 1.3047 | 1.3665 | 1.2433 | <= 1.5 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| offset_trimmed | transistors: \|residual offset\| after trim set at 1.8 V 27 C, worst over 1.62 and 1.98 V ... | 1.09 (6 of 6 pass) | 1.1466 (6 of 6 pass) | 0.8433 (6 of 6 pass) | <= 2 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
+| offset_untrimmed (stretch) | transistors: \|offset\| before trim at 1.8 V 27 C, reported | 9.5813 (6 of 6 pass) | 9.8396 (6 of 6 pass) | 9.3421 (6 of 6 pass) | <= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
+| sndr_model | model: SNDR at -4 dBFS in the 500 Hz band, parameters from block simulations at the same ... | 81.48 | 81.69 | 81.13 | >= 72 dB | yes, yes, yes | model |
+| sndr_model_stretch (stretch) | model: stretch bar for SNDR at -4 dBFS | 81.48 | 81.69 | 81.13 | >= 78 dB | yes, yes, yes | model |
+| model_short_count | model: shorted-input count of a 4096-cycle window after trim (2048 +- 8) | 2047 (4 of 4 pass) | 2047 (4 of 4 pass) | 2047 (4 of 4 pass) | 2040 .. 2056 counts | yes, yes, yes | model |
+| model_half_span | model: plus-half count less minus-half count in 4096-cycle windows after trim (2048 +- ... | 2046 (4 of 4 pass) | 2043 (4 of 4 pass) | 2047 (4 of 4 pass) | 2017.28 .. 2078.72 counts | yes, yes, yes | model |
 | model_agreement | model against transistors: worst \|model count - transistor count\| of the three 64-cycle ... | 0 | 0 | 0 | <= 2 counts | yes, yes, yes | model |
 | logic_bench | sequencer: failed checks of its self-checking bench around the model | 0 | - | - | <= 0 failures | yes, -, - | configured (logic) |
 | logic_reset | sequencer: outputs unknown after reset in Icarus | 0 | - | - | <= 0 outputs | yes, -, - | configured (logic) |
@@ -171,29 +190,38 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | flow_hold | sequencer: worst hold slack at the slow and fast corners with a 5% derate | 0.12483 | - | - | >= 0 ns | yes, -, - | configured (flow) |
 | seq_cosim_counts (own) | sequencer RTL co-simulated (d_cosim, Icarus) through kit buffers: worst \|count - ... | 0 | 0 | 0 | <= 0 counts | yes, yes, yes | schematic (seq_cosim) |
 | seq_cosim_reset_hold (own) | sequencer through kit buffers: cycles with irst high after the first clock edge following ... | 16 | 16 | 16 | >= 16 cycles | yes, yes, yes | schematic (seq_cosim) |
-| ota1_outcm_reset (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of the ... | 12.16 | 10.192 | 13.574 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
-| ota1_outcm_count (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of every ... | 22.324 | 18.82 | 22.751 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
-| ota2_outcm_count (own) | OTA2 schematic (integrator 1 extracted): OTA2's output common mode against vcm at the end ... | 11.529 | 10.294 | 11.879 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
-| input_gain (own) | extracted OTA1 and sc1_core: integrator 1's step through sel = 00 at +-0.45, +-0.2 ... | 0.99888 | 0.99896 | 0.99867 | 0.98 .. 1.02 ratio | yes, yes, yes | schematic, ota1 and sc1_core extracted (input) |
-| ota1_xpole (own) | extracted OTA1: OTA1's node-x pole over the loop crossover, the lesser of the phase-1 and ... | 4.3644 | 4.8182 | 3.5911 | >= 3 x | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
-| ota2_xpole (own) | schematic: OTA2's node-x pole over the loop crossover, the lesser of both phase networks ... | 4.485 | 4.8103 | 3.985 | >= 3 x | yes, yes, yes | schematic (ota2_ac) |
-| ota2_gain (own) | schematic: OTA2 with integrator 2's load, DC gain (architecture's budget) | 55.128 | 54.281 | 55.366 | >= 42 dB | yes, yes, yes | schematic (ota2_ac) |
-| ota2_ugb (own) | schematic: OTA2's unity-gain frequency on the phase-2 load (architecture's budget) | 2.4497 | 2.1994 | 2.6037 | >= 1.5 MHz | yes, yes, yes | schematic (ota2_ac) |
-| ota2_idd (own) | schematic: OTA2's supply current at its operating point, bias from ... | 0.77162 | - | - | <= 0.8 uA | yes, -, - | schematic (ota2_ac) |
-| ota1_swing_gain (own) | extracted OTA1: OTA1's least incremental gain over +-0.5 V a side of output swing (DR-2) | 49.61 | 46.026 | 50.851 | >= 40 dB | yes, yes, yes | schematic, ota1 extracted (ota1_swing) |
-| ota1_swing_droop (own) | extracted OTA1: OTA1's gain droop over +-0.5 V a side against the centre (DR-2) | 19.131 | 38.375 | 13.55 | <= 10 % | no, no, no | schematic, ota1 extracted (ota1_swing) |
-| ota1_step_error (own) | extracted OTA1 and sc1_core: integrator 1's charge error of a 0.33 V step against an 11 ... | 0.018571 | 0.10666 | 0.017272 | <= 0.3 % | yes, yes, yes | schematic, ota1 and sc1_core extracted (ota1_step) |
+| ota1_outcm_reset (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of the ... | 11.126 | 9.3742 | 12.763 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota1_outcm_count (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of every ... | 19.819 | 16.798 | 20.152 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota2_outcm_count (own) | OTA2 schematic (integrator 1 extracted): OTA2's output common mode against vcm at the end ... | 11.634 | 9.7417 | 12.035 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota1_outcm_reset_ib70 (own) | bias range (R-2), 70 nA into the bias pin, rst_n released as the bias becomes valid ... | 11.369 | 9.397 | 13.187 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota1_outcm_count_ib70 (own) | bias range (R-2), 70 nA into the bias pin: OTA1's output common mode against vcm at the ... | 17.901 | 15.06 | 17.972 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota2_outcm_count_ib70 (own) | bias range (R-2), 70 nA into the bias pin: OTA2's output common mode against vcm at the ... | 11.086 | 10.794 | 11.573 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota1_outcm_reset_ib130 (own) | bias range (R-2), 130 nA into the bias pin, rst_n released as the bias becomes valid ... | 11.061 | 9.1466 | 12.65 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota1_outcm_count_ib130 (own) | bias range (R-2), 130 nA into the bias pin: OTA1's output common mode against vcm at the ... | 19.397 | 16.501 | 19.859 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota2_outcm_count_ib130 (own) | bias range (R-2), 130 nA into the bias pin: OTA2's output common mode against vcm at the ... | 11.729 | 9.841 | 11.817 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota1_outcm_count_early (own) | start-up without the 16-cycle reset's margin (R-2): OTA1's output common mode against vcm ... | 17.541 | 15.48 | 18.383 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| ota2_outcm_count_early (own) | start-up without the 16-cycle reset's margin (R-2): OTA2's output common mode against vcm ... | 10.856 | 14.864 | 14.363 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| int1_first_step_early (own) | start-up without the 16-cycle reset's margin (R-2): integrator 1's first step after irst ... | 201.23 | 201.46 | 200.86 | 194 .. 215 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
+| input_gain (own) | extracted OTA1 and sc1_core: integrator 1's step through sel = 00 at +-0.45, +-0.2 ... | 0.99893 | 0.99899 | 0.9988 | 0.98 .. 1.02 ratio | yes, yes, yes | schematic, ota1 and sc1_core extracted (input) |
+| ota1_xpole (own) | extracted OTA1: OTA1's node-x pole over the loop crossover, the lesser of the phase-1 and ... | 3.7237 | 4.053 | 3.131 | >= 3 x | yes, yes, yes | schematic, ota1 extracted (ota1_ac) |
+| ota2_xpole (own) | schematic: OTA2's node-x pole over the loop crossover, the lesser of both phase networks ... | 4.4471 | 4.6599 | 3.9513 | >= 3 x | yes, yes, yes | schematic (ota2_ac) |
+| ota2_gain (own) | schematic: OTA2 with integrator 2's load, DC gain (architecture's budget) | 55.218 | 54.577 | 55.451 | >= 42 dB | yes, yes, yes | schematic (ota2_ac) |
+| ota2_ugb (own) | schematic: OTA2's unity-gain frequency on the phase-2 load (architecture's budget) | 2.2061 | 2.0579 | 2.3113 | >= 1.5 MHz | yes, yes, yes | schematic (ota2_ac) |
+| ota2_idd (own) | schematic: OTA2's supply current at its operating point, bias from ... | 0.68454 | - | - | <= 0.8 uA | yes, -, - | schematic (ota2_ac) |
+| ota1_swing_gain (own) | extracted OTA1: OTA1's least incremental gain over +-0.5 V a side of output swing (DR-2) | 49.682 | 46.136 | 50.903 | >= 40 dB | yes, yes, yes | schematic, ota1 extracted (ota1_swing) |
+| ota1_swing_droop (own) | extracted OTA1: OTA1's gain droop over +-0.5 V a side against the centre (DR-2) | 18.973 | 38.041 | 13.43 | <= 10 % | no, no, no | schematic, ota1 extracted (ota1_swing) |
+| ota1_step_error (own) | extracted OTA1 and sc1_core: integrator 1's charge error of a 0.33 V step against an 11 ... | 0.025877 | 0.1209 | 0.010513 | <= 0.3 % | yes, yes, yes | schematic, ota1 and sc1_core extracted (ota1_step) |
 | comp_errors (own) | schematic: wrong +-1 mV / +-1 V decisions at the top bench's step (.tran 100n, reltol ... | 0 | 0 | 0 | <= 0 decisions | yes, yes, yes | schematic (comp_tb) |
 | comp_decide (own) | schematic: worst phc rise to the later of dp/dn at vdd/2, +-1 mV input | 3.49 | 4.95 | 2.96 | <= 10 ns | yes, yes, yes | schematic (comp_tb) |
-| comp_latch_inputs (own) | schematic: highest min(opb, onb): the SR latch's set and reset never active together | 0.0035439 | 0.0041829 | 0.002802 | <= 0.5 V | yes, yes, yes | schematic (comp_tb) |
-| comp_outputs_overlap (own) | schematic: highest min(dp, dn): the decision outputs never both high | 0.44489 | 0.33135 | 0.48369 | <= 0.8 V | yes, yes, yes | schematic (comp_tb) |
-| comp_ivddd (own) | schematic: comparator vddd current, a decision flipping every cycle | 18.085 | - | - | <= 20 nA | yes, -, - | schematic (comp_tb) |
-| clk_nonoverlap_min (own) | schematic: least delayed-phase fall to other-phase rise, real gate loads | 59.612 | 81.274 | 52.708 | >= 50 ns | yes, yes, yes | schematic (clkgen_tb) |
-| clk_nonoverlap_max (own) | schematic: largest non-overlap gap | 59.974 | 81.554 | 53.492 | <= 100 ns | yes, yes, yes | schematic (clkgen_tb) |
-| clk_bottom_plate (own) | schematic: ph opens before phd (bottom-plate sampling), least delay | 10.022 | 14.054 | 8.1019 | >= 3 ns | yes, yes, yes | schematic (clkgen_tb) |
-| clk_phd_order (own) | schematic: a delayed phase never rises before its own phase | 0.68146 | 1.1347 | 0.079572 | >= 0 ns | yes, yes, yes | schematic (clkgen_tb) |
-| clk_phc_order (own) | schematic: phc rises only after ph2d has fallen (end of phase 2) | 1.424 | 2.2327 | 0.66326 | >= 0 ns | yes, yes, yes | schematic (clkgen_tb) |
-| clk_ivddd (own) | schematic: clkgen vddd current with the gates each phase drives in sc1, sc2, ota1, ota2 ... | 0.37197 | 0.31847 | 0.45466 | <= 0.5 uA | yes, yes, yes | schematic (clkgen_tb) |
+| comp_latch_inputs (own) | schematic: highest min(opb, onb): the SR latch's set and reset never active together | 0.003572 | 0.0041738 | 0.0028004 | <= 0.5 V | yes, yes, yes | schematic (comp_tb) |
+| comp_outputs_overlap (own) | schematic: highest min(dp, dn): the decision outputs never both high | 0.43195 | 0.32775 | 0.48059 | <= 0.8 V | yes, yes, yes | schematic (comp_tb) |
+| comp_ivddd (own) | schematic: comparator vddd current, a decision flipping every cycle | 18.206 | - | - | <= 20 nA | yes, -, - | schematic (comp_tb) |
+| clk_nonoverlap_min (own) | schematic: least delayed-phase fall to other-phase rise, real gate loads | 68.344 | 86.255 | 57.005 | >= 50 ns | yes, yes, yes | schematic (clkgen_tb) |
+| clk_nonoverlap_max (own) | schematic: largest non-overlap gap | 69.465 | 86.349 | 58.356 | <= 100 ns | yes, yes, yes | schematic (clkgen_tb) |
+| clk_bottom_plate (own) | schematic: ph opens before phd (bottom-plate sampling), least delay | 10.054 | 13.979 | 8.2698 | >= 3 ns | yes, yes, yes | schematic (clkgen_tb) |
+| clk_phd_order (own) | schematic: a delayed phase never rises before its own phase | 0.81287 | 1.5142 | 0.59283 | >= 0 ns | yes, yes, yes | schematic (clkgen_tb) |
+| clk_phc_order (own) | schematic: phc rises only after ph2d has fallen (end of phase 2) | 1.391 | 2.3951 | 0.99935 | >= 0 ns | yes, yes, yes | schematic (clkgen_tb) |
+| clk_ivddd (own) | schematic: clkgen vddd current with the gates each phase drives in sc1, sc2, ota1, ota2 ... | 0.32511 | 0.28114 | 0.40574 | <= 0.5 uA | yes, yes, yes | schematic (clkgen_tb) |
 | sw_tau (own) | schematic: lesser of tgl (1 pF, worst over 0.45..1.35 V) and tgs (2.2 pF near 0.6 V) time ... | 94.741 | 32.309 | 160 | >= 8 time constants | yes, yes, yes | schematic (sw_tb) |
 | sw_tgs_pole (own) | schematic: 1/(2 pi Ron(tgs) 2.2 pF), at least 5x OTA1's 2 MHz unity gain | 61.888 | 12.067 | 105.86 | >= 10 MHz | yes, yes, yes | schematic (sw_tb) |
 | sw_tgs_leak (own) | schematic: tgs off, 0.1 V across, into the summing-node side; 50 pA is 0.1 mV ... | 0.6022 | 0.42036 | 0.62444 | <= 50 pA | yes, yes, yes | schematic (sw_tb) |
@@ -209,11 +237,11 @@ sc1_core extracted, the rest schematic), mean power over the test:
 
 | rail | tt | ss_cold | ff_hot | what draws it |
 |---|---|---|---|---|
-| vdda | 8.99 uW | 7.88 | 10.22 | OTA1 (3.55 uA at tt, bench ota1_ac), OTA2 (0.77 uA at tt, bench ota2_ac), the bias block |
-| vddd | 0.99 uW | 0.78 | 1.30 | clock generator and phase drivers, switch gates of sc1 and sc2, comparator, the sequencer's kit buffers |
-| vrefp, vrefn | 0.62 uW | 0.62 | 0.63 | the reference divider (res_high_po string) and the switched reference charge |
+| vdda | 8.14 uW | 7.22 | 9.10 | OTA1 (3.15 uA at tt, bench ota1_ac), OTA2 (0.68 uA at tt, bench ota2_ac), the bias block |
+| vddd | 0.91 uW | 0.72 | 1.19 | clock generator and phase drivers, switch gates of sc1 and sc2, comparator, the sequencer's kit buffers |
+| vrefp, vrefn | 0.65 uW | 0.63 | 0.69 | the reference divider (res_xhigh_po string) and the switched reference charge |
 
-The locked row holds vdda at tt (<= 10 uW, met; the 6 uW stretch is not). All rails together are 10.6 uW at
+The locked row holds vdda at tt (<= 10 uW, met; the 6 uW stretch is not). All rails together are 9.70 uW at
 tt. The sequencer's own core (rtl/seq.sv in sky130hd cells) is not in these figures: it is the host chip's
 logic.
 
@@ -238,13 +266,17 @@ logic.
   netlist's capacitors for a1 and a2. Flicker noise is folded into the white draw by its in-band power,
   not shaped. The model and the transistors agree on the 64-cycle counts from the same reset
   (model_delta 0 at each corner in the top bench).
-- The noise figure is an estimate from .noise plus sampled kT/C and tap noise added by hand; ngspice has
-  no periodic noise analysis and its devices are silent in transient.
+- The noise figure is an estimate: OTA1's in-band .noise referred 1:1, its broadband (1 kHz to 20 MHz)
+  output noise over the network's noise gain and sqrt(OSR) (the sampled white noise), OTA2's noise referred
+  through integrator 1, and the sampled kT/C and tap noise by hand (the divider's res_xhigh_po body makes
+  no noise in ngspice's .noise; the string's 4kTR is in the tap term). The comparator's noise is bounded,
+  not estimated: 1.3 uV in band even at 20 mV rms at its input. ngspice has no periodic noise analysis and
+  its devices are silent in transient.
 - OTA1 and sc1_core are simulated from their drawn layouts with capacitance only (Magic extraction); every
   other block is its schematic with junction areas and estimated wire loads. The extraction counts about
   0.4 pF between each summing node and its output (met4 over capm), which lowers a1 by about 1 %.
-- Open items (signoff/pending): OTA1's gain droop over +-0.5 V a side (19.1 % tt, 38.4 % ss_cold, 13.6 %
-  ff_hot against 10 %; unmet after three attempts; the model's SNDR includes it) and the clock
-  non-overlap at ff, 1.98 V, 0 C (40.1 ns against 50 ns, schematic, make crossings).
+- Open item (signoff/pending): OTA1's gain droop over +-0.5 V a side (19.0 % tt, 38.0 % ss_cold, 13.4 %
+  ff_hot against 10 %; unmet after three attempts; the model's SNDR includes it).
 - Not run: a transistor-level spectrum (the 2^17-cycle record is the model's); crossings and the 50-sample
-  Monte Carlo on the drawn core (doc/crossings.md and doc/mc.md were run before it was drawn).
+  Monte Carlo on the drawn core (doc/mc.md and most of doc/crossings.md were run before it was drawn;
+  the crossings of clkgen_tb and comp_tb were rerun with the RC-delay clock generator).

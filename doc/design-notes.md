@@ -227,9 +227,10 @@ With 56 nA, the unit that the bias block gives from the bench's Norton source (1
 corners integrate from the first cycle (a1 0.2236 to 0.2241). The whole modulator at ss_cold, whose reset
 lasts 16 cycles after rst_n, counts right (top bench). Cause not looked into: most likely OTA1 still
 starting (its SC CMFB or the first stage's follower) at 41 us with the lower current. The bench keeps
-56 nA; the start-up time against the bias current is an open item.
+56 nA; the start-up time against the bias current is an open item. (Closed: cause and fix in "OTA1 started
+late because its vbp capacitor sat on vdda" below.)
 
-## The clock generator's non-overlap falls to 40 ns at ff, 1.98 V, 0 C (open, a crossing)
+## The clock generator's non-overlap fell to 40 ns at ff, 1.98 V, 0 C (a crossing; mended by the RC delay, below)
 
 Seen: `make crossings` (doc/crossings.md, schematic): clkgen_tb's least non-overlap is 40.1 ns at ff,
 1.98 V, 0 C with res and cap low, against the 50 to 100 ns window of clk_nonoverlap_min; the three sign-off
@@ -279,3 +280,179 @@ solver's scatter: trim span 19.321 mV (19.324 before), the offset bench's two sa
 input gain 0.99888 (0.99888), the model's off1 0.274 mV (0.271) and trim step 1.2911 mV a code (1.2912),
 top's counts, power (8.987 uW) and model_delta 0 unchanged. A model run at tt took 4.4 min of wall time
 with the two integrator runs side by side, against 7.3 with the one run (both with other benches running).
+
+## Runs shared between run folders (R-1)
+
+Seen: scripts/model_params.py kept a store of mismatch-free block simulations beside the sign-off run's
+folders and copied them into the model and top benches' folders (the last section's fix). Cause: CI time
+was cut by reuse. Benches share no results and write no cache. Fix: the store is gone (run_deck_shared and
+its key); every run folder makes its own six block simulations, the step run included. CI time is cut by
+cheaper runs instead: the offset bench reads each transient after two lead-in segments (three before) and
+runs its four supply and temperature extremes one after another (doc/ci-time.md has the run).
+
+## The trim procedure read a tester's zero-padded count as octal (R-6)
+
+Seen: `tclsh scripts/trimcode.tcl offset_from_count 02050 4096`, a count as a fixed-width tester log
+writes it, was read by Tcl's expr as an octal number (1064), and the code came out clamped with the wrong
+sign, rc 0; a hexadecimal count, a plus sign or a step of 1e-300 mV passed unchecked. Cause: the procedure
+checked `string is integer`, which takes Tcl's own number forms (leading 0 octal, 0x hexadecimal, signs).
+Fix: counts, windows and codes are read digit by digit as decimal after trimming blanks and leading
+zeros; offsets, residuals and steps as decimal fixed point; anything else, a window over the 13-bit
+counter, an offset beyond full scale or a step outside 0.5..2.5 mV is refused with a message that names
+the procedure and the value (tests/tcl/trimcode.test).
+
+## The model ran a misspelt plusarg at its default (and Icarus's string case)
+
+Seen: `Vlagoon_model +trm=4` ran at trim 0 and printed counts. Cause: $value$plusargs reads only the names
+asked for; nothing looked at the rest of the command line. Fix: the model reads its own command line
+(/proc/self/cmdline) and stops on any plusarg that is not one of its names or has no value. On the way,
+a first version that matched the names with a case statement on a string let `+trm=3` through in Icarus
+(Verilator refused it): Icarus 13 compared the case items wrongly; the names are now compared with ==
+(tests/model/run.sh runs both simulators on the refusals).
+
+## The main job failed in a folder whose path holds a capital letter (R-7)
+
+Seen: the review's `make sim` in such a clone failed after 34 minutes ("ngspice failed ... see
+mp_top.log"); it printed nothing while it ran. Cause: benches/top.py put the clone's absolute path into the
+d_cosim line, and ngspice lower-cases a device model's string parameters, so Icarus never found the
+sequencer; ngspice's batch mode prints nothing during a .control `run`, and its stdout into a pipe is
+block-buffered. Fix: top.py links build/seq.vvp into its run folder and names it ./seq.vvp (decks name
+no absolute path: offset.py and model_params.py write paths relative to the run folder); benches/top.sp
+pauses its transient every 16 us with stop/resume and prints the simulated time, which top.py reads
+line-buffered (stdbuf -oL) into progress.txt and make sim prints (scripts/sim_progress.sh);
+tests/test_top_deck.py runs the co-simulation deck from a folder named with capitals (it fails with the
+absolute path).
+
+## The AC and noise benches put the trim units on the wrong node (R-9)
+
+Seen: benches/ota1_ac.sp loaded the summing node with the trim units' 0.2 pF in its phase-1 copy and left
+them out of the phase-2 copy. Cause: the trim units share CS1's top plate (sc1_core's tp_p/tp_n), which is
+on vcmi in phase 1 and on the summing node in phase 2; the bench had them the other way round. Fix: the
+phase-2 copy (and benches/noise.sp's network) carries them, the phase-1 copy does not. The phase-1 loop
+now crosses over higher, so the node-x ratio falls (extracted OTA1, signoff sim ota1_ac: 3.80 / 4.00 / 3.15
+at tt / ss_cold / ff_hot, from 4.36 / 4.82 / 3.59); ota1_xpole still holds its 3.
+
+## The noise estimate left out OTA1's sampled white noise (R-3)
+
+Seen: the review's .noise of OTA1 from 1 kHz to 20 MHz at tt: about 393 uV at its output, 313 uV a sample
+at the summing node, 19.8 uV in band, missing from the 27.4 uV estimate; the model's SNDR was about 1.8 dB
+optimistic. Cause: the estimate took OTA1's noise in the band only, as if the integrator were continuous;
+a sampled integrator folds all of the OTA's broadband noise into the band. Fix: benches/noise.sp runs the
+broadband .noise and measures the network's noise gain; scripts/noise_total.py adds
+out / noise gain / sqrt(OSR), and OTA2's noise referred through integrator 1, and bounds the comparator's;
+the model's noise1 takes the new total (33.4 uV at tt, signoff sim noise, extracted OTA1).
+## The non-overlap as a gate delay spread 2.4:1 over the crossings (R-5, mended)
+
+Seen: the open note above. clkgen_tb's least non-overlap was 40.1 ns at ff, 1.98 V, 0 C, res/cap low
+(`make crossings`, schematic) and 95.0 ns at ss, 1.62 V, 70 C, against 50..100 ns.
+
+Cause: the gap was a long nfet discharging an nfet-gate capacitor: a drain current, which moves with the
+threshold, the mobility and the supply all at once, the way a gate delay does. Its spread over the
+crossings (2.4:1) exceeds the window's 2:1, so no sizing of that element could meet both ends.
+
+Fix (circuits/clkgen.spice, clkgen_rcdly): a node precharged to vddd and discharged through 750 kOhm of
+res_high_po (6 units 0.35 x 125 um) into a 3 x 3 um nfet gate, read by a long-channel inverter (nfet
+0.42/1, standard-Vt pfet 1/1) with positive feedback. The gap is about R C ln(1/k), k the detector's trip
+over vddd (near 0.4), a ratio that moves little with supply and transistors; the resistor's corner
+(-15/+14 %) sets most of the spread, and the gate capacitor's oxide corner goes with the transistors, not
+with the resistor. res_high_po rather than res_xhigh_po: a plain model that keeps its temperature
+coefficient in ngspice. clkgen_tb (schematic): 68.3 ns at tt, 86.3 ns at ss_cold, 57.0 ns at ff_hot
+(`signoff sim signoff/lagoon.toml clkgen_tb --corner ...`), and 57.2 to 80.6 ns at the seven crossings
+(`python3 scripts/crossings.py --bench clkgen_tb`, doc/crossings.md): 57.0 to 86.3 ns over all ten, a
+1.51:1 spread. The long nfet's gate (about 80 fF) no longer switches every cycle: the loaded vddd current
+fell from 0.372 / 0.318 / 0.455 uA to 0.325 / 0.281 / 0.406 uA (tt / ss_cold / ff_hot), the generator's
+own from 0.233 / 0.196 / 0.311 to 0.185 / 0.158 / 0.247 uA. With the new element's sharper output the
+bottom-plate phase's rise lag (clk_phd_order, the short delay element) came within 0.03 ns of zero at ff
+(seen in a scratch copy of clkgen_tb); that element's precharge pfet went from L 0.15 to 0.25 um, and the
+lag is now 0.59 ns at ff_hot and 0.68 to 1.65 ns at the crossings. comp_tb, whose fixture holds the
+generator, meets its rows at the three corners and, rerun with it (`--bench comp_tb`), at the crossings as
+before (comp_ivddd is a tt row). int1_cm, which starts integrator 1 from a supply ramp on the
+generator's own clocks, meets its rows at the three corners with it (x1 step 201.3 / 201.5 / 201.0 mV
+at tt / ss_cold / ff_hot, `signoff sim signoff/lagoon.toml int1_cm`). Not run: the whole modulator (top,
+the DR-7 pair) and the model with the new generator.
+
+## A pfet_01v8_hvt size that conducts with its gate off at ss
+
+Seen: with the short delay element's precharge pfet at W 0.42, L 0.4 um, a scratch copy of clkgen_tb at
+ss_cold drew 6.6 uA from vddd instead of 0.28, the discharged short element's node held 35 mV above vss. A
+one-device check (pfet_01v8_hvt, gate and source at vddd, drain at 30 mV, scratch deck, at the three
+corners and the seven crossings) gave 6.2 to 7.5 uA at W 0.42, L 0.4 and 52 to 261 nA at L 0.5, at ss
+only (tt, ff, sf and fs: a few pA); at W 0.42 with L 0.15 to 0.35, and at W 1, L 0.5, a few pA at tt,
+ss_cold, ss_hot and ff_hot.
+
+Cause: the kit's model at ss for that width and length (a bin), not the circuit. Fix: no pfet_01v8_hvt of
+W 0.42 um with L 0.4 or 0.5 um in clkgen (the precharge is L 0.25); the header says so.
+## Every bench ran at 113 nA of bias, not 100 nA (R-2)
+
+Seen: benches/bias_fixture.inc's Norton source gave 100 nA beside a 100 MOhm to vdda, so the pin received
+100 nA + (vdda - v(ibias)) / 100 MOhm, about 113 nA at tt (the pin sits at 0.486 V); every OTA figure
+was taken 13 % above the architecture's bias, and the start-up margin at the nominal current was unknown.
+The AC, noise and DC decks also set the source's dc term to 100 nA by alter, on the belief that an
+operating point takes the PWL's 0 A at t = 0; ngspice 45 takes the dc term ("dc value used for op instead
+of transient time=0 value"), so the alter changed nothing. Cause: the fixture's source was not reduced by
+the 100 MOhm's share. Fix: the source is ib_pin - (vdd - 0.486 V) / 100 MOhm; benches/int1_cm.sp prints the
+pin's voltage and current at tt (0.4856 V and 100.0 nA, extracted OTA1 and sc1_core, the rest
+schematic); within 1 nA of 100 nA at ss_cold and ff_hot (scratch .op of the bias block: pin at 0.528 and
+0.428 V). The alters are gone. OTA1 at the true 100 nA, benches/ota1_ac.sp at tt, extracted: unity gain
+1.75 MHz (1.92 at 113 nA), 3.15 uA (3.55).
+
+## OTA1 started late because its vbp capacitor sat on vdda (R-2)
+
+Seen: benches/core_a1.sp on the extracted int1 at ss_cold with OTA1's unit at 35 nA (the low end of the
+bias range), irst released at 31, 39, 47 and 55 us after power-up (bias valid at 5 us): the first step of x1
+was -0.90 V instead of +0.30 V; only a reset ending at 63 us (58 us after a valid bias) gave it right, 8 us
+inside the product's 16-cycle reset (71 us). Node voltages (scratch run, schematic, same case): vbp (the ib
+node) rose with vdda to 1.22 V at 5 us and then fell at 10 mV/us to 0.69 V at 55 us; the pmos mirrors
+only then carried current, and vn4 (the loads' gates, about 2 pF) charged behind them until 60 us. Cause:
+XCB, vbp's 1 pF decoupling capacitor, had its bottom plate on vdda, so the supply ramp dragged vbp up to
+vdda, and from there only the bias unit (35 nA) could pull it down through XCB and the SC CMFB's Cs refresh
+(about 3.5 pF in all); the diode MB, which sources any current, could not help from above. Fix: XCB's
+bottom plate on vss in circuits/ota1.spice and layout/ota1.py (and in circuits/ota2.spice): vbp now starts
+low and MB pulls it to its level in a few us. After it, with the product's reset (irst 16 ph2 edges after
+rst_n's release, rst_n released as the bias becomes valid), core_a1 on the extracted int1 at 35, 50 and
+71 nA reads a1 0.22353 to 0.22407 at tt, ss_cold and ff_hot, and at 35 nA with irst ending 6 us after the
+bias becomes valid (core_a1_early_ib70) 0.22355 to 0.2242; signoff run signoff/core.toml: SIGNOFF PASS
+(DRC, LVS, extraction, the four rows, the layout fault). That bench feeds int1 from bench sources; with
+its real neighbours (bias block, divider, clock generator, integrator 2: benches/int1_cm.sp at ss_cold,
+70 nA, scratch runs with rst_n released earlier), irst ending 6 us after a valid bias still lost the loop
+(OTA1's output common mode 596 mV off vcm while counting, a first step of 601 mV for 201), while 14, 22
+and 30 us gave it right (27, 18 and 17 mV; 201 mV steps). int1_cm's early run (irst 26 us after a valid
+bias, 70 nA) is now a row at every corner: the start-up needs about a quarter of the 16-cycle reset. The price: vbp now holds to vss at high frequency, so vdda noise reaches the pmos sources as a
+common-mode current, which the CMFBs take; no bench measures supply rejection yet.
+
+## The divider back on res_xhigh_po, and what guards its model (R-4)
+
+Seen: the specification names a res_xhigh_po divider; circuits/refdiv.spice had gone to res_high_po after
+the kit's res_xhigh_po body gave a false point in one offset-bench transient (above, ff_hot sample 6).
+Cause of the false point, from the kit's model (models_resistors.spice): the body is an expression
+resistor, rbody (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)) with bp2 = -0.1228, which passes through zero at
+192 V across a 0.35 x 16 um unit and is negative beyond; out there a unit carries at least
+1/(rbody |bp2| bq2 Efac), about 1.5 mA, against its voltage, so units far out on that branch together with
+the rest of the string make a second solution of hundreds of volts. The body sits between two internal
+nodes (t1, t2) that carry no capacitance, so only the body holds them. ngspice turns the body into a
+behavioural source: no voltage limiting in Newton's iterations, no temperature coefficient (a unit reads
+117.8 kOhm at 27 C and at 70 C; the model's tc1 is -2.5e-3/K) and no thermal noise.
+Fix (circuits/refdiv.spice and the decks): the kit's res_xhigh_po again, 0.35 x 16 um units (117.8 kOhm,
+0.424 uA at tt, vtp - vtn source 209 kOhm against 222 kOhm on the res_high_po cut). Every deck that holds
+the divider nodesets its 17 string nodes and the 36 internal body nodes t1/t2 at their ideal taps at the
+operating point: 0 V in the power-up decks (benches/int1_fixture.inc, taken by the int1_cm, trim, offset,
+input and step decks and by the model's int1 runs; top, top_late_clock, top_overload), whose references
+start at 0 V, and 0.45 to 1.35 V in benches/noise.sp, whose references are at their DC values. The old
+nodesets left out the t1/t2 nodes, which are the ones that went to +-35 MV. The nodesets shape the
+operating point only. In the offset deck at ff_hot (sample 1, code 0) the operating point came out the same
+to 10 digits with and without them (the string sits at 0.01 to 0.41 V there, lifted by the trim pins' DC
+through the unpowered gates; a hand run outside the project). The first cut's false point arose in a
+transient at a clock edge, where no nodeset reaches. A smaller maximum step was not tried: the step at a
+clock edge is already cut to a few ns, and C/h of the few fF on the string's nodes stays far below the
+body's 8.5 uS, so it would not hold those nodes either. The offset bench's 18 sample runs
+(`signoff sim signoff/lagoon.toml offset --corner ff_hot|ss_cold|tt -j 3`, OTA1 and sc1_core extracted, the
+rest schematic) all trim, 0.134 to 1.241 mV against 2 mV; int1_cm at ff_hot (22.5 mV) and trim at tt (span
+19.33 mV, steps 1.200 to 1.304 mV) are met.
+They do not meet the false point again with this string, but they do not show that it cannot happen.
+Noise: benches/noise.sp runs the string alone through .noise beside a twin string of plain 117.8 kOhm
+resistors. At tt the kit's string gives tap_sim_uvrms = 0.059 uV (the heads only) against
+tap_lin_uvrms = 1.317 uV (4kTR of 209 kOhm in 0.5 to 500 Hz), so the body is silent. The noise estimate
+carries the string's thermal noise by hand (scripts/noise_total.py): tap_uvrms, the sampled kT/C of the
+decoupled trim taps, and string_4ktr_uvrms, the unsampled in-band 4kTR (1.3165 uV at 300 K, with
+known-answer tests). The first already contains the string's 4kTR integrated under its decoupling, so the
+two are not added to each other.
