@@ -54,7 +54,9 @@ vt0 trim0 0 {t0}
 * klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
 .option reltol=1e-4 klu
 .save v(x1p) v(x1n)
-.tran 20n {{{nseg}*tseg+T}}
+* .tran 50n: the step is set by the clock edges (about 8 ns on average); 50 ns against 20 ns between them
+* moved a drift by 1.2 uV of x1 (5 uV at the input) and took a tenth less time (doc/ci-time.md)
+.tran 50n {{{nseg}*tseg+T}}
 .control
 run
 let x1d = v(x1p) - v(x1n)

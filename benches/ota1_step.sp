@@ -39,7 +39,9 @@ vt0 trim0 0 0
 * klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
 .options reltol=1e-4 klu
 .save v(x1p) v(x1n) v(sum1p) v(sum1n) v(ainp) v(ainn)
-.tran 20n 106u
+* .tran 50n: the step is set by the clock edges; 50 ns against 20 ns between them moved step_error_pct from
+* 0.02588 to 0.02596 at tt and took a tenth less time (doc/ci-time.md)
+.tran 50n 106u
 .control
 run
 let x1d = v(x1p) - v(x1n)

@@ -13,7 +13,7 @@ here (side by side, --jobs at a time), or from the capacitors of that netlist:
           drifts give a1' VFS; with it alternating, the DAC cancels and the drift is a1' (v_in + off1 + trim):
           shorted (off1), plus and minus half (u_half_p, u_half_m), the preamp at +0.45 V (g_in), code +15
           and -15 (trim_step). Every input is referred through the same measured a1' as the DAC, so the
-          model's u / VFS is the circuit's. Two runs of 2 lead-in and 4 read segments each (int1a, int1b).
+          model's u / VFS is the circuit's. Two runs of 1 lead-in and 4 read segments each (int1a, int1b).
   swing   OTA1 and OTA2 each in the DC fixture of benches/ota1_swing.sp (a linearisation: large-feedback
           fixture, SC-CMFB stand-in), swept over +-1.5 V differential: the incremental gain A(vout) (tables
           ota1_av, ota2_av) and the swing, where A falls to a tenth of its centre value (DR-2).
@@ -57,10 +57,10 @@ T = 4e-6                 # clock period, s
 SEG = 4                  # cycles a segment: 2 reset, 2 integrations
 TSEG = SEG * T
 T_READ = 2.8e-6          # end of phase 1 inside a cycle (the bench clock rises at 1 us, falls at 3 us)
-LEAD = 2                 # lead-in segments of each int1 run, not read. In the model bench's int1 runs at tt
-                         # (nominal, samples 1 and 2) the shorted drift moved by about 0.01 mV after the
-                         # second; a scratch offset deck took up to five to settle within 0.01 mV
-                         # (doc/ci-time.md), so each run reads its offset-sensitive segments last
+LEAD = 1                 # lead-in segment of each int1 run, not read. Against two (a scratch run of both
+                         # decks at tt, doc/ci-time.md): off1 moved by 0.1 uV, a1' by 8 ppm, the half
+                         # references by 12 ppm; the offset-sensitive segments (short, trim_p, trim_m) are
+                         # read last, in the fourth and fifth segments of their run
 EXT_V = 0.45             # the preamp's differential input in the ext segment, V
 TRIM_END = 15            # trim codes +-15 in the trim segments
 OSR = 250
@@ -263,7 +263,8 @@ def int1_body(vdd, name):
         "* reltol 1e-4 as benches/input.sp (a step of x1 is a fraction of a mV on 0.2 V swings)",
         ".option reltol=1e-4 klu",
         ".save v(x1p) v(x1n)",
-        f".tran 20n {t_end:.9g}",
+        "* .tran 50n: the step is set by the clock edges; against 20 ns, off1 moved by 0.7 uV and a1' by 1 ppm",
+        f".tran 50n {t_end:.9g}",
         ".control",
         "run",
         "let x1d = v(x1p) - v(x1n)",
