@@ -36,7 +36,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        x1 peaks at 0.80 to 0.81 V differential, about +-0.40 V a side
    * - DR-3
      - OTA1 current for its slew; step bench at ss_cold, charge error <= 0.3 %
-     - benches/ota1_step.sp, row ota1_step_error (0.076 % at ss_cold); OTA1 draws 3.48 to 3.81 uA
+     - benches/ota1_step.sp, row ota1_step_error (0.116 % at ss_cold, CI run); OTA1 draws 3.48 to 3.81 uA
        (benches/ota1_ac.sp), about 1.4 uA a side in the second stage
      - closed on the schematic
    * - DR-4
@@ -92,8 +92,8 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        a corner for the model rows; KLU in the transient decks; every run folder makes its own block
        simulations (R-1)
      - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges);
-       the top bench takes about 61 minutes a corner in CI against 20; a model run 6.7 minutes on average
-       (7.5 the longest) against 4; CI takes 83 min, not 30 (doc/ci-time.md)
+       the top bench takes 61 to 72 minutes a corner in CI against 20; a model run 6.7 minutes on average
+       in the fifth run against 4; CI takes 83 to 98 min, not 30 (doc/ci-time.md)
    * - L-1
      - vcmi tapped; the top run prints it
      - circuits/refdiv.spice (vcmi three units above vrefn, 0.60 V); int1_cm prints vcmi_mv (600 mV at tt);
@@ -170,9 +170,9 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        run, the noise estimate, the comparator, the netlist's capacitors; then the trim search through
        scripts/trimcode.tcl and a -4 dBFS tone, scripts/spectrum.py); benches/top.py (model_delta); rows
        sndr_model, model_short_count, model_half_span, model_agreement
-     - closed (CI run, with the noise estimate's sampled white noise, R-3): SNDR 81.48 / 81.69 / 81.13 dB at tt /
-       ss_cold / ff_hot (79.65 dB worst of the 12 mismatch samples); short counts 2047 to 2049 and spans 2043
-       to 2048 over the 12 samples after trim; model_delta 0 at the three corners
+     - closed (CI run, with the noise estimate's sampled white noise, R-3): SNDR 81.43 / 81.60 / 81.17 dB at tt /
+       ss_cold / ff_hot (79.54 dB worst of the 12 mismatch samples); short counts 2047 to 2049 and spans 2044
+       to 2049 over the 12 samples after trim; model_delta 0 at the three corners
    * - logic
      - the sequencer's self-checking bench around the model; an Icarus reset test that fails on any
        unknown output; the sequencer's planted fault
@@ -193,7 +193,9 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - scripts/model_params.py (the store of shared runs removed; tests/test_model_params.py checks it is
        gone); benches/offset.py (two lead-in segments a transient, one process); benches/top.py and
        benches/model.py (one and two block simulations at a time); doc/ci-time.md
-     - closed: the CI run below (fresh clone, empty HOME) took 83 min with every bench making its own runs; no row, sample, corner or fault dropped (doc/ci-time.md)
+     - no run shared: closed (every bench makes its own runs; no row, sample, corner or fault dropped).
+       CI time: open (signoff/pending ci:wall_time): 83 min in the fifth run, then 96 and 98 min for the
+       same work on the same kind of machine (sixth and seventh runs, doc/ci-time.md), over the 90 minutes
    * - R-2
      - 100 nA into the bias pin in every bench; first integration right and output common mode settled at
        70 and 130 nA at every corner from the product's reset; start-up mended at its cause; the datasheet's
@@ -210,14 +212,14 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - benches/noise.sp (OTA1's 1 kHz..20 MHz output noise, the network's noise gain, OTA2 on integrator
        2's network); scripts/noise_total.py (sampled_white_uvrms, ota2_referred_uvrms, comp_bound_uvrms;
        tests/test_noise_total.py); scripts/model_params.py (noise1 from the total)
-     - closed (CI run): in_uvrms 32.9 / 32.8 / 34.2 uV, of it OTA1's sampled white noise 18.8 / 16.8 / 21.5 uV and OTA2 referred 2.0 uV; comparator bound 1.3 uV; the model's SNDR at -4 dBFS 81.5 / 81.7 / 81.1 dB (82.7 / 82.9 / 83.1 before)
+     - closed (CI run): in_uvrms 32.9 / 32.8 / 34.2 uV, of it OTA1's sampled white noise 18.8 / 16.8 / 21.5 uV and OTA2 referred 2.0 uV; comparator bound 1.3 uV; the model's SNDR at -4 dBFS 81.4 / 81.6 / 81.2 dB (82.7 / 82.9 / 83.1 before)
    * - R-4
      - refdiv on res_xhigh_po, its false operating point guarded in every deck, its thermal noise by hand
      - circuits/refdiv.spice (18 units of 0.35 x 16 um); .nodeset lines in benches/int1_fixture.inc, top.sp,
        top_late_clock.sp, top_overload.sp, noise.sp (the string and the kit's internal body nodes);
        benches/noise.sp's twin string (tap_sim_uvrms against tap_lin_uvrms); the offset bench's 18 sample
        runs
-     - closed on the CI run's 18 offset sample runs (0.12 to 1.15 mV after trim) and every other bench; the nodesets act on the operating point only and are not shown to prevent a false transient step (doc/design-notes.md); no attempt failed, so no refdiv_res_xhigh_po row
+     - closed on the CI run's 18 offset sample runs (0.13 to 1.12 mV after trim) and every other bench; the nodesets act on the operating point only and are not shown to prevent a false transient step (doc/design-notes.md); no attempt failed, so no refdiv_res_xhigh_po row
    * - R-5
      - clock non-overlap met at ff, 1.98 V, 0 C and at every crossing, by a delay that tracks the process less
      - circuits/clkgen.spice (clkgen_rcdly: res_high_po and an nfet-gate capacitor); benches/clkgen_tb.sp

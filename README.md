@@ -38,7 +38,7 @@ d_cosim and the kit's buffer cells.
 
 ## Results
 
-From one `make test` run in a fresh clone (.ci/run, empty HOME, 83 min; doc/ci-time.md) at tt (1.8 V,
+From one `make test` run in a fresh clone (.ci/run, empty HOME, 98 min; doc/ci-time.md, seventh run) at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), with
 100 nA into the bias pin. OTA1 and sc1_core (the drawn core's leaves) are simulated as their extracted
 layouts (capacitance only, signoff's Magic extraction of build/layout/); every other block as its schematic
@@ -62,7 +62,7 @@ rows. Earlier runs' schematic-against-extracted columns were not rerun and are l
 | input-referred noise 0.5..500 Hz (an estimate: OTA1 in band and sampled white, OTA2 referred, kT/C, taps) | 32.9 uVrms | 32.8 | 34.2 | <= 60 | noise |
 | of it: OTA1's sampled white noise / OTA2 referred through integrator 1 | 18.8 / 2.0 uV | 16.8 / 2.0 | 21.5 / 2.0 | | noise |
 | trim span / least step / largest step, extracted | 19.3 / 1.200 / 1.305 mV | 20.3 / 1.273 / 1.367 | 18.4 / 1.125 / 1.243 | >= 15 / 1.0 / 1.5 | trim |
-| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.12 to 1.15 mV | | | <= 2 | offset |
+| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.13 to 1.12 mV | | | <= 2 | offset |
 | offset before trim, 6 samples a corner | all 18: 0.38 to 9.8 mV | | | stretch 15 | offset |
 | integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9988 | 0.98..1.02 | input |
 | OTA1 output common mode from vcm after reset / while counting (own, L-3) | 11.1 / 19.8 mV | 9.4 / 16.8 | 12.8 / 20.2 | <= 50 | int1_cm |
@@ -75,7 +75,7 @@ rows. Earlier runs' schematic-against-extracted columns were not rerun and are l
 | OTA1 gain over +-0.5 V a side: least / droop (own, DR-2), extracted | 49.7 dB / 19.0 % | 46.1 / 38.0 | 50.9 / 13.4 | >= 40 / <= 10 (unmet) | ota1_swing |
 | charge error, large step against small (own, DR-3), extracted | 0.026 % | 0.121 | 0.011 | <= 0.3 | ota1_step |
 | sequencer through kit buffers: count error of a known pattern (own) | 0 | 0 | 0 | 0 | seq_cosim |
-| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 81.48 dB (79.90) | 81.69 (79.65) | 81.13 (80.00) | >= 72 (stretch 78) | model |
+| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 81.43 dB (79.92) | 81.60 (79.54) | 81.17 (80.08) | >= 72 (stretch 78) | model |
 | model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2049 | 2047..2049 | 2040..2056 | model |
 | model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2046..2047 | 2043..2044 | 2047..2048 | 2017.28..2078.72 | model |
 | model against transistors: worst count difference, same reset | 0 | 0 | 0 | <= 2 | top |
@@ -91,10 +91,10 @@ architecture's 10 uW. The bias range is 70 to 130 nA; rst_n may be released as t
 (doc/datasheet.md, "Bias and start-up").
 
 Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts recorded in doc/attempts/;
-the model's SNDR includes it). Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the new clock
+the model's SNDR includes it), and CI's wall time (96 and 98 min against 90). Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the new clock
 generator; the other rows are from the earlier run, before the core was drawn); offset over mismatch:
-doc/mc.md (run before the core was drawn). In CI the top bench takes about 61 minutes a corner with every
-core busy (DR-9 budgets 20) and CI 83 minutes: doc/ci-time.md.
+doc/mc.md (run before the core was drawn). In CI the top bench takes 61 to 72 minutes a corner with every
+core busy (DR-9 budgets 20) and CI 83 to 98 minutes: doc/ci-time.md.
 
 ## Set-up
 

@@ -11,6 +11,8 @@ tcltest, the logic bench, then `signoff run signoff/lagoon.toml` whole and the p
 | fresh clone, make test, with the model (model and top benches), the flow bench and the model fault | 126 min (02:27 to 04:33 on the day of the run) | the spec check of signoff/lagoon.toml, 5323 s: 51 rows; the offset bench (18 sample runs of about 15 min each on the extracted core) and the model bench (15 runs of about 4.5 min, two ngspice runs at a time each) shared the cores with the three top runs (about 56 min each); then the faults, 2216 s, of which the model fault re-ran model_short_count at 12 mismatch samples on two cores |
 | fresh clone, make test, after the changes below (KLU, shared mismatch-free block simulations, integrator 1's segments in two runs) | 71 min (07:53 to 09:04 on the day of the run) | the spec check of signoff/lagoon.toml, 3318 s: the three top runs 41 min each on average, the 18 offset samples 10 min each, trim 18 min a corner, 15 model runs 3.6 min each; then the faults, 886 s |
 | fresh clone under a path with capitals, empty HOME, no run shared between run folders, 100 nA bias, res_xhigh_po divider, RC-delay clock generator, bias-range rows | 83 min (15:44 to 17:07 on the day of the run) | the spec check of signoff/lagoon.toml, 3706 s: the three top runs 61 min each; then the faults, 1168 s |
+| the same commit again (sixth run) | 96 min (19:14 to 20:50 on the day of the run) | the spec check, 4149 s: the three top runs 68 min each; then the faults, 1485 s |
+| seventh run: the model's integrator-1 runs with one lead-in segment, .tran 50n in those runs and in the step and offset benches | 98 min (21:45 to 23:23 on the day of the run) | the spec check, 4384 s: the three top runs 72 min each; then the faults, 1368 s |
 
 That run's verdict was SIGNOFF FAIL on two items that the configuration then took in: the int1_cm
 common-mode figures (a few mV against a 50 mV bound, which signoff took for a lost unit prefix: the bench
@@ -78,3 +80,20 @@ slower than in the fourth run (61 against 41 minutes a corner); which of this cu
 res_xhigh_po string's expression bodies, the clock generator's RC delay, the 16 us pauses for the progress
 lines) costs most was not measured. Against DR-9's budgets: CI aims at 30 minutes and takes 83 (under the
 90 that CI must hold); the top bench is budgeted 20 minutes a corner and takes 61.
+
+Sixth and seventh runs (same command, fresh clones under /tmp/CI_Run/Lagoon, empty HOME): rc 0 both, SIGNOFF
+PASS for signoff/core.toml, SIGNOFF OPEN for signoff/lagoon.toml (59 of 60 rows met; ota1_swing_droop
+unmet, recorded as out of reach, on signoff/pending), 4 of 4 planted faults caught. Both over the
+90-minute aim: 96 min for the fifth run's commit (with make unit now building build/seq.vvp, which the
+co-simulation test needs), 98 min after the cut of the seventh run. Wall time of each ngspice run in the
+seventh run (deck written to log closed, every core busy), minutes, mean: top 72.2 a corner; trim 18.8;
+model: int1a 3.22, int1b 3.18, step 3.54, comp 1.82 (15 runs each; 3.45, 3.43, 3.43, 1.59 in the sixth
+run); offset 1.19 to 1.32 a deck, six decks a sample, 18 samples; int1_cm 5.3; input 4.7. The cut
+(scratch runs at tt alone: 9 to 23 % less time a deck) does not show: the same decks ran 10 to 20 % slower
+on the machine than in the fifth run, and the load stood at 8 to 13 for most of the spec check (the model
+bench's two block simulations a run and top's block simulations beside its transistor run, on one core
+each that signoff hands out). In the sixth run the top bench ran at about 42 s of wall time per 16 us of simulated time
+with 3 to 4 processes running and 90 to 130 s with 11 to 13. Open (doc/design-notes.md, "CI over its
+90-minute aim again"; signoff/pending ci:wall_time): no bench holding more processes than its one core,
+then fewer CPU-minutes in the model's runs.
+

@@ -19,14 +19,14 @@ signoff/lagoon.toml at tt, ss_cold and ff_hot; see "Performance" for the run).
 
 | | value | conditions, source |
 |---|---|---|
-| resolution | SNDR 81.1 dB worst corner at -4 dBFS (ff_hot; 81.5 dB at tt); 79.7 dB worst of 12 mismatch samples | 500 Hz band, model at tt, ss_cold, ff_hot (bench model) |
+| resolution | SNDR 81.2 dB worst corner at -4 dBFS (ff_hot; 81.4 dB at tt); 79.5 dB worst of 12 mismatch samples | 500 Hz band, model at tt, ss_cold, ff_hot (bench model) |
 | dynamic range | about 85 dB, extrapolated (SNDR 5.0 dB at -80 dBFS, rising about 1 dB a dB) | model at tt (make datasheet) |
 | full scale | +-0.9 V differential (vrefp - vrefn), input common mode 0.9 V | |
 | clock, band, OSR | 250 kHz, 500 Hz, 250 | |
 | analog supply power | 8.14 uW (7.22 ss_cold, 9.10 ff_hot) | transistors from reset, OTA1 and sc1_core extracted, 100 nA bias (bench top) |
 | whole IP, all rails | 9.70 uW at tt (vdda 8.14, vddd 0.91, references 0.65) | bench top |
 | input-referred noise | 32.9 uVrms (34.2 worst corner), 0.5 to 500 Hz | an estimate: OTA1 .noise (extracted) in band 1:1 and its sampled white noise (18.8 uV at tt), OTA2 referred through integrator 1, kT/C and taps by hand (bench noise) |
-| offset | 0.38 to 9.8 mV before trim; 0.12 to 1.15 mV after trim over 1.62 to 1.98 V and 0 to 70 C | 6 mismatch samples a corner, transistors, core extracted (bench offset) |
+| offset | 0.38 to 9.8 mV before trim; 0.13 to 1.12 mV after trim over 1.62 to 1.98 V and 0 to 70 C | 6 mismatch samples a corner, transistors, core extracted (bench offset) |
 | trim | 5-bit sign-magnitude, +-15 codes, steps 1.12 to 1.37 mV, span at least 18.4 mV | extracted integrator 1 (bench trim) |
 | supply, temperature | 1.62 to 1.98 V, 0 to 70 C | |
 | core area | integrator 1 drawn: 353.9 x 172.8 um (61,140 um2) | layout/ (signoff/core.toml: DRC clean, LVS match) |
@@ -176,12 +176,12 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | trim_span | integrator 1: the lesser of the two ends of the trim range, input-referred | 19.326 | 20.259 | 18.394 | >= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
 | trim_step_min | integrator 1: least step between adjacent codes, signed in the code's direction ... | 1.2003 | 1.2731 | 1.1248 | >= 1 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
 | trim_step_max | integrator 1: largest step between adjacent codes | 1.3047 | 1.3665 | 1.2433 | <= 1.5 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| offset_trimmed | transistors: \|residual offset\| after trim set at 1.8 V 27 C, worst over 1.62 and 1.98 V ... | 1.09 (6 of 6 pass) | 1.1466 (6 of 6 pass) | 0.8433 (6 of 6 pass) | <= 2 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
-| offset_untrimmed (stretch) | transistors: \|offset\| before trim at 1.8 V 27 C, reported | 9.5813 (6 of 6 pass) | 9.8396 (6 of 6 pass) | 9.3421 (6 of 6 pass) | <= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
-| sndr_model | model: SNDR at -4 dBFS in the 500 Hz band, parameters from block simulations at the same ... | 81.48 | 81.69 | 81.13 | >= 72 dB | yes, yes, yes | model |
-| sndr_model_stretch (stretch) | model: stretch bar for SNDR at -4 dBFS | 81.48 | 81.69 | 81.13 | >= 78 dB | yes, yes, yes | model |
+| offset_trimmed | transistors: \|residual offset\| after trim set at 1.8 V 27 C, worst over 1.62 and 1.98 V ... | 1.0834 (6 of 6 pass) | 1.116 (6 of 6 pass) | 0.8431 (6 of 6 pass) | <= 2 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
+| offset_untrimmed (stretch) | transistors: \|offset\| before trim at 1.8 V 27 C, reported | 9.5753 (6 of 6 pass) | 9.8382 (6 of 6 pass) | 9.3425 (6 of 6 pass) | <= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
+| sndr_model | model: SNDR at -4 dBFS in the 500 Hz band, parameters from block simulations at the same ... | 81.43 | 81.6 | 81.17 | >= 72 dB | yes, yes, yes | model |
+| sndr_model_stretch (stretch) | model: stretch bar for SNDR at -4 dBFS | 81.43 | 81.6 | 81.17 | >= 78 dB | yes, yes, yes | model |
 | model_short_count | model: shorted-input count of a 4096-cycle window after trim (2048 +- 8) | 2047 (4 of 4 pass) | 2047 (4 of 4 pass) | 2047 (4 of 4 pass) | 2040 .. 2056 counts | yes, yes, yes | model |
-| model_half_span | model: plus-half count less minus-half count in 4096-cycle windows after trim (2048 +- ... | 2046 (4 of 4 pass) | 2043 (4 of 4 pass) | 2047 (4 of 4 pass) | 2017.28 .. 2078.72 counts | yes, yes, yes | model |
+| model_half_span | model: plus-half count less minus-half count in 4096-cycle windows after trim (2048 +- ... | 2046 (4 of 4 pass) | 2044 (4 of 4 pass) | 2046 (4 of 4 pass) | 2017.28 .. 2078.72 counts | yes, yes, yes | model |
 | model_agreement | model against transistors: worst \|model count - transistor count\| of the three 64-cycle ... | 0 | 0 | 0 | <= 2 counts | yes, yes, yes | model |
 | logic_bench | sequencer: failed checks of its self-checking bench around the model | 0 | - | - | <= 0 failures | yes, -, - | configured (logic) |
 | logic_reset | sequencer: outputs unknown after reset in Icarus | 0 | - | - | <= 0 outputs | yes, -, - | configured (logic) |
@@ -210,7 +210,7 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | ota2_idd (own) | schematic: OTA2's supply current at its operating point, bias from ... | 0.68454 | - | - | <= 0.8 uA | yes, -, - | schematic (ota2_ac) |
 | ota1_swing_gain (own) | extracted OTA1: OTA1's least incremental gain over +-0.5 V a side of output swing (DR-2) | 49.682 | 46.136 | 50.903 | >= 40 dB | yes, yes, yes | schematic, ota1 extracted (ota1_swing) |
 | ota1_swing_droop (own) | extracted OTA1: OTA1's gain droop over +-0.5 V a side against the centre (DR-2) | 18.973 | 38.041 | 13.43 | <= 10 % | no, no, no | schematic, ota1 extracted (ota1_swing) |
-| ota1_step_error (own) | extracted OTA1 and sc1_core: integrator 1's charge error of a 0.33 V step against an 11 ... | 0.025877 | 0.1209 | 0.010513 | <= 0.3 % | yes, yes, yes | schematic, ota1 and sc1_core extracted (ota1_step) |
+| ota1_step_error (own) | extracted OTA1 and sc1_core: integrator 1's charge error of a 0.33 V step against an 11 ... | 0.025958 | 0.11574 | 0.005802 | <= 0.3 % | yes, yes, yes | schematic, ota1 and sc1_core extracted (ota1_step) |
 | comp_errors (own) | schematic: wrong +-1 mV / +-1 V decisions at the top bench's step (.tran 100n, reltol ... | 0 | 0 | 0 | <= 0 decisions | yes, yes, yes | schematic (comp_tb) |
 | comp_decide (own) | schematic: worst phc rise to the later of dp/dn at vdd/2, +-1 mV input | 3.49 | 4.95 | 2.96 | <= 10 ns | yes, yes, yes | schematic (comp_tb) |
 | comp_latch_inputs (own) | schematic: highest min(opb, onb): the SR latch's set and reset never active together | 0.003572 | 0.0041738 | 0.0028004 | <= 0.5 V | yes, yes, yes | schematic (comp_tb) |
@@ -246,6 +246,10 @@ tt. The sequencer's own core (rtl/seq.sv in sky130hd cells) is not in these figu
 logic.
 
 ## Curves
+
+The spectrum and SNDR-against-level plots were made by `make datasheet` (the model bench at
+tt) before the model's integrator-1 runs went to one lead-in segment and a 50 ns step; in the sign-off run
+after that change the model's SNDR at tt moved from 81.48 to 81.43 dB. They were not made again.
 
 ![spectrum](ds_spectrum.png)
 

@@ -456,3 +456,23 @@ carries the string's thermal noise by hand (scripts/noise_total.py): tap_uvrms, 
 decoupled trim taps, and string_4ktr_uvrms, the unsampled in-band 4kTR (1.3165 uV at 300 K, with
 known-answer tests). The first already contains the string's 4kTR integrated under its decoupling, so the
 two are not added to each other.
+
+## CI over its 90-minute aim again (R-1)
+
+Seen: the fifth CI run took 83 min; the same commit run again on this kind of machine took 96 min (spec
+check 4149 s, faults 1485 s), over the 90 minutes CI must hold. Cause: the sign-off run is bound by the
+cores' throughput, not by one bench: the load stays at 8 to 13 for most of the spec check, so every process
+waits its turn. signoff hands each bench run one core, but the model bench runs its block simulations two
+at a time and top runs its block simulations beside its transistor run, so up to 13 ngspice processes
+share the 8 cores; the top bench, the longest single run, is slowed most (in the sixth run 42 s of wall
+time per 16 us of simulated time with 3 to 4 processes running, 90 to 130 s with 11 to 13). A further
+share is the machine's own spread: the same decks took 10 to 20 % longer than in the fifth run. Fix
+tried (commit "CI time: ..."): the model's integrator-1 runs with one lead-in segment (their offset-
+sensitive segments are still read fourth and fifth) and a 50 ns maximum step in those runs, the step
+bench and the offset bench (scratch runs of the tt decks: the figures moved by at most 1.2 uV of x1, a
+run took 9 to 23 % less time). The seventh run, with that change, took 98 min (spec check
+4384 s, faults 1368 s): the decks ran about as long as in the sixth run, so the cut was lost in the
+machine's spread. Not mended yet. The next levers: no bench holding more processes than the one core it
+is given (the model's block simulations one at a time; top's beside its transistor run counted), so that
+the load stays at 8; then fewer CPU-minutes in the model's runs (the step deck, mismatch-free, repeated
+at 30 points; the comparator staircase at 66 decisions).
