@@ -55,7 +55,8 @@ vt0 trim0 0 {t0}
 .option reltol=1e-4 klu
 .save v(x1p) v(x1n)
 * .tran 50n: the step is set by the clock edges (about 8 ns on average); 50 ns against 20 ns between them
-* moved a drift by 1.2 uV of x1 (5 uV at the input) and took a tenth less time (doc/ci-time.md)
+* moved a drift by 1.2 uV of x1 (5 uV at the input) in a hand run of a ss_cold sample's decks outside the
+* project (doc/design-notes.md, "CI over its 90-minute aim again"); its time saving was not measured cleanly
 .tran 50n {{{nseg}*tseg+T}}
 .control
 run

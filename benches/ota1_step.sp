@@ -40,7 +40,8 @@ vt0 trim0 0 0
 .options reltol=1e-4 klu
 .save v(x1p) v(x1n) v(sum1p) v(sum1n) v(ainp) v(ainn)
 * .tran 50n: the step is set by the clock edges; 50 ns against 20 ns between them moved step_error_pct from
-* 0.02588 to 0.02596 at tt and took a tenth less time (doc/ci-time.md)
+* 0.02588 to 0.02596 at tt and took 11 % less time, in a hand run of the deck outside the project
+* (doc/design-notes.md, "CI over its 90-minute aim again")
 .tran 50n 106u
 .control
 run

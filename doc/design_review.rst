@@ -194,8 +194,8 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        gone); benches/offset.py (two lead-in segments a transient, one process); benches/top.py and
        benches/model.py (one and two block simulations at a time); doc/ci-time.md
      - no run shared: closed (every bench makes its own runs; no row, sample, corner or fault dropped).
-       CI time: open (signoff/pending ci:wall_time): 83 min in the fifth run, then 96 and 98 min for the
-       same work on the same kind of machine (sixth and seventh runs, doc/ci-time.md), over the 90 minutes
+       CI time: open (signoff/pending ci:wall_time): 83 min in the fifth run, then 96 min for the same
+       commit and 98 min after a cut (sixth and seventh runs, doc/ci-time.md), over the 90 minutes
    * - R-2
      - 100 nA into the bias pin in every bench; first integration right and output common mode settled at
        70 and 130 nA at every corner from the product's reset; start-up mended at its cause; the datasheet's

@@ -57,8 +57,8 @@ T = 4e-6                 # clock period, s
 SEG = 4                  # cycles a segment: 2 reset, 2 integrations
 TSEG = SEG * T
 T_READ = 2.8e-6          # end of phase 1 inside a cycle (the bench clock rises at 1 us, falls at 3 us)
-LEAD = 1                 # lead-in segment of each int1 run, not read. Against two (a scratch run of both
-                         # decks at tt, doc/ci-time.md): off1 moved by 0.1 uV, a1' by 8 ppm, the half
+LEAD = 1                 # lead-in segment of each int1 run, not read. Against two (hand runs of both decks
+                         # at tt outside the project, doc/design-notes.md): off1 moved by 0.1 uV, a1' by 8 ppm, the half
                          # references by 12 ppm; the offset-sensitive segments (short, trim_p, trim_m) are
                          # read last, in the fourth and fifth segments of their run
 EXT_V = 0.45             # the preamp's differential input in the ext segment, V

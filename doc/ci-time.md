@@ -89,7 +89,7 @@ co-simulation test needs), 98 min after the cut of the seventh run. Wall time of
 seventh run (deck written to log closed, every core busy), minutes, mean: top 72.2 a corner; trim 18.8;
 model: int1a 3.22, int1b 3.18, step 3.54, comp 1.82 (15 runs each; 3.45, 3.43, 3.43, 1.59 in the sixth
 run); offset 1.19 to 1.32 a deck, six decks a sample, 18 samples; int1_cm 5.3; input 4.7. The cut
-(scratch runs at tt alone: 9 to 23 % less time a deck) does not show: the same decks ran 10 to 20 % slower
+(hand runs of the decks outside the project: 9 to 23 % less time a deck; doc/design-notes.md) does not show: the same decks ran 10 to 20 % slower
 on the machine than in the fifth run, and the load stood at 8 to 13 for most of the spec check (the model
 bench's two block simulations a run and top's block simulations beside its transistor run, on one core
 each that signoff hands out). In the sixth run the top bench ran at about 42 s of wall time per 16 us of simulated time

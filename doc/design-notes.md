@@ -469,8 +469,12 @@ time per 16 us of simulated time with 3 to 4 processes running, 90 to 130 s with
 share is the machine's own spread: the same decks took 10 to 20 % longer than in the fifth run. Fix
 tried (commit "CI time: ..."): the model's integrator-1 runs with one lead-in segment (their offset-
 sensitive segments are still read fourth and fifth) and a 50 ns maximum step in those runs, the step
-bench and the offset bench (scratch runs of the tt decks: the figures moved by at most 1.2 uV of x1, a
-run took 9 to 23 % less time). The seventh run, with that change, took 98 min (spec check
+bench and the offset bench. Hand runs of the decks outside the project (copies of the sixth run's tt
+integrator-1 and step decks and of a ss_cold offset sample's decks, one ngspice thread each): the figures
+moved by at most 1.2 uV of x1 (off1 0.7 uV, a1' 1 ppm, step_error_pct 0.02588 to 0.02596); the 50 ns step
+took 9 to 13 % less time on the integrator-1 decks and 11 % on the step deck, one lead-in segment a further
+23 % on integrator 1; the offset decks' saving was not measured cleanly (those runs had ngspice's default
+thread count, without the num_threads=1 that signoff's start-up file sets). The seventh run, with that change, took 98 min (spec check
 4384 s, faults 1368 s): the decks ran about as long as in the sixth run, so the cut was lost in the
 machine's spread. Not mended yet. The next levers: no bench holding more processes than the one core it
 is given (the model's block simulations one at a time; top's beside its transistor run counted), so that
