@@ -480,3 +480,10 @@ machine's spread. Not mended yet. The next levers: no bench holding more process
 is given (the model's block simulations one at a time; top's beside its transistor run counted), so that
 the load stays at 8; then fewer CPU-minutes in the model's runs (the step deck, mismatch-free, repeated
 at 30 points; the comparator staircase at 66 decisions).
+
+## make unit failed in a fresh clone on the co-simulation test
+
+Seen: in a fresh clone, `make unit` before `make build` failed tests/test_top_deck.py (build/seq.vvp is not
+built); .ci/run passed only because `make test` builds first. Cause: the unit target depended on the
+model's test alone, not on the sequencer that the co-simulation test runs. Fix: `unit: model-test
+build/seq.vvp` in the Makefile; make unit then passed (171 tests) after removing build/seq.vvp.
