@@ -89,8 +89,10 @@ def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     params = os.path.join(run_dir, "model.params")
     try:
-        # two block simulations at a time (signoff runs as many benches side by side as there are cores)
-        if model_params.main([params, "--jobs", "2"]) != 0:
+        # all six block simulations side by side, at a lower priority (model_params.give_way): a run then waits
+        # for its longest block simulation alone where cores are free (signoff's planted-fault runs of this
+        # bench go two samples at a time), and gives way to the top bench where they are not (doc/ci-time.md)
+        if model_params.main([params, "--jobs", str(len(model_params.BLOCK_RUNS))]) != 0:
             raise ModelError("the block simulations for the model's parameters failed")
         code, (cm, cs, cp), clamped = trim_search(run_dir, params)
         k = spectrum.coherent_bin(F_TONE, N_TONE, FS)

@@ -13,8 +13,8 @@ sample uses the same header, netlist and seed, so they share one mismatch draw; 
 Prints untrimmed_mv (|offset| at code 0, 1.8 V 27 C), trimmed_mv (worst |residual| at 1.62 and 1.98 V, 0 and
 70 C), trimmed_nom_mv, trim_code, clamped. Exits non-zero when a simulation fails.
 Every transient runs after the last (each code depends on the last reading), the four at the extremes too:
-signoff already runs as many sample runs side by side as there are cores, and more processes than cores starve
-the top bench, the longest run of CI (doc/ci-time.md).
+signoff already runs as many sample runs side by side as there are cores. Each runs at a lower priority
+(model_params.give_way), so that the top bench, the longest run of CI, keeps its core (doc/ci-time.md).
 """
 import os
 import re
@@ -23,6 +23,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import model_params  # noqa: E402
 import trim_post  # noqa: E402
 import wrdata  # noqa: E402
 
@@ -106,7 +107,8 @@ def measure(tag, header, netlist, run_dir, code, vdd, temp):
         os.remove(out)
     log = os.path.join(run_dir, f"offset_{tag}.log")
     with open(log, "w") as fh:
-        res = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir)
+        res = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
+                             preexec_fn=model_params.give_way)
     text = open(log).read()
     if res.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", text, re.I | re.M):
         raise RuntimeError(f"ngspice failed on {deck}; see {log}")

@@ -82,8 +82,8 @@ def transistor_run(run_dir, header, netlist, vdd):
 
 def model_run(run_dir):
     params = os.path.join(run_dir, "model.params")
-    # one block simulation at a time beside the transistor run: the bench holds two cores at most (signoff
-    # runs as many benches side by side as there are cores; doc/ci-time.md)
+    # one block simulation at a time beside the transistor run, at a lower priority (model_params.give_way):
+    # the bench holds two processes at most and its transistor run keeps its core (doc/ci-time.md)
     if model_params.main([params, "--jobs", "1"]) != 0:
         raise RuntimeError("the block simulations for the model's parameters failed")
     fig = model.run_model(run_dir, "top_reset", params, "+mode=test", "+win_long=0", "+trim=0")

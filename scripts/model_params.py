@@ -85,6 +85,10 @@ INT1_RUNS = {
 }
 
 
+# every block simulation of a model run, longest first (the order they are started in)
+BLOCK_RUNS = list(INT1_RUNS) + ["step", "comp", "swing", "noise"]
+
+
 class ParamError(RuntimeError):
     pass
 
@@ -114,7 +118,8 @@ def run_deck(name, body, run_dir, header, netlist, progress=None, t_stop=None):
     log = os.path.join(run_dir, f"mp_{name}.log")
     with open(log, "w") as fh:
         if progress is None:
-            res = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir)
+            res = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
+                                 preexec_fn=give_way)
             rc = res.returncode
         else:
             # stdbuf -oL: ngspice's stdout into a pipe is block-buffered, which would hold the lines back
@@ -126,6 +131,16 @@ def run_deck(name, body, run_dir, header, netlist, progress=None, t_stop=None):
     if progress is not None:
         paused_ok(text, t_stop, deck, log)
     return text
+
+
+GIVE_WAY_NICE = 5
+
+
+def give_way():
+    """Run in a block simulation's child process before ngspice starts: a lower scheduling priority (nice +5),
+    so that where CI's benches hold more processes than there are cores, the top bench's transistor run (the
+    longest run of CI, started with progress lines and not lowered) keeps its core. No result changes."""
+    os.nice(GIVE_WAY_NICE)
 
 
 PROGRESS_S = 30.0
@@ -523,11 +538,13 @@ def measure(run_dir, header, netlist, vdd, vfs, temp, jobs):
         "noise": deck_body("benches/noise.sp"),
         "comp": comp_body(),
     })
+    if sorted(bodies) != sorted(BLOCK_RUNS):
+        raise ParamError(f"block simulations {sorted(bodies)} are not {sorted(BLOCK_RUNS)}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {}
-        for k, b in bodies.items():
+        for k in BLOCK_RUNS:
             head = nominal(header) if k == "step" else header
-            futs[k] = pool.submit(run_deck, k, b, run_dir, head, netlist)
+            futs[k] = pool.submit(run_deck, k, bodies[k], run_dir, head, netlist)
         logs = {k: f.result() for k, f in futs.items()}
     p = {}
     drift = {}

@@ -145,3 +145,10 @@ def test_paused_ok_refuses_a_short_or_unfinished_run():
         mp.paused_ok(PAUSED, 50e-6, "d.sp", "d.log")
     with pytest.raises(mp.ParamError, match="did not reach"):
         mp.paused_ok(PAUSED.replace("done_to = 4e-05\n", ""), 40e-6, "d.sp", "d.log")
+
+
+# ---- the block simulations a model run starts: each once, the two integrator-1 runs first
+def test_block_runs_name_each_simulation_once():
+    assert len(mp.BLOCK_RUNS) == len(set(mp.BLOCK_RUNS)) == 6
+    assert mp.BLOCK_RUNS[:2] == list(mp.INT1_RUNS)
+    assert set(mp.BLOCK_RUNS[2:]) == {"step", "comp", "swing", "noise"}
