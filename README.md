@@ -38,7 +38,8 @@ d_cosim and the kit's buffer cells.
 
 ## Results
 
-From one `make test` run in a fresh clone (.ci/run, empty HOME, 98 min; doc/ci-time.md, seventh run) at tt (1.8 V,
+From one `make test` run in a fresh clone (.ci/run, empty HOME, 86 min; doc/ci-time.md, eighth run, whose rows
+are the seventh and ninth runs', value for value) at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), with
 100 nA into the bias pin. OTA1 and sc1_core (the drawn core's leaves) are simulated as their extracted
 layouts (capacitance only, signoff's Magic extraction of build/layout/); every other block as its schematic
@@ -91,10 +92,10 @@ architecture's 10 uW. The bias range is 70 to 130 nA; rst_n may be released as t
 (doc/datasheet.md, "Bias and start-up").
 
 Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts recorded in doc/attempts/;
-the model's SNDR includes it), and CI's wall time (96 and 98 min against 90). Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the new clock
+the model's SNDR includes it), and CI's wall time (86 and 99 min against 90 for the same code). Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the new clock
 generator; the other rows are from the earlier run, before the core was drawn); offset over mismatch:
-doc/mc.md (run before the core was drawn). In CI the top bench takes 61 to 72 minutes a corner with every
-core busy (DR-9 budgets 20) and CI 83 to 98 minutes: doc/ci-time.md.
+doc/mc.md (run before the core was drawn). In CI the top bench takes 54 to 67 minutes a corner with every
+core busy (DR-9 budgets 20) and CI 86 to 99 minutes: doc/ci-time.md.
 
 ## Set-up
 
@@ -104,8 +105,8 @@ FLOW_HOME, tclsh, Python 3, the sky130A kit under PDK_ROOT and `signoff`:
     make sim     # the whole modulator on transistors at the typical corner: counts and power
     make test    # builds from source, unit tests, tcltest, logic bench, then signoff run on each configuration
 
-`make sim` is the top bench at tt: 33 minutes in a fresh clone here (before the bias, divider and clock-generator changes of this cut, with
-other runs on the machine; 61 minutes a corner in CI with every core busy) on one core for the transistor run (a second core makes
+`make sim` is the top bench at tt: 50 minutes in a fresh clone here (a clone under a path with capitals, empty HOME, nothing
+else running; counts 16, 32, 48 and the model's the same; 54 to 67 minutes a corner in CI with every core busy) on one core for the transistor run (a second core makes
 the model's block simulations beside it). It prints a line of how far the transient has gone at least
 once a minute (benches/top.sp pauses the transient every 16 us to say so; scripts/sim_progress.sh prints
 the lines while signoff runs) and ends with signoff's rows: the three counts, the analog power and the

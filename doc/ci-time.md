@@ -13,6 +13,8 @@ tcltest, the logic bench, then `signoff run signoff/lagoon.toml` whole and the p
 | fresh clone under a path with capitals, empty HOME, no run shared between run folders, 100 nA bias, res_xhigh_po divider, RC-delay clock generator, bias-range rows | 83 min (15:44 to 17:07 on the day of the run) | the spec check of signoff/lagoon.toml, 3706 s: the three top runs 61 min each; then the faults, 1168 s |
 | the same commit again (sixth run) | 96 min (19:14 to 20:50 on the day of the run) | the spec check, 4149 s: the three top runs 68 min each; then the faults, 1485 s |
 | seventh run: the model's integrator-1 runs with one lead-in segment, .tran 50n in those runs and in the step and offset benches | 98 min (21:45 to 23:23 on the day of the run) | the spec check, 4384 s: the three top runs 72 min each; then the faults, 1368 s |
+| eighth run: the model's six block simulations side by side, block simulations and offset decks at nice +5 (the top bench's transistor run not lowered) | 86 min (01:36 to 03:02 on the day of the run) | the spec check, 4223 s: the three top runs 54 to 58 min each; then the faults, 800 s |
+| ninth run: the same code (its commit adds docs only) | 99 min (03:57 to 05:36 on the day of the run) | the spec check, 4685 s: the three top runs 63 to 67 min each; then the faults, 1145 s |
 
 That run's verdict was SIGNOFF FAIL on two items that the configuration then took in: the int1_cm
 common-mode figures (a few mV against a 50 mV bound, which signoff took for a lost unit prefix: the bench
@@ -97,3 +99,45 @@ with 3 to 4 processes running and 90 to 130 s with 11 to 13. Open (doc/design-no
 90-minute aim again"; signoff/pending ci:wall_time): no bench holding more processes than its one core,
 then fewer CPU-minutes in the model's runs.
 
+Eighth run (commit "CI time: the model's six block simulations side by side, ...", the same command, a
+fresh clone under /tmp/CI_Run/Lagoon, empty HOME, 01:36:42 to 03:02:24, rc 0): 85.7 min, under the 90
+minutes CI must hold. SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/lagoon.toml (59 of 60
+rows met; ota1_swing_droop unmet, recorded as out of reach, on signoff/pending), 4 of 4 planted faults
+caught. No deck changed, and the figures did not: the datasheet's table generated from this run's
+values.csv (`python3 scripts/datasheet.py table`) is line for line the one from the seventh run. What
+changed is where the cores go:
+- The planted faults took 800 s against 1368: signoff runs the refdiv fault's 12 model samples two at a
+  time (seen in the seventh run's folders: six pairs of about 3.8 min), so a model run there waited for its
+  block simulations two at a time with six cores idle. With all six side by side a run took 2.2 min on
+  average (1.7 to 2.8), the longest block simulation (step or integrator 1's first run, about 1.7 min)
+  alone.
+- The top bench took 54.4, 58.1 and 57.5 min a corner (tt, ss_cold, ff_hot) against 72: its transistor run
+  keeps its core while the model's block simulations and the offset decks, at nice +5, take what is left
+  (the load went to 20 to 24 while the model runs went, 02:17 to 02:45).
+- The spec check took 4223 s against 4384: it stays bound by the cores' throughput (the offset bench's 18
+  samples ended at 02:36, the model's 15 runs at 02:45, then the short benches to 02:49).
+Wall time of each run folder in that run (first to last file written), minutes, mean (longest): top 56.7
+(58.1); trim 15.6 (16.4); offset 9.0 (23.8) a sample, 18 samples; model 8.7 (10.5) a run, 15 runs, with
+up to 90 block simulations on the 8 cores; int1_cm 4.8; input 3.9; flow 3.0; ota1_step 1.9; in the faults,
+a model run 2.2 (2.8) and the input bench 3.9. Block simulations alone on an idle machine (hand runs of the
+seventh run's tt sample 1 decks outside the project, one ngspice thread each, side by side): int1a 94 s,
+int1b 89 s, step 103 s, comp 59 s, swing 29 s, noise 4 s; an offset deck 60 s (1.8 V, 27 C) to 74 s
+(1.98 V, 70 C); the trim deck 731 s. The margin to 90 minutes is 4 minutes, less than the 13 minutes by
+which the same commit's time has spread between runs (fifth and sixth runs); the CPU-minutes themselves
+did not fall. Tried and not kept (doc/design-notes.md, "CI over its 90-minute aim again"): a shorter
+power-up reset in the step deck and one lead-in segment in the offset decks (figures moved), ngspice's
+gear integration (an offset deck 21 % slower). Against DR-9's budgets: CI aims at 30 minutes and takes 86;
+the top bench is budgeted 20 minutes a corner and takes 54 to 58.
+
+Ninth run (the commit after the eighth run's, which changed docs and signoff/pending only; the same
+command, a fresh clone under /tmp/CI_Run/Lagoon, empty HOME, 03:57:04 to 05:36:22, rc 0): 99.3 min, over
+the 90. SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/lagoon.toml (59 of 60 rows met, the
+droop row pending), 4 of 4 planted faults caught; every value in its values.csv equals the eighth run's.
+The same code ran slower throughout: spec check 4685 s against 4223, top 62.9 / 64.8 / 66.8 min a corner
+against 54 to 58 (the top runs were about 20 % slower from their first minutes, with the same processes
+on the machine), the faults 1145 s against 800 (the refdiv fault 1143 s, sc1_half_b_on_vcm 667 s against
+478). Per run folder, minutes, mean (longest): model 8.8 (10.8), offset 10.5 (24.8), trim 15.8 (16.6),
+int1_cm 5.2, input 4.6. So CI's time on this kind of machine spreads from 83 to 99 minutes for the same
+work (fifth and sixth runs, eighth and ninth runs); the eighth run's change took about 12 minutes off the
+seventh run's 98 on a machine as fast, not enough to hold 90 on a slow one. Open (signoff/pending
+ci:wall_time): fewer CPU-minutes, about 15 % of them, without moving a figure.

@@ -476,10 +476,33 @@ took 9 to 13 % less time on the integrator-1 decks and 11 % on the step deck, on
 23 % on integrator 1; the offset decks' saving was not measured cleanly (those runs had ngspice's default
 thread count, without the num_threads=1 that signoff's start-up file sets). The seventh run, with that change, took 98 min (spec check
 4384 s, faults 1368 s): the decks ran about as long as in the sixth run, so the cut was lost in the
-machine's spread. Not mended yet. The next levers: no bench holding more processes than the one core it
-is given (the model's block simulations one at a time; top's beside its transistor run counted), so that
-the load stays at 8; then fewer CPU-minutes in the model's runs (the step deck, mismatch-free, repeated
-at 30 points; the comparator staircase at 66 decisions).
+machine's spread. Partly mended: 86 min in the eighth run, 99 min in the ninth with the same code (doc/ci-time.md), by
+where the cores go rather than by fewer CPU-minutes. Seen in the seventh run's folders: signoff runs a planted fault's model samples two at a
+time, so the refdiv fault's 12 runs waited 23 minutes with their block simulations two at a time and most
+cores idle; and the top bench, at the same priority as everything else, was the last run of the spec
+check. Fix: benches/model.py starts all six block simulations of a run side by side, and every block
+simulation (scripts/model_params.py, give_way) and offset deck runs at nice +5, the top bench's
+transistor run not lowered. Faults 800 s against 1368, top 54 to 58 min a corner against 72, the spec check
+4223 s against 4384; no figure moved (the same decks; the datasheet table from the run is unchanged).
+Tried on the way and not kept, each a `signoff sim` of the project's bench with the change (the step bench
+at the three corners, the offset and model benches at tt), outside CI, except where said:
+- Step deck with irst released at 43 us instead of 67 us (82 us simulated instead of 106; its run took 77 s
+  against about 103 s, the two at different loads): step_error_pct went
+  from 0.0260 / 0.1157 / 0.0058 % (seventh run) to 0.0316 / 0.1455 / 0.0042 % at tt / ss_cold / ff_hot.
+  The circuit is still settling after power-up there (the summing node's reading moved by 2 to 3 uV of
+  860), so the 16-cycle reset stays.
+- Offset decks with one lead-in segment instead of two (36 us simulated instead of 52): at tt the readings moved by
+  up to 0.32 mV (sample 4, 1.98 V 0 C: -0.14 to -0.46 mV) and sample 6 ended on code -7 instead of -8 with
+  1.92 mV at 1.62 V 0 C against the 2 mV limit (1.08 mV with two). Two lead-in segments stay.
+- Integrator 1's eight read segments in one run with one lead-in (148 us simulated instead of 2 x 84; the
+  saving in CPU time was not measured cleanly: 178 s under load against 94 + 89 s for the two runs on an
+  idle machine): worth it only while the block simulations ran one at a time; side by side the two
+  shorter runs finish sooner.
+- ngspice's gear integration on an offset deck (a hand run outside the project): 81 s against 67 s, slower.
+Open: the ninth run, the same code on a slower machine (every run about 20 % longer from the start), took
+99 min; one commit's time spreads by 13 to 16 minutes between runs, so CI holds 90 only with about 15 %
+fewer CPU-minutes (the offset bench's 18 x 6 power-up transients, the model's 30 block-simulation sets,
+the top bench's 966 us).
 
 ## make unit failed in a fresh clone on the co-simulation test
 
