@@ -9,9 +9,11 @@
    (scripts/trimcode.tcl: offset_from_count, code_from_offset at the design step of 1.25 mV); the test again at
    that code, and one closing step (adjust) with its own test when the residual exceeds half a step (DR-8).
    The last test's counts give short_count and half_span_count (plus-half count less minus-half count).
+   The test at codes +15 and -15 gives trim_counts: the shorted count at +15 less that at -15, the trim DAC's
+   whole span as the tester's count shows it (signed: a DAC that subtracts where it should add gives minus).
 3. A coherent tone at -4 dBFS, 2^17 decisions after 2048 settling cycles, at the trimmed code; its spectrum
    (scripts/spectrum.py: Blackman-Harris window, 500 Hz band) gives sndr_db.
-Prints sndr_db, short_count, half_span_count, trim_code, x1_peak_v (integrator 1's largest |x1| in the tone
+Prints sndr_db, short_count, half_span_count, trim_code, trim_counts, x1_peak_v (integrator 1's largest |x1| in the tone
 run, DR-2) and the model's parameters as comments. Exits non-zero when a simulation, the model or a reading
 fails.
 """
@@ -85,16 +87,25 @@ def trim_search(run_dir, params):
     return code, c, clamped
 
 
+def trim_counts(run_dir, params):
+    """The shorted 4096-cycle count at code +15 less that at -15 (signed; positive for a DAC that adds
+    offset with a positive code, as the trim procedure takes it)."""
+    c = [counts(run_model(run_dir, f"trim_end{end:+d}", params, "+mode=test", "+win_long=1", f"+trim={end}"),
+                f"code {end:+d}")[1] for end in (15, -15)]
+    return c[0] - c[1]
+
+
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     params = os.path.join(run_dir, "model.params")
     try:
-        # all six block simulations side by side, at a lower priority (model_params.give_way): a run then waits
-        # for its longest block simulation alone where cores are free (signoff's planted-fault runs of this
-        # bench go two samples at a time), and gives way to the top bench where they are not (doc/ci-time.md)
+        # all five block simulations side by side, at a lower priority (model_params.give_way): a run then waits
+        # for its longest block simulation alone where cores are free, and gives way to the top bench where
+        # they are not (doc/ci-time.md)
         if model_params.main([params, "--jobs", str(len(model_params.BLOCK_RUNS))]) != 0:
             raise ModelError("the block simulations for the model's parameters failed")
         code, (cm, cs, cp), clamped = trim_search(run_dir, params)
+        span = trim_counts(run_dir, params)
         k = spectrum.coherent_bin(F_TONE, N_TONE, FS)
         bits = os.path.join(run_dir, "model_tone.txt")
         fig = run_model(run_dir, "tone", params, "+mode=tone", f"+amp_dbfs={AMP_DBFS}", f"+bin={k}",
@@ -109,6 +120,7 @@ def main():
     print(f"half_span_count = {cp - cm}")
     print(f"trim_code = {code}")
     print(f"trim_clamped = {clamped}")
+    print(f"trim_counts = {span}")
     print(f"x1_peak_v = {fig['x1_peak_v']:.4f}")
     return 0
 

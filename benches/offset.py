@@ -8,12 +8,18 @@ segments of 4 cycles from power-up, one segment's drift of x1 over 2 integration
 offset is referred to the input through the capacitor ratio a1 = CS1/CI1 = 10/44 (finite OTA gain lowers it by
 about 1 %, which moves a 2 mV figure by 0.02 mV).
 Search (DR-8, scripts/trimcode.tcl): code from the code-0 offset with the design step of 1.25 mV, applied,
-measured again, moved by one if the residual exceeds half a step, clamped to +-15. Every ngspice run of a
-sample uses the same header, netlist and seed, so they share one mismatch draw; only .temp and vdd change.
+measured again, moved by one if the residual exceeds half a step, clamped to +-15. At 1.8 V 27 C the search
+runs as a tester runs it, in one power-up: one ngspice session (`ngspice -p`, driven through a pipe) pauses
+the transient after each read segment, this bench reads x1, asks trimcode.tcl for the code and writes it to
+the trim pins (alter) inside the next segment's reset, then resumes. The code-0 reading follows LEAD lead-in
+segments; each later reading follows SETTLE segments at the new code. The four extremes of supply and
+temperature are a transient each from power-up at the code found (ngspice sets the temperature once a run).
+Every ngspice run of a sample uses the same header, netlist and seed, so they share one mismatch draw; only
+.temp and vdd change.
 Prints untrimmed_mv (|offset| at code 0, 1.8 V 27 C), trimmed_mv (worst |residual| at 1.62 and 1.98 V, 0 and
 70 C), trimmed_nom_mv, trim_code, clamped. Exits non-zero when a simulation fails.
-Every transient runs after the last (each code depends on the last reading), the four at the extremes too:
-signoff already runs as many sample runs side by side as there are cores. Each runs at a lower priority
+Every run of a sample goes after the last (each code depends on the last reading), the four at the extremes
+too: signoff already runs as many sample runs side by side as there are cores. Each runs at a lower priority
 (model_params.give_way), so that the top bench, the longest run of CI, keeps its core (doc/ci-time.md).
 """
 import os
@@ -47,11 +53,22 @@ vdn dn 0 pulse({{vdd}} 0 1.03u 5n 5n {{T-5n}} {{2*T}})
 virst irst 0 pulse(0 {{vdd}} 2.9u 5n 5n 7.1u {{tseg}})
 vs1 sel1 0 0
 vs0 sel0 0 {{vdd}}
-vt4 trim4 0 {t4}
-vt3 trim3 0 {t3}
-vt2 trim2 0 {t2}
-vt1 trim1 0 {t1}
-vt0 trim0 0 {t0}
+* the trim register: each bit a level through 10 kOhm and 1 pF (a 10 ns edge when the session writes a code)
+vt4 trim4s 0 {t4}
+rt4 trim4s trim4 10k
+ct4 trim4 0 1p
+vt3 trim3s 0 {t3}
+rt3 trim3s trim3 10k
+ct3 trim3 0 1p
+vt2 trim2s 0 {t2}
+rt2 trim2s trim2 10k
+ct2 trim2 0 1p
+vt1 trim1s 0 {t1}
+rt1 trim1s trim1 10k
+ct1 trim1 0 1p
+vt0 trim0s 0 {t0}
+rt0 trim0s trim0 10k
+ct0 trim0 0 1p
 * klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
 .option reltol=1e-4 klu
 .save v(x1p) v(x1n)
@@ -59,13 +76,25 @@ vt0 trim0 0 {t0}
 * moved a drift by 1.2 uV of x1 (5 uV at the input) in a hand run of a ss_cold sample's decks outside the
 * project (doc/design-notes.md, "CI over its 90-minute aim again"); its time saving was not measured cleanly
 .tran 50n {{{nseg}*tseg+T}}
-.control
+{control}.end
+"""
+CONTROL = """.control
 run
 let x1d = v(x1p) - v(x1n)
 wrdata {out} x1d
 .endc
-.end
 """
+# segments the session lets pass after it writes a code, before it reads again: in a scratch session of tt sample 2
+# (code 0, then -2; outside the project) the segment right after the write read 0.3117 mV, the next three
+# 0.2873, 0.2843, 0.2858, and a transient from power-up at code -2 0.2898 (the divider's taps settle to the
+# trim units' new load over several microseconds)
+SETTLE = 1
+# the session writes a code this far into the segment that follows a reading: inside its reset (irst is high
+# from 2.9 us to 10 us of a segment), after the reading's last instant (T_READ = 2.8 us into that segment)
+T_WRITE = 3.5e-6
+TSEG = trim_post.SEG * trim_post.T
+# an error, an aborted or stalled transient, or a deck line that ngspice ignored (it only warns of that)
+NGSPICE_FAULT = re.compile(r"^\s*Error|aborted|timestep too small|singular matrix|is not a valid .* line", re.I | re.M)
 
 
 def tcl(*args):
@@ -89,10 +118,13 @@ def header_at(header, vdd, temp):
     return "\n".join(lines)
 
 
-def measure(tag, header, netlist, run_dir, code, vdd, temp):
-    """Input-referred offset (mV) at a code, supply and temperature."""
-    bits = [float(b) * vdd for b in tcl("encode", code)]
-    out = os.path.join(run_dir, f"x1_{tag}.txt")
+def bits_of(code, vdd):
+    """Trim pin levels (trim4 .. trim0, volts) of a code, from the tester's encoding."""
+    return [float(b) * vdd for b in tcl("encode", code)]
+
+
+def write_deck(tag, header, netlist, run_dir, code, vdd, temp, nseg, control):
+    bits = bits_of(code, vdd)
     deck = os.path.join(run_dir, f"offset_{tag}.sp")
     with open(deck, "w") as fh:
         fh.write(f"* offset {tag}: code {code}, {vdd} V, {temp} C\n")
@@ -102,7 +134,22 @@ def measure(tag, header, netlist, run_dir, code, vdd, temp):
         fh.write(f".include {os.path.relpath(netlist, run_dir)}\n")
         fh.write(BODY.format(fixture="benches/int1_fixture.inc",
                              t4=bits[0], t3=bits[1], t2=bits[2], t1=bits[3], t0=bits[4],
-                             nseg=LEAD + 1, out=os.path.basename(out)))
+                             nseg=nseg, control=control))
+    return deck
+
+
+def offset_of(out, seg):
+    """Input-referred offset (mV) from the drift of x1 in segment `seg` (from 0) of a wrdata file."""
+    time, (x1,) = wrdata.read(out, 1)
+    drift = trim_post.segment_drifts(time, x1, 1, lead=seg)[0]
+    return drift / A1_NOM * 1e3
+
+
+def measure(tag, header, netlist, run_dir, code, vdd, temp):
+    """Input-referred offset (mV) at a code, supply and temperature: one transient from power-up."""
+    out = os.path.join(run_dir, f"x1_{tag}.txt")
+    deck = write_deck(tag, header, netlist, run_dir, code, vdd, temp, LEAD + 1,
+                      CONTROL.format(out=os.path.basename(out)))
     if os.path.exists(out):
         os.remove(out)
     log = os.path.join(run_dir, f"offset_{tag}.log")
@@ -110,26 +157,119 @@ def measure(tag, header, netlist, run_dir, code, vdd, temp):
         res = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=run_dir,
                              preexec_fn=model_params.give_way)
     text = open(log).read()
-    if res.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", text, re.I | re.M):
+    if res.returncode != 0 or "simulation interrupted" in text or NGSPICE_FAULT.search(text):
         raise RuntimeError(f"ngspice failed on {deck}; see {log}")
-    time, (x1,) = wrdata.read(out, 1)
-    drift = trim_post.segment_drifts(time, x1, 1, lead=LEAD)[0]
-    off = drift / A1_NOM * 1e3
+    off = offset_of(out, LEAD)
     print(f"# {tag}: code {code}, {vdd} V, {temp} C: offset {off:.4f} mV", flush=True)
     return off
+
+
+class Session:
+    """One ngspice in pipe mode on a deck without .control: each step sends commands, then an echo of a mark,
+    and reads ngspice's output up to that mark (all of it kept in the log). Any error, an ngspice that ends,
+    or a pause that did not reach its time is a failure."""
+
+    def __init__(self, deck, run_dir, log):
+        self.deck, self.log_path = deck, log
+        self.log = open(log, "w")
+        # stdbuf -oL: ngspice's stdout into a pipe is block-buffered, which would hold the mark back
+        self.proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p"], stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=run_dir,
+                                     preexec_fn=model_params.give_way)
+        self.marks = 0
+        self.send(f"source {os.path.basename(deck)}")
+
+    def send(self, *commands):
+        self.marks += 1
+        mark = f"offset_session_mark_{self.marks}"
+        try:
+            self.proc.stdin.write("".join(c + "\n" for c in commands) + f"echo {mark}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError as exc:
+            raise RuntimeError(f"ngspice ended during {self.deck}; see {self.log_path}") from exc
+        chunk = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                raise RuntimeError(f"ngspice ended during {self.deck}; see {self.log_path}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            chunk.append(line)
+        text = "".join(chunk)
+        if NGSPICE_FAULT.search(text):
+            self.log.flush()
+            raise RuntimeError(f"ngspice failed on {self.deck}; see {self.log_path}")
+        return text
+
+    def run_to(self, t, out, first=False):
+        """Run (or resume) the transient until it passes t, then write x1 so far to `out`."""
+        if os.path.exists(out):
+            os.remove(out)
+        self.send("delete all", f"stop when time > {t:.9g}", "run" if first else "resume",
+                  "let x1d = v(x1p) - v(x1n)", f"wrdata {os.path.basename(out)} x1d")
+        time, _ = wrdata.read(out, 1)
+        if not time[-1] > t:
+            raise RuntimeError(f"the transient of {self.deck} ended at {time[-1]:.4g} s, before the pause at "
+                               f"{t:.4g} s; see {self.log_path}")
+
+    def write_code(self, code, vdd):
+        bits = bits_of(code, vdd)
+        self.send(*(f"alter vt{4 - k} dc = {b:.6g}" for k, b in enumerate(bits)))
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            pass
+        rest = self.proc.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        rc = self.proc.wait()
+        if rc != 0 or NGSPICE_FAULT.search(rest):
+            raise RuntimeError(f"ngspice failed on {self.deck} (exit {rc}); see {self.log_path}")
+
+
+def nominal_search(header, netlist, run_dir):
+    """The closed search at 1.8 V 27 C in one power-up: (code-0 offset, code, residual, clamped)."""
+    vdd, temp = NOMINAL
+    # code 0 read, then at most two codes written, each read after SETTLE segments
+    deck = write_deck("nominal", header, netlist, run_dir, 0, vdd, temp, LEAD + 1 + 2 * (SETTLE + 1), "")
+    out = os.path.join(run_dir, "x1_nominal.txt")
+    ses = Session(deck, run_dir, os.path.join(run_dir, "offset_nominal.log"))
+    seg = LEAD
+
+    def read(tag, code, written):
+        nonlocal seg
+        if written:
+            seg += SETTLE
+        # past the reading's last instant, to the instant the next code is written
+        ses.run_to((seg + 1) * TSEG + T_WRITE, out, first=(seg == LEAD))
+        off = offset_of(out, seg)
+        print(f"# {tag}: code {code}, {vdd} V, {temp} C, segment {seg} of one power-up: offset {off:.4f} mV",
+              flush=True)
+        seg += 1
+        return off
+
+    off0 = read("code0", 0, False)
+    code, clamped = map(int, tcl("code_from_offset", f"{off0:.6f}", STEP_MV))
+    ses.write_code(code, vdd)
+    res = read("first", code, True)
+    code2, clamped = map(int, tcl("adjust", code, f"{res:.6f}", STEP_MV))
+    if code2 != code:
+        code = code2
+        ses.write_code(code, vdd)
+        res = read("closed", code, True)
+    ses.close()
+    return off0, code, res, clamped
 
 
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     header = open(os.environ["SIGNOFF_HEADER"]).read()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    off0 = measure("code0", header, netlist, run_dir, 0, *NOMINAL)
-    code, clamped = map(int, tcl("code_from_offset", f"{off0:.6f}", STEP_MV))
-    res = measure("first", header, netlist, run_dir, code, *NOMINAL)
-    code2, clamped = map(int, tcl("adjust", code, f"{res:.6f}", STEP_MV))
-    if code2 != code:
-        code = code2
-        res = measure("closed", header, netlist, run_dir, code, *NOMINAL)
+    off0, code, res, clamped = nominal_search(header, netlist, run_dir)
     residuals = [measure(f"{vdd}V_{temp:g}C", header, netlist, run_dir, code, vdd, temp) for vdd, temp in EXTREMES]
     worst = max(abs(r) for r in residuals)
     print(f"untrimmed_mv = {abs(off0):.4f}")

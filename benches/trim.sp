@@ -32,7 +32,8 @@ vs0 sel0 0 pwl(0 {vdd} {3*tseg+3.5u} {vdd} {3*tseg+3.505u} 0 {4*tseg+3.5u} 0 {4*
 * klu: ngspice's KLU sparse solver, for speed only (about a quarter faster on these transients; doc/ci-time.md)
 .option reltol=1e-4 klu
 .save v(x1p) v(x1n)
-.tran 20n {37*tseg+T}
+* .tran 50n: the step is set by the clock edges (about 8 ns on average), as in the offset and step benches
+.tran 50n {37*tseg+T}
 .control
 run
 let x1d = v(x1p) - v(x1n)

@@ -1,7 +1,7 @@
 """Integrator 1's gain through the external input, from benches/input.sp (product code; tests in
 tests/test_input_post.py).
 
-Segments (after trim_post.LEAD lead-in ones): plus half, minus half, then the preamp at the differential
+Segments (after LEAD lead-in ones): plus half, minus half, then the preamp at the differential
 inputs U_EXT. The half reference gives a1 x 0.9 V; each pair of opposite preamp inputs gives a1 x gain x 2u.
 gain is the pair's gain farthest from 1 (with its sign), gain_err_pct = 100 |gain - 1|.
 """
@@ -14,6 +14,7 @@ import wrdata  # noqa: E402
 
 U_EXT = [0.45, -0.45, 0.2, -0.2, 0.05, -0.05]   # volts differential, in segment order
 NSEG = 2 + len(U_EXT)
+LEAD = 2          # lead-in segments of benches/input.sp, not read
 
 
 def figures(drifts):
@@ -35,7 +36,7 @@ def main(argv):
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(run_dir, "input_x1.txt")
     time, (x1,) = wrdata.read(path, 1)
-    fig = figures(trim_post.segment_drifts(time, x1, NSEG))
+    fig = figures(trim_post.segment_drifts(time, x1, NSEG, lead=LEAD))
     for key in ("gain", "gain_err_pct", "a1"):
         print(f"{key} = {fig[key]:.5g}")
     return 0

@@ -4,7 +4,7 @@
 Used by the command benches model (benches/model.py) and top (benches/top.py): each runs it in its own run
 folder ($SIGNOFF_DIR), on the netlist signoff gives it ($SIGNOFF_NETLIST: the drawn core's leaves ota1 and
 sc1_core extracted, the other blocks schematic) with the corner's header ($SIGNOFF_HEADER: models, corner,
-temperature, supply, mismatch seed). Every figure the model takes comes from one of six ngspice runs made
+temperature, supply, mismatch seed). Every figure the model takes comes from one of five ngspice runs made
 here (side by side, --jobs at a time), or from the capacitors of that netlist:
 
   int1    integrator 1 (benches/int1_fixture.inc: sc1 + ota1 with bias, refdiv, clkgen, loaded by sc2 + ota2)
@@ -13,7 +13,7 @@ here (side by side, --jobs at a time), or from the capacitors of that netlist:
           drifts give a1' VFS; with it alternating, the DAC cancels and the drift is a1' (v_in + off1 + trim):
           shorted (off1), plus and minus half (u_half_p, u_half_m), the preamp at +0.45 V (g_in), code +15
           and -15 (trim_step). Every input is referred through the same measured a1' as the DAC, so the
-          model's u / VFS is the circuit's. Two runs of 1 lead-in and 4 read segments each (int1a, int1b).
+          model's u / VFS is the circuit's. One run of 1 lead-in and 8 read segments (int1).
   swing   OTA1 and OTA2 each in the DC fixture of benches/ota1_swing.sp (a linearisation: large-feedback
           fixture, SC-CMFB stand-in), swept over +-1.5 V differential: the incremental gain A(vout) (tables
           ota1_av, ota2_av) and the swing, where A falls to a tenth of its centre value (DR-2).
@@ -57,28 +57,25 @@ T = 4e-6                 # clock period, s
 SEG = 4                  # cycles a segment: 2 reset, 2 integrations
 TSEG = SEG * T
 T_READ = 2.8e-6          # end of phase 1 inside a cycle (the bench clock rises at 1 us, falls at 3 us)
-LEAD = 1                 # lead-in segment of each int1 run, not read. Against two (hand runs of both decks
-                         # at tt outside the project, doc/design-notes.md): off1 moved by 0.1 uV, a1' by 8 ppm, the half
+LEAD = 1                 # lead-in segment of the int1 run, not read. Against two (hand runs at tt outside the
+                         # project, doc/design-notes.md): off1 moved by 0.1 uV, a1' by 8 ppm, the half
                          # references by 12 ppm; the offset-sensitive segments (short, trim_p, trim_m) are
-                         # read last, in the fourth and fifth segments of their run
+                         # read last, in the sixth to eighth segments after the lead-in
 EXT_V = 0.45             # the preamp's differential input in the ext segment, V
 TRIM_END = 15            # trim codes +-15 in the trim segments
 OSR = 250
 COX = 8.3e-3             # F/m2, 1.8 V devices (4.15 nm oxide), for the input pair's gate estimate
 
-# segments after the lead-in: (name, sel1 sel0, trim code, decision: alt | high | low, preamp V), in two runs
-# of the same circuit made side by side (int1a, int1b: one sample's mismatch draw in both, as the offset
-# bench's runs share theirs), so that a model run waits for about half the integrator time
+# segments after the lead-in: (name, sel1 sel0, trim code, decision: alt | high | low, preamp V), in one run
+# (one lead-in for all eight: fewer simulated microseconds than two runs side by side, doc/ci-time.md)
 INT1_RUNS = {
-    "int1a": [
+    "int1": [
         ("half_p", "10", 0, "alt", 0.0),
         ("half_m", "11", 0, "alt", 0.0),
         ("ext", "00", 0, "alt", EXT_V),
-        ("short", "01", 0, "alt", 0.0),
-    ],
-    "int1b": [
         ("dac_hi", "01", 0, "high", 0.0),
         ("dac_lo", "01", 0, "low", 0.0),
+        ("short", "01", 0, "alt", 0.0),
         ("trim_p", "01", TRIM_END, "alt", 0.0),
         ("trim_m", "01", -TRIM_END, "alt", 0.0),
     ],

@@ -15,8 +15,8 @@ def drifts_for(gain_by_pair, off_mv=0.7, half=450.0):
 
 
 def run(offs):
-    t, x = synth(offs)
-    return ip.figures(tp.segment_drifts(t, x, ip.NSEG))
+    t, x = synth(offs, lead=ip.LEAD)
+    return ip.figures(tp.segment_drifts(t, x, ip.NSEG, lead=ip.LEAD))
 
 
 def test_right_path():

@@ -89,17 +89,18 @@ def test_int1_figures_refuse_a_reversed_path():
 
 
 def test_int1_drifts_reads_each_segment_after_the_lead():
-    # a synthetic x1: in read segment j of run int1b, x1 ramps by (j + 1) mV per cycle from the end of its
+    # a synthetic x1: in read segment j of run int1, x1 ramps by (j + 1) mV per cycle from the end of its
     # reset (2.9 us into the segment, when irst falls) to the next segment's (the last read is 2.8 us into it)
     import numpy as np
-    t = np.arange(0.0, (mp.LEAD + 4) * mp.TSEG + mp.T, 0.1e-6)
+    n = len(mp.INT1_RUNS["int1"])
+    t = np.arange(0.0, (mp.LEAD + n) * mp.TSEG + mp.T, 0.1e-6)
     x1 = np.zeros_like(t)
-    for j in range(4):
+    for j in range(n):
         t0 = (mp.LEAD + j) * mp.TSEG + 2.9e-6
         m = (t >= t0) & (t < t0 + mp.TSEG)
         x1[m] = (j + 1) * 1e-3 * (t[m] - t0) / mp.T
-    d = mp.int1_drifts(list(t), list(x1), "int1b")
-    names = [s[0] for s in mp.INT1_RUNS["int1b"]]
+    d = mp.int1_drifts(list(t), list(x1), "int1")
+    names = [s[0] for s in mp.INT1_RUNS["int1"]]
     for j, name in enumerate(names):
         assert d[name] == pytest.approx((j + 1) * 1e-3, rel=1e-6)
 
@@ -147,8 +148,11 @@ def test_paused_ok_refuses_a_short_or_unfinished_run():
         mp.paused_ok(PAUSED.replace("done_to = 4e-05\n", ""), 40e-6, "d.sp", "d.log")
 
 
-# ---- the block simulations a model run starts: each once, the two integrator-1 runs first
+# ---- the block simulations a model run starts: each once, the integrator-1 run first
 def test_block_runs_name_each_simulation_once():
-    assert len(mp.BLOCK_RUNS) == len(set(mp.BLOCK_RUNS)) == 6
-    assert mp.BLOCK_RUNS[:2] == list(mp.INT1_RUNS)
-    assert set(mp.BLOCK_RUNS[2:]) == {"step", "comp", "swing", "noise"}
+    assert len(mp.BLOCK_RUNS) == len(set(mp.BLOCK_RUNS)) == 5
+    assert mp.BLOCK_RUNS[:1] == list(mp.INT1_RUNS) == ["int1"]
+    assert set(mp.BLOCK_RUNS[1:]) == {"step", "comp", "swing", "noise"}
+    # every segment the model reads is in the run once
+    names = [s[0] for s in mp.INT1_RUNS["int1"]]
+    assert sorted(names) == sorted(set(names)) and len(names) == 8

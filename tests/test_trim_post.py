@@ -5,11 +5,11 @@ import trim_post as tp
 import wrdata
 
 
-def synth(offsets_mv, a1=0.227, path=None):
+def synth(offsets_mv, a1=0.227, path=None, lead=tp.LEAD):
     """x1 waveform whose segments drift by a1 * offset: reads land exactly where trim_post samples."""
     t, x = [0.0], [0.0]
     for j, off in enumerate(offsets_mv):
-        t0 = (tp.LEAD + j) * tp.SEG * tp.T
+        t0 = (lead + j) * tp.SEG * tp.T
         base = 0.01 * (j % 3)          # the reset leaves a different start each segment
         t += [t0 + tp.N_RST * tp.T + tp.T_READ, t0 + (tp.N_RST + tp.N_INT) * tp.T + tp.T_READ]
         x += [base, base + tp.N_INT * a1 * off * 1e-3]
