@@ -123,10 +123,15 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - a planted circuit fault on a short bench; one circuit fault moves a figure of the model
      - tests/faults/sc1_half_b_on_vcm.patch, [[fault]] sc1_half_b_on_vcm on row input_gain;
        tests/faults/refdiv_trim_taps_swapped.patch (refdiv's trim taps in the wrong port order: the
-       measured trim step changes sign), [[fault]] refdiv_trim_taps_swapped on row model_short_count
+       measured trim step changes sign), [[fault]] refdiv_trim_taps_swapped on row model_trim_counts (the
+       model's shorted count at code +15 less that at -15, on the nominal circuit at each corner); the same
+       slip fails refdiv_trim_taps (benches/refdiv_tb.sp, the divider alone)
      - closed (caught in the sign-off run); sc1_half_b_on_vcm is a slip in sc1_gates, since sc1_core is
-       drawn; the refdiv fault in the sign-off run: 11 of the 12 sample runs out of 2040..2056 (2038 to 2088
-       counts after trim); the layout fault tests/faults/ci1_unit_top_open.patch
+       drawn; the refdiv fault moves the model's counts: model_trim_counts -87 against +88 at tt (a
+       `signoff sim` of the model bench on a patched copy), and in earlier sign-off runs, when the fault was
+       aimed at model_short_count, 11 of its 12 sample runs left 2040..2056 (2038 to 2088 counts after
+       trim); aimed now at a row of three runs instead of twelve (signoff reruns a fault's row at every
+       corner and sample). The layout fault tests/faults/ci1_unit_top_open.patch
        is caught by lvs:int1 in signoff/core.toml
    * - L-7
      - every figure in a comment from a committed bench

@@ -110,6 +110,7 @@ the ideal counts are 16 (minus half), 32 (shorted) and 48 (plus half).
 | pin voltage at 100 nA | 0.486 V (0.528 ss_cold, 0.428 ff_hot) | int1_cm (ibias_pin_v, schematic bias block) |
 | OTA1 / OTA2 unit currents at 100 nA | 52.5 / 26.4 nA at tt (50.6 / 25.4 ss_cold, 54.3 / 27.3 ff_hot) | int1_cm (ib1_na, ib2_na) |
 | least time from a valid bias to rst_n release | 0: rst_n may be released as the bias becomes valid | the product's reset (irst high while rst_n is low and for 16 cycles after its release, 64 us) covers the start-up at every corner and at 70, 100 and 130 nA (core_a1, int1_cm rows) |
+| divider taps after the references are valid | within 0.1 mV of their final values 26 us after the references' 5 us ramp ends at tt (34 us ss_cold, 19 us ff_hot); taps at 2, 9 and 3 units of 18 to within 1e-4 of the span | refdiv_taps (benches/refdiv_tb.sp, schematic: settle_us and rows refdiv_trim_taps, refdiv_cm_tap, refdiv_cmi_tap); inside the product's 64 us reset |
 | start-up without the reset's margin | integrator 1 alone integrates right with irst ending 6 us after a valid bias; integrator 1 with integrator 2, its bias, divider and clocks, 26 us | rows core_a1_early_ib70 and int1_cm's early rows at 70 nA (rst_n released before the bias was valid) |
 
 "Valid bias" means the supplies and references up and 70 to 130 nA flowing into ibias. The bias block
@@ -136,7 +137,10 @@ call; tests in tests/tcl/trimcode.test):
    rounded to the nearest step, clamped to +-15 with a flag. Write it to trim4..trim0
    (`encode CODE`: trim4 = sign, 1 = negative; trim3..0 = magnitude).
 4. Test again at that code; `adjust CODE RESIDUAL 1.25` moves it by one step when the residual exceeds half
-   a step. Write the final code, and test once more to log the counts.
+   a step. Write the final code, and test once more to log the counts. A code written while the IP runs
+   needs four cycles before a reading (the divider's trim taps settle to the trim units' new load: in the
+   offset bench's session, benches/offset.py, the reading right after a write was 25 uV off, the next ones
+   within 3 uV); a new test's reset, 16 cycles, covers that.
 5. Limits after trim: c_s within 2048 +- 8 (the model row model_short_count), c_p - c_m within 2048 +- 1.5 %
    (model_half_span: the gain of the path through the half reference). Before trim the offset is
    reported (offset_untrimmed).

@@ -499,10 +499,44 @@ at the three corners, the offset and model benches at tt), outside CI, except wh
   idle machine): worth it only while the block simulations ran one at a time; side by side the two
   shorter runs finish sooner.
 - ngspice's gear integration on an offset deck (a hand run outside the project): 81 s against 67 s, slower.
-Open: the ninth run, the same code on a slower machine (every run about 20 % longer from the start), took
-99 min; one commit's time spreads by 13 to 16 minutes between runs, so CI holds 90 only with about 15 %
-fewer CPU-minutes (the offset bench's 18 x 6 power-up transients, the model's 30 block-simulation sets,
-the top bench's 966 us).
+Open after that: the ninth run, the same code on a slower machine (every run about 20 % longer from the
+start), took 99 min; one commit's time spreads by 13 to 16 minutes between runs, so CI holds 90 only with
+fewer CPU-minutes and a shorter end.
+
+Third cut (commit "CI time: ..." after the ninth run). Seen in the eighth and ninth runs: the planted
+faults took 13 to 19 minutes after the spec check, nearly all of it the refdiv fault, which was aimed at
+model_short_count, a row of 4 mismatch samples a corner, so signoff reran 12 model runs for it two at a
+time; and the spec check ran 11 to 12 minutes past the top bench with the other benches' work. Hand
+measurements on this machine (outside the project, copies of `signoff sim` decks at tt): eight copies of
+one integrator-1 deck side by side took 37 to 55 s each against 35 s alone (the cores share more than the
+scheduler shows); the device evaluation is three quarters of an integrator-1 deck's time (ngspice's
+rusage: 62 of 82 s load time, 4.3 Newton iterations a time point), of which the divider's res_xhigh_po
+bodies are about 6 % and integrator 2's load about 12 %; the comparator's step guard adds 17 % of the top
+bench's time points (a 56 us top run: 14200 with it, 12083 without; 188 s with dt 200 ps and tw 6 ns
+against 176 s as it is, the two at different loads). Fix, no row, sample, corner or fault dropped:
+- The refdiv fault aimed at a new model row on the nominal circuit, model_trim_counts (the model's shorted
+  4096-cycle count at code +15 less that at -15, signed, 68..103 counts): three model runs instead of
+  twelve, and still a figure of the model that the slip moves (+88 to -87 at tt). A short bench of the
+  divider alone (refdiv_taps: its taps from power-up, 2 s a corner) fails on the same slip.
+- The offset bench's search at 1.8 V 27 C in one power-up, as a tester does it: one ngspice session
+  (`ngspice -p` through a pipe) pauses after each read segment, the bench writes the code to the trim pins
+  and lets a segment pass before it reads again (84 or 116 us simulated instead of 104 or 156). Seen on the
+  way: the segment right after a code write read 0.3117 mV at tt sample 2 (code 0 to -2), the next three
+  0.2873, 0.2843, 0.2858, and a transient from power-up at -2 0.2898: the divider's trim taps settle to the
+  trim units' new load over several microseconds, so the session waits one segment (SETTLE). At tt samples
+  1 and 2 the session's figures against the batch decks': untrimmed 0.4552 / 2.8492 mV (0.4552 / 2.8490),
+  trimmed_nom 0.4575 / 0.2873 (0.4552 / 0.2898), trimmed 0.5410 / 0.4140 (0.5405 / 0.4124), codes 0 / -2
+  (the same).
+- The model's eight integrator-1 segments in one run with one lead-in (148 us instead of 2 x 84): CI is
+  bound by throughput, and no planted fault waits on a model sample run any more. At tt against the two
+  runs: off1 0.6 uV lower, the half references 3 uV, g_in 5 ppm, trim_step the same; sndr_model 81.38 dB
+  against 81.43, half_span_count 2047 against 2046.
+- The trim bench at .tran 50n (span, least and largest step within 0.4 uV at the three corners of the
+  seventh to ninth runs' figures); the input bench at 50n with two lead-in segments (gain 0.99893 / 0.99899
+  / 0.9988 as before).
+Not kept: a looser comparator step guard (dt 200 ps, tw 6 ns; no faster in the hand run), a loose
+integrator-1 load (integrator 2 replaced by capacitors: 12 %, but the bench would no longer hold the
+circuit's own load).
 
 ## make unit failed in a fresh clone on the co-simulation test
 
