@@ -92,9 +92,9 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        a corner for the model rows; KLU in the transient decks; every run folder makes its own block
        simulations (R-1)
      - open: the test from reset is 237 cycles, over the 230-cycle budget (DR-7's 16 post-reset edges);
-       the top bench takes 54 to 67 minutes a corner in CI against 20 (eighth and ninth runs); a model run's block
-       simulations take 6.3 CPU-minutes (hand runs at tt, idle machine) against 4; CI takes 86 to 99 min,
-       not 30 (doc/ci-time.md)
+       the top bench takes 59 to 60 minutes a corner in CI against 20 (eleventh run); a model
+       run's block simulations take about 6 CPU-minutes against 4; CI takes 75 min, not 30
+       (doc/ci-time.md)
    * - L-1
      - vcmi tapped; the top run prints it
      - circuits/refdiv.spice (vcmi three units above vrefn, 0.60 V); int1_cm prints vcmi_mv (600 mV at tt);
@@ -197,13 +197,15 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
      - no runs shared between run folders; CI under 90 minutes on 8 cores without dropping a row, sample,
        corner or fault
      - scripts/model_params.py (the store of shared runs removed; tests/test_model_params.py checks it is
-       gone); benches/offset.py (two lead-in segments a transient, one process at nice +5); benches/top.py
-       (one block simulation at a time beside its transistor run) and benches/model.py (all six side by
-       side), every block simulation at nice +5 (model_params.give_way); doc/ci-time.md
+       gone); benches/offset.py (the search at 1.8 V 27 C in one power-up, an ngspice session; the four
+       extremes a transient each; at nice +5); benches/top.py (one block simulation at a time beside its
+       transistor run) and benches/model.py (all five side by side, integrator 1 in one run), every block
+       simulation at nice +5 (model_params.give_way); the trim and input benches at .tran 50n; the refdiv
+       fault on a model row of three runs (model_trim_counts); doc/ci-time.md
      - no run shared: closed (every bench makes its own runs; no row, sample, corner or fault dropped).
-       CI time: open (signoff/pending ci:wall_time): 86 min in the eighth run and 99 min in the ninth
-       with the same code (.ci/run in a fresh clone, empty HOME, rc 0, 4 of 4 faults caught both;
-       doc/ci-time.md), after 83, 96 and 98 min in the fifth to seventh runs
+       CI time: closed in the eleventh run, 75 min (.ci/run in a fresh clone, empty HOME, rc 0, 4 of 4
+       faults caught; doc/ci-time.md), after 86 and 99 min for one commit in the eighth and ninth runs and
+       a tenth run of about 64 min that failed on two mended slips (doc/design-notes.md)
    * - R-2
      - 100 nA into the bias pin in every bench; first integration right and output common mode settled at
        70 and 130 nA at every corner from the product's reset; start-up mended at its cause; the datasheet's

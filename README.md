@@ -39,7 +39,8 @@ d_cosim and the kit's buffer cells.
 ## Results
 
 From one `make test` run in a fresh clone (.ci/run, empty HOME, 86 min; doc/ci-time.md, eighth run, whose rows
-are the seventh and ninth runs', value for value) at tt (1.8 V,
+are the seventh and ninth runs', value for value; the rows that the eleventh run, 75 min, moved or added are
+marked "(11th)" and are from that run) at tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), with
 100 nA into the bias pin. OTA1 and sc1_core (the drawn core's leaves) are simulated as their extracted
 layouts (capacitance only, signoff's Magic extraction of build/layout/); every other block as its schematic
@@ -62,10 +63,10 @@ rows. Earlier runs' schematic-against-extracted columns were not rerun and are l
 | OTA2 node-x ratio / gain / unity gain (own) | 4.45 / 55.2 dB / 2.21 MHz | 4.66 / 54.6 / 2.06 | 3.95 / 55.5 / 2.31 | >= 3 / 42 / 1.5 | ota2_ac |
 | input-referred noise 0.5..500 Hz (an estimate: OTA1 in band and sampled white, OTA2 referred, kT/C, taps) | 32.9 uVrms | 32.8 | 34.2 | <= 60 | noise |
 | of it: OTA1's sampled white noise / OTA2 referred through integrator 1 | 18.8 / 2.0 uV | 16.8 / 2.0 | 21.5 / 2.0 | | noise |
-| trim span / least step / largest step, extracted | 19.3 / 1.200 / 1.305 mV | 20.3 / 1.273 / 1.367 | 18.4 / 1.125 / 1.243 | >= 15 / 1.0 / 1.5 | trim |
-| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.13 to 1.12 mV | | | <= 2 | offset |
-| offset before trim, 6 samples a corner | all 18: 0.38 to 9.8 mV | | | stretch 15 | offset |
-| integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9988 | 0.98..1.02 | input |
+| trim span / least step / largest step, extracted | 19.3 / 1.200 / 1.304 mV | 20.3 / 1.273 / 1.367 | 18.4 / 1.125 / 1.243 | >= 15 / 1.0 / 1.5 | trim (11th) |
+| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.13 to 1.12 mV | | | <= 2 | offset (11th) |
+| offset before trim, 6 samples a corner | all 18: 0.38 to 9.8 mV | | | stretch 15 | offset (11th) |
+| integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9988 | 0.98..1.02 | input (11th) |
 | OTA1 output common mode from vcm after reset / while counting (own, L-3) | 11.1 / 19.8 mV | 9.4 / 16.8 | 12.8 / 20.2 | <= 50 | int1_cm |
 | OTA1 output common mode while counting at 70 / 130 nA of bias (own, R-2) | 17.9 / 19.4 mV | 15.1 / 16.5 | 18.0 / 19.9 | <= 50 | int1_cm |
 | OTA2 output common mode from vcm while counting (own) | 11.6 mV | 9.7 | 12.0 | <= 50 | int1_cm |
@@ -76,9 +77,11 @@ rows. Earlier runs' schematic-against-extracted columns were not rerun and are l
 | OTA1 gain over +-0.5 V a side: least / droop (own, DR-2), extracted | 49.7 dB / 19.0 % | 46.1 / 38.0 | 50.9 / 13.4 | >= 40 / <= 10 (unmet) | ota1_swing |
 | charge error, large step against small (own, DR-3), extracted | 0.026 % | 0.121 | 0.011 | <= 0.3 | ota1_step |
 | sequencer through kit buffers: count error of a known pattern (own) | 0 | 0 | 0 | 0 | seq_cosim |
-| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 81.43 dB (79.92) | 81.60 (79.54) | 81.17 (80.08) | >= 72 (stretch 78) | model |
-| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2049 | 2047..2049 | 2040..2056 | model |
-| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2046..2047 | 2043..2044 | 2047..2048 | 2017.28..2078.72 | model |
+| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 81.38 dB (79.93) | 81.55 (79.60) | 81.25 (79.98) | >= 72 (stretch 78) | model (11th) |
+| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2049 | 2047..2049 | 2040..2056 | model (11th) |
+| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2046 | 2043..2044 | 2046..2047 | 2017.28..2078.72 | model (11th) |
+| model: count at trim +15 less count at trim -15, 4096 cycles, nominal circuit (own) | 88 | 92 | 83 | 68..103 | model (11th) |
+| divider alone: trim tap ratio / vcm tap / vcmi tap (own, L-6) | 0.1111 / 0.5001 / 0.1667 | 0.1111 / 0.5001 / 0.1667 | 0.1111 / 0.5001 / 0.1667 | 0.1100..0.1122 / 0.495..0.505 / 0.1650..0.1683 | refdiv_taps (11th) |
 | model against transistors: worst count difference, same reset | 0 | 0 | 0 | <= 2 | top |
 
 The drawn core (signoff/core.toml, SIGNOFF PASS in the same run): int1 is 353.9 x 172.8 um (61,140 um2),
@@ -92,10 +95,11 @@ architecture's 10 uW. The bias range is 70 to 130 nA; rst_n may be released as t
 (doc/datasheet.md, "Bias and start-up").
 
 Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts recorded in doc/attempts/;
-the model's SNDR includes it), and CI's wall time (86 and 99 min against 90 for the same code). Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the new clock
+the model's SNDR includes it), Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the new clock
 generator; the other rows are from the earlier run, before the core was drawn); offset over mismatch:
-doc/mc.md (run before the core was drawn). In CI the top bench takes 54 to 67 minutes a corner with every
-core busy (DR-9 budgets 20) and CI 86 to 99 minutes: doc/ci-time.md.
+doc/mc.md (run before the core was drawn). In CI the top bench takes 59 to 60 minutes a corner with every
+core busy (DR-9 budgets 20) and CI 75 minutes in the eleventh run (86 and 99 in the eighth and ninth, before the
+last cut; the aim of DR-9 is 30): doc/ci-time.md.
 
 ## Set-up
 
@@ -106,7 +110,7 @@ FLOW_HOME, tclsh, Python 3, the sky130A kit under PDK_ROOT and `signoff`:
     make test    # builds from source, unit tests, tcltest, logic bench, then signoff run on each configuration
 
 `make sim` is the top bench at tt: 50 minutes in a fresh clone here (a clone under a path with capitals, empty HOME, nothing
-else running; counts 16, 32, 48 and the model's the same; 54 to 67 minutes a corner in CI with every core busy) on one core for the transistor run (a second core makes
+else running; counts 16, 32, 48 and the model's the same; 59 to 60 minutes a corner in CI with every core busy) on one core for the transistor run (a second core makes
 the model's block simulations beside it). It prints a line of how far the transient has gone at least
 once a minute (benches/top.sp pauses the transient every 16 us to say so; scripts/sim_progress.sh prints
 the lines while signoff runs) and ends with signoff's rows: the three counts, the analog power and the

@@ -15,6 +15,8 @@ tcltest, the logic bench, then `signoff run signoff/lagoon.toml` whole and the p
 | seventh run: the model's integrator-1 runs with one lead-in segment, .tran 50n in those runs and in the step and offset benches | 98 min (21:45 to 23:23 on the day of the run) | the spec check, 4384 s: the three top runs 72 min each; then the faults, 1368 s |
 | eighth run: the model's six block simulations side by side, block simulations and offset decks at nice +5 (the top bench's transistor run not lowered) | 86 min (01:36 to 03:02 on the day of the run) | the spec check, 4223 s: the three top runs 54 to 58 min each; then the faults, 800 s |
 | ninth run: the same code (its commit adds docs only) | 99 min (03:57 to 05:36 on the day of the run) | the spec check, 4685 s: the three top runs 63 to 67 min each; then the faults, 1145 s |
+| tenth run: the offset search in one power-up, integrator 1's model segments in one run, trim and input at .tran 50n, the refdiv fault on a model row of three runs | about 64 min (07:10 to 08:14 on the day of the run), SIGNOFF FAIL | the spec check, 3397 s: the three top runs 51 to 53 min each; then the faults, 310 s |
+| eleventh run: the tenth's failures mended | 75 min (09:56:36 to 11:11 on the day of the run) | the spec check, 3936 s: the three top runs 60.2, 59.0 and 59.7 min; then the faults, 413 s |
 
 That run's verdict was SIGNOFF FAIL on two items that the configuration then took in: the int1_cm
 common-mode figures (a few mV against a 50 mV bound, which signoff took for a lost unit prefix: the bench
@@ -141,3 +143,21 @@ int1_cm 5.2, input 4.6. So CI's time on this kind of machine spreads from 83 to 
 work (fifth and sixth runs, eighth and ninth runs); the eighth run's change took about 12 minutes off the
 seventh run's 98 on a machine as fast, not enough to hold 90 on a slow one. Open (signoff/pending
 ci:wall_time): fewer CPU-minutes, about 15 % of them, without moving a figure.
+
+Tenth run (commit "CI time: the offset search in one power-up ...", the same command, a fresh clone under
+/tmp/CI_Run/Lagoon, empty HOME, from 07:10:38): the spec check 3397 s (its first run folder written at
+07:12:37), the faults 310 s, so about 64 minutes in all; exit 2, SIGNOFF PASS for signoff/core.toml and
+SIGNOFF FAIL for signoff/lagoon.toml, 4 of 4 planted faults caught. The top runs ended 51.0, 52.6 and
+51.6 min after they started (tt, ss_cold, ff_hot), and the other benches had ended before them but for
+the short ones; the faults took 310 s against 800 to 1145. Two failures, both mended in the next commit
+(doc/design-notes.md, "The offset bench's session and the divider's rows in the tenth run"): the three
+refdiv_taps rows were refused because their deck never uses {vdd}, which the corners set (the divider has
+no supply pin; the rows now say so in their reason); and offset_trimmed had no value at tt sample 5, whose
+1.62 V 0 C transient (code 2) printed an ngspice error in its operating point, an overflow in a
+res_xhigh_po body, which the bench rightly takes for a failure: the RC that the session puts on the trim
+pins was in the transients from power-up as well, and changed their operating point's iteration at a
+non-zero code. Every other row was met or pending as before (59 of 64 items passed; ota1_swing_droop
+pending).
+
+Eleventh run (commit "Offset bench: the RC on the trim pins only in the session ...", the same command, a fresh clone under /tmp/CI_Run/Lagoon, empty HOME, 09:56:36 to 11:11): 75 min, rc 0, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/lagoon.toml (every failed row on signoff/pending: ota1_swing_droop), 4 of 4 planted faults caught. The spec check took 3936 s, its three top runs 60.2 / 59.0 / 59.7 min (tt / ss_cold / ff_hot); the faults 413 s. Against the eighth and ninth runs (86 and 99 min, spec check 4223 and 4685 s, faults 800 and 1145 s) the cut took the faults from the refdiv fault's 12 model samples to its 3 nominal runs, and the spec check's tail behind the top bench to a few minutes. One run on this kind of machine: the spread between runs of one commit has been 13 to 16 minutes (doc/ci-time.md above), so the margin to 90 is that run's and not a bound. Against DR-9's budgets: CI aims at 30 minutes and takes 75; the top bench is budgeted 20 minutes a corner and takes 60.2 to 59.0.
+

@@ -177,15 +177,15 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | ota2_pm | OTA2 with its integrator load: the lesser phase margin of its phase-1 and phase-2 networks | 76.79 | 79.591 | 74.247 | >= 45 deg | yes, yes, yes | schematic (ota2_ac) |
 | ota2_cm_pm | OTA2: least phase margin of its common-mode loops, both phase networks | 70.939 | 67.913 | 74.067 | >= 45 deg | yes, yes, yes | schematic (ota2_ac) |
 | noise | estimate: input-referred noise 0.5 Hz to 500 Hz: OTA1 .noise referred 1:1 plus sampled ... | 32.877 | 32.754 | 34.201 | <= 60 uVrms | yes, yes, yes | schematic, ota1 extracted (noise) |
-| trim_span | integrator 1: the lesser of the two ends of the trim range, input-referred | 19.326 | 20.259 | 18.394 | >= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| trim_step_min | integrator 1: least step between adjacent codes, signed in the code's direction ... | 1.2003 | 1.2731 | 1.1248 | >= 1 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
-| trim_step_max | integrator 1: largest step between adjacent codes | 1.3047 | 1.3665 | 1.2433 | <= 1.5 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| trim_span | integrator 1: the lesser of the two ends of the trim range, input-referred | 19.326 | 20.26 | 18.393 | >= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| trim_step_min | integrator 1: least step between adjacent codes, signed in the code's direction ... | 1.1999 | 1.2729 | 1.1245 | >= 1 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
+| trim_step_max | integrator 1: largest step between adjacent codes | 1.3041 | 1.3668 | 1.2429 | <= 1.5 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (trim) |
 | offset_trimmed | transistors: \|residual offset\| after trim set at 1.8 V 27 C, worst over 1.62 and 1.98 V ... | 1.0834 (6 of 6 pass) | 1.116 (6 of 6 pass) | 0.8431 (6 of 6 pass) | <= 2 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
-| offset_untrimmed (stretch) | transistors: \|offset\| before trim at 1.8 V 27 C, reported | 9.5753 (6 of 6 pass) | 9.8382 (6 of 6 pass) | 9.3425 (6 of 6 pass) | <= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
-| sndr_model | model: SNDR at -4 dBFS in the 500 Hz band, parameters from block simulations at the same ... | 81.43 | 81.6 | 81.17 | >= 72 dB | yes, yes, yes | model |
-| sndr_model_stretch (stretch) | model: stretch bar for SNDR at -4 dBFS | 81.43 | 81.6 | 81.17 | >= 78 dB | yes, yes, yes | model |
+| offset_untrimmed (stretch) | transistors: \|offset\| before trim at 1.8 V 27 C, reported | 9.5721 (6 of 6 pass) | 9.8372 (6 of 6 pass) | 9.3424 (6 of 6 pass) | <= 15 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (offset) |
+| sndr_model | model: SNDR at -4 dBFS in the 500 Hz band, parameters from block simulations at the same ... | 81.38 | 81.55 | 81.25 | >= 72 dB | yes, yes, yes | model |
+| sndr_model_stretch (stretch) | model: stretch bar for SNDR at -4 dBFS | 81.38 | 81.55 | 81.25 | >= 78 dB | yes, yes, yes | model |
 | model_short_count | model: shorted-input count of a 4096-cycle window after trim (2048 +- 8) | 2047 (4 of 4 pass) | 2047 (4 of 4 pass) | 2047 (4 of 4 pass) | 2040 .. 2056 counts | yes, yes, yes | model |
-| model_half_span | model: plus-half count less minus-half count in 4096-cycle windows after trim (2048 +- ... | 2046 (4 of 4 pass) | 2044 (4 of 4 pass) | 2046 (4 of 4 pass) | 2017.28 .. 2078.72 counts | yes, yes, yes | model |
+| model_half_span | model: plus-half count less minus-half count in 4096-cycle windows after trim (2048 +- ... | 2046 (4 of 4 pass) | 2043 (4 of 4 pass) | 2046 (4 of 4 pass) | 2017.28 .. 2078.72 counts | yes, yes, yes | model |
 | model_agreement | model against transistors: worst \|model count - transistor count\| of the three 64-cycle ... | 0 | 0 | 0 | <= 2 counts | yes, yes, yes | model |
 | logic_bench | sequencer: failed checks of its self-checking bench around the model | 0 | - | - | <= 0 failures | yes, -, - | configured (logic) |
 | logic_reset | sequencer: outputs unknown after reset in Icarus | 0 | - | - | <= 0 outputs | yes, -, - | configured (logic) |
@@ -194,6 +194,10 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | flow_hold | sequencer: worst hold slack at the slow and fast corners with a 5% derate | 0.12483 | - | - | >= 0 ns | yes, -, - | configured (flow) |
 | seq_cosim_counts (own) | sequencer RTL co-simulated (d_cosim, Icarus) through kit buffers: worst \|count - ... | 0 | 0 | 0 | <= 0 counts | yes, yes, yes | schematic (seq_cosim) |
 | seq_cosim_reset_hold (own) | sequencer through kit buffers: cycles with irst high after the first clock edge following ... | 16 | 16 | 16 | >= 16 cycles | yes, yes, yes | schematic (seq_cosim) |
+| model_trim_counts (own) | model: shorted count of a 4096-cycle window at trim code +15 less that at -15, signed ... | 88 | 92 | 83 | 68 .. 103 counts | yes, yes, yes | model |
+| refdiv_trim_taps (own) | schematic: the divider's trim taps, (vtp - vtn) over the references' span at its pins ... | 0.11111 | 0.11111 | 0.11111 | 0.11 .. 0.1122 ratio | yes, yes, yes | schematic (refdiv_taps) |
+| refdiv_cm_tap (own) | schematic: the divider's vcm tap above vrefn over the references' span (9 of 18 units ... | 0.50006 | 0.50006 | 0.50006 | 0.495 .. 0.505 ratio | yes, yes, yes | schematic (refdiv_taps) |
+| refdiv_cmi_tap (own) | schematic: the divider's vcmi tap above vrefn over the references' span (3 of 18 units ... | 0.1667 | 0.1667 | 0.1667 | 0.165 .. 0.1683 ratio | yes, yes, yes | schematic (refdiv_taps) |
 | ota1_outcm_reset (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of the ... | 11.126 | 9.3742 | 12.763 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
 | ota1_outcm_count (own) | extracted OTA1 and sc1_core: OTA1's output common mode against vcm at the end of every ... | 19.819 | 16.798 | 20.152 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
 | ota2_outcm_count (own) | OTA2 schematic (integrator 1 extracted): OTA2's output common mode against vcm at the end ... | 11.634 | 9.7417 | 12.035 | <= 50 mV | yes, yes, yes | schematic, ota1 and sc1_core extracted (int1_cm) |
@@ -229,6 +233,8 @@ not met (signoff/pending, three recorded attempts in doc/attempts/).
 | sw_tau (own) | schematic: lesser of tgl (1 pF, worst over 0.45..1.35 V) and tgs (2.2 pF near 0.6 V) time ... | 94.741 | 32.309 | 160 | >= 8 time constants | yes, yes, yes | schematic (sw_tb) |
 | sw_tgs_pole (own) | schematic: 1/(2 pi Ron(tgs) 2.2 pF), at least 5x OTA1's 2 MHz unity gain | 61.888 | 12.067 | 105.86 | >= 10 MHz | yes, yes, yes | schematic (sw_tb) |
 | sw_tgs_leak (own) | schematic: tgs off, 0.1 V across, into the summing-node side; 50 pA is 0.1 mV ... | 0.6022 | 0.42036 | 0.62444 | <= 50 pA | yes, yes, yes | schematic (sw_tb) |
+
+A row with mismatch samples shows its worst sample at each corner (the least margin to the limit) and how many samples pass. "not run": no value in the csv; "-": not a corner of the row. met: the value within the limit, ends included (the verdict is signoff's). (stretch): a stretch bar; (own): a row of the project's own, the others are locked.
 
 A row with mismatch samples shows its worst sample at each corner (the least margin to the limit) and how many samples pass. "not run": no value in the csv; "-": not a corner of the row. met: the value within the limit, ends included (the verdict is signoff's). (stretch): a stretch bar; (own): a row of the project's own, the others are locked.
 

@@ -538,6 +538,25 @@ Not kept: a looser comparator step guard (dt 200 ps, tw 6 ns; no faster in the h
 integrator-1 load (integrator 2 replaced by capacitors: 12 %, but the bench would no longer hold the
 circuit's own load).
 
+## The offset bench's session and the divider's rows in the tenth run
+
+Seen: the tenth CI run (doc/ci-time.md) ended SIGNOFF FAIL. (1) The three refdiv_taps rows were refused:
+their deck never uses {vdd}, which the corners set. Cause: the divider is a resistor string between the
+references with no supply pin, and signoff asks a row whose deck ignores a corner's supply to say why. Fix:
+the rows' reason says so. (2) offset_trimmed had no value at tt sample 5: its transient from power-up at
+1.62 V 0 C, code 2, printed "Error: 4.78157e+158, 2 out of range for ^ in line b.xref.xru7.brbody" while
+its operating point iterated (gmin stepping then converged), and the bench takes any ngspice error for a
+failure. Cause: the 10 kOhm and 1 pF that the session puts on each trim pin (so that a code written while
+the circuit runs has an edge, not a step) were in every offset deck; at a non-zero code the pins' DC
+reaches the unpowered gates through them differently at t = 0, and the iteration passed through a
+res_xhigh_po body's overflow. A copy of that deck without the RC, cut to 2 us, printed no error; with it,
+the same error. Fix: only the session's deck has the RC; it starts at code 0, where every pin is at 0 V
+and the operating point is that of the code-0 transient. On the way, a run of the offset bench at tt
+(6 samples, outside CI) stopped at sample 4, 1.98 V 0 C, on a "singular matrix" warning inside gmin
+stepping, which the new check had taken for a failure; the same deck passed in every earlier run and the
+iteration recovers, so the warning is no longer one (errors, aborted or stalled transients and ignored
+deck lines still are).
+
 ## make unit failed in a fresh clone on the co-simulation test
 
 Seen: in a fresh clone, `make unit` before `make build` failed tests/test_top_deck.py (build/seq.vvp is not
