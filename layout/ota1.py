@@ -2,12 +2,13 @@
 Run: $PYTHON_EXE layout/ota1.py build/layout/ota1.gds  (top cell "ota1").
 
 Floor plan, top to bottom, every band centred on x = 0 so that the two halves mirror about it:
-  B1  pmos bias mirror (MB, M0, MB4, MBR, MBF: w=2 l=1 fingers, the unit of every pmos current) with the
-      SC-CMFB's pmos switches at its ends (half 1 left, half 2 right)
+  B1  pmos bias mirror (MB, M0, MB4, MBR, MBF) interleaved on one diffusion, units of two w=1 l=1 fingers
+      sharing their drain, end dummies; the SC-CMFB's pmos switches at its ends (half 1 left, half 2 right)
   M6  pull-ups M6/M6B, 26 fingers each, interleaved in pairs ABBA.., dummies at the ends
   Q   input pair M1/M1B as a cross-coupled quad (rows ABBA / BAAB), dummies, n-well guard ring
-  M2  triode devices M2 | M2B sharing node c (single fingers of w=5, as drawn in the schematic: the kit's
-      models are binned in w, and MF/M2 set the common mode of x), then the follower MF, MFB and MFR
+  M2  triode devices M2, M2B (single fingers of w=6, as drawn in the schematic: the kit's models are binned
+      in w, and MF/M2 set the common mode of x), each with end dummies, drains on the same side; then the
+      follower MF, MFB and MFR
   M5  gain copies M5_1..20 / M5B_1..20 interleaved in pairs ABBA.., dummies; replica M5R at the end
   L   long loads M4 / M4B / M4D / MS as stripes under one gate: A B B A D S S D A B B A, end dummies
   C   cascodes M5C | M5CR | M5CB, the nmos CMFB switches at the ends
@@ -101,14 +102,17 @@ ch0, ybot = channel(0.0, ["N", "ib", "fd", "vn4", "ns", "vgf", "outp", "outn", "
 taps(ch0)
 y_b1 = ybot - 1.6 - 2.0
 SWP = dict(pol="p", w=0.42, l=0.35, lvt=True, gap=0.4, gside={"ph1b": "t", "ph2b": "b"})
-PB = dict(pol="p", w=2, l=1, gside={"ib": "t"}, cside={V: "b"})
+PB = dict(pol="p", w=1, l=1, gside={"ib": "t"}, cside={V: "b"})
+# the mirror on one diffusion (layout review R-8): every unit is two fingers of W = 1 sharing their drain
+# (source, drain, source), so a unit has no orientation and the units of MB, M0, MB4, MBR and MBF interleave
+# with a dummy at each end. Order: MBF's two units at 1 and 8 about the centre (4.5), M0's five at 0, 2, 5, 7, 9
+# (centroid 4.6), the single-unit devices MB4, MB (the diode) and MBR at 3, 4 and 6 beside the centre.
+MIRROR = ["M0", "MBF", "M0", "MB4", "MB", "M0", "MBR", "M0", "MBF", "M0"]
+DRAIN = {"M0": "ns", "MBF": "fd", "MB4": "vn4", "MB": "ib", "MBR": "vgf"}
+MCOLS = [V, V] + [n for u in MIRROR for n in (DRAIN[u], V)] + [V]
 rows = [dict(SWP, gates=["ph1b", "ph2b"], cols=["outp", "sa1", "vcm"]),
         dict(SWP, gates=["ph1b", "ph2b"], cols=["cmfb", "sb1", "ib"]),
-        dict(PB, gates=["~", "ib", "ib"], cols=[V, V, "fd", V], gpin={"ib": 1}),       # MBF, 2 units
-        dict(PB, gates=["ib"], cols=[V, "vn4"]),                                      # MB4
-        dict(PB, gates=["ib"] * 5, cols=["ns", V, "ns", V, "ns", V]),                 # M0, tail 5 units
-        dict(PB, gates=["ib"], cols=["ib", V]),                                       # MB, the diode
-        dict(PB, gates=["ib", "~"], cols=["vgf", V, V]),                              # MBR
+        dict(PB, gates=["~"] + ["ib"] * 2 * len(MIRROR) + ["~"], cols=MCOLS, gpin={"ib": 9}),
         dict(SWP, gates=["ph2b", "ph1b"], cols=["ib", "sb2", "cmfb"]),
         dict(SWP, gates=["ph2b", "ph1b"], cols=["vcm", "sa2", "outn"])]
 res_b1 = place(rows, y_b1)
@@ -162,19 +166,29 @@ for b in rg[:2]:
 BANDS += [qa["box"], qb["box"], rg[0], rg[1]]
 nwell_bot = rg[1].bottom - 1.0
 
-# ---------------- M2 band: M2 | MF | M2B on one diffusion (gates vgf), then MFB and MFR ----------------
+# ---------------- M2 band: M2, M2B, MF (gates vgf), then MFB and MFR ----------------
 ch3, ybot = channel(nwell_bot - 0.5, ["P", "vgf", "vbn", "c"])
 taps(ch3)
 y_m2 = ybot - 1.6 - 6.0
 N2 = dict(pol="n", w=2.5, l=0.35)
 res_m2 = place([
-    # M2 | M2B share node c; single fingers of w = 6 as in the schematic (the kit's models are binned in w)
-    dict(N2, w=6, gates=["vgf", "vgf"], cols=["x1", "c", "x2"], gside={"vgf": "b"},
-         cside={"c": "m", "x1": "t", "x2": "t"}),
+    # M2 and M2B: single fingers of w = 6 as in the schematic (the kit's models are binned in w), each on a
+    # diffusion of its own, both with the source (c) on the left and the drain (x1, x2) on the right: the same
+    # orientation (layout review R-8; they shared node c mirrored before). The end dummies are poly stripes
+    # beside each diffusion (POLY_DUMMY below): a dummy transistor tied to x (or to c) added its channel and
+    # junction to node x (node-x pole ratio 3.72 -> 3.11 at tt, extracted) or to c, the follower loop's node
+    dict(N2, w=6, gates=["vgf"], cols=["c", "x1"], gside={"vgf": "b"}, cside={"c": "m", "x1": "t"}),
+    dict(N2, w=6, gates=["vgf"], cols=["c", "x2"], gside={"vgf": "b"}, cside={"c": "m", "x2": "t"}),
     dict(N2, w=5, gates=["vgf"], cols=["c", "fd"], gside={"vgf": "t"}, cside={"c": "m", "fd": "B"}),   # MF
     dict(pol="n", w=0.42, l=4, gates=["fd"], cols=["c", "vss"], gside={"fd": "b"}),          # MFB
     dict(N2, gates=["vgf"], cols=["vgf", "vbn"], gside={"vgf": "b"}),                        # MFR
 ], y_m2)
+# poly dummies of M2 and M2B: a stripe of the gate's length at each end of each diffusion, 0.075 um off it (the
+# poly-to-diffusion space), as tall as the gate; floating, no device (LVS sees none)
+for r in res_m2[:2]:
+    d = r["diff"]
+    for xc in (d.left - 0.075 - 0.175, d.right + 0.075 + 0.175):
+        box(c, "poly", xc - 0.175, d.bottom - 0.13, xc + 0.175, d.top + 0.13)
 ch4, ybot = channel(y_m2 - 1.6, ["vgf", "fd", "P", "-", "x1", "-", "c1r"])
 taps(ch4)
 for r in res_m2:

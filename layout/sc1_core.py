@@ -115,6 +115,7 @@ PORTS_BOTTOM = ["ainp", "ainn", "vrefp", "vrefn", "vcm", "vcmi", "vtp", "vtn", "
                 "c_shb", "c_nx", "c_nxb", "c_ap", "c_apb", "c_am", "c_amb", "c_dp", "c_dpb", "c_dn", "c_dnb",
                 "irst", "irstb", "tp1", "tp1b", "tp2", "tp2b", "trim3", "trim3b", "trim2", "trim2b", "trim1",
                 "trim1b", "trim0", "trim0b", "ph1", "ph1b", "ph2", "ph2b"]
+QUIET = {"sump", "sumn", "tp_p", "tp_n"}           # nodes whose stubs get a vss shield from the clock stubs
 PORTS_RIGHT = ["sump", "outp", "outn", "sumn"]   # bottom to top: the summing nodes' lines apart
 
 
@@ -270,6 +271,16 @@ def draw(top):
             box(top, "m2", BUS[n] - 0.185, y - 0.15, x, y + 0.15)
             box(top, "via2", BUS[n] - 0.1, y - 0.1, BUS[n] + 0.1, y + 0.1)
             conn.setdefault(n, []).append(y)
+        # shields (layout review R-8): where a summing-node or top-plate stub runs beside its gate's clock stub
+        # (c beside a, b beside cb), a 0.2 um vss line in met2 between them, from the clock's bus to the ptap
+        # strip (vss) that it lands on; the lane is free there (array tracks end at their buses, further left)
+        if {na, nb} & QUIET:
+            for ya, nclk in ((s[0], nc), (s[2], ncb)):
+                ym = ya + GRID / 2
+                box(top, "m2", BUS[nclk] - 0.3, ym - 0.1, xt + 0.33, ym + 0.1)
+                box(top, "m1", xt + 0.07, ym - 0.13, xt + 0.33, ym + 0.13)
+                box(top, "via", xt + 0.125, ym - 0.075, xt + 0.275, ym + 0.075)
+                box(top, "m2", xt + 0.04, ym - 0.13, xt + 0.36, ym + 0.13)      # the via's met2 enclosure
         yb += GRID * (5 if kind == "s" else 4)
     ytg = yb
     # body ties: ptap strip (vss) left of the nfets, n-well strip with ntap (vddd) over the pfets
