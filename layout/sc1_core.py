@@ -5,8 +5,9 @@ Run:  $PYTHON_EXE layout/sc1_core.py build/layout/sc1_core.gds
 Floor plan, left to right:
   MIM array | bus band | switch column | right edge (sump, sumn, outp, outn for OTA1)
 - MIM array: CS1 (halves A, B) and CI1 of both sides in one 11 x 10 array of 9.85 um units (108 units and two
-  inner dummies) inside a full ring of dummy units (both plates on vss); the assignment is described at
-  CI_ROWS below. Every unit has the same pitch, plate, strip and met4 cover, so the same surroundings.
+  inner dummies) inside a ring of dummies (both plates on vss): full units along the bottom, level with the
+  channel to OTA1, and 2 um strips on the other three sides (DS); the assignment is described at CI_ROWS
+  below. Every active unit has the same pitch, plate, strip and met4 cover, so the same surroundings.
   Bottom plates (met3) reach met2 tracks under their row through via2 in a 0.36 um met3 strip on the unit's left
   side; tops (capm) reach a met4 sheet over their row through via3. Each CI1/CS1 top plate therefore lies between
   its own bottom plate and its own met4: no bottom-plate, reference or clock net runs over or beside it inside
@@ -44,6 +45,22 @@ def cap_x(c):      # capm left edge of column c (-1 .. NC)
 
 def cap_y(r):      # capm bottom edge of row r (-1 .. NR)
     return (r + 1) * PY
+
+
+# The dummy ring: strips of DS on the left, right and top (layout review R-8: the core smaller), at the units'
+# own spacing from the active units, so that every outer unit still sees a capm edge at the pitch's gap; the
+# bottom row stays full units, level with the channel that carries the summing nodes and shared nets to OTA1.
+DS = 2.0
+
+
+def unit_box(r, c):
+    """(x0, y0, wx, wy) of the capm at row r, column c (-1 .. NR / NC)"""
+    x0, wx = cap_x(c), CU
+    if c == -1:
+        x0, wx = CU - DS, DS
+    elif c == NC:
+        wx = DS
+    return x0, cap_y(r), wx, DS if r == NR else CU
 
 
 # ---- assignment. Every row carries one top-plate net, except the two CS1 rows (one net a half row), so a
@@ -125,7 +142,7 @@ def draw(top):
     # ------------------------------------------------------------ MIM units
     # drawn here rather than with prims.mim, whose met4 plate covers the whole capm: these units need the via2
     # strip and share one met4 sheet a row
-    xr = cap_x(NC) + CU                      # right edge of the array's capm
+    xr = cap_x(NC) + DS                      # right edge of the array's capm (the right dummy strip)
     bands = {}                               # row -> met4 pieces (net, x0, x1, y0, y1), absolute y
     tracks = {}                              # row -> {net: y} met2 tracks
     for r in range(-1, NR + 1):
@@ -142,15 +159,15 @@ def draw(top):
         if not ring:
             bands[r] = [(n, x0, x1, y0 + t0, y0 + t1) for n, x0, x1, t0, t1 in row_m4(r)]
         for c in range(-1, NC + 1):
-            x0 = cap_x(c)
+            x0, _, wx, wy = unit_box(r, c)
             nets = None if ring or c in (-1, NC) else unit_nets(r, c)
-            box(top, "capm", x0, y0, x0 + CU, y0 + CU)
-            box(top, "m3", x0 - STRIP, y0 - 0.14, x0 + CU + 0.14, y0 + CU + 0.14)
+            box(top, "capm", x0, y0, x0 + wx, y0 + wy)
+            box(top, "m3", x0 - STRIP, y0 - 0.14, x0 + wx + 0.14, y0 + wy + 0.14)
             if nets is None:
                 # dummy: top plate shorted to its own bottom plate by a met4 link at the unit's top-left corner
-                box(top, "via3", x0 + 0.2, y0 + 9.5, x0 + 0.4, y0 + 9.7)
-                box(top, "via3", x0 - 0.4, y0 + 9.5, x0 - 0.2, y0 + 9.7)
-                box(top, "m4", x0 - 0.465, y0 + 9.435, x0 + 0.465, y0 + 9.765)
+                box(top, "via3", x0 + 0.2, y0 + wy - 0.35, x0 + 0.4, y0 + wy - 0.15)
+                box(top, "via3", x0 - 0.4, y0 + wy - 0.35, x0 - 0.2, y0 + wy - 0.15)
+                box(top, "m4", x0 - 0.465, y0 + wy - 0.415, x0 + 0.465, y0 + wy - 0.085)
                 bnet = "vss"
             else:
                 tnet, bnet = nets
@@ -180,7 +197,7 @@ def draw(top):
     trim_rows = ["3 2 3 1 0 2 3 3", "3 3 2 D 1 3 2 3"]
     trim_rows = trim_rows + trim_rows[::-1]
     tx0 = xr - (8 + 2) * tpx + (tpx - tu)
-    ty0 = math.ceil((cap_y(NR) + CU + 1.34 + 1.6) / GRID) * GRID + 1.2   # tracks from 1.2 under each row
+    ty0 = math.ceil((cap_y(NR) + DS + 1.34 + 1.6) / GRID) * GRID + 1.2   # tracks from 1.2 under each row
     for r in range(-1, 5):
         y0 = ty0 + (r + 1) * tpy
         ring = r in (-1, 4)
@@ -227,7 +244,7 @@ def draw(top):
 
     # array met2 tracks run from the left strip to their bus
     for r, tr in tracks.items():
-        xl = tx0 - 0.45 if str(r).startswith("t") else cap_x(-1) - 0.45
+        xl = tx0 - 0.45 if str(r).startswith("t") else unit_box(0, -1)[0] - 0.45
         for n, y in tr.items():
             box(top, "m2", xl, y - 0.15, BUS[n] + 0.185, y + 0.15)
             box(top, "via2", BUS[n] - 0.1, y - 0.1, BUS[n] + 0.1, y + 0.1)
