@@ -41,8 +41,10 @@ def main():
                 out += b
         return out
     sc = ly.cell("sc1_core")
-    blocks = [("CS1 / CI1 array", extent(sc, (89, 44), lambda b: b.width() > 9)),
-              ("trim DAC", extent(sc, (89, 44), lambda b: b.width() < 3)),
+    def trim_unit(b):          # the trim DAC's units are 2.35 um squares (the main array's dummy strips are 2 um)
+        return abs(b.width() - 2.35) < 0.01 and abs(b.height() - 2.35) < 0.01
+    blocks = [("CS1 / CI1 array", extent(sc, (89, 44), lambda b: not trim_unit(b))),
+              ("trim DAC", extent(sc, (89, 44), trim_unit)),
               ("switches", extent(sc, (65, 20), lambda b: True))]
     blocks += [("OTA1", i.dbbox()) for i in top.each_inst() if i.cell.name == "ota1"]
     for name, b in blocks:
