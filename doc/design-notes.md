@@ -563,3 +563,17 @@ Seen: in a fresh clone, `make unit` before `make build` failed tests/test_top_de
 built); .ci/run passed only because `make test` builds first. Cause: the unit target depended on the
 model's test alone, not on the sequencer that the co-simulation test runs. Fix: `unit: model-test
 build/seq.vvp` in the Makefile; make unit then passed (171 tests) after removing build/seq.vvp.
+
+## OTA1's matching repairs first cost node x its pole (R-8)
+
+Seen: with M2 and M2B each on a diffusion of its own with a dummy transistor at both ends (tied to its outer
+column, so that LVS drops it), the node-x pole over the crossover fell from 3.72 to 3.11 at tt and the
+common-mode margin from 57.6 to 51.6 deg (ota1_ac, extracted, `signoff sim signoff/lagoon.toml ota1_ac
+--corner tt`); at ff_hot the ratio, 3.13 before, would have gone under its limit of 3. Cause: a dummy beside
+the drain is a device on node x (its gate, its channel and an extra drain column of W = 6 um), and one beside
+the source is one on node c, the follower loop's node; both poles are set by those capacitances. Fix: the
+end dummies are poly stripes beside each diffusion, at the poly-to-diffusion space, as long as the gate: the
+gate sees a neighbour on both sides, both devices face the same way, and neither node gains a junction.
+With them: 3.69 / 3.85 / 3.08 (tt / ss_cold / ff_hot) and 56.1 / 52.5 / 51.6 deg, all met. The mirror's
+units became two fingers of W = 1 sharing their drain (no orientation, so they interleave on one diffusion);
+their dummies are on vdda, a supply, and cost nothing.
