@@ -13,6 +13,8 @@ API (every function draws into a klayout.db.Cell `c`; coordinates in um):
   ring(c, x0, y0, x1, y1, kind, t)     tap ring of width t around a box (guard ring)
   mim(c, x0, y0, w, l)                 cap_mim_m3_1 of w x l: capm on met3, via3 array, met4 top plate;
                                        returns {"top": met4 box, "bot": met3 box}
+  hipo(c, x0, y0, n, l)                n res_high_po units (0.35 um wide, body l) as one strip of horizontal
+                                       poly bars at the kit's 0.83 um pitch; returns each bar's head pads
 """
 import math
 import klayout.db as db
@@ -20,7 +22,8 @@ import klayout.db as db
 LAY = {"diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "poly": (66, 20), "licon": (66, 44),
        "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
        "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-       "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44), "npc": (95, 20)}
+       "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44), "npc": (95, 20),
+       "rpm": (86, 20), "polyres": (66, 13)}
 LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 DBU = 0.001
 
@@ -307,3 +310,37 @@ def mim(c, x0, y0, w, l):
             box(c, "via3", xx - 0.1, yy - 0.1, xx + 0.1, yy + 0.1)
     top = box(c, "m4", x0 + 0.05, y0 + 0.05, x0 + w - 0.05, y0 + l - 0.05)
     return {"top": top, "bot": bot}
+
+
+def hipo(c, x0, y0, n, l):
+    """n units of sky130_fd_pr__res_high_po, w = 0.35 um, body length l (between the head contacts), as
+    horizontal poly bars stacked at the kit's 0.83 um pitch (0.48 um apart), bar i centred on y0 + 0.83 i,
+    poly from x0 to x0 + l + 4.16. Heads as the kit draws them (Magic's res_high_po_0p35 generator): a
+    0.19 x 2.0 um licon 0.08 um inside each end, li1 over the head, an mcon column and a met1 pad; npc 0.095
+    around each bar, one psdm (0.11) and one rpm (0.2 at the ends, 0.46 at the sides) over the strip, and the
+    poly-resistor marker (66/13) on the body, which is the l that Magic extracts and the kit's model takes.
+    Returns [{"l": met1 box of the left head, "r": right head, "y": centre}] bottom to top."""
+    w, head = 0.35, 2.08
+    x1 = x0 + l + 2 * head
+    out = []
+    for i in range(n):
+        yc = y0 + 0.83 * i
+        ya, yb = yc - w / 2, yc + w / 2
+        box(c, "poly", x0, ya, x1, yb)
+        box(c, "npc", x0 - 0.095, ya - 0.095, x1 + 0.095, yb + 0.095)
+        box(c, "polyres", x0 + head, ya, x1 - head, yb)
+        pads = {"y": yc}
+        for side in ("l", "r"):
+            xb = x0 + head if side == "l" else x1 - head       # the head's edge on the body side
+            sg = -1 if side == "l" else 1                       # from there toward the bar's end
+            box(c, "licon", xb, yc - 0.095, xb + sg * 2.0, yc + 0.095)
+            box(c, "li", xb - sg * 0.08, ya, xb + sg * head, yb)
+            for k in range(6):
+                xm = xb + sg * (0.095 + 0.36 * k)
+                box(c, "mcon", xm - 0.085, yc - 0.085, xm + 0.085, yc + 0.085)
+            pads[side] = box(c, "m1", xb - sg * 0.055, yc - 0.125, xb + sg * 2.05, yc + 0.125)
+        out.append(pads)
+    yt = y0 + 0.83 * (n - 1)
+    box(c, "psdm", x0 - 0.11, y0 - w / 2 - 0.11, x1 + 0.11, yt + w / 2 + 0.11)
+    box(c, "rpm", x0 - 0.2, y0 - w / 2 - 0.46, x1 + 0.2, yt + w / 2 + 0.46)
+    return out

@@ -1,0 +1,264 @@
+"""clkgen (circuits/clkgen.spice, subcircuit clkgen) drawn with layout/prims.py.
+Run: $PYTHON_EXE layout/clkgen.py build/layout/clkgen.gds  (top cell "clkgen").
+
+Floor plan, bottom to top:
+  R   the twelve res_high_po units of the two non-overlap delays (clkgen_rcdly, 6 x 0.35/125 um each) in one
+      strip of horizontal bars, a dummy bar at each end (both heads on vss), inside a ptap ring: bars 1..6 are
+      phase 1's string, bars 7..12 phase 2's, the same chain translated by six bars, so every unit has a bar
+      at the same pitch on both sides and the two strings' jumpers are drawn alike. Each string's two ends are
+      at the strip's left end and reach the channel through met3 spines left of the ring.
+  N   nfets, diffusions' bottoms on one line, vss straps down to the ring's top side (the row's vss rail)
+  C   the routing channel: a met1 track a net (tracks shared where nets do not overlap), met2 stubs from both
+      rows, a track's height chosen so that no two nets' stubs cross (stubs from the p row come down, stubs
+      from the n row come up: a net whose stub passes over another net's stub ends on the higher track)
+  P   pfets in one n-well, diffusions' tops on one line, vddd straps up to the ntap rail (the cell's top edge)
+Left to right: the two delays' own transistors side by side (phase 1's, then phase 2's: the same slots
+translated), phase 1's path, the input buffer, phase 2's path (phase 1's slots translated), the phc gates.
+Each stage of logic is a slot: its pfet above its nfet at the same x, so an inverter's gate and output stubs
+from both rows meet on one track. The outputs and clk rise in met3 from their tracks over the p row to the
+top edge, where they are labelled; vddd is labelled on the ntap rail (top edge), vss on the ring's bottom side.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from prims import box, via, label, mos, tap, ring, hipo  # noqa: E402
+
+
+def gap_for(l):
+    """extra source/drain width so that a short device's gate pin and column stubs (met2) clear each other"""
+    return 0.4 if l < 0.2 else 0.3 if l < 0.3 else 0.2 if l < 0.6 else 0.0
+
+
+def dev(w, l, gates, cols, hvt=False, gpin=None):
+    return dict(w=w, l=l, gates=gates, cols=cols, hvt=hvt, gpin=gpin)
+
+
+def width(d):
+    return 0.29 + len(d["gates"]) * (d["l"] + 0.28 + gap_for(d["l"]))
+
+
+def inv(pw, nw, a, y, hvt=True):
+    """an inverter as one slot: (pfet, nfet)"""
+    return (dev(pw, 0.15, [a], ["vddd", y], hvt), dev(nw, 0.15, [a], ["vss", y]))
+
+
+def core(a, g, x, r, nb):
+    """clkgen_rcdly's transistors (in a, out g, timing node x, string end r): four slots"""
+    return [(dev(0.42, 0.15, [a], ["vddd", x], True), dev(0.42, 0.15, [a], ["vss", r])),     # XMPR | XMS
+            (dev(1, 1, [x], ["vddd", g]), dev(0.42, 1, [x], ["vss", g])),                     # XMDP | XMDN
+            (None, dev(0.42, 0.15, [g, a], [x, nb, "vss"])),                                   # XMB1, XMB2
+            (None, dev(3, 3, [x], ["vss", "vss"]))]                                            # XMC 3 x 3
+
+
+def path(k, i1, i2):
+    """phase k's gates after its delay: NOR, clkgen_invm, inverter, drivers, clkgen_dly, drivers"""
+    a, g, n, p, h, hb = ("%s%d" % (s, k) for s in ("a", "g", "n", "p", "h", "hb"))
+    xd, mt, nbd, m = ("%s%d" % (s, k) for s in ("xd", "mt", "nbd", "m"))
+    ph = "ph%d" % k
+    return [(dev(1.5, 0.15, [i1, i2], ["vddd", m, a], True), dev(0.42, 0.15, [i1, i2], ["vss", a, "vss"])),
+            inv(1.5, 0.84, g, n),                                                     # XIkN (clkgen_invm)
+            inv(0.84, 0.42, n, p),                                                    # XIkP
+            inv(0.84, 0.42, n, ph),                                                   # XDRk
+            inv(0.84, 0.42, p, ph + "b"),                                             # XDRkB
+            (dev(0.42, 0.25, [n], ["vddd", xd], True), dev(0.42, 4, [n, n], [xd, mt, "vss"], gpin={n: 0})),
+            # XMPR | XMT1, XMT2 (the gate pin on XMT1, clear of the middle node's stub)
+            (dev(0.42, 1, [xd], ["vddd", h], True), dev(0.84, 0.15, [xd], ["vss", h])),        # XMDP | XMDN
+            (None, dev(2, 2, [xd], ["vss", "vss"])),                                          # XMC 2 x 2
+            (None, dev(0.42, 0.15, [h, n], [xd, nbd, "vss"])),                                # XMB1, XMB2
+            inv(0.84, 0.42, h, hb),                                                   # XIkH
+            inv(0.84, 0.42, h, ph + "d"),                                             # XDRkD
+            inv(0.84, 0.42, hb, ph + "db")]                                           # XDRkDB
+
+
+BUF = [(dev(1, 0.5, ["clk"], ["vddd", "ckb"], True), dev(0.42, 0.5, ["clk"], ["vss", "ckb"])),   # XMI0P | XMI0N
+       inv(0.84, 0.42, "ckb", "ck")]                                                           # XI1
+PHC = [(dev(0.42, 1, ["ph2", "ph2d"], ["vddd", "mc", "pcb"], True),
+        dev(0.42, 0.15, ["ph2", "ph2d"], ["vss", "pcb", "vss"])),                                # XNORC
+       inv(0.84, 0.42, "pcb", "pcn"), inv(0.84, 0.42, "pcn", "phc")]                           # XIC1, XIC2
+
+GROUPS = [core("a1", "g1", "x1", "r1", "nb1"), core("a2", "g2", "x2", "r2", "nb2"),
+          path(1, "ckb", "ph2d"), BUF, path(2, "ck", "ph1d"), PHC]
+PORTS = ["clk", "ph1", "ph1b", "ph1d", "ph1db", "ph2", "ph2b", "ph2d", "ph2db", "phc"]
+SUPPLY = ("vddd", "vss")
+SLOT_GAP, GROUP_GAP = 1.0, 2.0
+
+# ---------------------------------------------------------------- strip geometry
+L_UNIT = 125.0                     # res_high_po body length (schematic l = 125)
+LP = L_UNIT + 4.16                 # bar length with its heads
+XS0 = 0.0                          # left end of the bars
+NBAR = 14                          # dummy, phase 1's six, phase 2's six, dummy
+YR0 = 0.0                          # ring's inner bottom edge
+ROW0 = YR0 + 1.3                   # centre of bar 0
+YR1 = ROW0 + 0.83 * (NBAR - 1) + 1.3   # ring's inner top edge
+RX0, RX1 = XS0 - 1.0, XS0 + LP + 1.0   # ring's inner left / right edges
+Y0N = YR1 + 0.5 + 0.82             # n row: diffusions' bottoms (vss straps land on the ring's top side)
+X_LOGIC = XS0 + 1.0                # first slot
+
+
+def place(c, yp_top, yn_bot):
+    """draws every slot (yp_top: the pfets' diffusion tops, yn_bot: the nfets' diffusion bottoms); returns the
+    stubs [(net, x, side, box)], side "T" (from the p row above the channel) or "B" (from the n row), the
+    riser x of each port, the boxes of the hvt pfets' diffusions, and the rows' extents"""
+    pins, risers, hv, pdiff, ntop, pbot, xr = [], {}, [], [], -1e9, 1e9, 0.0
+    x = X_LOGIC
+    for grp in GROUPS:
+        for pd, nd in grp:
+            wd = max(width(d) for d in (pd, nd) if d)
+            for d, side in ((pd, "T"), (nd, "B")):
+                if not d:
+                    continue
+                pol = "p" if side == "T" else "n"
+                sup = "vddd" if pol == "p" else "vss"
+                y0 = yp_top - d["w"] if pol == "p" else yn_bot
+                gs = {n_: ("b" if pol == "p" else "t") for n_ in d["gates"]}
+                cs = {n_: ("B" if pol == "p" else "T") for n_ in d["cols"]}
+                cs[sup] = "t" if pol == "p" else "b"
+                res = mos(c, x, y0, pol, d["w"], d["l"], d["gates"], d["cols"], gside=gs, cside=cs,
+                          gap=gap_for(d["l"]), gpin=d["gpin"])
+                for net, lst in res["pins"].items():
+                    for lay, b in lst:
+                        if lay == "m2" and net not in SUPPLY:
+                            pins.append((net, b.center().x, side, b))
+                if pol == "p":
+                    pdiff.append(res["diff"])
+                    pbot = min(pbot, res["box"].bottom)
+                    if d["hvt"]:
+                        hv.append(res["diff"])
+                else:
+                    ntop = max(ntop, res["box"].top)
+                for net in d["cols"]:          # an output port rises over its driver's output column
+                    if net in PORTS and net not in risers:
+                        risers[net] = res["x"][d["cols"].index(net)]
+                if d["gates"][0] == "clk":
+                    risers["clk"] = res["gx"][0]
+            x += wd + SLOT_GAP
+        x += GROUP_GAP - SLOT_GAP
+        xr = x
+    return pins, risers, hv, pdiff, ntop, pbot, xr
+
+
+# ---------------------------------------------------------------- pass 1: the stubs' x, the tracks
+scratch = db.Layout()
+scratch.dbu = 0.001
+pins0, risers, _, _, _, _, _ = place(scratch.create_cell("s"), 10.0, 0.0)
+SP_NETS = ["r2", "x2", "r1", "x1"]           # spines, left to right
+SPX = {n_: RX0 - 0.5 - 1.2 - 0.9 * (len(SP_NETS) - 1 - i) for i, n_ in enumerate(SP_NETS)}
+
+nets = {}
+for net, x, side, _ in pins0:
+    nets.setdefault(net, []).append((x, side))
+for net, x in risers.items():
+    nets.setdefault(net, []).append((x, "R"))
+for net, x in SPX.items():
+    nets.setdefault(net, []).append((x, "S"))
+# single-stub nets (the series stacks' middle nodes) stay inside their row
+chan = {n_: p for n_, p in nets.items() if len(p) > 1}
+span = {n_: (min(x for x, _ in p), max(x for x, _ in p)) for n_, p in chan.items()}
+above = {n_: set() for n_ in chan}            # above[b]: nets whose track must be higher than b's
+for a, pa in chan.items():
+    for b, pb in chan.items():
+        if a != b and any(sa == "T" and sb == "B" and abs(xa - xb) < 0.405 for xa, sa in pa for xb, sb in pb):
+            above[b].add(a)
+# tracks from the top down: a net is placed once every net that must lie above it is placed; nets that
+# do not overlap share a track (left edge first)
+order, placed, tracks = sorted(chan, key=lambda n_: span[n_][0]), set(), []
+while len(placed) < len(chan):
+    ready = [n_ for n_ in order if n_ not in placed and above[n_] <= placed]
+    assert ready, "cyclic stub order: %s" % sorted(set(chan) - placed)
+    row, xend = [], -1e9
+    for n_ in ready:
+        if span[n_][0] > xend + 0.7:
+            row.append(n_)
+            xend = span[n_][1]
+    tracks.append(row)
+    placed |= set(row)
+NT = len(tracks)
+
+# ---------------------------------------------------------------- pass 2: draw
+ly = db.Layout()
+ly.dbu = 0.001
+c = ly.create_cell("clkgen")
+CB = Y0N + 3.0 + 1.6 + 0.3                   # channel bottom: above the tallest nfet's stubs (XMC, w = 3)
+TY = {}
+for j, row in enumerate(tracks):             # track 0 is the top one
+    for n_ in row:
+        TY[n_] = CB + 0.3 + 0.5 * (NT - 1 - j)
+CT = CB + 0.3 + 0.5 * (NT - 1) + 0.3
+YTP = CT + 1.6 + 1.5                         # pfets' diffusion tops: the widest pfet's stubs clear the channel
+pins, risers, hv, pdiff, ntop, pbot, xr = place(c, YTP, Y0N)
+assert ntop <= CB + 1e-6 and pbot >= CT - 1e-6, (ntop, CB, pbot, CT)
+
+# stubs down / up to their tracks; same-net stubs close together share one via and one met2 pad there
+for net, x, side, b in pins:
+    if net not in TY:
+        continue
+    ty = TY[net]
+    if side == "T":
+        box(c, "m2", x - 0.13, ty - 0.16, x + 0.13, b.bottom)
+    else:
+        box(c, "m2", x - 0.13, b.top, x + 0.13, ty + 0.16)
+for net in TY:
+    xs = sorted(set(round(x, 3) for n_, x, _, _ in pins if n_ == net))
+    groups = []
+    for x in xs:
+        if groups and x - groups[-1][-1] < 0.7:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    for grp in groups:
+        via(c, grp[0], TY[net], "m1", "m2")
+        box(c, "m2", grp[0] - 0.13, TY[net] - 0.16, grp[-1] + 0.13, TY[net] + 0.16)
+for net, (xa, xb) in span.items():
+    box(c, "m1", xa - 0.13, TY[net] - 0.13, xb + 0.13, TY[net] + 0.13)
+
+# ---------------------------------------------------------------- p row: n-well, ntap rail, hvt marker
+XL, XR = min(RX0 - 0.5, X_LOGIC - 1.0), max(RX1 + 0.5, xr)
+rail = tap(c, X_LOGIC - 0.5, YTP + 0.82, xr - 1.5, YTP + 1.32, "n")
+TOP = YTP + 1.32 + 0.2
+box(c, "nwell", X_LOGIC - 0.7, min(b.bottom for b in pdiff) - 0.4, xr - 1.3, TOP)
+for b in hv:
+    box(c, "hvtp", b.left - 0.18, b.bottom - 0.18, b.right + 0.18, b.top + 0.18)
+label(c, "m1", (rail.left + rail.right) / 2, (rail.bottom + rail.top) / 2, "vddd")
+
+# ---------------------------------------------------------------- ports: met3 from the track to the top edge
+for net, x in risers.items():
+    via(c, x, TY[net], "m1", "m3")
+    box(c, "m3", x - 0.15, TY[net] - 0.165, x + 0.15, TOP)
+    label(c, "m3", x, TOP - 0.2, net)
+
+# ---------------------------------------------------------------- resistor strip, ring, spines
+bars = hipo(c, XS0, ROW0, NBAR, L_UNIT)
+rg = ring(c, RX0, YR0, RX1, YR1, "p", 0.5)
+label(c, "m1", (rg[1].left + rg[1].right) / 2, (rg[1].bottom + rg[1].top) / 2, "vss")
+# dummies: both heads joined in li1 to the ring's sides (all on vss)
+for i in (0, NBAR - 1):
+    yc = bars[i]["y"]
+    box(c, "li", RX0 - 0.1, yc - 0.175, XS0 + 0.5, yc + 0.175)
+    box(c, "li", XS0 + LP - 0.5, yc - 0.175, RX1 + 0.1, yc + 0.175)
+
+
+def string(first, xnet, rnet):
+    """six bars from bar `first` in series: x at the first bar's left head, then right, left, .. jumpers,
+    r at the sixth bar's left head"""
+    for k in range(5):
+        lo, hi = bars[first + k], bars[first + k + 1]
+        side = "r" if k % 2 == 0 else "l"
+        xc = (lo[side].left + lo[side].right) / 2
+        box(c, "m1", xc - 0.125, lo["y"] - 0.125, xc + 0.125, hi["y"] + 0.125)
+    for b, net in ((bars[first], xnet), (bars[first + 5], rnet)):
+        y = b["y"]
+        box(c, "m1", SPX[net] - 0.13, y - 0.125, b["l"].right, y + 0.125)
+        via(c, SPX[net], y, "m1", "m3")
+        via(c, SPX[net], TY[net], "m1", "m3")
+        box(c, "m3", SPX[net] - 0.15, y - 0.165, SPX[net] + 0.15, TY[net] + 0.165)
+
+
+string(1, "x1", "r1")
+string(7, "x2", "r2")
+
+ly.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/clkgen.gds")
+bb = c.dbbox()
+print("clkgen: %.2f x %.2f um = %.0f um2, %d tracks" % (bb.width(), bb.height(), bb.width() * bb.height(), NT))
