@@ -1,8 +1,10 @@
 clkgen_nov: the clock generator alone as drawn, its least non-overlap with the loads it really drives (sky130A)
 * The one row of signoff/clkgen.toml, on the generator alone: drawn and extracted (capacitance only) there, its
 * schematic under `signoff sim ... --schematic`. The loads are benches/clkgen_tb.sp's (the gates each phase drives
-* in sc1, sc2, ota1, ota2, the sequencer's clock input and the comparator, as devices, on their own supply vddl,
-* plus 30 fF of estimated wiring a phase, 10 fF on phc); one copy of the generator and one and a half clock
+* in sc1, sc2, ota1, ota2, the sequencer's clock input and the comparator, on their own supply vddl,
+* plus 30 fF of estimated wiring a phase, 10 fF on phc), written out as their devices (tgl, tgs: circuits/tgl.spice
+* and tgs.spice; the comparator: its tail nfet and four precharge pfets of circuits/comp.spice, the gates phc drives)
+* so that the deck holds no block that is not drawn; one copy of the generator and one and a half clock
 * cycles after the first: the gap at clk's rise at 5 us (ph2d falls, ph1 rises) and at its fall at 7 us (ph1d
 * falls, ph2 rises). clk: 250 kHz square, 10 ns edges, through 1 kOhm, high -> phase 1; the operating point
 * starts in phase 2 (the .nodeset of clkgen_tb).
@@ -18,10 +20,14 @@ v09 n09 0 0.9
 xdut clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vddd 0 clkgen
 
 * ph1/ph1b: 4 tgl top-plate switches at vcmi, 8 CMFB switches at 0.9 V
-xa1 vcmi vcmi ph1 ph1b vddl 0 tgl
-xa2 vcmi vcmi ph1 ph1b vddl 0 tgl
-xa3 vcmi vcmi ph1 ph1b vddl 0 tgl
-xa4 vcmi vcmi ph1 ph1b vddl 0 tgl
+xa1n vcmi ph1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa1p vcmi ph1b vcmi vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2n vcmi ph1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa2p vcmi ph1b vcmi vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3n vcmi ph1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa3p vcmi ph1b vcmi vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa4n vcmi ph1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xa4p vcmi ph1b vcmi vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1n1 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1p1 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1n2 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,10 +45,14 @@ xc1p7 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0
 xc1n8 n09 ph1 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1p8 n09 ph1b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ph2/ph2b: 4 tgs summing-node switches at vcmi, 8 CMFB switches, the sequencer's clock input
-xb1 vcmi vcmi ph2 ph2b vddl 0 tgs
-xb2 vcmi vcmi ph2 ph2b vddl 0 tgs
-xb3 vcmi vcmi ph2 ph2b vddl 0 tgs
-xb4 vcmi vcmi ph2 ph2b vddl 0 tgs
+xb1n vcmi ph2 vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1p vcmi ph2b vcmi vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2n vcmi ph2 vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2p vcmi ph2b vcmi vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb3n vcmi ph2 vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb3p vcmi ph2b vcmi vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb4n vcmi ph2 vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb4p vcmi ph2b vcmi vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc2n1 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc2p1 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc2n2 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -61,8 +71,10 @@ xc2n8 n09 ph2 n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.121
 xc2p8 n09 ph2b n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbq ph2 0 0 vddl vddl sq sky130_fd_sc_hd__inv_1
 * ph1d/ph1db: sc2's bottom-plate switches; sc1's local gates (the phase on the pin sc1 uses)
-xd1 n09 n09 ph1d ph1db vddl 0 tgl
-xd2 n09 n09 ph1d ph1db vddl 0 tgl
+xd1n n09 ph1d n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1p n09 ph1db n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2n n09 ph1d n09 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2p n09 ph1db n09 vddl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3 0 ph1d 0 0 0 0 vddl vddl y1 sky130_fd_sc_hd__a22o_1
 xd4 0 ph1d 0 0 0 0 vddl vddl y2 sky130_fd_sc_hd__a22o_1
 xd5 ph1db 0 0 0 0 vddl vddl y3 sky130_fd_sc_hd__nor3_1
@@ -79,8 +91,12 @@ xe5 0 0 0 ph2d 0 0 vddl vddl z5 sky130_fd_sc_hd__a22o_1
 xe6 0 0 0 ph2d 0 0 vddl vddl z6 sky130_fd_sc_hd__a22o_1
 xe7 ph2d 0 0 0 vddl vddl z7 sky130_fd_sc_hd__and2_1
 xe8 ph2d 0 0 0 vddl vddl z8 sky130_fd_sc_hd__and2_1
-* phc: the comparator
-xcmp n09 n09 phc cq cqb vddl 0 comp
+* phc: the comparator's gates on phc (tail nfet 0.42/2, four precharge pfets 0.42/0.15)
+xcmpt 0 phc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmpa vddl phc vddl vddl sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmpb vddl phc vddl vddl sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmpc vddl phc vddl vddl sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmpd vddl phc vddl vddl sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated wiring
 cw1 ph1 0 30f
 cw2 ph1b 0 30f

@@ -110,12 +110,12 @@ XMPR x in vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.121
 * Not longer: its poly-to-substrate capacitance (about 4.5 fF a unit) moves
 * +-19 % with the cap corner, which is paired with the resistor's, and widens the
 * spread; not shorter: a larger capacitor costs vddd current (C vddd f)
-XR1 x r1 vss sky130_fd_pr__res_high_po w=0.35 l=125
-XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=125
-XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=125
-XR4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=125
-XR5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=125
-XR6 r5 r vss sky130_fd_pr__res_high_po w=0.35 l=125
+XR1 x r1 vss sky130_fd_pr__res_high_po_0p35 l=103
+XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=103
+XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=103
+XR4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=103
+XR5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=103
+XR6 r5 r vss sky130_fd_pr__res_high_po_0p35 l=103
 * discharge switch: minimum nfet, some kOhm against 750 kOhm
 XMS r in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timing capacitor: nfet gate 3 x 3 um (about 75 fF), channel and body on vss,

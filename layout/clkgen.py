@@ -24,7 +24,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from prims import box, via, label, mos, tap, ring, hipo  # noqa: E402
+from prims import box, via, label, mos, tap, hipo  # noqa: E402
 
 
 def gap_for(l):
@@ -45,16 +45,20 @@ def inv(pw, nw, a, y, hvt=True):
     return (dev(pw, 0.15, [a], ["vddd", y], hvt), dev(nw, 0.15, [a], ["vss", y]))
 
 
-def core(a, g, x, r, nb):
-    """clkgen_rcdly's transistors (in a, out g, timing node x, string end r): four slots"""
-    return [(dev(0.42, 0.15, [a], ["vddd", x], True), dev(0.42, 0.15, [a], ["vss", r])),     # XMPR | XMS
-            (dev(1, 1, [x], ["vddd", g]), dev(0.42, 1, [x], ["vss", g])),                     # XMDP | XMDN
-            (None, dev(0.42, 0.15, [g, a], [x, nb, "vss"])),                                   # XMB1, XMB2
-            (None, dev(3, 3, [x], ["vss", "vss"]))]                                            # XMC 3 x 3
+def core(a, g, x, r, nb, rev=False):
+    """clkgen_rcdly's transistors (in a, out g, timing node x, string end r): four slots, the switch slot
+    nearest the string's spines (rev: phase 1's, left of them, in the reverse order; each device is the same
+    in both, only the slots' order is mirrored, so that both timing nodes' tracks run alike)"""
+    slots = [(dev(0.42, 0.15, [a], ["vddd", x], True), dev(0.42, 0.15, [a], ["vss", r])),   # XMPR | XMS
+             (dev(1, 1, [x], ["vddd", g]), dev(0.42, 1, [x], ["vss", g])),                   # XMDP | XMDN
+             (None, dev(0.42, 0.15, [g, a], [x, nb, "vss"])),                                 # XMB1, XMB2
+             (None, dev(3, 3, [x], ["vss", "vss"]))]                                          # XMC 3 x 3
+    return slots[::-1] if rev else slots
 
 
-def path(k, i1, i2):
-    """phase k's gates after its delay: NOR, clkgen_invm, inverter, drivers, clkgen_dly, drivers"""
+def path(k, i1, i2, rev=False):
+    """phase k's gates after its delay: NOR, clkgen_invm, inverter, drivers, clkgen_dly, drivers (rev: in the
+    reverse order, the NOR still next to its own delay's transistors)"""
     a, g, n, p, h, hb = ("%s%d" % (s, k) for s in ("a", "g", "n", "p", "h", "hb"))
     xd, mt, nbd, m = ("%s%d" % (s, k) for s in ("xd", "mt", "nbd", "m"))
     ph = "ph%d" % k
@@ -70,7 +74,7 @@ def path(k, i1, i2):
             (None, dev(0.42, 0.15, [h, n], [xd, nbd, "vss"])),                                # XMB1, XMB2
             inv(0.84, 0.42, h, hb),                                                   # XIkH
             inv(0.84, 0.42, h, ph + "d"),                                             # XDRkD
-            inv(0.84, 0.42, hb, ph + "db")]                                           # XDRkDB
+            inv(0.84, 0.42, hb, ph + "db")][::-1 if rev else 1]                       # XDRkDB
 
 
 BUF = [(dev(1, 0.5, ["clk"], ["vddd", "ckb"], True), dev(0.42, 0.5, ["clk"], ["vss", "ckb"])),   # XMI0P | XMI0N
@@ -79,23 +83,24 @@ PHC = [(dev(0.42, 1, ["ph2", "ph2d"], ["vddd", "mc", "pcb"], True),
         dev(0.42, 0.15, ["ph2", "ph2d"], ["vss", "pcb", "vss"])),                                # XNORC
        inv(0.84, 0.42, "pcb", "pcn"), inv(0.84, 0.42, "pcn", "phc")]                           # XIC1, XIC2
 
-GROUPS = [core("a1", "g1", "x1", "r1", "nb1"), core("a2", "g2", "x2", "r2", "nb2"),
-          path(1, "ckb", "ph2d"), BUF, path(2, "ck", "ph1d"), PHC]
+SPL, SPR = "spines_l", "spines_r"
+GROUPS = [SPL, core("a1", "g1", "x1", "r1", "nb1"), path(1, "ckb", "ph2d"), BUF, PHC,
+          path(2, "ck", "ph1d", rev=True), core("a2", "g2", "x2", "r2", "nb2", rev=True), SPR]
 PORTS = ["clk", "ph1", "ph1b", "ph1d", "ph1db", "ph2", "ph2b", "ph2d", "ph2db", "phc"]
 SUPPLY = ("vddd", "vss")
 SLOT_GAP, GROUP_GAP = 1.0, 2.0
 
 # ---------------------------------------------------------------- strip geometry
-L_UNIT = 125.0                     # res_high_po body length (schematic l = 125)
+L_UNIT = 103.0                     # res_high_po body length (schematic l = 103)
 LP = L_UNIT + 4.16                 # bar length with its heads
-XS0 = 0.0                          # left end of the bars
+SP_NETS = {SPL: ["r1", "x1"], SPR: ["x2", "r2"]}   # the strings' spines, left to right, 0.9 um apart
+SP_W = 0.9 + 2.0                   # a band of two spines, 1 um from the nearest slot
 NBAR = 14                          # dummy, phase 1's six, phase 2's six, dummy
 YR0 = 0.0                          # ring's inner bottom edge
 ROW0 = YR0 + 1.3                   # centre of bar 0
 YR1 = ROW0 + 0.83 * (NBAR - 1) + 1.3   # ring's inner top edge
-RX0, RX1 = XS0 - 1.0, XS0 + LP + 1.0   # ring's inner left / right edges
 Y0N = YR1 + 0.5 + 0.82             # n row: diffusions' bottoms (vss straps land on the ring's top side)
-X_LOGIC = XS0 + 1.0                # first slot
+X_LOGIC = 0.0                      # first slot
 
 
 def place(c, yp_top, yn_bot):
@@ -105,6 +110,13 @@ def place(c, yp_top, yn_bot):
     pins, risers, hv, pdiff, ntop, pbot, xr = [], {}, [], [], -1e9, 1e9, 0.0
     x = X_LOGIC
     for grp in GROUPS:
+        if isinstance(grp, str):
+            x0 = x if x == X_LOGIC else x - GROUP_GAP     # the band starts at the last slot's edge
+            for i, n_ in enumerate(SP_NETS[grp]):
+                risers[n_] = x0 + 1.0 + 0.9 * i
+            x = x0 + SP_W
+            xr = x + GROUP_GAP
+            continue
         for pd, nd in grp:
             wd = max(width(d) for d in (pd, nd) if d)
             for d, side in ((pd, "T"), (nd, "B")):
@@ -144,8 +156,10 @@ def place(c, yp_top, yn_bot):
 scratch = db.Layout()
 scratch.dbu = 0.001
 pins0, risers, _, _, _, _, _ = place(scratch.create_cell("s"), 10.0, 0.0)
-SP_NETS = ["r2", "x2", "r1", "x1"]           # spines, left to right
-SPX = {n_: RX0 - 0.5 - 1.2 - 0.9 * (len(SP_NETS) - 1 - i) for i, n_ in enumerate(SP_NETS)}
+SPX = {n_: risers.pop(n_) for grp in SP_NETS.values() for n_ in grp}
+XS0 = (SPX["r1"] + SPX["r2"]) / 2 - LP / 2   # the strip centred between the two bands
+RX0, RX1 = XS0 - 1.0, XS0 + LP + 1.0         # ring's inner left / right edges
+assert RX0 - 0.5 > SPX["x1"] + 0.5 and RX1 + 0.5 < SPX["x2"] - 0.5
 
 nets = {}
 for net, x, side, _ in pins0:
@@ -189,6 +203,8 @@ for j, row in enumerate(tracks):             # track 0 is the top one
 CT = CB + 0.3 + 0.5 * (NT - 1) + 0.3
 YTP = CT + 1.6 + 1.5                         # pfets' diffusion tops: the widest pfet's stubs clear the channel
 pins, risers, hv, pdiff, ntop, pbot, xr = place(c, YTP, Y0N)
+for n_ in SPX:
+    risers.pop(n_)
 assert ntop <= CB + 1e-6 and pbot >= CT - 1e-6, (ntop, CB, pbot, CT)
 
 # stubs down / up to their tracks; same-net stubs close together share one via and one met2 pad there
@@ -231,8 +247,13 @@ for net, x in risers.items():
 
 # ---------------------------------------------------------------- resistor strip, ring, spines
 bars = hipo(c, XS0, ROW0, NBAR, L_UNIT)
-rg = ring(c, RX0, YR0, RX1, YR1, "p", 0.5)
-label(c, "m1", (rg[1].left + rg[1].right) / 2, (rg[1].bottom + rg[1].top) / 2, "vss")
+# ptap ring (as prims.ring draws it, met1 on the top and bottom sides): its top side, carried on under every
+# slot, is the n row's vss rail
+bot = tap(c, RX0 - 0.5, YR0 - 0.5, RX1 + 0.5, YR0, "p")
+tap(c, min(X_LOGIC - 0.5, RX0 - 0.5), YR1, max(xr - 1.5, RX1 + 0.5), YR1 + 0.5, "p")
+tap(c, RX0 - 0.5, YR0, RX0, YR1, "p", False)
+tap(c, RX1, YR0, RX1 + 0.5, YR1, "p", False)
+label(c, "m1", (bot.left + bot.right) / 2, (bot.bottom + bot.top) / 2, "vss")
 # dummies: both heads joined in li1 to the ring's sides (all on vss)
 for i in (0, NBAR - 1):
     yc = bars[i]["y"]
@@ -240,24 +261,27 @@ for i in (0, NBAR - 1):
     box(c, "li", XS0 + LP - 0.5, yc - 0.175, RX1 + 0.1, yc + 0.175)
 
 
-def string(first, xnet, rnet):
-    """six bars from bar `first` in series: x at the first bar's left head, then right, left, .. jumpers,
-    r at the sixth bar's left head"""
+def string(first, xnet, rnet, end):
+    """six bars from bar `first` up (end "l") or down (end "r") in series: x at the first bar's head at that end,
+    jumpers at the other end, this end, .. and r at the sixth bar's head at that end; phase 2's string (end "r",
+    bars 12 down to 7) is phase 1's (end "l", bars 1 up to 6) turned by 180 degrees"""
+    step = 1 if end == "l" else -1
+    other = "r" if end == "l" else "l"
     for k in range(5):
-        lo, hi = bars[first + k], bars[first + k + 1]
-        side = "r" if k % 2 == 0 else "l"
+        lo, hi = bars[first + step * k], bars[first + step * (k + 1)]
+        side = other if k % 2 == 0 else end
         xc = (lo[side].left + lo[side].right) / 2
-        box(c, "m1", xc - 0.125, lo["y"] - 0.125, xc + 0.125, hi["y"] + 0.125)
-    for b, net in ((bars[first], xnet), (bars[first + 5], rnet)):
-        y = b["y"]
-        box(c, "m1", SPX[net] - 0.13, y - 0.125, b["l"].right, y + 0.125)
+        box(c, "m1", xc - 0.125, min(lo["y"], hi["y"]) - 0.125, xc + 0.125, max(lo["y"], hi["y"]) + 0.125)
+    for b, net in ((bars[first], xnet), (bars[first + 5 * step], rnet)):
+        y, hd = b["y"], b[end]
+        box(c, "m1", min(SPX[net] - 0.13, hd.left), y - 0.125, max(SPX[net] + 0.13, hd.right), y + 0.125)
         via(c, SPX[net], y, "m1", "m3")
         via(c, SPX[net], TY[net], "m1", "m3")
         box(c, "m3", SPX[net] - 0.15, y - 0.165, SPX[net] + 0.15, TY[net] + 0.165)
 
 
-string(1, "x1", "r1")
-string(7, "x2", "r2")
+string(1, "x1", "r1", "l")
+string(12, "x2", "r2", "r")
 
 ly.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/clkgen.gds")
 bb = c.dbbox()
