@@ -28,8 +28,10 @@ from prims import box, via, label, mos, tap, hipo  # noqa: E402
 
 
 def gap_for(l):
-    """extra source/drain width so that a short device's gate pin and column stubs (met2) clear each other"""
-    return 0.4 if l < 0.2 else 0.3 if l < 0.3 else 0.2 if l < 0.6 else 0.0
+    """extra source/drain width: a gate's met2 pin stub 0.35 um or more from its columns' stubs (the least
+    spacing is 0.14): an inverter's input and output stubs run side by side across the channel, and what
+    couples them is charged twice over an edge"""
+    return 0.8 if l < 0.2 else 0.7 if l < 0.3 else 0.5 if l < 0.6 else 0.3
 
 
 def dev(w, l, gates, cols, hvt=False, gpin=None):
@@ -88,7 +90,8 @@ GROUPS = [SPL, core("a1", "g1", "x1", "r1", "nb1"), path(1, "ckb", "ph2d"), BUF,
           path(2, "ck", "ph1d", rev=True), core("a2", "g2", "x2", "r2", "nb2", rev=True), SPR]
 PORTS = ["clk", "ph1", "ph1b", "ph1d", "ph1db", "ph2", "ph2b", "ph2d", "ph2db", "phc"]
 SUPPLY = ("vddd", "vss")
-SLOT_GAP, GROUP_GAP = 1.0, 2.0
+SLOT_GAP, GROUP_GAP = 0.8, 2.0
+PITCH = 0.6                        # channel tracks 0.34 um apart
 
 # ---------------------------------------------------------------- strip geometry
 L_UNIT = 103.0                     # res_high_po body length (schematic l = 103)
@@ -103,18 +106,19 @@ Y0N = YR1 + 0.5 + 0.82             # n row: diffusions' bottoms (vss straps land
 X_LOGIC = 0.0                      # first slot
 
 
-def place(c, yp_top, yn_bot):
+def place(c, yp_top, yn_bot, pad=0.0):
     """draws every slot (yp_top: the pfets' diffusion tops, yn_bot: the nfets' diffusion bottoms); returns the
     stubs [(net, x, side, box)], side "T" (from the p row above the channel) or "B" (from the n row), the
-    riser x of each port, the boxes of the hvt pfets' diffusions, and the rows' extents"""
+    riser x of each port, the boxes of the hvt pfets' diffusions, and the rows' extents; pad: room left after
+    the left spines and before the right ones, the same at both ends, so that the strip fits between them"""
     pins, risers, hv, pdiff, ntop, pbot, xr = [], {}, [], [], -1e9, 1e9, 0.0
     x = X_LOGIC
     for grp in GROUPS:
         if isinstance(grp, str):
-            x0 = x if x == X_LOGIC else x - GROUP_GAP     # the band starts at the last slot's edge
+            x0 = x if x == X_LOGIC else x - GROUP_GAP + pad   # the band starts at the last slot's edge
             for i, n_ in enumerate(SP_NETS[grp]):
                 risers[n_] = x0 + 1.0 + 0.9 * i
-            x = x0 + SP_W
+            x = x0 + SP_W + (pad if grp == SPL else 0.0)
             xr = x + GROUP_GAP
             continue
         for pd, nd in grp:
@@ -155,7 +159,12 @@ def place(c, yp_top, yn_bot):
 # ---------------------------------------------------------------- pass 1: the stubs' x, the tracks
 scratch = db.Layout()
 scratch.dbu = 0.001
-pins0, risers, _, _, _, _, _ = place(scratch.create_cell("s"), 10.0, 0.0)
+_, r0, _, _, _, _, _ = place(scratch.create_cell("s0"), 10.0, 0.0)
+# the right band must start beyond the ring: x0R > LP + 4.9 (strip centred between r1 and r2, ring 1.5 um
+# outside the bars, spines 0.5 um clear of the ring)
+PAD = max(0.0, (LP + 5.0 - (r0["x2"] - 1.0)) / 2)
+print("room at each end: %.2f um" % PAD)
+pins0, risers, _, _, _, _, _ = place(scratch.create_cell("s"), 10.0, 0.0, PAD)
 SPX = {n_: risers.pop(n_) for grp in SP_NETS.values() for n_ in grp}
 XS0 = (SPX["r1"] + SPX["r2"]) / 2 - LP / 2   # the strip centred between the two bands
 RX0, RX1 = XS0 - 1.0, XS0 + LP + 1.0         # ring's inner left / right edges
@@ -199,10 +208,10 @@ CB = Y0N + 3.0 + 1.6 + 0.3                   # channel bottom: above the tallest
 TY = {}
 for j, row in enumerate(tracks):             # track 0 is the top one
     for n_ in row:
-        TY[n_] = CB + 0.3 + 0.5 * (NT - 1 - j)
-CT = CB + 0.3 + 0.5 * (NT - 1) + 0.3
+        TY[n_] = CB + 0.3 + PITCH * (NT - 1 - j)
+CT = CB + 0.3 + PITCH * (NT - 1) + 0.3
 YTP = CT + 1.6 + 1.5                         # pfets' diffusion tops: the widest pfet's stubs clear the channel
-pins, risers, hv, pdiff, ntop, pbot, xr = place(c, YTP, Y0N)
+pins, risers, hv, pdiff, ntop, pbot, xr = place(c, YTP, Y0N, PAD)
 for n_ in SPX:
     risers.pop(n_)
 assert ntop <= CB + 1e-6 and pbot >= CT - 1e-6, (ntop, CB, pbot, CT)
