@@ -13,19 +13,23 @@
 * Non-overlap (clkgen_rcdly, one in each phase's path): a node precharged to vddd and discharged through a
 * poly resistor into an nfet-gate capacitor, read by a long-channel inverter with positive feedback. The
 * gap is about R C ln(1/k), with k the detector's trip over vddd (near 0.4): a ratio, so it moves little
-* with the supply and the transistors. The resistor sets most of the corner spread (res_high_po -15/+14 %);
-* the gate capacitor's oxide corner (+-3.6 %) goes with the transistor corner, not with the resistor's.
+* with the supply and the transistors. The resistor sets most of the corner spread; the gate capacitor's
+* oxide corner (+-3.6 %) goes with the transistor corner, not with the resistor's.
 * The previous gap was a long nfet discharging an nfet gate, a gate delay that moved 2.4 times over the
 * crossings (40 to 95 ns) against the window's 2:1 (doc/design-notes.md).
-* benches/clkgen_tb.sp (schematic, with the gates each phase really drives in sc1, sc2, ota1 and ota2):
-* non-overlap 68.3 ns at tt, 86.3 ns at ss_cold, 57.0 ns at ff_hot (row: 50 to 100 ns), and 57.0 to 86.3 ns
-* over the three corners and the seven crossings of `make crossings` (doc/crossings.md); bottom-plate delay
-* (ph fall to phd fall) 10.1 / 14.0 / 8.3 ns; vddd current with those loads 0.33 / 0.28 / 0.41 uA,
-* 0.19 / 0.16 / 0.25 uA of it the generator's own (before the RC delay: 0.37 / 0.32 / 0.45 and
-* 0.23 / 0.20 / 0.31 uA; the long nfet's gate no longer switches every cycle). The bottom-plate delay needs
-* only to be clearly positive: it was 27 ns (twice the timing charge of today's 10 ns), and the drivers were
-* sized for 150/250 fF loads that the phases do not have (design review L-10; doc/design-notes.md).
-* Devices: nfet_01v8, pfet_01v8_hvt, one pfet_01v8 in each detector, res_high_po; logic uses short
+* Drawn: layout/clkgen.py (build/layout/clkgen.gds, 132.3 x 28.5 um), signed off by signoff/clkgen.toml.
+* The strings are sized for the drawn circuit: its wiring (about 170 fF in all, 11 fF of it on each
+* timing node) lengthens the gap by a fifth over this netlist's. Figures, benches/clkgen_tb.sp with the
+* gates each phase really drives in sc1, sc2, ota1 and ota2 (`signoff sim` with clkgen's layout key):
+*   extracted (capacitance only): non-overlap 67.9 ns at tt, 87.8 ns at ss_cold, 55.8 ns at ff_hot (row: 50
+*   to 100 ns); bottom-plate delay (ph fall to phd fall) 14.9 / 21.5 / 12.1 ns; vddd current with those
+*   loads 0.46 / 0.39 / 0.58 uA (0.31 / 0.27 / 0.42 uA of it the generator's own): over the 0.5 uA
+*   budget at ff_hot, the wiring's charge (doc/design-notes.md);
+*   this netlist (schematic): non-overlap 56.3 ns at tt, 70.4 ns at ss_cold, 46.2 ns at ff_hot, under the
+*   row's 50 ns there: the netlist lacks the drawn wiring, so the clk_* rows take clkgen's layout key;
+*   bottom-plate delay 10.1 / 14.0 / 8.3 ns; vddd current 0.32 / 0.28 / 0.38 uA.
+* benches/clkgen_nov.sp (signoff/clkgen.toml's row, extracted): 68.5 / 87.7 / 55.8 ns.
+* Devices: nfet_01v8, pfet_01v8_hvt, one pfet_01v8 in each detector, res_high_po(_0p35); logic uses short
 * channels (less switched gate charge than long ones) and only the timing devices are long. No
 * pfet_01v8_hvt of W 0.42 um and L 0.4 or 0.5 um: at ss that size passes microamps with its gate at its
 * source (doc/design-notes.md).
@@ -104,25 +108,26 @@ XMB2 nb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * precharge of x while in is low (the phase before): minimum p hvt; x is back at
 * vddd within a few ns, so the phase this element starts ends promptly
 XMPR x in vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* timing resistor: 6 units res_high_po 0.35 x 125 um (the divider's unit, 125 kOhm
-* each), 750 kOhm. res_high_po, not the 6 times denser res_xhigh_po: its model is a
-* plain resistor that keeps its temperature coefficient in ngspice (+0.05 %/K).
-* Not longer: its poly-to-substrate capacitance (about 4.5 fF a unit) moves
-* +-19 % with the cap corner, which is paired with the resistor's, and widens the
-* spread; not shorter: a larger capacitor costs vddd current (C vddd f)
+* timing resistor: 6 units res_high_po 0.35 x 103 um, 115 kOhm each at tt, 690 kOhm, written as the
+* kit's res_high_po_0p35: the model that the kit gives a 0.35 um bar and that Magic extracts from the
+* drawn one (1112 Ohm/um at tt); the general res_high_po model at w = 0.35 reads 14 % lower, and a first
+* cut sized with it (6 x 125 um) drew out at 111 ns at ss_cold (doc/design-notes.md). res_high_po, not
+* the 6 times denser res_xhigh_po (an expression body with the faults of doc/design-notes.md). Not
+* longer: the strip (layout/clkgen.py) is as long as the gates beside it; not shorter: a larger
+* capacitor costs vddd current (C vddd f)
 XR1 x r1 vss sky130_fd_pr__res_high_po_0p35 l=103
 XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=103
 XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=103
 XR4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=103
 XR5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=103
 XR6 r5 r vss sky130_fd_pr__res_high_po_0p35 l=103
-* discharge switch: minimum nfet, some kOhm against 750 kOhm
+* discharge switch: minimum nfet, some kOhm against 690 kOhm
 XMS r in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timing capacitor: nfet gate 3 x 3 um (about 75 fF), channel and body on vss,
 * inverted from vddd down to the trip; four times denser than MIM, and its oxide
 * corner is the transistors' (thin at ff), not the cap corner that goes with the
-* resistor's. Sized so that the gap is centred in 50..100 ns (by ratio) over the
-* corners and crossings: 68.3 ns at tt (clkgen_tb)
+* resistor's. With the strings, sized so that the drawn gap is centred in 50..100 ns (by ratio) over
+* the corners: 67.9 ns at tt (clkgen_tb, extracted)
 XMC vss x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * detector: inverter of long devices, nfet 0.42/1 against pfet 1/1 (standard Vt,
 * whose threshold moves with the nfet's more closely than hvt's), trip near

@@ -563,3 +563,38 @@ Seen: in a fresh clone, `make unit` before `make build` failed tests/test_top_de
 built); .ci/run passed only because `make test` builds first. Cause: the unit target depended on the
 model's test alone, not on the sequencer that the co-simulation test runs. Fix: `unit: model-test
 build/seq.vvp` in the Makefile; make unit then passed (171 tests) after removing build/seq.vvp.
+
+## The drawn clock generator's gap: the kit's two res_high_po models, and the second string's longer wires
+
+Seen: the first drawing of clkgen (layout/clkgen.py, strings of 6 x 0.35/125 um, signoff/clkgen.toml) gave a
+least non-overlap of 86.1 ns at tt, 111.0 ns at ss_cold and 69.8 ns at ff_hot on benches/clkgen_nov.sp,
+extracted, against 68 / 86 / 57 ns for the schematic: ss_cold was over the row's 100 ns. Cause: Magic
+extracts a 0.35 um res_high_po bar as sky130_fd_pr__res_high_po_0p35, the kit's model for that width
+(1112 Ohm/um and 590 Ohm a head at tt), while the schematic used the general res_high_po model, which
+reads 14 % lower at w = 0.35; the drawn wiring (11 fF on each timing node, the detector's output track, the
+poly straps) added the rest. In the same run phase 2's gap was 4.5 % longer than phase 1's: its delay's
+transistors stood 13 um further from the strip's heads than phase 1's, and its NOR and its inverter 45 um
+from them. Fix: the schematic names the model that the layout extracts (res_high_po_0p35), the bars are
+103 um (the strings 690 kOhm), sized on the extracted circuit; the floor plan is mirrored about the middle
+at the slot level (every device the same way round, phase 2's slots in the reverse order), phase 1's
+string ending at the strip's left heads and phase 2's, the same chain turned by 180 degrees, at its right
+heads, so that each delay's tracks are alike. clkgen_nov (extracted): 68.5 / 87.7 / 55.8 ns, the two gaps
+within 0.8 %; clkgen_tb with clkgen's layout key: 67.9 / 87.8 / 55.8 ns. The schematic now reads a fifth
+short of the drawing (56.3 / 70.4 / 46.2 ns, under 50 ns at ff_hot): the clk_* rows are judged on the
+layout key.
+
+## The drawn clock generator's vddd current is over its 0.5 uA at ff_hot (open)
+
+Seen: clkgen_tb with clkgen's layout key (extracted, capacitance only): 0.46 uA at tt, 0.39 at ss_cold and
+0.58 uA at ff_hot (row clk_ivddd, at most 0.5 uA), against 0.32 / 0.28 / 0.38 uA for the schematic; the
+generator's own share went from 0.22 to 0.42 uA at ff_hot. Cause: the wiring's charge. The extraction holds
+about 85 fF to the supplies and 88 fF between signal nets; a copy of the extracted netlist without its
+capacitors draws what the schematic draws (0.23 uA, unloaded, ff_hot), one with only the supply part 0.29
+uA, one with only the coupling part 0.36 uA. Every net adds about 1 nA per fF (twice C vddd f: slower edges
+let the next gate's both devices conduct longer); no single net carries it. Moving the short devices' gate
+stubs 0.35 um from their column stubs saved 0.02 uA; wider track pitch saved nothing (longer stubs). What
+would mend it: fewer and shorter wires (each slot's gate and output joined inside the slot in li1 and
+met1, and only the nets between stages in the channel), and less timing charge: the two delays' 3 x 3 um
+capacitors are 0.09 uA of the schematic's 0.23 at ff_hot; half the capacitor and twice the string (a
+taller strip) would save about 0.04 uA, and the bottom-plate delay (12 to 21 ns drawn, where 3 ns is
+needed) could take a 1.4 x 1.4 um capacitor for 0.02 uA more.
