@@ -115,12 +115,14 @@ XMPR x in vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.121
 * the 6 times denser res_xhigh_po (an expression body with the faults of doc/design-notes.md). Not
 * longer: the strip (layout/clkgen.py) is as long as the gates beside it; not shorter: a larger
 * capacitor costs vddd current (C vddd f)
-XR1 x r1 vss sky130_fd_pr__res_high_po_0p35 l=103
-XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=103
-XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=103
-XR4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=103
-XR5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=103
-XR6 r5 r vss sky130_fd_pr__res_high_po_0p35 l=103
+XR1 x r1 vss sky130_fd_pr__res_high_po_0p35 l=120
+XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=120
+XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=120
+XR4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=120
+XR5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=120
+XR6 r5 r6 vss sky130_fd_pr__res_high_po_0p35 l=120
+XR7 r6 r7 vss sky130_fd_pr__res_high_po_0p35 l=120
+XR8 r7 r vss sky130_fd_pr__res_high_po_0p35 l=120
 * discharge switch: minimum nfet, some kOhm against 690 kOhm
 XMS r in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timing capacitor: nfet gate 3 x 3 um (about 75 fF), channel and body on vss,
@@ -128,7 +130,7 @@ XMS r in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 * corner is the transistors' (thin at ff), not the cap corner that goes with the
 * resistor's. With the strings, sized so that the drawn gap is centred in 50..100 ns (by ratio) over
 * the corners: 67.9 ns at tt (clkgen_tb, extracted)
-XMC vss x vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMC vss x vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * detector: inverter of long devices, nfet 0.42/1 against pfet 1/1 (standard Vt,
 * whose threshold moves with the nfet's more closely than hvt's), trip near
 * 0.4 vddd at tt, ss and ff alike; L 1 um keeps the crowbar current while x
@@ -157,7 +159,7 @@ XI1P n1 p1 vddd vss clkgen_inv
 XDR1 n1 ph1 vddd vss clkgen_drv1
 XDR1B p1 ph1b vddd vss clkgen_drv1
 * ph1d falls one short delay (about 10 ns at tt) after ph1 (bottom plate), rises after ph1 rises
-XD1D n1 h1 vddd vss clkgen_dly ls=8 wc=2 lc=2
+XD1D n1 h1 vddd vss clkgen_dly ls=8 wc=1 lc=1
 XI1H h1 hb1 vddd vss clkgen_inv
 XDR1D h1 ph1d vddd vss clkgen_drv1
 XDR1DB hb1 ph1db vddd vss clkgen_drv1
@@ -169,7 +171,7 @@ XI2N g2 n2 vddd vss clkgen_invm
 XI2P n2 p2 vddd vss clkgen_inv
 XDR2 n2 ph2 vddd vss clkgen_drv1
 XDR2B p2 ph2b vddd vss clkgen_drv1
-XD2D n2 h2 vddd vss clkgen_dly ls=8 wc=2 lc=2
+XD2D n2 h2 vddd vss clkgen_dly ls=8 wc=1 lc=1
 XI2H h2 hb2 vddd vss clkgen_inv
 XDR2D h2 ph2d vddd vss clkgen_drv1
 XDR2DB hb2 ph2db vddd vss clkgen_drv1

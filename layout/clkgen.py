@@ -54,7 +54,7 @@ def core(a, g, x, r, nb, rev=False):
     slots = [(dev(0.42, 0.15, [a], ["vddd", x], True), dev(0.42, 0.15, [a], ["vss", r])),   # XMPR | XMS
              (dev(1, 1, [x], ["vddd", g]), dev(0.42, 1, [x], ["vss", g])),                   # XMDP | XMDN
              (None, dev(0.42, 0.15, [g, a], [x, nb, "vss"])),                                 # XMB1, XMB2
-             (None, dev(3, 3, [x], ["vss", "vss"]))]                                          # XMC 3 x 3
+             (None, dev(1.5, 1.3, [x, x], ["vss", "vss", "vss"]))]   # XMC 3 x 1.3 as two fingers
     return slots[::-1] if rev else slots
 
 
@@ -72,7 +72,7 @@ def path(k, i1, i2, rev=False):
             (dev(0.42, 0.25, [n], ["vddd", xd], True), dev(0.42, 4, [n, n], [xd, mt, "vss"], gpin={n: 0})),
             # XMPR | XMT1, XMT2 (the gate pin on XMT1, clear of the middle node's stub)
             (dev(0.42, 1, [xd], ["vddd", h], True), dev(0.84, 0.15, [xd], ["vss", h])),        # XMDP | XMDN
-            (None, dev(2, 2, [xd], ["vss", "vss"])),                                          # XMC 2 x 2
+            (None, dev(1.0, 1.0, [xd], ["vss", "vss"])),                                      # XMC 1 x 1
             (None, dev(0.42, 0.15, [h, n], [xd, nbd, "vss"])),                                # XMB1, XMB2
             inv(0.84, 0.42, h, hb),                                                   # XIkH
             inv(0.84, 0.42, h, ph + "d"),                                             # XDRkD
@@ -91,14 +91,17 @@ GROUPS = [SPL, core("a1", "g1", "x1", "r1", "nb1"), path(1, "ckb", "ph2d"), BUF,
 PORTS = ["clk", "ph1", "ph1b", "ph1d", "ph1db", "ph2", "ph2b", "ph2d", "ph2db", "phc"]
 SUPPLY = ("vddd", "vss")
 SLOT_GAP, GROUP_GAP = 0.8, 2.0
-PITCH = 0.6                        # channel tracks 0.34 um apart
+PITCH = 0.5                        # channel tracks 0.24 um apart
+STUB = 1.0                         # a row's pin stubs reach 1 um beyond its diffusions
+WN, WP = 1.5, 1.5                  # the widest nfet and pfet (the capacitors' fingers; NOR and clkgen_invm)
 
 # ---------------------------------------------------------------- strip geometry
-L_UNIT = 103.0                     # res_high_po body length (schematic l = 103)
+L_UNIT = 120.0                     # res_high_po body length (schematic l = 120): the strip as long as the gates
+NU = 8                             # units a string
 LP = L_UNIT + 4.16                 # bar length with its heads
 SP_NETS = {SPL: ["r1", "x1"], SPR: ["x2", "r2"]}   # the strings' spines, left to right, 0.9 um apart
 SP_W = 0.9 + 2.0                   # a band of two spines, 1 um from the nearest slot
-NBAR = 14                          # dummy, phase 1's six, phase 2's six, dummy
+NBAR = 2 * NU + 2                  # dummy, phase 1's eight, phase 2's eight, dummy
 YR0 = 0.0                          # ring's inner bottom edge
 ROW0 = YR0 + 1.3                   # centre of bar 0
 YR1 = ROW0 + 0.83 * (NBAR - 1) + 1.3   # ring's inner top edge
@@ -133,7 +136,7 @@ def place(c, yp_top, yn_bot, pad=0.0):
                 cs = {n_: ("B" if pol == "p" else "T") for n_ in d["cols"]}
                 cs[sup] = "t" if pol == "p" else "b"
                 res = mos(c, x, y0, pol, d["w"], d["l"], d["gates"], d["cols"], gside=gs, cside=cs,
-                          gap=gap_for(d["l"]), gpin=d["gpin"])
+                          gap=gap_for(d["l"]), gpin=d["gpin"], stub=STUB)
                 for net, lst in res["pins"].items():
                     for lay, b in lst:
                         if lay == "m2" and net not in SUPPLY:
@@ -204,13 +207,13 @@ NT = len(tracks)
 ly = db.Layout()
 ly.dbu = 0.001
 c = ly.create_cell("clkgen")
-CB = Y0N + 3.0 + 1.6 + 0.3                   # channel bottom: above the tallest nfet's stubs (XMC, w = 3)
+CB = Y0N + WN + STUB + 0.3                   # channel bottom: above the tallest nfet's stubs
 TY = {}
 for j, row in enumerate(tracks):             # track 0 is the top one
     for n_ in row:
         TY[n_] = CB + 0.3 + PITCH * (NT - 1 - j)
 CT = CB + 0.3 + PITCH * (NT - 1) + 0.3
-YTP = CT + 1.6 + 1.5                         # pfets' diffusion tops: the widest pfet's stubs clear the channel
+YTP = CT + STUB + WP                         # pfets' diffusion tops: the widest pfet's stubs clear the channel
 pins, risers, hv, pdiff, ntop, pbot, xr = place(c, YTP, Y0N, PAD)
 for n_ in SPX:
     risers.pop(n_)
@@ -271,17 +274,17 @@ for i in (0, NBAR - 1):
 
 
 def string(first, xnet, rnet, end):
-    """six bars from bar `first` up (end "l") or down (end "r") in series: x at the first bar's head at that end,
-    jumpers at the other end, this end, .. and r at the sixth bar's head at that end; phase 2's string (end "r",
-    bars 12 down to 7) is phase 1's (end "l", bars 1 up to 6) turned by 180 degrees"""
+    """NU bars from bar `first` up (end "l") or down (end "r") in series: x at the first bar's head at that end,
+    jumpers at the other end, this end, .. and r at the last bar's head at that end; phase 2's string (end "r",
+    bars 16 down to 9) is phase 1's (end "l", bars 1 up to 8) turned by 180 degrees"""
     step = 1 if end == "l" else -1
     other = "r" if end == "l" else "l"
-    for k in range(5):
+    for k in range(NU - 1):
         lo, hi = bars[first + step * k], bars[first + step * (k + 1)]
         side = other if k % 2 == 0 else end
         xc = (lo[side].left + lo[side].right) / 2
         box(c, "m1", xc - 0.125, min(lo["y"], hi["y"]) - 0.125, xc + 0.125, max(lo["y"], hi["y"]) + 0.125)
-    for b, net in ((bars[first], xnet), (bars[first + 5 * step], rnet)):
+    for b, net in ((bars[first], xnet), (bars[first + (NU - 1) * step], rnet)):
         y, hd = b["y"], b[end]
         box(c, "m1", min(SPX[net] - 0.13, hd.left), y - 0.125, max(SPX[net] + 0.13, hd.right), y + 0.125)
         via(c, SPX[net], y, "m1", "m3")
@@ -290,7 +293,7 @@ def string(first, xnet, rnet, end):
 
 
 string(1, "x1", "r1", "l")
-string(12, "x2", "r2", "r")
+string(2 * NU, "x2", "r2", "r")
 
 ly.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/clkgen.gds")
 bb = c.dbbox()
