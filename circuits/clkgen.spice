@@ -17,18 +17,20 @@
 * oxide corner (+-3.6 %) goes with the transistor corner, not with the resistor's.
 * The previous gap was a long nfet discharging an nfet gate, a gate delay that moved 2.4 times over the
 * crossings (40 to 95 ns) against the window's 2:1 (doc/design-notes.md).
-* Drawn: layout/clkgen.py (build/layout/clkgen.gds, 132.3 x 28.5 um), signed off by signoff/clkgen.toml.
-* The strings are sized for the drawn circuit: its wiring (about 170 fF in all, 11 fF of it on each
-* timing node) lengthens the gap by a fifth over this netlist's. Figures, benches/clkgen_tb.sp with the
-* gates each phase really drives in sc1, sc2, ota1 and ota2 (`signoff sim` with clkgen's layout key):
-*   extracted (capacitance only): non-overlap 67.9 ns at tt, 87.8 ns at ss_cold, 55.8 ns at ff_hot (row: 50
-*   to 100 ns); bottom-plate delay (ph fall to phd fall) 14.9 / 21.5 / 12.1 ns; vddd current with those
-*   loads 0.46 / 0.39 / 0.58 uA (0.31 / 0.27 / 0.42 uA of it the generator's own): over the 0.5 uA
-*   budget at ff_hot, the wiring's charge (doc/design-notes.md);
-*   this netlist (schematic): non-overlap 56.3 ns at tt, 70.4 ns at ss_cold, 46.2 ns at ff_hot, under the
+* Drawn: layout/clkgen.py (build/layout/clkgen.gds, 133.5 x 28.6 um), signed off by signoff/clkgen.toml.
+* The delays are sized for the drawn circuit: its wiring (about 150 fF in all, 11 fF of it on each timing
+* node) lengthens the gap by about a quarter over this netlist's, and its charge is most of the drawn
+* generator's vddd current above this netlist's. Figures, benches/clkgen_tb.sp with the gates each phase
+* really drives in sc1, sc2, ota1 and ota2 (`signoff sim ... clkgen_tb` with clkgen's layout key):
+*   extracted (capacitance only): non-overlap 69.1 ns at tt, 91.6 ns at ss_cold, 55.1 ns at ff_hot (row: 50
+*   to 100 ns); bottom-plate delay (ph fall to phd fall) 9.4 / 14.0 / 7.2 ns; vddd current with those loads
+*   0.40 / 0.35 / 0.49 uA (budget 0.5 uA), 0.27 / 0.23 / 0.35 uA of it the generator's own;
+*   this netlist (schematic): non-overlap 54.0 ns at tt, 69.9 ns at ss_cold, 43.0 ns at ff_hot, under the
 *   row's 50 ns there: the netlist lacks the drawn wiring, so the clk_* rows take clkgen's layout key;
-*   bottom-plate delay 10.1 / 14.0 / 8.3 ns; vddd current 0.32 / 0.28 / 0.38 uA.
-* benches/clkgen_nov.sp (signoff/clkgen.toml's row, extracted): 68.5 / 87.7 / 55.8 ns.
+*   bottom-plate delay 5.6 / 7.8 / 4.8 ns; vddd current 0.28 / 0.25 / 0.34 uA.
+* benches/clkgen_nov.sp (signoff/clkgen.toml's row, extracted): 69.3 / 91.4 / 55.0 ns.
+* The first drawn cut (strings of 6 x 125 um on the general res_high_po model, 3 x 3 um capacitors, 2 x 2 um
+* in the bottom-plate delay) read 111 ns at ss_cold and 0.58 uA at ff_hot (doc/design-notes.md).
 * Devices: nfet_01v8, pfet_01v8_hvt, one pfet_01v8 in each detector, res_high_po(_0p35); logic uses short
 * channels (less switched gate charge than long ones) and only the timing devices are long. No
 * pfet_01v8_hvt of W 0.42 um and L 0.4 or 0.5 um: at ss that size passes microamps with its gate at its
@@ -74,7 +76,7 @@ XMPA m a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XMPB y b m vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* Short delay element (bottom-plate delay, about 10 ns at tt): out rises td after
+* Short delay element (bottom-plate delay, 9.4 ns at tt drawn, 5.6 ns schematic): out rises td after
 * in rises; out falls a few ns after in falls. ls: length of the timing nfet
 * (W 0.42 um, gate at full drive); wc x lc: nfet gate used as timing capacitor.
 * Its spread over the corners does not matter: the bottom-plate delay needs only
@@ -108,13 +110,12 @@ XMB2 nb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * precharge of x while in is low (the phase before): minimum p hvt; x is back at
 * vddd within a few ns, so the phase this element starts ends promptly
 XMPR x in vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* timing resistor: 6 units res_high_po 0.35 x 103 um, 115 kOhm each at tt, 690 kOhm, written as the
+* timing resistor: 8 units res_high_po 0.35 x 120 um, 134 kOhm each at tt, 1.07 MOhm, written as the
 * kit's res_high_po_0p35: the model that the kit gives a 0.35 um bar and that Magic extracts from the
-* drawn one (1112 Ohm/um at tt); the general res_high_po model at w = 0.35 reads 14 % lower, and a first
-* cut sized with it (6 x 125 um) drew out at 111 ns at ss_cold (doc/design-notes.md). res_high_po, not
-* the 6 times denser res_xhigh_po (an expression body with the faults of doc/design-notes.md). Not
-* longer: the strip (layout/clkgen.py) is as long as the gates beside it; not shorter: a larger
-* capacitor costs vddd current (C vddd f)
+* drawn one (1112 Ohm/um at tt); the general res_high_po model at w = 0.35 reads 14 % lower
+* (doc/design-notes.md). res_high_po, not the 6 times denser res_xhigh_po (an expression body with the
+* faults of doc/design-notes.md). Not longer: the bars are as long as the gates beside them; more units
+* would make the strip taller. A larger string and a smaller capacitor for the same gap: less C vddd f
 XR1 x r1 vss sky130_fd_pr__res_high_po_0p35 l=120
 XR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=120
 XR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=120
@@ -123,13 +124,13 @@ XR5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=120
 XR6 r5 r6 vss sky130_fd_pr__res_high_po_0p35 l=120
 XR7 r6 r7 vss sky130_fd_pr__res_high_po_0p35 l=120
 XR8 r7 r vss sky130_fd_pr__res_high_po_0p35 l=120
-* discharge switch: minimum nfet, some kOhm against 690 kOhm
+* discharge switch: minimum nfet, some kOhm against 1.07 MOhm
 XMS r in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* timing capacitor: nfet gate 3 x 3 um (about 75 fF), channel and body on vss,
-* inverted from vddd down to the trip; four times denser than MIM, and its oxide
-* corner is the transistors' (thin at ff), not the cap corner that goes with the
-* resistor's. With the strings, sized so that the drawn gap is centred in 50..100 ns (by ratio) over
-* the corners: 67.9 ns at tt (clkgen_tb, extracted)
+* timing capacitor: nfet gate 3 x 1.3 um (about 33 fF; drawn as two 1.5 um fingers), channel and body
+* on vss, inverted from vddd down to the trip; four times denser than MIM, and its oxide corner is the
+* transistors' (thin at ff), not the cap corner that goes with the resistor's (a smaller share of the
+* node's capacitance widened the corner spread: 1.66 to 1, against 1.57 with 3 x 3 um). Sized so that the
+* drawn gap is centred in 50..100 ns (by ratio) over the corners: 69.1 ns at tt (clkgen_tb, extracted)
 XMC vss x vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * detector: inverter of long devices, nfet 0.42/1 against pfet 1/1 (standard Vt,
 * whose threshold moves with the nfet's more closely than hvt's), trip near
@@ -158,7 +159,7 @@ XI1N g1 n1 vddd vss clkgen_invm
 XI1P n1 p1 vddd vss clkgen_inv
 XDR1 n1 ph1 vddd vss clkgen_drv1
 XDR1B p1 ph1b vddd vss clkgen_drv1
-* ph1d falls one short delay (about 10 ns at tt) after ph1 (bottom plate), rises after ph1 rises
+* ph1d falls one short delay (9.4 ns at tt, drawn; capacitor 1 x 1 um) after ph1 (bottom plate), rises after ph1 rises
 XD1D n1 h1 vddd vss clkgen_dly ls=8 wc=1 lc=1
 XI1H h1 hb1 vddd vss clkgen_inv
 XDR1D h1 ph1d vddd vss clkgen_drv1

@@ -2,21 +2,27 @@
 Run: $PYTHON_EXE layout/clkgen.py build/layout/clkgen.gds  (top cell "clkgen").
 
 Floor plan, bottom to top:
-  R   the twelve res_high_po units of the two non-overlap delays (clkgen_rcdly, 6 x 0.35/125 um each) in one
-      strip of horizontal bars, a dummy bar at each end (both heads on vss), inside a ptap ring: bars 1..6 are
-      phase 1's string, bars 7..12 phase 2's, the same chain translated by six bars, so every unit has a bar
-      at the same pitch on both sides and the two strings' jumpers are drawn alike. Each string's two ends are
-      at the strip's left end and reach the channel through met3 spines left of the ring.
-  N   nfets, diffusions' bottoms on one line, vss straps down to the ring's top side (the row's vss rail)
+  R   the sixteen res_high_po units of the two non-overlap delays (clkgen_rcdly, 8 x 0.35/120 um each) in one
+      strip of horizontal bars at the kit's pitch, a dummy bar at each end (both heads on vss), inside a ptap
+      ring: bars 1..8 are phase 1's string, its two ends at the strip's left heads; bars 16..9 phase 2's, the
+      same chain turned by 180 degrees, its ends at the right heads. Every unit has a bar at the same pitch on
+      both sides. Each string's ends rise to the channel in met3 spines just outside the ring.
+  N   nfets, diffusions' bottoms on one line, vss straps down to the ring's top side (the row's vss rail,
+      carried on under every slot)
   C   the routing channel: a met1 track a net (tracks shared where nets do not overlap), met2 stubs from both
       rows, a track's height chosen so that no two nets' stubs cross (stubs from the p row come down, stubs
       from the n row come up: a net whose stub passes over another net's stub ends on the higher track)
   P   pfets in one n-well, diffusions' tops on one line, vddd straps up to the ntap rail (the cell's top edge)
-Left to right: the two delays' own transistors side by side (phase 1's, then phase 2's: the same slots
-translated), phase 1's path, the input buffer, phase 2's path (phase 1's slots translated), the phc gates.
+Left to right, mirrored about the middle at the slot level (every device the same way round; phase 2's slots
+in the reverse order of phase 1's): phase 1's spines, its delay's transistors (switch slot first), its path
+(NOR first, next to its delay), the input buffer and the phc gates in the middle, then phase 2's path, delay
+and spines, so that both phases' delays, NORs and crossing phases are wired alike.
 Each stage of logic is a slot: its pfet above its nfet at the same x, so an inverter's gate and output stubs
-from both rows meet on one track. The outputs and clk rise in met3 from their tracks over the p row to the
-top edge, where they are labelled; vddd is labelled on the ntap rail (top edge), vss on the ring's bottom side.
+from both rows meet on one track. Short devices' gate stubs stand 0.35 um or more from their column stubs,
+and the capacitors are drawn as 1.5 um wide fingers (parallel devices, merged by LVS), so that the stubs,
+most of the wiring's capacitance, stay short. The outputs and clk rise in met3 from their tracks over the p
+row to the top edge, where they are labelled; vddd is labelled on the ntap rail (top edge), vss on the ring's
+bottom side.
 """
 import os
 import sys

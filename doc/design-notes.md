@@ -574,27 +574,30 @@ extracts a 0.35 um res_high_po bar as sky130_fd_pr__res_high_po_0p35, the kit's 
 reads 14 % lower at w = 0.35; the drawn wiring (11 fF on each timing node, the detector's output track, the
 poly straps) added the rest. In the same run phase 2's gap was 4.5 % longer than phase 1's: its delay's
 transistors stood 13 um further from the strip's heads than phase 1's, and its NOR and its inverter 45 um
-from them. Fix: the schematic names the model that the layout extracts (res_high_po_0p35), the bars are
-103 um (the strings 690 kOhm), sized on the extracted circuit; the floor plan is mirrored about the middle
-at the slot level (every device the same way round, phase 2's slots in the reverse order), phase 1's
-string ending at the strip's left heads and phase 2's, the same chain turned by 180 degrees, at its right
-heads, so that each delay's tracks are alike. clkgen_nov (extracted): 68.5 / 87.7 / 55.8 ns, the two gaps
-within 0.8 %; clkgen_tb with clkgen's layout key: 67.9 / 87.8 / 55.8 ns. The schematic now reads a fifth
-short of the drawing (56.3 / 70.4 / 46.2 ns, under 50 ns at ff_hot): the clk_* rows are judged on the
-layout key.
+from them. Fix: the schematic names the model that the layout extracts (res_high_po_0p35), the strings are
+sized on the extracted circuit (below); the floor plan is mirrored about the middle at the slot level
+(every device the same way round, phase 2's slots in the reverse order), phase 1's string ending at the
+strip's left heads and phase 2's, the same chain turned by 180 degrees, at its right heads, so that each
+delay's tracks are alike: the two gaps now agree within 1 %. The schematic reads about a quarter short of
+the drawing (54.0 / 69.9 / 43.0 ns with the final sizes, under 50 ns at ff_hot): the clk_* rows are
+judged with clkgen's layout key.
 
-## The drawn clock generator's vddd current is over its 0.5 uA at ff_hot (open)
+## The drawn clock generator's vddd current was over its 0.5 uA at ff_hot
 
-Seen: clkgen_tb with clkgen's layout key (extracted, capacitance only): 0.46 uA at tt, 0.39 at ss_cold and
+Seen: with strings of 6 x 103 um, 3 x 3 um timing capacitors and the 2 x 2 um bottom-plate capacitors,
+clkgen_tb with clkgen's layout key (extracted, capacitance only) drew 0.46 uA at tt, 0.39 at ss_cold and
 0.58 uA at ff_hot (row clk_ivddd, at most 0.5 uA), against 0.32 / 0.28 / 0.38 uA for the schematic; the
-generator's own share went from 0.22 to 0.42 uA at ff_hot. Cause: the wiring's charge. The extraction holds
+generator's own share went from 0.22 to 0.42 uA at ff_hot. Cause: the wiring's charge. The extraction held
 about 85 fF to the supplies and 88 fF between signal nets; a copy of the extracted netlist without its
-capacitors draws what the schematic draws (0.23 uA, unloaded, ff_hot), one with only the supply part 0.29
-uA, one with only the coupling part 0.36 uA. Every net adds about 1 nA per fF (twice C vddd f: slower edges
-let the next gate's both devices conduct longer); no single net carries it. Moving the short devices' gate
-stubs 0.35 um from their column stubs saved 0.02 uA; wider track pitch saved nothing (longer stubs). What
-would mend it: fewer and shorter wires (each slot's gate and output joined inside the slot in li1 and
-met1, and only the nets between stages in the channel), and less timing charge: the two delays' 3 x 3 um
-capacitors are 0.09 uA of the schematic's 0.23 at ff_hot; half the capacitor and twice the string (a
-taller strip) would save about 0.04 uA, and the bottom-plate delay (12 to 21 ns drawn, where 3 ns is
-needed) could take a 1.4 x 1.4 um capacitor for 0.02 uA more.
+capacitors drew what the schematic draws (0.23 uA, unloaded, ff_hot), one with only the supply part 0.29
+uA, one with only the coupling part 0.36 uA. Every net added about 1 nA per fF (twice C vddd f: slower
+edges let the next gate's both devices conduct longer); no single net carried it. A wider track pitch
+saved nothing (longer stubs); longer detector channels cost more than they saved. Fix, each step measured
+on the unloaded extracted generator at ff_hot (a hand deck on build/extracted/clkgen.spice): short
+devices' gate stubs 0.35 um from their column stubs (0.43 -> 0.43 uA, within the deck's noise), the
+capacitors drawn as 1.5 um fingers and the rows' stubs 1 um long, so that every stub across the channel is
+about 3 um shorter (0.38 uA), the bottom-plate capacitor 1 x 1 um (its delay needs only 3 ns: 7.2 ns drawn
+at ff_hot), and less timing charge for the same gap: strings of 8 x 120 um (the strip as long as the gates)
+with a 3 x 1.3 um capacitor (0.35 uA). clkgen_tb, extracted: 0.40 / 0.35 / 0.49 uA; the non-overlap 69.1 /
+91.6 / 55.1 ns. The margin at ff_hot is 1 %: what would widen it is fewer wires across the channel (each
+slot's gate and output joined inside the slot), which the layout script does not do yet.
