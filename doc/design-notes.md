@@ -593,11 +593,12 @@ capacitors drew what the schematic draws (0.23 uA, unloaded, ff_hot), one with o
 uA, one with only the coupling part 0.36 uA. Every net added about 1 nA per fF (twice C vddd f: slower
 edges let the next gate's both devices conduct longer); no single net carried it. A wider track pitch
 saved nothing (longer stubs); longer detector channels cost more than they saved. Fix, each step measured
-on the unloaded extracted generator at ff_hot (a hand deck on build/extracted/clkgen.spice): short
-devices' gate stubs 0.35 um from their column stubs (0.43 -> 0.43 uA, within the deck's noise), the
-capacitors drawn as 1.5 um fingers and the rows' stubs 1 um long, so that every stub across the channel is
-about 3 um shorter (0.38 uA), the bottom-plate capacitor 1 x 1 um (its delay needs only 3 ns: 7.2 ns drawn
-at ff_hot), and less timing charge for the same gap: strings of 8 x 120 um (the strip as long as the gates)
-with a 3 x 1.3 um capacitor (0.35 uA). clkgen_tb, extracted: 0.40 / 0.35 / 0.49 uA; the non-overlap 69.1 /
+on the unloaded extracted generator at ff_hot (a hand deck on build/extracted/clkgen.spice, 1 ns
+steps; about +-0.01 uA from run to run): short devices' gate stubs 0.35 um from their column stubs (0.45
+-> 0.43 uA), the capacitors drawn as 1.5 um fingers and the rows' stubs 1 um long, so that every stub across
+the channel is about 3 um shorter, with the bottom-plate capacitor at 1.4 x 1.4 um (0.38 uA), then strings
+of 8 x 120 um (the strip as long as the gates) with a 3 x 1.3 um capacitor and the bottom-plate capacitor
+at 1 x 1 um (its delay needs only 3 ns: 7.2 ns drawn at ff_hot): 0.33 uA, against 0.19 uA for the same
+schematic; the wiring is now 76 fF to the supplies and 73 fF between signal nets. clkgen_tb, extracted: 0.40 / 0.35 / 0.49 uA; the non-overlap 69.1 /
 91.6 / 55.1 ns. The margin at ff_hot is 1 %: what would widen it is fewer wires across the channel (each
 slot's gate and output joined inside the slot), which the layout script does not do yet.
