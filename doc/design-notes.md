@@ -601,4 +601,7 @@ of 8 x 120 um (the strip as long as the gates) with a 3 x 1.3 um capacitor and t
 at 1 x 1 um (its delay needs only 3 ns: 7.2 ns drawn at ff_hot): 0.33 uA, against 0.19 uA for the same
 schematic; the wiring is now 76 fF to the supplies and 73 fF between signal nets. clkgen_tb, extracted: 0.40 / 0.35 / 0.49 uA; the non-overlap 69.1 /
 91.6 / 55.1 ns. The margin at ff_hot is 1 %: what would widen it is fewer wires across the channel (each
-slot's gate and output joined inside the slot), which the layout script does not do yet.
+slot's gate and output joined inside the slot), which the layout script does not do yet. The crossings (the seven corners of
+scripts/crossings.py, run by hand with clkgen's layout key in a scratch copy of signoff/lagoon.toml):
+non-overlap 55.3 to 84.2 ns, every clk_* row met except clk_ivddd at ff_hot_rc_high (ff, 1.98 V, 70 C,
+res/cap high): 0.52 uA (open; the schematic drew 0.42 uA there).
