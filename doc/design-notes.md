@@ -577,3 +577,45 @@ gate sees a neighbour on both sides, both devices face the same way, and neither
 With them: 3.69 / 3.85 / 3.08 (tt / ss_cold / ff_hot) and 56.1 / 52.5 / 51.6 deg, all met. The mirror's
 units became two fingers of W = 1 sharing their drain (no orientation, so they interleave on one diffusion);
 their dummies are on vdda, a supply, and cost nothing.
+
+## The drawn clock generator's gap: the kit's two res_high_po models, and the second string's longer wires
+
+Seen: the first drawing of clkgen (layout/clkgen.py, strings of 6 x 0.35/125 um, signoff/clkgen.toml) gave a
+least non-overlap of 86.1 ns at tt, 111.0 ns at ss_cold and 69.8 ns at ff_hot on benches/clkgen_nov.sp,
+extracted, against 68 / 86 / 57 ns for the schematic: ss_cold was over the row's 100 ns. Cause: Magic
+extracts a 0.35 um res_high_po bar as sky130_fd_pr__res_high_po_0p35, the kit's model for that width
+(1112 Ohm/um and 590 Ohm a head at tt), while the schematic used the general res_high_po model, which
+reads 14 % lower at w = 0.35; the drawn wiring (11 fF on each timing node, the detector's output track, the
+poly straps) added the rest. In the same run phase 2's gap was 4.5 % longer than phase 1's: its delay's
+transistors stood 13 um further from the strip's heads than phase 1's, and its NOR and its inverter 45 um
+from them. Fix: the schematic names the model that the layout extracts (res_high_po_0p35), the strings are
+sized on the extracted circuit (below); the floor plan is mirrored about the middle at the slot level
+(every device the same way round, phase 2's slots in the reverse order), phase 1's string ending at the
+strip's left heads and phase 2's, the same chain turned by 180 degrees, at its right heads, so that each
+delay's tracks are alike: the two gaps now agree within 1 %. The schematic reads about a quarter short of
+the drawing (54.0 / 69.9 / 43.0 ns with the final sizes, under 50 ns at ff_hot): the clk_* rows are
+judged with clkgen's layout key.
+
+## The drawn clock generator's vddd current was over its 0.5 uA at ff_hot
+
+Seen: with strings of 6 x 103 um, 3 x 3 um timing capacitors and the 2 x 2 um bottom-plate capacitors,
+clkgen_tb with clkgen's layout key (extracted, capacitance only) drew 0.46 uA at tt, 0.39 at ss_cold and
+0.58 uA at ff_hot (row clk_ivddd, at most 0.5 uA), against 0.32 / 0.28 / 0.38 uA for the schematic; the
+generator's own share went from 0.22 to 0.42 uA at ff_hot. Cause: the wiring's charge. The extraction held
+about 85 fF to the supplies and 88 fF between signal nets; a copy of the extracted netlist without its
+capacitors drew what the schematic draws (0.23 uA, unloaded, ff_hot), one with only the supply part 0.29
+uA, one with only the coupling part 0.36 uA. Every net added about 1 nA per fF (twice C vddd f: slower
+edges let the next gate's both devices conduct longer); no single net carried it. A wider track pitch
+saved nothing (longer stubs); longer detector channels cost more than they saved. Fix, each step measured
+on the unloaded extracted generator at ff_hot (a hand deck on build/extracted/clkgen.spice, 1 ns
+steps; about +-0.01 uA from run to run): short devices' gate stubs 0.35 um from their column stubs (0.45
+-> 0.43 uA), the capacitors drawn as 1.5 um fingers and the rows' stubs 1 um long, so that every stub across
+the channel is about 3 um shorter, with the bottom-plate capacitor at 1.4 x 1.4 um (0.38 uA), then strings
+of 8 x 120 um (the strip as long as the gates) with a 3 x 1.3 um capacitor and the bottom-plate capacitor
+at 1 x 1 um (its delay needs only 3 ns: 7.2 ns drawn at ff_hot): 0.33 uA, against 0.19 uA for the same
+schematic; the wiring is now 76 fF to the supplies and 73 fF between signal nets. clkgen_tb, extracted: 0.40 / 0.35 / 0.49 uA; the non-overlap 69.1 /
+91.6 / 55.1 ns. The margin at ff_hot is 1 %: what would widen it is fewer wires across the channel (each
+slot's gate and output joined inside the slot), which the layout script does not do yet. The crossings (the seven corners of
+scripts/crossings.py, run by hand with clkgen's layout key in a scratch copy of signoff/lagoon.toml):
+non-overlap 55.3 to 84.2 ns, every clk_* row met except clk_ivddd at ff_hot_rc_high (ff, 1.98 V, 70 C,
+res/cap high): 0.52 uA (open; the schematic drew 0.42 uA there).
