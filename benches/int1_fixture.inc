@@ -30,6 +30,7 @@ XREF vrefp vrefn vcm vcmi vtp vtn 0 refdiv
 .nodeset v(xref.xrl1.t1)=0 v(xref.xrl1.t2)=0 v(xref.xrl2.t1)=0 v(xref.xrl2.t2)=0 v(xref.xrl3.t1)=0 v(xref.xrl3.t2)=0 v(xref.xrl4.t1)=0 v(xref.xrl4.t2)=0 v(xref.xrl5.t1)=0 v(xref.xrl5.t2)=0 v(xref.xrl6.t1)=0 v(xref.xrl6.t2)=0 v(xref.xrl7.t1)=0 v(xref.xrl7.t2)=0 v(xref.xrl8.t1)=0 v(xref.xrl8.t2)=0
 XCLK clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vddd 0 clkgen
 .include circuits/sc1.spice
+.include circuits/sc2.spice
 XSC1 ainp ainn vrefp vrefn vcm vcmi vtp vtn sel1 sel0 trim4 trim3 trim2 trim1 trim0 dp dn irst
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db sum1p sum1n x1p x1n vddd 0 sc1
 XOTA1 sum1n sum1p x1p x1n vcm ib1 ph1 ph1b ph2 ph2b vdda 0 ota1

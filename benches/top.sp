@@ -44,6 +44,7 @@ XDSM ainp ainn vrefp vrefn ibias clk sel1 sel0 irst trim4 trim3 trim2 trim1 trim
 + vdda vddd vss lagoon_dsm
 .include circuits/lagoon_dsm.spice
 .include circuits/sc1.spice
+.include circuits/sc2.spice
 * the divider's nodes at their ideal taps at the operating point (t = 0, references at 0 V: 0 V; the trim
 * pins' DC lifts the string to 0.01 to 0.41 V through the unpowered gates, a nodeset only seeds the iteration),
 * the kit's internal body nodes t1/t2 of each res_xhigh_po unit included (circuits/refdiv.spice)

@@ -28,7 +28,7 @@ here (side by side, --jobs at a time), or from the capacitors of that netlist:
   comp    the comparator as benches/comp_fixture.inc holds it, its input a staircase of 1 mV steps up from
           -16 to +16 mV and down again: comp_off (the mid-point of the two switching thresholds) and
           comp_hyst (their distance).
-  netlist a1 = CS1/CI1 and a2 = CS2/CI2 from the capacitors of sc1_core and sc2 (MIM units through the
+  netlist a1 = CS1/CI1 and a2 = CS2/CI2 from the capacitors of sc1_core and sc2_core (MIM units through the
           kit's own capacitance per size, read from a run; wiring capacitors between the same nets added);
           cp1, cp2 = the summing node's other capacitance over CI: wiring capacitors on the summing and
           top-plate nets plus the OTA input pair's gate (2/3 Cox W L, Cox 8.3 fF/um2), an estimate.
@@ -508,11 +508,11 @@ def gate_cap(lines, ports):
 
 
 def ratios(netlist_text, cu9, cu2):
-    """a1, cp1 (sc1_core, ota1) and a2, cp2 (sc2, ota2), per side p."""
+    """a1, cp1 (sc1_core, ota1) and a2, cp2 (sc2_core, ota2), per side p."""
     s1 = caps(subckt(netlist_text, "sc1_core"), cu9, cu2)
     ci1 = between(s1, "sump", "outp")
     cs1 = sum(c for n1, n2, c, k in s1 if "tp_p" in (n1, n2) and re.match(r"bp[ab]?_p$", n2 if n1 == "tp_p" else n1))
-    s2 = caps(subckt(netlist_text, "sc2"), cu9, cu2)
+    s2 = caps(subckt(netlist_text, "sc2_core"), cu9, cu2)
     ci2 = between(s2, "sump", "outp")
     cs2 = sum(c for n1, n2, c, k in s2 if "tp_p" in (n1, n2) and re.match(r"bp[ab]?_p$", n2 if n1 == "tp_p" else n1))
     if not (ci1 > 0 and cs1 > 0 and ci2 > 0 and cs2 > 0):
