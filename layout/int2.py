@@ -7,12 +7,12 @@ Floor plan (sc2_core's own coordinates):
   its input pair lies close to a channel under it. OTA2 keeps half 1 (inp, outp) on its left, half 2 (inn, outn)
   on its right, as drawn.
   The channel under OTA2 carries, bottom to top:
-    y 1.0 / 2.5 / 4.0 / 5.5: sump / outp / outn / sumn, sc2_core's own met4 port lines carried straight on.
+    y 1.0 / 3.0 / 4.5 / 6.0: sump / outp / outn / sumn, sc2_core's own met4 port lines carried straight on.
       sumn ends first, on OTA2's inp spine (left); outp on the outp spine beside it; outn and sump pass under
       OTA2 to its right-hand spines (outn, then inn). Each spine comes down in met3 to its own line only, so
       neither summing node crosses any other net's line; the one crossing in the channel is outp's spine under
       the outn line, at right angles.
-    y 6.3 .. 9.1: the shared nets (vss lowest, a quiet line next to sumn; then the clocks), met4 from sc2_core's
+    y 7.1 .. 9.9: the shared nets (vss lowest, a quiet line next to sumn; then the clocks), met4 from sc2_core's
       buses to OTA2's left spines of the same nets; they end left of the signal spines and never cross them.
 Ports: the bottom-edge met3 ports of sc2_core (controls, references, inputs, clocks, vss) keep their places;
 x2p, x2n on the outp/outn lines in the channel; vcm, ib and vdda on OTA2's spines (sc2_core has no vcm);
@@ -28,7 +28,7 @@ from prims import box, via, label, LAY, LABEL  # noqa: E402
 
 GAP = 1.0          # sc2_core's right edge to OTA2's left (cap) edge
 SHARED = ["vss", "ph1b", "ph1", "ph2b", "ph2"]            # channel lines from the bottom up (vss beside sumn)
-Y_SH0, P_SH = 6.3, 0.7                                      # first shared line, pitch (0.3 wire, 0.33 via pads)
+Y_SH0, P_SH = 7.1, 0.7                                      # first shared line, pitch (0.3 wire, 0.33 via pads)
 W_SIG = 0.6                                                 # width of the signal lines (sc2_core's own)
 
 

@@ -14,12 +14,12 @@ Floor plan, left to right (layout/sc1_core.py's, at integrator 2's sizes):
   centre, the same point as CI2's (the ratio a2 = CS2/CI2 of each side sees no linear gradient, nor does p
   against n). Columns 0 and 4 of those rows are dummies.
   Bottom plates (met3) reach met2 tracks under their row through via2 in a 0.36 um met3 strip on the unit's left
-  side; tops (capm) reach a met4 sheet over their row through via3. A CI2 row's sheet is its own summing node; a
-  CS2 row carries its left unit's top net as a sheet over it that leaves along a band at the bottom of the row,
-  and its right unit's top net over the rest (layout/sc1_core.py's CS1 rows).
+  side; tops (capm) reach, through via3, the same met4 patch on every active unit, whose stub drops to a met4
+  corridor line in the gap between two rows (no met3 under it), one net a corridor (STUB below).
 - bus band: one vertical met3 bus a net. Array met2 tracks (0.9 um grid) and switch met2 stubs (the same grid
-  shifted by 0.45 um) come in from opposite sides and drop a via2 on their own bus; array met4 top sheets drop a
-  via3 on the top-plate buses, which are next to the array.
+  shifted by 0.45 um) come in from opposite sides and drop a via2 on their own bus; the corridor lines drop a via3
+  on the top-plate buses, which are next to the array; the outputs' buses come after vcmi, away from the summing
+  nodes.
 - switch column: one transmission gate a row (nfet left, pfet in a shared n-well strip right), ptap strip (vss)
   left, ntap strip (vddd) right. Each gate's terminals leave as met2 stubs to the band, in the order c, a, b, cb
   (c, cb: the gate's controls; a, b: its two sides), with a vss line between c and a and another between b and
@@ -42,9 +42,8 @@ PX, PY = CU + 1.85, CU + 1.55   # layout/sc1_core.py's gaps: capm to the neighbo
 STRIP = 0.50       # met3 bottom plate reaches 0.5 left of the capm (via2 / via3 landing strip), 0.14 elsewhere
 NC, NR = 5, 7      # active columns and rows; the dummy ring adds one each side
 GRID = 0.9         # met2 track grid: array tracks at k*0.9, switch stubs at k*0.9 + 0.45
-SH0, SH1 = 0.35, CU - 1.0   # a full sheet's bottom and top over the capm (the dummy links sit above SH1)
-BAND = (0.35, 1.45)         # a CS2 row's left net: its band over the right part of the row
-RSH = 2.05                  # a CS2 row's right net: its sheet from here up
+PATCH = (0.3, 0.3, CU - 0.3, CU - 0.7)   # every active unit's met4 top-plate patch over its capm (x0, y0, x1, y1)
+WCOR = 0.4                  # a corridor's met4 line, in the gap between two rows (no met3 under it)
 
 
 def cap_x(c):      # capm left edge of column c (-1 .. NC)
@@ -72,15 +71,20 @@ def unit_nets(r, c):
     return "tp_" + s, "bp_" + s
 
 
-def row_m4(r):
-    """met4 of row r: [(net, x0, x1 or None (= to its bus), y0, y1)] with y relative to the capm bottom"""
-    if r in CI_ROWS:
-        return [(TOPN[CI_ROWS[r]], cap_x(0), None, SH0, SH1)]
-    units = [(c, CS_BLOCK[r][c - 1]) for c in (1, 2, 3) if CS_BLOCK[r][c - 1] != "D"]
-    (cl, left), (cr, right) = units
-    xs = cap_x(cr) - 1.0
-    return [("tp_" + left, cap_x(cl), xs, SH0, SH1), ("tp_" + left, xs - 0.5, None, BAND[0], BAND[1]),
-            ("tp_" + right, xs + 0.4, None, RSH, SH1)]
+# Each active unit's top plate: the same met4 patch over its capm (PATCH) and a met4 stub from the patch's centre
+# up or down to a corridor line in the gap between its row and the next, which runs to its bus. No unit has another
+# net's met4 over it and every unit has the same cover, so CS2 and CI2 carry the same top-to-bottom parasitic per
+# unit and a2 keeps the ratio of unit counts (a sheet over the whole row, as in layout/sc1_core.py, put 5.6 % of
+# parasitic on CI2 and 4 % on CS2, whose right-hand units had less of it: int2_a2 0.292 at ff_hot, extracted).
+# A corridor holds one net: the row below reaches it from under, the row above from over it.
+# (row, "up" | "down") for each top net's units in the row
+STUB = {0: {"sump": "down"}, 1: {"sumn": "down"}, 2: {"tp_p": "down", "tp_n": "up"},
+        3: {"tp_n": "down", "tp_p": "up"}, 4: {"tp_p": "down", "tp_n": "up"}, 5: {"sumn": "up"}, 6: {"sump": "up"}}
+
+
+def corridor(r, d):
+    """the y of the corridor line above (d = "up") or below ("down") row r"""
+    return cap_y(r) + CU + (PY - CU) / 2 if d == "up" else cap_y(r) - (PY - CU) / 2
 
 
 # ---------------------------------------------------------------- switches (circuits/sc2_core.spice order)
@@ -105,7 +109,7 @@ def draw(top):
 
     # ------------------------------------------------------------ MIM units
     xr = cap_x(NC) + CU                      # right edge of the array's capm
-    bands = {}                               # row -> met4 pieces (net, x0, x1, y0, y1), absolute y
+    cors = {}                                # (net, y) -> xs of the stubs on that corridor line
     tracks = {}                              # row -> {net: y} met2 tracks
     for r in range(-1, NR + 1):
         y0 = cap_y(r)
@@ -118,8 +122,6 @@ def draw(top):
             nets2 = ["vss", "bp_p", "bp_n"]
         k0 = int((y0 + 0.8) / GRID) + 1
         tracks[r] = {n: g((k0 + i) * GRID) for i, n in enumerate(nets2)}
-        if not ring:
-            bands[r] = [(n, x0, x1, y0 + t0, y0 + t1) for n, x0, x1, t0, t1 in row_m4(r)]
         for c in range(-1, NC + 1):
             x0 = cap_x(c)
             nets = None if ring or c in (-1, NC) else unit_nets(r, c)
@@ -133,18 +135,20 @@ def draw(top):
                 bnet = "vss"
             else:
                 tnet, bnet = nets
-                # via3 from the capm to every piece of its own net's met4 above it
-                for n, bx0, bx1, by0, by1 in bands[r]:
-                    if n != tnet:
-                        continue
-                    ux0, ux1 = max(x0 + 0.3, bx0 + 0.1), min(x0 + CU - 0.3, (bx1 or 1e9) - 0.1)
-                    yy = by0 + 0.3
-                    while yy + 0.2 <= by1 - 0.3:
-                        xx = ux0
-                        while xx + 0.2 <= ux1:
-                            box(top, "via3", xx, yy, xx + 0.2, yy + 0.2)
-                            xx += 0.8
-                        yy += 0.8
+                # the patch, its via3 array onto the capm, its stub to the corridor
+                px0, py0, px1, py1 = PATCH
+                box(top, "m4", x0 + px0, y0 + py0, x0 + px1, y0 + py1)
+                yy = y0 + py0 + 0.2
+                while yy + 0.2 <= y0 + py1 - 0.2:
+                    xx = x0 + px0 + 0.2
+                    while xx + 0.2 <= x0 + px1 - 0.2:
+                        box(top, "via3", xx, yy, xx + 0.2, yy + 0.2)
+                        xx += 0.8
+                    yy += 0.8
+                yc = corridor(r, STUB[r][tnet])
+                xm = x0 + CU / 2
+                box(top, "m4", xm - WCOR / 2, min(yc, y0 + py0), xm + WCOR / 2, max(yc, y0 + py1))
+                cors.setdefault((tnet, round(yc, 3)), []).append(xm)
             yt = tracks[r][bnet]
             box(top, "via2", x0 - 0.36, yt - 0.1, x0 - 0.16, yt + 0.1)
 
@@ -154,9 +158,10 @@ def draw(top):
         for n in t[2:]:
             if n not in tg_nets:
                 tg_nets.append(n)
-    # the two sides' buses in mirror order about vss: each summing node between its own output (CI2 bottom) and
-    # its own CS2 top; then vcmi (a quiet reference) between outn and the CS2 bottom plates' buses
-    first = ["outp", "sump", "tp_p", "vss", "tp_n", "sumn", "outn", "vcmi", "bp_p", "bp_n"]
+    # the top-plate buses first, in mirror order about vss, each summing node beside its own CS2 top only; the
+    # outputs (CI2 bottoms) after vcmi, a quiet reference: beside the summing node, the outp bus added 5 fF to
+    # CI2's 1 pF (extracted), where CS2 gets no such wire
+    first = ["sump", "tp_p", "vss", "tp_n", "sumn", "vcmi", "outp", "outn", "bp_p", "bp_n"]
     order = first + [n for n in tg_nets if n not in first]
     bx0 = xr + 1.34 + 0.8
     BUS = {n: bx0 + 0.7 * i for i, n in enumerate(order)}
@@ -169,17 +174,11 @@ def draw(top):
             box(top, "m2", xl, y - 0.15, BUS[n] + 0.185, y + 0.15)
             box(top, "via2", BUS[n] - 0.1, y - 0.1, BUS[n] + 0.1, y + 0.1)
             conn.setdefault(n, []).append(y)
-    # array met4 top sheets run from the first active column to their bus
-    for r, bl in bands.items():
-        for n, x0, x1, y0, y1 in bl:
-            box(top, "m4", x0, y0, x1 or BUS[n] + 0.3, y1)
-            if x1 is not None:
-                continue
-            yy = y0 + 0.3
-            while yy + 0.2 <= y1 - 0.3:
-                box(top, "via3", BUS[n] - 0.1, yy, BUS[n] + 0.1, yy + 0.2)
-                conn.setdefault(n, []).append(yy + 0.1)
-                yy += 0.4
+    # corridor lines run from their first stub to their bus, a via3 on it
+    for (n, y), xs in cors.items():
+        box(top, "m4", min(xs) - WCOR / 2, y - WCOR / 2, BUS[n] + 0.3, y + WCOR / 2)
+        box(top, "via3", BUS[n] - 0.1, y - 0.1, BUS[n] + 0.1, y + 0.1)
+        conn.setdefault(n, []).append(y)
 
     # ------------------------------------------------------------ switch column (prims.mos devices)
     # one gate a row, schematic order from the bottom; stub tracks c (the nfet gate strap's own met2 pad), a, b,
@@ -230,7 +229,8 @@ def draw(top):
     # ------------------------------------------------------------ buses and ports
     ybot = -3.0
     xedge = xnt + 2.0
-    yport = {n: cap_y(-1) + 1.0 + 1.5 * i for i, n in enumerate(PORTS_RIGHT)}
+    # sump's line 1.4 um from outp's (edge to edge), the others 0.9: the lines run on under OTA2 in int2
+    yport = dict(zip(PORTS_RIGHT, (cap_y(-1) + 1.0, cap_y(-1) + 3.0, cap_y(-1) + 4.5, cap_y(-1) + 6.0)))
     for n, y in yport.items():
         conn[n].append(y)
     for n, x in BUS.items():

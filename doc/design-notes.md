@@ -563,3 +563,30 @@ Seen: in a fresh clone, `make unit` before `make build` failed tests/test_top_de
 built); .ci/run passed only because `make test` builds first. Cause: the unit target depended on the
 model's test alone, not on the sequencer that the co-simulation test runs. Fix: `unit: model-test
 build/seq.vvp` in the Makefile; make unit then passed (171 tests) after removing build/seq.vvp.
+
+## Integrator 2 drawn: a2 low on the extracted layout
+
+Seen: the first sc2_core layout (layout/sc2_core.py) put a met4 sheet over each array row as
+layout/sc1_core.py does (a CS2 row: its left unit's net over it, leaving along a band at the row's bottom
+over the right unit, the right unit's net above that band). DRC and LVS were clean, but benches/int2_a2.sp
+(signoff/int2.toml, int2 extracted) gave a2 = 0.2933 / 0.2944 / 0.2924 at tt / ss_cold / ff_hot against
+0.2991 on the schematic, under the row's 0.294 at tt and ff_hot. Cause: the extracted netlist had 56 fF from
+sump to outp beside CI2's 1 pF (5.6 % of a unit a unit) and 12 fF from tp_p to bp_p beside CS2's 0.3 pF
+(4 %): the parasitic from each top plate's met4 to its own bottom plate follows the met4 area over the unit,
+and the CS2 units under a band had less of it; with units of 0.1 pF, a per-unit difference of a fraction of
+a femtofarad moves a2 by a percent. Fix: every active unit has the same met4 patch over its capm and one
+stub down or up to a corridor line in the gap between rows (no met3 under it, one net a corridor), so no
+unit carries another net's met4 and CS2 and CI2 units carry the same parasitic (4.3 fF a unit): a2 0.2969 /
+0.2975 / 0.2964. The rest came from wires that only CI2 has: the outp bus beside the sump bus in the bus
+band (about 5 fF) and the sump port line 0.9 um from outp's. The output buses now come after vcmi and the
+sump line is 1.4 um from outp's: sump to outp 44.8 fF (4.48 fF a unit, CS2 4.32), and int2_a2 = 0.2987 /
+0.2991 / 0.2985 (extracted).
+
+## OTA2 drawn: node vbn shorted to x2
+
+Seen: the first layout/ota2.py (layout/ota1.py's floor plan at OTA2's sizes) failed LVS with vbn on node x2.
+Cause: OTA2's gain row is shorter than OTA1's, so the replica M5R stood over the loads' comb, and its gate
+pin's met2 stub, run down to vbn's track, overlapped the comb's x2 stub coming up. Fix: M5R's gate pin goes
+up to a vbn track in the channel above (layout/ota2.py). On the way the follower MF's node-c strap (met2
+along its 5 um diffusion) ran past node x1's via stack on its spine: MF's c column now drops to a c track
+in the channel below.
