@@ -42,6 +42,16 @@ xd inp inn outp outn vcm ib2 p1 p1b p2 p2b vdo 0 ota2
 * SC-CMFB stand-in (see the header): cmfb - outcm = vbp - vcm through 10 MOhm
 bfx fx 0 v = v(ib2) + 0.5*(v(outp)+v(outn)) - v(vcm)
 rfx fx xd.cmfb 10meg
+* gm probes by replica, so that the bench reads the same on the schematic and on the extracted OTA2 (whose
+* devices are renumbered), as benches/ota1_ac.sp: one device of MFB's size and one finger of a pull-up as
+* layout/ota2.py draws it (w = 1 um; 2 x 18 of them), each at the terminal voltages of its original, copied by
+* B sources; they load nothing of the OTA
+brfbg rfb_g 0 v = v(xd.fd)
+brfbd rfb_d 0 v = v(xd.c)
+xrfb rfb_d rfb_g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+br6g r6_g 0 v = v(xd.cmfb)
+br6d r6_d 0 v = v(outp)
+xr6 r6_d r6_g vdo vdo sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ota2_half
 * ---- copy 1: phase-1 network ----
 rc11 p11 hi 1k
@@ -120,12 +130,14 @@ let ocm2 = 0.5*(v(op2)+v(on2))
 let xcm1 = 0.5*(v(xh1.xd.x1)+v(xh1.xd.x2))
 let xcm2 = 0.5*(v(xh2.xd.x1)+v(xh2.xd.x2))
 let iddu = -i(vdd2)*1e6
-let gfb1 = @m.xh1.xd.xmfb.msky130_fd_pr__nfet_01v8[gm]
-let gfb2 = @m.xh2.xd.xmfb.msky130_fd_pr__nfet_01v8[gm]
-let g61 = @m.xh1.xd.xm6.msky130_fd_pr__pfet_01v8[gm] + @m.xh1.xd.xm6b.msky130_fd_pr__pfet_01v8[gm]
-let g62 = @m.xh2.xd.xm6.msky130_fd_pr__pfet_01v8[gm] + @m.xh2.xd.xm6b.msky130_fd_pr__pfet_01v8[gm]
+* MFB's gm, and the pull-ups' (M6 + M6B: 2 x 18 drawn fingers of w = 1 um), from the replicas (outputs at
+* equal voltages at this operating point)
+let gfb1 = @m.xh1.xrfb.msky130_fd_pr__nfet_01v8[gm]
+let gfb2 = @m.xh2.xrfb.msky130_fd_pr__nfet_01v8[gm]
+let g61 = 36*@m.xh1.xr6.msky130_fd_pr__pfet_01v8[gm]
+let g62 = 36*@m.xh2.xr6.msky130_fd_pr__pfet_01v8[gm]
 echo op: outcm $&ocm1 $&ocm2 x $&xcm2 c $&v(xh2.xd.c) vbn $&v(xh2.xd.vbn) cmfb $&v(xh2.xd.cmfb) vbp $&v(xh2.ib2) vgf $&v(xh2.xd.vgf) fd $&v(xh2.xd.fd) c1 $&v(xh2.xd.c1) vn4 $&v(xh2.xd.vn4) ns $&v(xh2.xd.ns) ibias $&v(xh2.ibias)
-echo op: id MF $&@m.xh2.xd.xmf.msky130_fd_pr__nfet_01v8[id] MFB $&@m.xh2.xd.xmfb.msky130_fd_pr__nfet_01v8[id] M5 $&@m.xh2.xd.xm5_1.msky130_fd_pr__nfet_01v8_lvt[id] M6 $&@m.xh2.xd.xm6.msky130_fd_pr__pfet_01v8[id]
+echo op: id MFB replica $&@m.xh2.xrfb.msky130_fd_pr__nfet_01v8[id] pull-up finger replica $&@m.xh2.xr6.msky130_fd_pr__pfet_01v8[id]
 let opok = (ocm1 gt 0.85) and (ocm1 lt 0.95) and (ocm2 gt 0.85) and (ocm2 lt 0.95) and (xcm1 gt 0.25) and (xcm1 lt 0.7) and (xcm2 gt 0.25) and (xcm2 lt 0.7)
 * run 1: differential series voltage injection at the OTA inputs
 alter @vip1[acmag] = 1

@@ -4,22 +4,24 @@
 * section 3.1 ("the second integrator uses a scaled version").
 * Scaling: the bias block gives OTA2 a unit of 25 nA (half of OTA1's; 26.4 nA at tt with 100 nA into
 * the bias pin: benches/int1_cm.sp's ib2_na). The first stage keeps OTA1's device counts at half the current: the
-* pair at half the width (same density, same gm1/I), the triode devices at 4.5 um, whose conductance
-* follows the unit (R2 ~ Vt/(2 units)), so A1 is about 0.8 (benches/ota2_ac.sp, schematic) and node x is
-* lighter than OTA1's. The follower and the 4-of-5 loads are OTA1's (MBF 2 units, MS sinking 1 unit,
+* pair at half the width (same density, same gm1/I), the triode devices at 6.5 um, whose conductance
+* follows the unit (R2 ~ Vt/(2 units)); node x is lighter than OTA1's. The follower and the 4-of-5 loads are OTA1's (MBF 2 units, MS sinking 1 unit,
 * MFB at 2 units with the pair's surplus unit, CF 0.2 pF).
 * The second stage has 6 copies of the replica a side (about 7.5 units with x a quarter Vt above vbn,
 * about 0.22 uA a side at tt: integrator 2's steps, 0.3 pF x at most 0.9 V a side, slew in about 1.1 us of
 * the 1.9 us phase) against 9 pull-up units.
 * Load: integrator 2 alone (CS2 0.3 pF in series with CI2 1 pF, about 0.25 pF, comparator and wiring). The
 * first cut added CL 0.2 pF a side to keep node x's pole 3x above the phase-1 crossover; benches/ota2_ac.sp
-* showed 17x with it and a unity gain of 1.06 MHz (architecture: 1.5 MHz), so CL is gone: node-x pole
-* 4.45 / 4.66 / 3.95 times the crossover (the lesser network), unity gain 2.21 / 2.06 / 2.31 MHz on the
-* phase-2 load, differential margin 77 / 80 / 74 deg, common-mode loops at least 67.9 deg, DC gain at least
-* 54.5 dB at tt / ss_cold / ff_hot (benches/ota2_ac.sp, schematic, 100 nA into the bias pin).
+* showed 17x with it and a unity gain of 1.06 MHz (architecture: 1.5 MHz), so CL is gone.
+* As drawn (layout/ota2.py; benches/ota2_ac.sp through signoff/lagoon.toml, OTA2 extracted, 100 nA into the
+* bias pin), tt / ss_cold / ff_hot: node-x pole 4.23 / 3.64 / 4.61 times the crossover (the lesser network),
+* unity gain 1.57 / 1.59 / 1.51 MHz on the phase-2 load, differential margin 75.0 / 75.2 / 75.4 deg,
+* common-mode loops at least 50.0 / 45.6 / 55.3 deg (the SC CMFB on the phase-1 network), DC gain 56.1 / 56.0 /
+* 55.7 dB. With the triode devices at 4.5 um (the schematic's first size) the extracted node x, about 17 fF of
+* wiring a side more, put its pole only 1.76 times over the crossover at tt (doc/design-notes.md).
 * V(outp)-V(outn) = +A*(V(inp)-V(inn)).  Input common mode vcmi 0.6 V; output common mode vcm 0.9 V.
 * vdda current: 1 + 5 + 1 + 1 + 2 + 2 x ~7.5 = ~25 units: 0.68 / 0.67 / 0.71 uA at tt / ss_cold / ff_hot
-* (benches/ota2_ac.sp, schematic, 100 nA into the bias pin; budget 0.8 uA at tt).
+* (benches/ota2_ac.sp, extracted, 100 nA into the bias pin; budget 0.8 uA at tt).
 .subckt ota2 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
 * ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger) at one unit of current ----------
 XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,9 +53,11 @@ XM4B_2 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 XM4B_3 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4B_4 x2 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * triode devices: x to c, gate vgf (= c + Vgs of the follower copy), so R2 ~ Vt/(2 units) tracks gm1;
-* 4.5 um (A1 ~ 0.8) for the unity gain, with node x far enough above the crossover (see the header)
-XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* 6.5 um: node x's pole over the crossover goes as 1/R2^2, the unity gain as R2; 6 um left 2.90x at ss_cold and
+* 6.25 um a phase-1 CMFB loop under 45 deg at ss_cold, 6.5 um meets both with 1.51 MHz of unity gain at ff_hot
+* (benches/ota2_ac.sp, extracted; see the header). Drawn as 4 fingers of 1.625 um each, interleaved
+XM2 x1 vgf c vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.35 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
 * gain devices, so x's common mode lands on vbn), MFR on top gives vgf = vbn + Vgs: the triode devices
 * see the Vgs of a weakly inverted device carrying one unit, so R2 ~ Vt/(2 units) tracks gm1 ~ I1/(n Vt)

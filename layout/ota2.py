@@ -9,7 +9,7 @@ Floor plan, top to bottom, every band centred on x = 0 so that the two halves mi
   M6  pull-ups M6/M6B, 9 units a side drawn as 18 letters of two w=1 fingers (the same unit as the mirror),
       interleaved ABBA ABBA ABBA ABBA AB (centroids 0.11 letter apart), dummies at the ends
   Q   input pair M1/M1B as a cross-coupled quad (rows AB / BA, letters of two w=2 fingers), dummies, n-well ring
-  M2  triode devices M2/M2B interleaved A B B A on one diffusion (letters of two w=1.125 fingers sharing the
+  M2  triode devices M2/M2B interleaved A B B A on one diffusion (letters of two w=1.625 fingers sharing the
       drain x1 or x2, the sources on c), a dummy on c at each end; then the follower MF, MFB and MFR
   M5  gain copies M5_1..6 / M5B_1..6 interleaved in pairs A B B A A B, dummies; replica M5R at the end
   L   long loads M4 / M4B / M4D / MS as stripes under one gate: A B B A D S S D A B B A, end dummies
@@ -170,9 +170,9 @@ taps(ch3)
 y_m2 = ybot - 1.6 - 5.0
 N2 = dict(pol="n", w=2.5, l=0.35)
 res_m2 = place([
-    # M2 / M2B interleaved A B B A: letters of two fingers of w = 1.125 (4.5 um a device) sharing their drain,
+    # M2 / M2B interleaved A B B A: letters of two fingers of w = 1.625 (6.5 um a device) sharing their drain,
     # sources on c, a dummy on c at each end; x1's strap above, x2's below (its line runs right under the rows)
-    dict(N2, w=1.125, gates=["~"] + ["vgf"] * 8 + ["~"], cols=["c", "c", "x1", "c", "x2", "c", "x2", "c", "x1", "c", "c"],
+    dict(N2, w=1.625, gates=["~"] + ["vgf"] * 8 + ["~"], cols=["c", "c", "x1", "c", "x2", "c", "x2", "c", "x1", "c", "c"],
          gside={"vgf": "b", "~": "t"}, cside={"c": "m", "x1": "t", "x2": "b"}),
     dict(N2, w=5, gates=["vgf"], cols=["c", "fd"], gside={"vgf": "t"}, cside={"c": "B", "fd": "B"}),   # MF (c down to its track)
     dict(pol="n", w=0.42, l=4, gates=["fd"], cols=["c", "vss"], gside={"fd": "b"}),          # MFB

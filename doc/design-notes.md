@@ -590,3 +590,22 @@ pin's met2 stub, run down to vbn's track, overlapped the comb's x2 stub coming u
 up to a vbn track in the channel above (layout/ota2.py). On the way the follower MF's node-c strap (met2
 along its 5 um diffusion) ran past node x1's via stack on its spine: MF's c column now drops to a c track
 in the channel below.
+
+## OTA2 extracted: node x's pole too close to the crossover
+
+Seen: with OTA2 simulated as its extracted layout (signoff/lagoon.toml's ota2 cell), benches/ota2_ac.sp first
+printed no figures at all: its gm probes named the schematic's devices (@m.xh1.xd.xmfb...), which the
+extracted netlist renumbers. Fix: replicas of MFB and of one drawn pull-up finger at their originals' terminal
+voltages, as benches/ota1_ac.sp has (checked on the schematic with a w = 2 replica: the same loops as the
+device probes, common-mode margin 70.9 deg at tt). Then, at tt: node x's pole 4.0 MHz against 9.7 MHz on
+the schematic, 1.76 times the phase-1 crossover (row ota2_xpole: at least 3), and the phase-1 copy's SC-CMFB
+loop at 41.7 deg (ota2_cm_pm: at least 45). Cause: node x carries about 17 fF a side of wiring in the layout
+(its spines over the bands to the quad, the triode pair, the gain row and the loads; extracted), beside a
+node that is lighter than OTA1's, and the triode pair drawn as 4 fingers a device (1.125 um) came out of a
+narrower bin with a higher R2 (unity gain up 13 %). Fix: the triode devices at 6.5 um (circuits/ota2.spice):
+the pole ratio goes as 1/R2^2 and the unity gain as R2. Tried, extracted: 6 um left 2.90x at ss_cold and a
+phase-1 CMFB loop that the bench refuses there (its return ratio leads at |T| = 3); 6.25 um the same CMFB
+refusal at ss_cold; 6.5 um meets every ota2_ac row at the three corners: node x 4.23 / 3.64 / 4.61x, unity gain
+1.57 / 1.59 / 1.51 MHz, common-mode margin 50.0 / 45.6 / 55.3 deg (tt / ss_cold / ff_hot). Thin: the unity gain
+at ff_hot and the phase-1 CMFB margin at ss_cold; the CMFB loop's loss on extraction is not yet understood
+(cmfb carries 83 fF of wiring, 14 fF of it to vbp).
