@@ -1,4 +1,5 @@
-"""A picture of the drawn core: doc/layout_int1.png from build/layout/int1.gds, blocks named on it.
+"""A picture of a drawn integrator: doc/layout_int1.png from build/layout/int1.gds (or doc/layout_int2.png from
+build/layout/int2.gds), blocks named on it.
 Run:  $PYTHON_EXE layout/plot.py build/layout/int1.gds doc/layout_int1.png
 KLayout's LayoutView renders the kit's layer colours (sky130A.lyp) headless; each block gets an outline and its
 name as an annotation, placed from the layout itself (the MIM units by size, the switch diffusions, OTA1's
@@ -40,11 +41,17 @@ def main():
             if keep(b):
                 out += b
         return out
-    sc = ly.cell("sc1_core")
-    blocks = [("CS1 / CI1 array", extent(sc, (89, 44), lambda b: b.width() > 9)),
-              ("trim DAC", extent(sc, (89, 44), lambda b: b.width() < 3)),
-              ("switches", extent(sc, (65, 20), lambda b: True))]
-    blocks += [("OTA1", i.dbbox()) for i in top.each_inst() if i.cell.name == "ota1"]
+    if top.name == "int2":       # integrator 2 (layout/int2.py): one unit size, OTA2
+        sc = ly.cell("sc2_core")
+        blocks = [("CS2 / CI2 array", extent(sc, (89, 44), lambda b: True)),
+                  ("switches", extent(sc, (65, 20), lambda b: True))]
+        blocks += [("OTA2", i.dbbox()) for i in top.each_inst() if i.cell.name == "ota2"]
+    else:
+        sc = ly.cell("sc1_core")
+        blocks = [("CS1 / CI1 array", extent(sc, (89, 44), lambda b: b.width() > 9)),
+                  ("trim DAC", extent(sc, (89, 44), lambda b: b.width() < 3)),
+                  ("switches", extent(sc, (65, 20), lambda b: True))]
+        blocks += [("OTA1", i.dbbox()) for i in top.each_inst() if i.cell.name == "ota1"]
     for name, b in blocks:
         a = lay.Annotation()
         a.p1, a.p2 = b.p1, b.p2
@@ -59,7 +66,7 @@ def main():
     view.zoom_box(bb)
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
     view.save_image(png, WIDTH, h)
-    print("%s: %d x %d px, int1 %.1f x %.1f um" % (png, WIDTH, h, top.dbbox().width(), top.dbbox().height()))
+    print("%s: %d x %d px, %s %.1f x %.1f um" % (png, WIDTH, h, top.name, top.dbbox().width(), top.dbbox().height()))
 
 
 if __name__ == "__main__":
