@@ -580,7 +580,7 @@ unit carries another net's met4 and CS2 and CI2 units carry the same parasitic (
 0.2975 / 0.2964. The rest came from wires that only CI2 has: the outp bus beside the sump bus in the bus
 band (about 5 fF) and the sump port line 0.9 um from outp's. The output buses now come after vcmi and the
 sump line is 1.4 um from outp's: sump to outp 44.8 fF (4.48 fF a unit, CS2 4.32), and int2_a2 = 0.2987 /
-0.2991 / 0.2985 (extracted).
+0.2991 / 0.2985 (extracted); 0.2984 / 0.2987 / 0.2982 with OTA2's triode devices at 6.5 um (the note below).
 
 ## OTA2 drawn: node vbn shorted to x2
 
