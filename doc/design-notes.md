@@ -619,3 +619,49 @@ slot's gate and output joined inside the slot), which the layout script does not
 scripts/crossings.py, run by hand with clkgen's layout key in a scratch copy of signoff/lagoon.toml):
 non-overlap 55.3 to 84.2 ns, every clk_* row met except clk_ivddd at ff_hot_rc_high (ff, 1.98 V, 70 C,
 res/cap high): 0.52 uA (open; the schematic drew 0.42 uA there).
+
+## Integrator 2 drawn: a2 low on the extracted layout
+
+Seen: the first sc2_core layout (layout/sc2_core.py) put a met4 sheet over each array row as
+layout/sc1_core.py does (a CS2 row: its left unit's net over it, leaving along a band at the row's bottom
+over the right unit, the right unit's net above that band). DRC and LVS were clean, but benches/int2_a2.sp
+(signoff/int2.toml, int2 extracted) gave a2 = 0.2933 / 0.2944 / 0.2924 at tt / ss_cold / ff_hot against
+0.2991 on the schematic, under the row's 0.294 at tt and ff_hot. Cause: the extracted netlist had 56 fF from
+sump to outp beside CI2's 1 pF (5.6 % of a unit a unit) and 12 fF from tp_p to bp_p beside CS2's 0.3 pF
+(4 %): the parasitic from each top plate's met4 to its own bottom plate follows the met4 area over the unit,
+and the CS2 units under a band had less of it; with units of 0.1 pF, a per-unit difference of a fraction of
+a femtofarad moves a2 by a percent. Fix: every active unit has the same met4 patch over its capm and one
+stub down or up to a corridor line in the gap between rows (no met3 under it, one net a corridor), so no
+unit carries another net's met4 and CS2 and CI2 units carry the same parasitic (4.3 fF a unit): a2 0.2969 /
+0.2975 / 0.2964. The rest came from wires that only CI2 has: the outp bus beside the sump bus in the bus
+band (about 5 fF) and the sump port line 0.9 um from outp's. The output buses now come after vcmi and the
+sump line is 1.4 um from outp's: sump to outp 44.8 fF (4.48 fF a unit, CS2 4.32), and int2_a2 = 0.2987 /
+0.2991 / 0.2985 (extracted); 0.2984 / 0.2987 / 0.2982 with OTA2's triode devices at 6.5 um (the note below).
+
+## OTA2 drawn: node vbn shorted to x2
+
+Seen: the first layout/ota2.py (layout/ota1.py's floor plan at OTA2's sizes) failed LVS with vbn on node x2.
+Cause: OTA2's gain row is shorter than OTA1's, so the replica M5R stood over the loads' comb, and its gate
+pin's met2 stub, run down to vbn's track, overlapped the comb's x2 stub coming up. Fix: M5R's gate pin goes
+up to a vbn track in the channel above (layout/ota2.py). On the way the follower MF's node-c strap (met2
+along its 5 um diffusion) ran past node x1's via stack on its spine: MF's c column now drops to a c track
+in the channel below.
+
+## OTA2 extracted: node x's pole too close to the crossover
+
+Seen: with OTA2 simulated as its extracted layout (signoff/lagoon.toml's ota2 cell), benches/ota2_ac.sp first
+printed no figures at all: its gm probes named the schematic's devices (@m.xh1.xd.xmfb...), which the
+extracted netlist renumbers. Fix: replicas of MFB and of one drawn pull-up finger at their originals' terminal
+voltages, as benches/ota1_ac.sp has (checked on the schematic with a w = 2 replica: the same loops as the
+device probes, common-mode margin 70.9 deg at tt). Then, at tt: node x's pole 4.0 MHz against 9.7 MHz on
+the schematic, 1.76 times the phase-1 crossover (row ota2_xpole: at least 3), and the phase-1 copy's SC-CMFB
+loop at 41.7 deg (ota2_cm_pm: at least 45). Cause: node x carries about 17 fF a side of wiring in the layout
+(its spines over the bands to the quad, the triode pair, the gain row and the loads; extracted), beside a
+node that is lighter than OTA1's, and the triode pair drawn as 4 fingers a device (1.125 um) came out of a
+narrower bin with a higher R2 (unity gain up 13 %). Fix: the triode devices at 6.5 um (circuits/ota2.spice):
+the pole ratio goes as 1/R2^2 and the unity gain as R2. Tried, extracted: 6 um left 2.90x at ss_cold and a
+phase-1 CMFB loop that the bench refuses there (its return ratio leads at |T| = 3); 6.25 um the same CMFB
+refusal at ss_cold; 6.5 um meets every ota2_ac row at the three corners: node x 4.23 / 3.64 / 4.61x, unity gain
+1.57 / 1.59 / 1.51 MHz, common-mode margin 50.0 / 45.6 / 55.3 deg (tt / ss_cold / ff_hot). Thin: the unity gain
+at ff_hot and the phase-1 CMFB margin at ss_cold; the CMFB loop's loss on extraction is not yet understood
+(cmfb carries 83 fF of wiring, 14 fF of it to vbp).
