@@ -89,6 +89,11 @@ pending:
 probe: build
 	bash scripts/probe.sh
 
+# outside CI: the drawn blocks' rows on the schematic and on the extracted layout, side by side (doc/drawn.md)
+.PHONY: drawn
+drawn: build
+	$(PYTHON) scripts/drawn_rows.py --jobs 3
+
 # outside CI: the crossings (doc/crossings.md) and the offset bench on 50 mismatch samples at tt (doc/mc.md)
 crossings: build
 	$(PYTHON) scripts/crossings.py --jobs 3
