@@ -27,11 +27,12 @@
 * vdda current: 1 (ref) + 5 (tail) + 1 (replica stack) + 1 (load bias) + 2 (follower) + 2 x ~24 = ~58
 *     units: 3.15 / 3.03 / 3.30 uA at tt / ss_cold / ff_hot with 100 nA into the bias pin
 *     (benches/ota1_ac.sp, extracted layout).
+* nf: every device's fingers as layout/ota1.py draws them: the kit's models are binned on a finger's width
+* (W/nf), so the schematic simulates the drawn devices and differs from the extraction only by its wiring.
 .subckt ota1 inp inn outp outn vcm ib ph1 ph1b ph2 ph2b vdda vss
-* ---------- bias: pmos unit = pfet_01v8 W=2 L=1 at one unit of current, drawn as two fingers of W=1 that
-* share their drain (source, drain, source): a unit has no orientation, so the units of MB, M0, MB4, MBR and MBF
-* interleave on one diffusion with end dummies (layout/ota1.py, band B1; layout review R-8) ----------
-XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* ---------- bias: pmos unit = pfet_01v8 W=2 L=1 (one finger, the pull-ups' finger) at one unit of current;
+* drawn as islands in one row, interleaved, all in one orientation (layout/ota1.py, band B1; R-8) ----------
+XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vbp decoupling, bottom plate on vss: 1 pF takes the SC CMFB's Cs refresh charge and the tail's kicks. On
 * vss, not vdda (review finding R-2): at power-up the ramping vdda no longer drags vbp up with it, so vbp
 * starts low and the diode MB, which sources freely, pulls it to its level in a few us; on vdda, vbp started
@@ -43,11 +44,11 @@ XMB ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58
 XCB ib vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * ---------- first stage ----------
 * tail: 5 units (~0.3 uA)
-XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=10 ad=1.45 as=2.9 pd=12.9 ps=25.8
+XM0 ns ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=25.8 ps=25.8
 * input pair: low-Vt pmos (headroom at 1.62 V with vcmi 0.6 V; low flicker), 20 um2 a side; W/L 12.8
 * keeps it in weak inversion, so gm1 ~ I1/(n Vt) follows temperature as R2 does (A1 steady over corners)
-XM1 x1 inp ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM1B x2 inn ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1 x1 inp ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B x2 inn ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * loads: 4 long nmos units (W=1 L=20) a side at half a unit each: 80 um2 for flicker, gm4 < gm1,
 * narrow drains so node x stays light; bias diode M4D = 2 units on one unit of current. The loads take
 * 4 of the tail's 5 units: the fifth unit always flows through M2/M2b into c, where MS and MFB sink it,
@@ -55,7 +56,7 @@ XM1B x2 inn ns vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 ad=4.64 as=4.64 pd=3
 * units, 3 of the offset bench's 6 mismatch samples at tt pulled c to 0.11 V and the OTA died)
 XM4D_1 vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4D_2 vn4 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB4 vn4 ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMB4 vn4 ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4_1 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4_2 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4_3 x1 vn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,7 +76,7 @@ XM2B x2 vgf c vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps
 * replica stack, one unit: M5R = one finger of M5 under its own cascode M5CR (same drain voltage as the
 * gain devices, so x's common mode lands on vbn), MFR on top gives vgf = vbn + Vgs: the triode devices
 * see the Vgs of a weakly inverted device carrying one unit, so R2 ~ Vt/(2 units) tracks gm1 ~ I1/(n Vt)
-XMBR vgf ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMBR vgf ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFR vgf vgf vbn vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XM5CR vbn vn4 c1r vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -93,7 +94,7 @@ XM5R c1r vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 * the pair's surplus unit, less MS) and takes up to 40 % of mismatch between the groups; CF is 0.2 pF, so
 * that the crossover gm(MFB)/CF stays where the 0.5-unit MFB and 50 fF put it, well under node c's pole
 * (common-mode margin at least 65 deg at tt, ss_cold and ff_hot in benches/ota1_ac.sp and ota2_ac.sp).
-XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=4 ad=0.58 as=1.16 pd=5.16 ps=10.32
+XMBF fd ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMF fd vgf c vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMFB c fd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCF fd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -149,8 +150,8 @@ XM5B_18 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145
 XM5B_19 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B_20 c2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascodes (gate vn4): output resistance; ~0.2 V left across the gain devices
-XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
-XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 ad=3.63 as=3.63 pd=25.58 ps=25.58
+XM5C outp vn4 c1 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 nf=4 ad=3.63 as=3.63 pd=25.58 ps=25.58
+XM5CB outn vn4 c2 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.5 nf=4 ad=3.63 as=3.63 pd=25.58 ps=25.58
 * pull-ups: 26 units a side at vbp (about two more than the gain devices ask); L=1 for ro at 0.2 V headroom. Gates
 * on the SC-CMFB node: they carry exactly what the gain devices ask (about 1.3 uA a side at tt, DR-3)
 XM6 outp cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=15.1 as=15.1 pd=104.5 ps=104.5

@@ -2,8 +2,9 @@
 Run: $PYTHON_EXE layout/ota1.py build/layout/ota1.gds  (top cell "ota1").
 
 Floor plan, top to bottom, every band centred on x = 0 so that the two halves mirror about it:
-  B1  pmos bias mirror (MB, M0, MB4, MBR, MBF) interleaved on one diffusion, units of two w=1 l=1 fingers
-      sharing their drain, end dummies; the SC-CMFB's pmos switches at its ends (half 1 left, half 2 right)
+  B1  pmos bias mirror (MB, M0, MB4, MBR, MBF) interleaved in one row, each unit a w=2 l=1 finger on an island
+      of its own, all in one orientation, dummy islands at the ends; the SC-CMFB's pmos switches at its ends
+      (half 1 left, half 2 right)
   M6  pull-ups M6/M6B, 26 fingers each, interleaved in pairs ABBA.., dummies at the ends
   Q   input pair M1/M1B as a cross-coupled quad (rows ABBA / BAAB), dummies, n-well guard ring
   M2  triode devices M2, M2B (single fingers of w=6, as drawn in the schematic: the kit's models are binned
@@ -45,12 +46,14 @@ def place(rows, y0, gapx=1.6):
     for r in rows:
         n = len(r["gates"])
         widths.append(0.29 + n * (r["l"] + 0.28 + r.get("gap", 0.0)))
-    x = -(sum(widths) + gapx * (len(rows) - 1)) / 2
+    gaps = [r.get("gapl", gapx) for r in rows[1:]]          # gapl: a row's own gap to the row on its left
+    x = -(sum(widths) + sum(gaps)) / 2
     out = []
-    for r, wd in zip(rows, widths):
+    for r, wd, gp in zip(rows, widths, gaps + [0.0]):
         kw = dict(r)
+        kw.pop("gapl", None)
         out.append(mos(c, x, y0, kw.pop("pol"), kw.pop("w"), kw.pop("l"), kw.pop("gates"), kw.pop("cols"), **kw))
-        x += wd + gapx
+        x += wd + gp
     return out
 
 
@@ -102,20 +105,30 @@ ch0, ybot = channel(0.0, ["N", "ib", "fd", "vn4", "ns", "vgf", "outp", "outn", "
 taps(ch0)
 y_b1 = ybot - 1.6 - 2.0
 SWP = dict(pol="p", w=0.42, l=0.35, lvt=True, gap=0.4, gside={"ph1b": "t", "ph2b": "b"})
-PB = dict(pol="p", w=1, l=1, gside={"ib": "t"}, cside={V: "b"})
-# the mirror on one diffusion (layout review R-8): every unit is two fingers of W = 1 sharing their drain
-# (source, drain, source), so a unit has no orientation and the units of MB, M0, MB4, MBR and MBF interleave
-# with a dummy at each end. Order: MBF's two units at 1 and 8 about the centre (4.5), M0's five at 0, 2, 5, 7, 9
-# (centroid 4.6), the single-unit devices MB4, MB (the diode) and MBR at 3, 4 and 6 beside the centre.
+PB = dict(pol="p", w=2, l=1, gside={"ib": "t"}, cside={V: "b"})
+# the mirror interleaved (layout review R-8): every unit is one finger of W = 2, the pull-ups' finger, on an
+# island of its own (source left, drain right: all in the same orientation; a shared diffusion would give each
+# drain column two gates), the islands 0.7 um apart in one row with a dummy island (all on vdda) at each end and
+# one poly gate strap over them all. Order: MBF's two units at 1 and 8 about the centre (4.5), M0's five at
+# 0, 2, 5, 7, 9 (centroid 4.6), the single units MB4, MB (the diode) and MBR at 3, 4 and 6 beside the centre.
+# Not two fingers of W = 1 sharing a drain: the kit's W = 1 bin passes 1.6 times the current of one W = 2
+# finger at the same Vgs near 50 nA (tt), so the pull-ups, fingers of W = 2 on cmfb, would no longer be a copy
+# of the diode and the SC CMFB took up the difference (OTA1's output common mode 11 -> 32 mV, int1_cm at tt).
 MIRROR = ["M0", "MBF", "M0", "MB4", "MB", "M0", "MBR", "M0", "MBF", "M0"]
 DRAIN = {"M0": "ns", "MBF": "fd", "MB4": "vn4", "MB": "ib", "MBR": "vgf"}
-MCOLS = [V, V] + [n for u in MIRROR for n in (DRAIN[u], V)] + [V]
+ISLAND = 0.7                # islands 0.7 um apart: their p+ implants 0.45 apart (psdm.1: 0.38)
+mirror = [dict(PB, gates=["~"], cols=[V, V], gapl=1.6)]
+mirror += [dict(PB, gates=["ib"], cols=[V, DRAIN[u]], gapl=ISLAND, gpin={"ib": 0} if u == "MB" else {"ib": []})
+           for u in MIRROR]
+mirror += [dict(PB, gates=["~"], cols=[V, V], gapl=ISLAND)]
 rows = [dict(SWP, gates=["ph1b", "ph2b"], cols=["outp", "sa1", "vcm"]),
-        dict(SWP, gates=["ph1b", "ph2b"], cols=["cmfb", "sb1", "ib"]),
-        dict(PB, gates=["~"] + ["ib"] * 2 * len(MIRROR) + ["~"], cols=MCOLS, gpin={"ib": 9}),
-        dict(SWP, gates=["ph2b", "ph1b"], cols=["ib", "sb2", "cmfb"]),
+        dict(SWP, gates=["ph1b", "ph2b"], cols=["cmfb", "sb1", "ib"])] + mirror + [
+        dict(SWP, gates=["ph2b", "ph1b"], cols=["ib", "sb2", "cmfb"], gapl=1.6),
         dict(SWP, gates=["ph2b", "ph1b"], cols=["vcm", "sa2", "outn"])]
 res_b1 = place(rows, y_b1)
+isl = res_b1[3:3 + len(MIRROR)]             # the active islands; one poly strap joins their gates
+ys_g = isl[0]["diff"].top + 0.505
+box(c, "poly", isl[0]["gx"][0], ys_g - 0.165, isl[-1]["gx"][0], ys_g + 0.165)
 ch1, ybot = channel(y_b1 - 1.6, ["ph2b", "N", "cmfb"])
 taps(ch1)
 for r in res_b1:
