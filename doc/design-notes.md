@@ -574,9 +574,19 @@ the drain is a device on node x (its gate, its channel and an extra drain column
 the source is one on node c, the follower loop's node; both poles are set by those capacitances. Fix: the
 end dummies are poly stripes beside each diffusion, at the poly-to-diffusion space, as long as the gate: the
 gate sees a neighbour on both sides, both devices face the same way, and neither node gains a junction.
-With them: 3.69 / 3.85 / 3.08 (tt / ss_cold / ff_hot) and 56.1 / 52.5 / 51.6 deg, all met. The mirror's
-units became two fingers of W = 1 sharing their drain (no orientation, so they interleave on one diffusion);
-their dummies are on vdda, a supply, and cost nothing.
+With them: 3.69 / 3.85 / 3.08 (tt / ss_cold / ff_hot) and 56.1 / 52.5 / 51.6 deg, all met.
+
+Seen next: with the mirror's units as two fingers of W = 1 sharing their drain (no orientation, so they
+interleaved on one diffusion), OTA1's output common mode from vcm went from 11 to 32 mV at tt (int1_cm,
+extracted; limit 50). Cause: the kit's models are binned on a finger's width, and near 50 nA the W = 1 bin
+passes 1.6 times the current of one W = 2 finger at the same Vgs (a DC sweep of the two at tt, 0.9 V on the
+drain); the pull-ups are W = 2 fingers on cmfb, so they were no longer a copy of the diode MB and the SC CMFB
+had to move cmfb to make up the difference. Fix: every mirror unit is again one W = 2 finger, each on an
+island of its own in one row (source left, drain right, so one orientation; a shared diffusion gives each
+drain column two gates), interleaved, with a dummy island at each end and one poly strap over all the gates.
+With it: ota1_ac at tt 51.6 dB, 1.65 MHz, 76.8 deg, common mode 55.8 deg, node-x ratio 3.72 (extracted). The
+schematics now give every device its drawn fingers as nf (OTA1's input pair and cascodes, all of OTA2's
+split devices), so that a schematic run uses the bins of the drawn devices.
 
 ## The drawn clock generator's gap: the kit's two res_high_po models, and the second string's longer wires
 
