@@ -109,7 +109,10 @@ cw8 ph2db 0 30f
 cw9 phc 0 10f
 
 * start state of the clk-low phase (phase 2 running), for the operating point (clkgen_tb's)
-.nodeset v(xdut.ckb)={vdd} v(xdut.n1)={vdd} v(ph1b)={vdd} v(xdut.h1)={vdd} v(ph1db)={vdd} v(xdut.a2)={vdd} v(xdut.g2)={vdd} v(xdut.p2)={vdd} v(ph2)={vdd} v(ph2d)={vdd} v(xdut.hb2)={vdd} v(xdut.pcn)={vdd} v(xdut.xd1.x)={vdd} v(xdut.xd2d.x)={vdd} v(xdut.ck)=0 v(xdut.a1)=0 v(xdut.g1)=0 v(xdut.p1)=0 v(ph1)=0 v(xdut.hb1)=0 v(ph1d)=0 v(xdut.n2)=0 v(ph2b)=0 v(xdut.h2)=0 v(ph2db)=0 v(xdut.pcb)=0 v(phc)=0 v(xdut.xd1d.x)=0 v(xdut.xd2.x)=0
+* nodesets on the generator's own nodes only: each delay element's inner node follows from its input (it is
+* precharged while the input is low, discharged through its resistor while it is high), and its name differs
+* between the schematic (xd1.x) and the flat extraction (xd1_x), where a nodeset on a missing node stopped a run
+.nodeset v(xdut.ckb)={vdd} v(xdut.n1)={vdd} v(ph1b)={vdd} v(xdut.h1)={vdd} v(ph1db)={vdd} v(xdut.a2)={vdd} v(xdut.g2)={vdd} v(xdut.p2)={vdd} v(ph2)={vdd} v(ph2d)={vdd} v(xdut.hb2)={vdd} v(xdut.pcn)={vdd} v(xdut.ck)=0 v(xdut.a1)=0 v(xdut.g1)=0 v(xdut.p1)=0 v(ph1)=0 v(xdut.hb1)=0 v(ph1d)=0 v(xdut.n2)=0 v(ph2b)=0 v(xdut.h2)=0 v(ph2db)=0 v(xdut.pcb)=0 v(phc)=0
 
 .tran 1n 7.3u
 .save v(vddd) v(ph1) v(ph1d) v(ph2) v(ph2d)

@@ -111,8 +111,11 @@ cw9 phc 0 10f
 xunl clk u1 u1b u1d u1db u2 u2b u2d u2db uc vdddu 0 clkgen
 
 * start state of the clk-low phase (phase 2 running), for the operating point
-.nodeset v(xdut.ckb)={vdd} v(xdut.n1)={vdd} v(ph1b)={vdd} v(xdut.h1)={vdd} v(ph1db)={vdd} v(xdut.a2)={vdd} v(xdut.g2)={vdd} v(xdut.p2)={vdd} v(ph2)={vdd} v(ph2d)={vdd} v(xdut.hb2)={vdd} v(xdut.pcn)={vdd} v(xdut.xd1.x)={vdd} v(xdut.xd2d.x)={vdd} v(xdut.ck)=0 v(xdut.a1)=0 v(xdut.g1)=0 v(xdut.p1)=0 v(ph1)=0 v(xdut.hb1)=0 v(ph1d)=0 v(xdut.n2)=0 v(ph2b)=0 v(xdut.h2)=0 v(ph2db)=0 v(xdut.pcb)=0 v(phc)=0 v(xdut.xd1d.x)=0 v(xdut.xd2.x)=0
-.nodeset v(xunl.ckb)={vdd} v(xunl.n1)={vdd} v(u1b)={vdd} v(xunl.h1)={vdd} v(u1db)={vdd} v(xunl.a2)={vdd} v(xunl.g2)={vdd} v(xunl.p2)={vdd} v(u2)={vdd} v(u2d)={vdd} v(xunl.hb2)={vdd} v(xunl.pcn)={vdd} v(xunl.xd1.x)={vdd} v(xunl.xd2d.x)={vdd} v(xunl.ck)=0 v(xunl.a1)=0 v(xunl.g1)=0 v(xunl.p1)=0 v(u1)=0 v(xunl.hb1)=0 v(u1d)=0 v(xunl.n2)=0 v(u2b)=0 v(xunl.h2)=0 v(u2db)=0 v(xunl.pcb)=0 v(uc)=0 v(xunl.xd1d.x)=0 v(xunl.xd2.x)=0
+* nodesets on the generator's own nodes only: each delay element's inner node follows from its input (it is
+* precharged while the input is low, discharged through its resistor while it is high), and its name differs
+* between the schematic (xd1.x) and the flat extraction (xd1_x), where a nodeset on a missing node stopped a run
+.nodeset v(xdut.ckb)={vdd} v(xdut.n1)={vdd} v(ph1b)={vdd} v(xdut.h1)={vdd} v(ph1db)={vdd} v(xdut.a2)={vdd} v(xdut.g2)={vdd} v(xdut.p2)={vdd} v(ph2)={vdd} v(ph2d)={vdd} v(xdut.hb2)={vdd} v(xdut.pcn)={vdd} v(xdut.ck)=0 v(xdut.a1)=0 v(xdut.g1)=0 v(xdut.p1)=0 v(ph1)=0 v(xdut.hb1)=0 v(ph1d)=0 v(xdut.n2)=0 v(ph2b)=0 v(xdut.h2)=0 v(ph2db)=0 v(xdut.pcb)=0 v(phc)=0
+.nodeset v(xunl.ckb)={vdd} v(xunl.n1)={vdd} v(u1b)={vdd} v(xunl.h1)={vdd} v(u1db)={vdd} v(xunl.a2)={vdd} v(xunl.g2)={vdd} v(xunl.p2)={vdd} v(u2)={vdd} v(u2d)={vdd} v(xunl.hb2)={vdd} v(xunl.pcn)={vdd} v(xunl.ck)=0 v(xunl.a1)=0 v(xunl.g1)=0 v(xunl.p1)=0 v(u1)=0 v(xunl.hb1)=0 v(u1d)=0 v(xunl.n2)=0 v(u2b)=0 v(xunl.h2)=0 v(u2db)=0 v(xunl.pcb)=0 v(uc)=0
 
 .tran 1n 13.2u
 .save v(vddd) v(clk) v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db) v(phc) i(vdd) i(vddu) i(vddl)

@@ -36,7 +36,10 @@ cw6 ph2b 0 50f
 cw7 ph2d 0 50f
 cw8 ph2db 0 50f
 cw9 phc 0 20f
-.nodeset v(xclk.ckb)={vdd} v(xclk.n1)={vdd} v(ph1b)={vdd} v(xclk.h1)={vdd} v(ph1db)={vdd} v(xclk.a2)={vdd} v(xclk.g2)={vdd} v(xclk.p2)={vdd} v(ph2)={vdd} v(ph2d)={vdd} v(xclk.hb2)={vdd} v(xclk.pcn)={vdd} v(xclk.xd1.x)={vdd} v(xclk.xd2d.x)={vdd} v(xclk.ck)=0 v(xclk.a1)=0 v(xclk.g1)=0 v(xclk.p1)=0 v(ph1)=0 v(xclk.hb1)=0 v(ph1d)=0 v(xclk.n2)=0 v(ph2b)=0 v(xclk.h2)=0 v(ph2db)=0 v(xclk.pcb)=0 v(phc)=0 v(xclk.xd1d.x)=0 v(xclk.xd2.x)=0
+* nodesets on the generator's own nodes only: each delay element's inner node follows from its input (it is
+* precharged while the input is low, discharged through its resistor while it is high), and its name differs
+* between the schematic (xd1.x) and the flat extraction (xd1_x), where a nodeset on a missing node stopped a run
+.nodeset v(xclk.ckb)={vdd} v(xclk.n1)={vdd} v(ph1b)={vdd} v(xclk.h1)={vdd} v(ph1db)={vdd} v(xclk.a2)={vdd} v(xclk.g2)={vdd} v(xclk.p2)={vdd} v(ph2)={vdd} v(ph2d)={vdd} v(xclk.hb2)={vdd} v(xclk.pcn)={vdd} v(xclk.ck)=0 v(xclk.a1)=0 v(xclk.g1)=0 v(xclk.p1)=0 v(ph1)=0 v(xclk.hb1)=0 v(ph1d)=0 v(xclk.n2)=0 v(ph2b)=0 v(xclk.h2)=0 v(ph2db)=0 v(xclk.pcb)=0 v(phc)=0
 
 vsp sp 0 pwl(0u 0.8995 3.5u 0.8995 3.51u 0.9005 7.5u 0.9005 7.51u 0.8995 11.5u 0.8995 11.51u 1.4000 15.5u 1.4000
 + 15.51u 0.4000 19.5u 0.4000 19.51u 0.9005 23.5u 0.9005 23.51u 0.4000 27.5u 0.4000 27.51u 1.4000 31.5u 1.4000
