@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # the Python that has KLayout's module (klayout.db); this kind of machine names it PYTHON_EXE
 KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-GDS := build/layout/ota1.gds build/layout/sc1_core.gds build/layout/int1.gds
+GDS := build/layout/ota1.gds build/layout/sc1_core.gds build/layout/int1.gds build/layout/comp.gds
 MODEL_SRC := model/lagoon_params.sv model/lagoon_loop.sv rtl/seq.sv model/lagoon_model.sv
 
 .PHONY: all sim test build layout unit model-test logic signoff pending probe crossings mc clean
@@ -33,6 +33,10 @@ build/layout/sc1_core.gds: layout/sc1_core.py layout/prims.py
 
 build/layout/int1.gds: layout/core.py build/layout/ota1.gds build/layout/sc1_core.gds
 	$(KLAYOUT_PY) layout/core.py $@
+
+build/layout/comp.gds: layout/comp.py layout/prims.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PY) layout/comp.py $@
 
 build/seq.vvp: rtl/seq.sv
 	@mkdir -p build

@@ -1,0 +1,340 @@
+"""comp: the comparator (circuits/comp.spice, subcircuit comp) drawn with layout/prims.py.
+Run: $PYTHON_EXE layout/comp.py build/layout/comp.gds  (top cell "comp").
+
+The whole cell mirrors about x = 0: the left half holds the nodes of the "a" side (da, on, onb, the latch's qb,
+qbi and dn), the right half those of the "b" side (db, op, opb, q, qi, dp). The StrongARM core takes the middle
+of each band; the SR latch and the output inverters stand beside it, their qb half left of the core and their q
+half right of it (the latch is itself a mirror pair: qb = NOR(onb, q) left, q = NOR(opb, qb) right).
+Bands, top to bottom (every gate a vertical poly finger, so every pair has the same orientation):
+  P   hvt pfets in the n-well: output pfets | latch pfets | inverter pfet XIBP | precharge M5A, M6A |
+      cross-coupled M4A, M4B | precharge M6B, M5B | XIAP | latch pfets | output pfets
+  N1  nfets: output nfets | latch nfets | XIBN | cross-coupled M3A | M3B | XIAN | latch nfets | output nfets
+  N2  input pair M1A | M1B, sharing the tail column
+  N3  tail MT
+Every matched group (M1, M3, M4, the precharge devices, the op/on inverters) has a dummy at each end: a finger
+of the same length on its own diffusion, all its terminals on the rail, so that LVS drops it. Gates leave their band downwards
+(poly strap under the diffusion, met2 stub), source/drain columns upwards (met2 stubs); between two bands lies a
+channel with one met1 track a net. In each channel the tracks of mirror-image nets are ordered as a nested
+palindrome (..., onb, on, op, opb, ...), so that each net of a pair has its mirror image's neighbours and its
+wiring capacitance matches its twin's. Tracks run out to vertical met3 spines: nets of the left half on the
+left, of the right half on the right, mirror images at mirror positions; phc, tail and vss on both sides.
+Ports: inp, inn, phc, dp, dn and vss at the bottom ends of their met3 spines (the cell's bottom edge); vddd on
+the n-well tap strip along the top edge (met1).
+"""
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from prims import box, via, label, mos, tap  # noqa: E402
+
+ly = db.Layout()
+ly.dbu = 0.001
+c = ly.create_cell("comp")
+
+GAPX = 0.5        # between rows of a band
+STUB = 1.0        # met2 stub of a pin beyond its row
+PITCH = 0.6       # track pitch in a channel
+SPP = 0.9         # spine pitch
+INTERNAL = {"l1", "l2", "tail"}   # the NOR gates' series nodes (one shared column each) and the tail (a
+                                  # straight met2 line from MT to M1's shared source): no track
+
+
+def row(name, pol, w, l, gates, cols, gap=0.0, gside=None, cside=None):
+    """a row of a band: by default every real gate strapped below the diffusion, every column up; gside and
+    cside (prims.mos) say otherwise net by net"""
+    gs = {n: "b" for n in gates if n != "~"}
+    gs.update(gside or {})
+    return dict(name=name, pol=pol, w=w, l=l, gates=gates, cols=cols, gap=gap, gside=gs, cside=cside or {})
+
+
+def width(r):
+    return 0.29 + len(r["gates"]) * (r["l"] + 0.28 + r["gap"])
+
+
+def place(rows, y0, x0=None):
+    """rows left to right from x0, or centred on x = 0 (the core's row lists are mirror-symmetric, so each row
+    lands at the mirror image of its twin); diffusion bottoms at y0"""
+    ws = [width(r) for r in rows]
+    x = -(sum(ws) + GAPX * (len(rows) - 1)) / 2 if x0 is None else x0
+    out = []
+    for r, wd in zip(rows, ws):
+        res = mos(c, x, y0, r["pol"], r["w"], r["l"], r["gates"], r["cols"], gap=r["gap"], gside=r["gside"],
+                  cside=r["cside"], stub=STUB)
+        res["name"] = r["name"]
+        out.append(res)
+        x += wd + GAPX
+    return out
+
+
+HOOK = {}         # (net, y) -> xs of the pins that land on the net's track at y
+STUBS = []        # (net, x, y0, y1) of every met2 stub, checked for clashes at the end
+
+
+def hook(net, x, y):
+    HOOK.setdefault((net, round(y, 3)), []).append(x)
+
+
+def channel(ytop, table):
+    """tracks from ytop down, PITCH apart; one entry of the table a track: a token for the whole width, or a
+    pair (core's token, latch's token) for two tracks at one height, one over each block (None: none).
+    Tokens: a net; "a|b": the mirror-image nets a (left half) and b (right half) on one track split at x = 0;
+    "V": a vss track over the core, a shield between a crossing pair and its neighbours; "P" / "N": a p / n tap
+    strip across the cell (the vss / vddd track of the pins). Returns the core's and the latch's tracks."""
+    core, latch, y = {}, {}, ytop - 0.3
+    for t in table:
+        tc, tl = (t, t) if isinstance(t, str) else t
+        if tc in ("P", "N"):
+            y -= 0.2
+            core[tc] = latch[tc] = core["vss" if tc == "P" else "vddd"] = latch["vss" if tc == "P" else "vddd"] = y
+            y -= 0.2
+        elif tc == "V":
+            SHIELD.append(y)
+        for tok, ys in ((tc, core), (tl, latch)):
+            if tok is not None and tok not in ("P", "N", "V"):
+                for part in tok.split("|"):
+                    ys[part] = y
+        y -= PITCH
+    return core, latch, y + PITCH - 0.3
+
+
+SHIELD = []       # ys of the vss shield tracks
+
+
+def wire(results, up, down):
+    """each pin's met2 stub on to its net's track: columns up (channel above), gates down (channel below)"""
+    for r in results:
+        top = r["box"].top
+        for net, lst in r["pins"].items():
+            if net in INTERNAL:
+                continue
+            for lay, b in lst:
+                x = b.center().x
+                y = up[net] if b.top >= top - 0.01 else down[net]
+                y0, y1 = min(b.bottom, y - 0.16), max(b.top, y + 0.16)
+                box(c, "m2", x - 0.13, y0, x + 0.13, y1)
+                STUBS.append((net, x, y0, y1))
+                via(c, x, y, "m1", "m2")
+                hook(net, x, y)
+
+
+P, N = "p", "n"
+# ---------------------------------------------------------------- rows (left to right)
+# sizes are circuits/comp.spice's; l = 0.15 rows with two gate nets side by side get gap = 0.4 (poly and li1
+# straps of neighbouring fingers apart). M3A and M3B stand side by side with their sources (da, db) inner and
+# their gates near the axis, so that the cross-coupling wires (op to M3A, on to M3B) stay short. The inverter
+# pfets' drains (onb, opb) leave downwards, to the channel that the inverter nfets' drains reach (gap 0.3: the
+# drain stubs clear the gate pins).
+
+
+def dummy(pol, w, l, cside=None):
+    """an end dummy on its own diffusion, every terminal on the rail (vddd for a pfet, vss for an nfet), so that
+    LVS drops it; its diffusion is apart from the devices' because the extraction sums the shared diffusion of a
+    dummy tied to a device's own net differently at the row's two ends (0.1 um2 more on on than on op)"""
+    rail = "vddd" if pol == P else "vss"
+    return row("dummy", pol, w, l, ["~"], [rail, rail], cside={rail: cside} if cside else None)
+
+
+DP = dummy(P, 0.42, 0.15)
+DN = dummy(N, 0.84, 0.15)
+ROWS_P = [
+    DP,
+    row("XIBP", P, 0.42, 0.3, ["on"], ["onb", "vddd"], gap=0.3, cside={"onb": "B"}),
+    DP,
+    row("XM5A_XM6A", P, 0.42, 0.15, ["phc", "phc"], ["on", "vddd", "da"]),
+    DP,
+    row("XM4A_XM4B", P, 0.84, 0.15, ["op", "on"], ["on", "vddd", "op"], gap=0.4),
+    DP,
+    row("XM6B_XM5B", P, 0.42, 0.15, ["phc", "phc"], ["db", "vddd", "op"]),
+    DP,
+    row("XIAP", P, 0.42, 0.3, ["op"], ["vddd", "opb"], gap=0.3, cside={"opb": "B"}),
+    DP,
+]
+ROWS_N1 = [
+    DN,
+    row("XIBN", N, 0.84, 0.15, ["on"], ["onb", "vss"]),
+    DN,
+    row("XM3A", N, 0.84, 0.15, ["op"], ["on", "da"]),
+    row("XM3B", N, 0.84, 0.15, ["on"], ["db", "op"]),
+    DN,
+    row("XIAN", N, 0.84, 0.15, ["op"], ["vss", "opb"]),
+    DN,
+]
+# input pair: gates up (gap 0.1: gate pins clear of the drain stubs), the shared source (tail) down, straight
+# onto the tail device's drain, which stands under it on the axis; its dummies' rail columns go down to the tap
+DN2 = dummy(N, 2.0, 0.5, "B")
+ROWS_N2 = [DN2, row("XM1A_XM1B", N, 2.0, 0.5, ["inp", "inn"], ["da", "tail", "db"], gap=0.1,
+                    gside={"inp": "t", "inn": "t"}, cside={"tail": "B"}), DN2]
+ROWS_N3 = [row("XMT", N, 0.42, 2.0, ["phc"], ["tail", "vss"])]
+# latch and output stage, beside the core (right), drawn like standard cells: each nfet row under the pfet row
+# with the same gates at the same places (XL4 XL3 | XL1 XL2: the two NOR gates, sharing their supply column;
+# XQBI | XQI; XON | XOP), so that each gate's pin from above and from below lands on one track between them.
+# The nfets' sources (vss) go up to the p tap there too; their drains go down.
+LN = dict(gside={"q": "t", "qb": "t", "onb": "t", "opb": "t", "qbi": "t", "qi": "t"},
+          cside={"qb": "B", "q": "B", "qbi": "B", "qi": "B", "dn": "B", "dp": "B"})
+ROWS_LP = [
+    row("XL4P_XL3P_XL1P_XL2P", P, 0.84, 0.15, ["q", "onb", "opb", "qb"], ["qb", "l2", "vddd", "l1", "q"], gap=0.4),
+    row("XQBIP_XQIP", P, 0.42, 0.15, ["qb", "q"], ["qbi", "vddd", "qi"], gap=0.4),
+    row("XONP_XOPP", P, 0.84, 0.15, ["qbi", "qi"], ["dn", "vddd", "dp"], gap=0.4),
+]
+ROWS_LN = [
+    row("XL4N_XL3N_XL1N_XL2N", N, 0.42, 0.15, ["q", "onb", "opb", "qb"], ["vss", "qb", "vss", "q", "vss"], gap=0.4,
+        **LN),
+    row("XQBIN_XQIN", N, 0.42, 0.15, ["qb", "q"], ["qbi", "vss", "qi"], gap=0.4, **LN),
+    row("XONN_XOPN", N, 0.42, 0.15, ["qbi", "qi"], ["dn", "vss", "dp"], gap=0.4, **LN),
+]
+
+# ---------------------------------------------------------------- channels and bands, top to bottom
+# In the core, a pair whose nets each stay in their own half within a channel shares one split track there
+# (exact mirror images); on/op, the crossing pair (the cross-coupled gates), take two adjacent tracks with vss (a
+# shield track or the tap) on each side, so that each has its twin and vss for neighbours and every other net's
+# stub that crosses one of them crosses the other at the mirror point; in C1 on is above op, in C2 op above on.
+# The core's tracks lie nearest their own bands; the latch's tracks (right) share the channels' heights.
+# onb and opb run on whole tracks of C1 from the inverters to the latch's gates.
+C0 = ["N", (None, "dn"), (None, "dp"), (None, "qbi"), (None, "qi"), ("da|db", "qb"), ("on|op", "q")]
+C1 = [("phc", "qbi"), "onb", "opb", ("V", "qi"), ("on", "qb"), ("op", "q"), ("V", None), "P", ("da|db", None)]
+C2 = [("V", "qb"), ("op", "q"), ("on", "qbi"), ("V", "qi"), ("da|db", "dn"), ("inp|inn", "dp")]
+C3 = ["P"]
+C4 = [("phc", None), "P"]
+
+WC = max(sum(width(r) for r in rs) + GAPX * (len(rs) - 1) for rs in (ROWS_P, ROWS_N1, ROWS_N2)) / 2 + 0.3
+X_VSS = WC + 0.8              # the vss spines at the core's sides
+XL = X_VSS + 1.2              # the latch's left edge
+
+ch0, lch0, ybot = channel(0.0, C0)
+y_p = ybot - STUB - 0.84
+res_p = place(ROWS_P, y_p)
+res_lp = place(ROWS_LP, y_p, XL)
+ch1, lch1, ybot = channel(y_p - STUB, C1)
+y_n1 = ybot - STUB - 0.84
+res_n1 = place(ROWS_N1, y_n1)
+res_ln = place(ROWS_LN, y_n1 + 0.42, XL)        # 0.42 devices: diffusion tops aligned with the core's
+ch2, lch2, ybot = channel(y_n1 - STUB, C2)
+y_n2 = ybot - STUB - 2.0
+res_n2 = place(ROWS_N2, y_n2)
+ch3, lch3, ybot = channel(y_n2 - STUB, C3)
+y_n3 = ybot - STUB - 0.42
+res_n3 = place(ROWS_N3, y_n3, -0.145)           # the tail's drain column on the axis
+ch4, lch4, ybot = channel(y_n3 - STUB, C4)
+
+wire(res_p, ch0, ch1)
+wire(res_lp, lch0, lch1)
+wire(res_n1, ch1, ch2)
+wire(res_ln, lch1, lch2)
+wire(res_n2, ch2, ch3)
+wire(res_n3, ch3, ch4)
+# tail: M1's shared source (its stub down) straight onto MT's drain (its stub up), met2 on the axis
+box(c, "m2", -0.13, res_n3[0]["box"].top - 0.3, 0.13, res_n2[0]["box"].bottom + 0.3)
+
+# ---------------------------------------------------------------- taps, n-well, hvt implant
+ALL = res_p + res_n1 + res_n2 + res_n3 + res_lp + res_ln
+X0 = min(r["box"].left for r in ALL) - 0.3 - 1.7      # room for the left vss spine
+X1 = max(r["box"].right for r in ALL) + 0.3
+for ch in (ch0, ch1, ch3, ch4):
+    for k in ("P", "N"):
+        if k in ch:
+            tap(c, X0, ch[k] - 0.21, X1, ch[k] + 0.21, k.lower())
+            if k == "P":
+                hook("vss", 0.0, ch[k])
+for y in SHIELD:
+    hook("vss", 0.0, y)
+res_pp = res_p + res_lp
+y_ptop = max(r["diff"].top for r in res_pp)
+box(c, "nwell", X0 - 0.5, y_p - 0.8, X1 + 0.5, ch0["N"] + 0.21 + 0.5)
+# every pfet of the comparator is an hvt device: one hvtp box over the band's diffusions
+box(c, "hvtp", min(r["diff"].left for r in res_pp) - 0.2, y_p - 0.2,
+    max(r["diff"].right for r in res_pp) + 0.2, y_ptop + 0.2)
+
+# ---------------------------------------------------------------- spines
+# Each net that has tracks in more than one channel, or is a port, gets a vertical met3 spine near its pins
+# (over the bands: nothing else of the cell is on met3): the core's pairs at mirror positions over the core, the
+# latch's nets over the latch. A spine stands where its via stacks clear every other net's met2 stub and 0.7 um
+# from every other spine. vss: a spine at each side of the core; phc on the axis. The ports' spines run down to
+# the cell's bottom edge.
+PAIRS = [("on", "op"), ("da", "db"), ("inp", "inn")]
+LATCH = ["qb", "q", "qbi", "qi", "dn", "dp"]
+MIRROR = {}
+for a, b in PAIRS:
+    MIRROR[a], MIRROR[b] = b, a
+PORTS = ["inp", "inn", "phc", "dp", "dn", "vss"]
+TY = {}
+for (net, y), xs in HOOK.items():
+    TY.setdefault(net, set()).add(y)
+SPX = {"vss": [-X_VSS, X_VSS]}
+
+
+def spine_ok(net, x):
+    for y in TY.get(net, ()):
+        for n, xs, y0, y1 in STUBS:
+            if n != net and abs(xs - x) < 0.41 and y0 < y + 0.33 and y1 > y - 0.33:
+                return False
+    return all(abs(x - xo) >= 0.7 for n, xl in SPX.items() for xo in xl)
+
+
+def centroid(net, xmin=-1e9):
+    xs = [x for (n, y), l in HOOK.items() if n == net for x in l if x >= xmin]
+    return sum(xs) / len(xs)
+
+
+def near(x0):
+    """candidate places, nearest x0 first, on a 0.05 grid"""
+    for k in range(800):
+        yield round((x0 + (k // 2 + 1) * 0.05 * (1 if k % 2 else -1)) / 0.05) * 0.05
+
+
+# phc on the axis (it ties the precharge gates of both halves to the tail's gate)
+assert spine_ok("phc", 0.0), "phc spine"
+SPX["phc"] = [0.0]
+for a, b in PAIRS:
+    x = next((x for x in near((centroid(a) - centroid(b)) / 2) if -WC < x < -0.35 and spine_ok(a, x)
+              and spine_ok(b, -x)), None)
+    assert x is not None, (a, b)
+    SPX[a], SPX[b] = [x], [-x]
+for n in LATCH:
+    if len(TY[n]) < 2 and n not in PORTS:
+        continue
+    x = next((x for x in near(centroid(n, XL)) if x > XL - 0.3 and spine_ok(n, x)), None)
+    assert x is not None, n
+    SPX[n] = [x]
+
+SPY = {}
+TRACKS = []
+for (net, y), xs in HOOK.items():
+    tx = SPX.get(net, [])
+    xa, xb = min(xs + tx), max(xs + tx)
+    box(c, "m1", xa - 0.13, y - 0.13, xb + 0.13, y + 0.13)
+    TRACKS.append((net, y, xa, xb))
+    for x in tx:
+        via(c, x, y, "m1", "m3")
+        SPY.setdefault(net, []).append(y)
+y_cell = ch4["P"] - 0.21                      # the cell's bottom edge: the bottom tap's
+for net, xs in SPX.items():
+    ys = SPY.get(net, []) + SPY.get(MIRROR.get(net), [])    # a pair's spines span the same heights
+    y0, y1 = min(ys) - 0.19, max(ys) + 0.19
+    if net in PORTS:
+        y0 = y_cell
+    y1 = max(y1, y0 + 1.0)
+    for x in xs:
+        box(c, "m3", x - 0.17, y0, x + 0.17, y1)
+    if net in PORTS:
+        label(c, "m3", xs[0], y_cell + 0.3, net)
+label(c, "m1", 0.0, ch0["N"], "vddd")
+
+# ---------------------------------------------------------------- clash checks: split tracks, met2 stubs
+for i, (na, ya, a0, a1) in enumerate(TRACKS):
+    for nb, yb, b0, b1 in TRACKS[i + 1:]:
+        if na != nb and abs(ya - yb) < 0.5 and a0 < b1 + 0.6 and b0 < a1 + 0.6:
+            raise SystemExit("track clash: %s and %s at y %.3f" % (na, nb, ya))
+for i, (na, xa, ya0, ya1) in enumerate(STUBS):
+    for nb, xb, yb0, yb1 in STUBS[i + 1:]:
+        if na != nb and abs(xa - xb) < 0.26 + 0.14 - 1e-6 and ya0 < yb1 + 0.14 and yb0 < ya1 + 0.14:
+            raise SystemExit("met2 clash: %s at x %.3f and %s at x %.3f" % (na, xa, nb, xb))
+
+if os.environ.get("COMP_DEBUG"):
+    print({n: [round(x, 2) for x in xl] for n, xl in SPX.items()})
+    for (n, y), xs in sorted(HOOK.items(), key=lambda t: -t[0][1]):
+        print("%-5s y %7.2f  x %s" % (n, y, " ".join("%.2f" % x for x in sorted(xs))))
+ly.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comp.gds")
+bb = c.dbbox()
+print("comp: %.2f x %.2f um = %.0f um2" % (bb.width(), bb.height(), bb.width() * bb.height()))
