@@ -33,20 +33,20 @@ ly = db.Layout()
 ly.dbu = 0.001
 c = ly.create_cell("comp")
 
-GAPX = 0.5        # between rows of a band
-STUB = 1.0        # met2 stub of a pin beyond its row
-PITCH = 0.6       # track pitch in a channel
+GAPX = 0.35       # between rows of a band
+STUB = 0.7        # met2 stub of a pin beyond its row
+PITCH = 0.5       # track pitch in a channel
 SPP = 0.9         # spine pitch
 INTERNAL = {"l1", "l2", "tail"}   # the NOR gates' series nodes (one shared column each) and the tail (a
                                   # straight met2 line from MT to M1's shared source): no track
 
 
-def row(name, pol, w, l, gates, cols, gap=0.0, gside=None, cside=None):
+def row(name, pol, w, l, gates, cols, gap=0.0, gside=None, cside=None, space=0.0):
     """a row of a band: by default every real gate strapped below the diffusion, every column up; gside and
     cside (prims.mos) say otherwise net by net"""
     gs = {n: "b" for n in gates if n != "~"}
     gs.update(gside or {})
-    return dict(name=name, pol=pol, w=w, l=l, gates=gates, cols=cols, gap=gap, gside=gs, cside=cside or {})
+    return dict(name=name, pol=pol, w=w, l=l, gates=gates, cols=cols, gap=gap, gside=gs, cside=cside or {}, space=space)
 
 
 def width(r):
@@ -57,9 +57,10 @@ def place(rows, y0, x0=None):
     """rows left to right from x0, or centred on x = 0 (the core's row lists are mirror-symmetric, so each row
     lands at the mirror image of its twin); diffusion bottoms at y0"""
     ws = [width(r) for r in rows]
-    x = -(sum(ws) + GAPX * (len(rows) - 1)) / 2 if x0 is None else x0
+    x = -(sum(ws) + sum(r["space"] for r in rows) + GAPX * (len(rows) - 1)) / 2 if x0 is None else x0
     out = []
     for r, wd in zip(rows, ws):
+        x += r["space"]
         res = mos(c, x, y0, r["pol"], r["w"], r["l"], r["gates"], r["cols"], gap=r["gap"], gside=r["gside"],
                   cside=r["cside"], stub=STUB)
         res["name"] = r["name"]
@@ -156,7 +157,7 @@ ROWS_N1 = [
     row("XIBN", N, 0.84, 0.15, ["on"], ["onb", "vss"]),
     DN,
     row("XM3A", N, 0.84, 0.15, ["op"], ["on", "da"]),
-    row("XM3B", N, 0.84, 0.15, ["on"], ["db", "op"]),
+    row("XM3B", N, 0.84, 0.15, ["on"], ["db", "op"], space=0.15),   # M3's drain stubs clear M4's gate stubs
     DN,
     row("XIAN", N, 0.84, 0.15, ["op"], ["vss", "opb"]),
     DN,
@@ -190,15 +191,16 @@ ROWS_LN = [
 # (exact mirror images); on/op, the crossing pair (the cross-coupled gates), take two adjacent tracks with vss (a
 # shield track or the tap) on each side, so that each has its twin and vss for neighbours and every other net's
 # stub that crosses one of them crosses the other at the mirror point; in C1 on is above op, in C2 op above on.
-# The core's tracks lie nearest their own bands; the latch's tracks (right) share the channels' heights.
+# The core's tracks lie nearest their own bands; the latch's tracks (right) share the channels' heights. The
+# taps lie next to the bands whose rails they take, so that the many short rail stubs cross no track.
 # onb and opb run on whole tracks of C1 from the inverters to the latch's gates.
-C0 = ["N", (None, "dn"), (None, "dp"), (None, "qbi"), (None, "qi"), ("da|db", "qb"), ("on|op", "q")]
-C1 = [("phc", "qbi"), "onb", "opb", ("V", "qi"), ("on", "qb"), ("op", "q"), ("V", None), "P", ("da|db", None)]
+C0 = [(None, "dn"), (None, "dp"), (None, "qbi"), (None, "qi"), ("da|db", "qb"), ("on|op", "q"), "N"]
+C1 = [("phc", "qbi"), "onb", "opb", ("V", "qi"), ("on", "qb"), ("op", "q"), ("V", None), ("da|db", None), "P"]
 C2 = [("V", "qb"), ("op", "q"), ("on", "qbi"), ("V", "qi"), ("da|db", "dn"), ("inp|inn", "dp")]
 C3 = ["P"]
 C4 = [("phc", None), "P"]
 
-WC = max(sum(width(r) for r in rs) + GAPX * (len(rs) - 1) for rs in (ROWS_P, ROWS_N1, ROWS_N2)) / 2 + 0.3
+WC = max(sum(width(r) + r["space"] for r in rs) + GAPX * (len(rs) - 1) for rs in (ROWS_P, ROWS_N1, ROWS_N2)) / 2 + 0.3
 X_VSS = WC + 0.8              # the vss spines at the core's sides
 XL = X_VSS + 1.2              # the latch's left edge
 
@@ -241,90 +243,104 @@ for y in SHIELD:
     hook("vss", 0.0, y)
 res_pp = res_p + res_lp
 y_ptop = max(r["diff"].top for r in res_pp)
-box(c, "nwell", X0 - 0.5, y_p - 0.8, X1 + 0.5, ch0["N"] + 0.21 + 0.5)
+box(c, "nwell", X0 - 0.5, y_p - 0.8, X1 + 0.5, 0.0)
 # every pfet of the comparator is an hvt device: one hvtp box over the band's diffusions
 box(c, "hvtp", min(r["diff"].left for r in res_pp) - 0.2, y_p - 0.2,
     max(r["diff"].right for r in res_pp) + 0.2, y_ptop + 0.2)
 
 # ---------------------------------------------------------------- spines
-# Each net that has tracks in more than one channel, or is a port, gets a vertical met3 spine near its pins
-# (over the bands: nothing else of the cell is on met3): the core's pairs at mirror positions over the core, the
-# latch's nets over the latch. A spine stands where its via stacks clear every other net's met2 stub and 0.7 um
-# from every other spine. vss: a spine at each side of the core; phc on the axis. The ports' spines run down to
-# the cell's bottom edge.
+# Vertical met3 (over the bands: nothing else of the cell is on met3) joins a net's tracks in successive channels,
+# one segment for each two tracks, placed near the pins of those two tracks: the core's pairs at mirror positions
+# over the core, the latch's nets over the latch. A segment stands where its via stacks clear every other net's
+# met2 stub and 0.7 um from every other segment beside it. vss: a spine at each side of the core; phc on the axis.
+# The ports' last segments run down to the cell's bottom edge.
 PAIRS = [("on", "op"), ("da", "db"), ("inp", "inn")]
 LATCH = ["qb", "q", "qbi", "qi", "dn", "dp"]
 MIRROR = {}
 for a, b in PAIRS:
     MIRROR[a], MIRROR[b] = b, a
 PORTS = ["inp", "inn", "phc", "dp", "dn", "vss"]
+y_cell = ch4["P"] - 0.21                      # the cell's bottom edge: the bottom tap's
 TY = {}
 for (net, y), xs in HOOK.items():
     TY.setdefault(net, set()).add(y)
-SPX = {"vss": [-X_VSS, X_VSS]}
+SEGS = []         # (net, x, y low, y high, [ys of its via stacks])
 
 
-def spine_ok(net, x):
-    for y in TY.get(net, ()):
+def seg_ok(net, x, ylo, yhi, vias):
+    for y in vias:
         for n, xs, y0, y1 in STUBS:
             if n != net and abs(xs - x) < 0.41 and y0 < y + 0.33 and y1 > y - 0.33:
                 return False
-    return all(abs(x - xo) >= 0.7 for n, xl in SPX.items() for xo in xl)
+    return all(abs(x - xo) >= 0.7 or yl > yhi + 0.6 or yh < ylo - 0.6 or (n == net and abs(x - xo) < 1e-6)
+               for n, xo, yl, yh, v in SEGS)
 
 
-def centroid(net, xmin=-1e9):
-    xs = [x for (n, y), l in HOOK.items() if n == net for x in l if x >= xmin]
-    return sum(xs) / len(xs)
-
-
-def near(x0):
-    """candidate places, nearest x0 first, on a 0.05 grid"""
+def near(x0, first=()):
+    """candidate places: first, then nearest x0 first, on a 0.05 grid"""
+    yield from first
     for k in range(800):
         yield round((x0 + (k // 2 + 1) * 0.05 * (1 if k % 2 else -1)) / 0.05) * 0.05
 
 
-# phc on the axis (it ties the precharge gates of both halves to the tail's gate)
-assert spine_ok("phc", 0.0), "phc spine"
-SPX["phc"] = [0.0]
-for a, b in PAIRS:
-    x = next((x for x in near((centroid(a) - centroid(b)) / 2) if -WC < x < -0.35 and spine_ok(a, x)
-              and spine_ok(b, -x)), None)
-    assert x is not None, (a, b)
-    SPX[a], SPX[b] = [x], [-x]
-for n in LATCH:
-    if len(TY[n]) < 2 and n not in PORTS:
-        continue
-    x = next((x for x in near(centroid(n, XL)) if x > XL - 0.3 and spine_ok(n, x)), None)
-    assert x is not None, n
-    SPX[n] = [x]
+def spans(net):
+    """(y low, y high, via ys) of each segment the net needs: between successive tracks, then a port's drop"""
+    ys = sorted(TY[net], reverse=True)
+    out = [(yb, ya, [ya, yb]) for ya, yb in zip(ys, ys[1:])]
+    if net in PORTS:
+        out.append((y_cell, ys[-1], [ys[-1]]))
+    return out
 
-SPY = {}
+
+def pins_x(net, ys):
+    return [x for y in ys for x in HOOK.get((net, round(y, 3)), [])]
+
+
+SEGS.append(("vss", -X_VSS, y_cell, max(TY["vss"]), sorted(TY["vss"])))
+SEGS.append(("vss", X_VSS, y_cell, max(TY["vss"]), sorted(TY["vss"])))
+assert seg_ok("phc", 0.0, y_cell, max(TY["phc"]), TY["phc"]), "phc spine"
+SEGS.append(("phc", 0.0, y_cell, max(TY["phc"]), sorted(TY["phc"])))
+for a, b in PAIRS:
+    for (ylo, yhi, vias), (blo, bhi, bvias) in zip(spans(a), spans(b)):    # b's tracks may lie at other heights
+        xs = pins_x(a, vias)
+        prev = [sg[1] for sg in SEGS if sg[0] == a]      # the segment above it first: one straight spine
+        x = next((x for x in near(sum(xs) / len(xs), prev) if -WC < x < -0.35 and seg_ok(a, x, ylo, yhi, vias)
+                  and seg_ok(b, -x, blo, bhi, bvias)), None)
+        assert x is not None, (a, b, ylo, yhi)
+        lo, hi = min(ylo, blo), max(yhi, bhi)             # the two segments span the same heights
+        SEGS.append((a, x, lo, hi, vias))
+        SEGS.append((b, -x, lo, hi, bvias))
+for n in LATCH:
+    for ylo, yhi, vias in spans(n):
+        xs = pins_x(n, vias)
+        prev = [sg[1] for sg in SEGS if sg[0] == n]
+        x = next((x for x in near(sum(xs) / len(xs), prev) if x > XL - 0.3 and seg_ok(n, x, ylo, yhi, vias)),
+                 None)
+        assert x is not None, (n, ylo, yhi)
+        SEGS.append((n, x, ylo, yhi, vias))
+
 TRACKS = []
 for (net, y), xs in HOOK.items():
-    tx = SPX.get(net, [])
+    tx = [x for n, x, yl, yh, v in SEGS if n == net and any(abs(y - yv) < 1e-6 for yv in v)]
     xa, xb = min(xs + tx), max(xs + tx)
     box(c, "m1", xa - 0.13, y - 0.13, xb + 0.13, y + 0.13)
     TRACKS.append((net, y, xa, xb))
     for x in tx:
         via(c, x, y, "m1", "m3")
-        SPY.setdefault(net, []).append(y)
-y_cell = ch4["P"] - 0.21                      # the cell's bottom edge: the bottom tap's
-for net, xs in SPX.items():
-    ys = SPY.get(net, []) + SPY.get(MIRROR.get(net), [])    # a pair's spines span the same heights
-    y0, y1 = min(ys) - 0.19, max(ys) + 0.19
-    if net in PORTS:
-        y0 = y_cell
+done = set()
+for net, x, ylo, yhi, vias in SEGS:
+    y0, y1 = ylo - (0 if ylo == y_cell else 0.19), yhi + 0.19
     y1 = max(y1, y0 + 1.0)
-    for x in xs:
-        box(c, "m3", x - 0.17, y0, x + 0.17, y1)
-    if net in PORTS:
-        label(c, "m3", xs[0], y_cell + 0.3, net)
-label(c, "m1", 0.0, ch0["N"], "vddd")
+    box(c, "m3", x - 0.17, y0, x + 0.17, y1)
+    if net in PORTS and ylo == y_cell and net not in done:
+        label(c, "m3", x, y_cell + 0.3, net)
+        done.add(net)
+label(c, "m1", X0 + 0.3, ch0["N"], "vddd")     # the n tap strip at the cell's left edge
 
 # ---------------------------------------------------------------- clash checks: split tracks, met2 stubs
 for i, (na, ya, a0, a1) in enumerate(TRACKS):
     for nb, yb, b0, b1 in TRACKS[i + 1:]:
-        if na != nb and abs(ya - yb) < 0.5 and a0 < b1 + 0.6 and b0 < a1 + 0.6:
+        if na != nb and abs(ya - yb) < 0.45 and a0 < b1 + 0.6 and b0 < a1 + 0.6:
             raise SystemExit("track clash: %s and %s at y %.3f" % (na, nb, ya))
 for i, (na, xa, ya0, ya1) in enumerate(STUBS):
     for nb, xb, yb0, yb1 in STUBS[i + 1:]:
@@ -332,7 +348,8 @@ for i, (na, xa, ya0, ya1) in enumerate(STUBS):
             raise SystemExit("met2 clash: %s at x %.3f and %s at x %.3f" % (na, xa, nb, xb))
 
 if os.environ.get("COMP_DEBUG"):
-    print({n: [round(x, 2) for x in xl] for n, xl in SPX.items()})
+    for sg in SEGS:
+        print("seg %-5s x %6.2f  y %7.2f .. %7.2f" % sg[:4])
     for (n, y), xs in sorted(HOOK.items(), key=lambda t: -t[0][1]):
         print("%-5s y %7.2f  x %s" % (n, y, " ".join("%.2f" % x for x in sorted(xs))))
 ly.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comp.gds")
