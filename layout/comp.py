@@ -167,7 +167,8 @@ ROWS_N1 = [
 DN2 = dummy(N, 2.0, 0.5, "B")
 ROWS_N2 = [DN2, row("XM1A_XM1B", N, 2.0, 0.5, ["inp", "inn"], ["da", "tail", "db"], gap=0.1,
                     gside={"inp": "t", "inn": "t"}, cside={"tail": "B"}), DN2]
-ROWS_N3 = [row("XMT", N, 0.42, 2.0, ["phc"], ["tail", "vss"])]
+# tail: its source down to the bottom tap (clear of the input pair's dummies' stubs above it)
+ROWS_N3 = [row("XMT", N, 0.42, 2.0, ["phc"], ["tail", "vss"], cside={"vss": "B"})]
 # latch and output stage, beside the core (right), drawn like standard cells: each nfet row under the pfet row
 # with the same gates at the same places (XL4 XL3 | XL1 XL2: the two NOR gates, sharing their supply column;
 # XQBI | XQI; XON | XOP), so that each gate's pin from above and from below lands on one track between them.
@@ -241,6 +242,10 @@ for ch in (ch0, ch1, ch3, ch4):
                 hook("vss", 0.0, ch[k])
 for y in SHIELD:
     hook("vss", 0.0, y)
+# one implant box over each band, so that the rows' own boxes merge (implant spacing)
+for band, imp in ((res_p + res_lp, "psdm"), (res_n1 + res_ln, "nsdm"), (res_n2, "nsdm"), (res_n3, "nsdm")):
+    box(c, imp, min(r["diff"].left for r in band) - 0.125, min(r["diff"].bottom for r in band) - 0.125,
+        max(r["diff"].right for r in band) + 0.125, max(r["diff"].top for r in band) + 0.125)
 res_pp = res_p + res_lp
 y_ptop = max(r["diff"].top for r in res_pp)
 box(c, "nwell", X0 - 0.5, y_p - 0.8, X1 + 0.5, 0.0)
@@ -269,8 +274,8 @@ SEGS = []         # (net, x, y low, y high, [ys of its via stacks])
 
 def seg_ok(net, x, ylo, yhi, vias):
     for y in vias:
-        for n, xs, y0, y1 in STUBS:
-            if n != net and abs(xs - x) < 0.41 and y0 < y + 0.33 and y1 > y - 0.33:
+        for n, xs, y0, y1 in STUBS:       # its own net's stubs too, unless the via stack lands on the stub's via
+            if (n != net or abs(xs - x) > 1e-6) and abs(xs - x) < 0.41 and y0 < y + 0.33 and y1 > y - 0.33:
                 return False
     return all(abs(x - xo) >= 0.7 or yl > yhi + 0.6 or yh < ylo - 0.6 or (n == net and abs(x - xo) < 1e-6)
                for n, xo, yl, yh, v in SEGS)
