@@ -1,11 +1,9 @@
 comp_cell: the comparator alone deciding +-1 mV after +-1 V, at the top bench's step (signoff/comp.toml)
-* sky130A. signoff/comp.toml runs it on the extracted layout of comp (layout/comp.py, capacitance only); its
-* clock generator is clkgen's schematic. The fixture's parts as in benches/comp_fixture.inc, shortened to six
-* decisions: clock 250 kHz, 10 ns edges, through 1 kOhm into clkgen, whose phc fires the comparator at the end
-* of phase 2 (50 fF of estimated wiring on each phase, 20 fF on phc); clkgen runs on its own supply vdddc, so
-* i(vdd) is the comparator's. Inputs: a Thevenin source of 100 kOhm with 1 pF at each input (OTA2 with its
-* load, about 1.6 MHz), common mode 0.9 V. Loads dp, dn: 10 fF MIM each.
-* Decisions k = 0..5 at the phc rise after clk rises (1 us + 4k us); vd = [-1 V, +1 mV, -1 mV, +1 V, -1 mV,
+* sky130A. signoff/comp.toml runs it on the extracted layout of comp (layout/comp.py, capacitance only). The
+* fixture's parts as in benches/comp_fixture.inc, shortened to six decisions, with phc from a source shaped like
+* clkgen's (below). Inputs: a Thevenin source of 100 kOhm with 1 pF at each input (OTA2 with its load, about
+* 1.6 MHz), common mode 0.9 V. Loads dp, dn: 10 fF each.
+* Decisions k = 0..5 at the phc rise (1 us + 4k us); vd = [-1 V, +1 mV, -1 mV, +1 V, -1 mV,
 * +1 mV], applied through the phase 2 before its decision; k = 0 only sets the latch. Each +-1 mV decision
 * follows one of the other sign, two of them right after a +-1 V one (memory and hysteresis).
 * Step: .tran 100n, reltol 1e-4 and the step guard of benches/comp_guard.inc, as the top bench runs the
@@ -18,20 +16,10 @@ comp_cell: the comparator alone deciding +-1 mV after +-1 V, at the top bench's 
 .options reltol=1e-4 klu
 
 vdd vddd 0 {vdd}
-vddc vdddc 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 1u 10n 10n {2u-10n} 4u)
-rclk clks clk 1k
-xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vdddc 0 clkgen
-cw1 ph1 0 50f
-cw2 ph1b 0 50f
-cw3 ph1d 0 50f
-cw4 ph1db 0 50f
-cw5 ph2 0 50f
-cw6 ph2b 0 50f
-cw7 ph2d 0 50f
-cw8 ph2db 0 50f
-cw9 phc 0 20f
-.nodeset v(xclk.ckb)={vdd} v(xclk.n1)={vdd} v(ph1b)={vdd} v(xclk.h1)={vdd} v(ph1db)={vdd} v(xclk.a2)={vdd} v(xclk.g2)={vdd} v(xclk.p2)={vdd} v(ph2)={vdd} v(ph2d)={vdd} v(xclk.hb2)={vdd} v(xclk.pcn)={vdd} v(xclk.xd1.x)={vdd} v(xclk.xd2d.x)={vdd} v(xclk.ck)=0 v(xclk.a1)=0 v(xclk.g1)=0 v(xclk.p1)=0 v(ph1)=0 v(xclk.hb1)=0 v(ph1d)=0 v(xclk.n2)=0 v(ph2b)=0 v(xclk.h2)=0 v(ph2db)=0 v(xclk.pcb)=0 v(phc)=0 v(xclk.xd1d.x)=0 v(xclk.xd2.x)=0
+* phc as clkgen gives it in benches/comp_tb.sp at tt (schematic: 50 % 19 ns after the clock's rise, 0.5 ns 10-90 %
+* rise, falling as phase 2 starts about 70 ns after the clock's fall); a source, so that the row holds the
+* comparator alone (and i(vdd) is its current)
+vphc phc 0 pulse(0 {vdd} 1.0185u 0.6n 0.6n 2.05u 4u)
 
 vsp sp 0 pwl(0u 0.4000 3.5u 0.4000 3.51u 0.9005 7.5u 0.9005 7.51u 0.8995 11.5u 0.8995 11.51u 1.4000 15.5u 1.4000
 + 15.51u 0.8995 19.5u 0.8995 19.51u 0.9005)
@@ -42,8 +30,9 @@ rsn sn inn 100k
 csp inp 0 1p
 csn inn 0 1p
 xdut inp inn phc dp dn vddd 0 comp
-xcp dp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcn dn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* loads: the 10 fF of the fixture's 2.2 x 2.2 um MIM each, as plain capacitors (no kit device outside the cell)
+cp dp 0 10f
+cn dn 0 10f
 
 .include benches/comp_guard.inc
 xguard phc 0 comp_step_guard
