@@ -111,8 +111,10 @@ def wire(results, up, down):
             if net in INTERNAL:
                 continue
             for lay, b in lst:
-                x = b.center().x
                 y = up[net] if b.top >= top - 0.01 else down[net]
+                x = b.center().x
+                # two stubs of one net that meet on its track at (nearly) one x get one via there
+                x = next((xo for xo in HOOK.get((net, round(y, 3)), []) if abs(xo - x) < 0.05), x)
                 y0, y1 = min(b.bottom, y - 0.16), max(b.top, y + 0.16)
                 box(c, "m2", x - 0.13, y0, x + 0.13, y1)
                 STUBS.append((net, x, y0, y1))
@@ -143,11 +145,11 @@ ROWS_P = [
     DP,
     row("XIBP", P, 0.42, 0.3, ["on"], ["onb", "vddd"], gap=0.3, cside={"onb": "B"}),
     DP,
-    row("XM5A_XM6A", P, 0.42, 0.15, ["phc", "phc"], ["on", "vddd", "da"]),
+    row("XM5A_XM6A", P, 0.42, 0.15, ["phc", "phc"], ["on", "vddd", "da"], gap=0.4, cside={"on": "B", "da": "B"}),
     DP,
-    row("XM4A_XM4B", P, 0.84, 0.15, ["op", "on"], ["on", "vddd", "op"], gap=0.4),
+    row("XM4A_XM4B", P, 0.84, 0.15, ["op", "on"], ["on", "vddd", "op"], gap=0.4, cside={"on": "B", "op": "B"}),
     DP,
-    row("XM6B_XM5B", P, 0.42, 0.15, ["phc", "phc"], ["db", "vddd", "op"]),
+    row("XM6B_XM5B", P, 0.42, 0.15, ["phc", "phc"], ["db", "vddd", "op"], gap=0.4, cside={"op": "B", "db": "B"}),
     DP,
     row("XIAP", P, 0.42, 0.3, ["op"], ["vddd", "opb"], gap=0.3, cside={"opb": "B"}),
     DP,
@@ -195,7 +197,7 @@ ROWS_LN = [
 # The core's tracks lie nearest their own bands; the latch's tracks (right) share the channels' heights. The
 # taps lie next to the bands whose rails they take, so that the many short rail stubs cross no track.
 # onb and opb run on whole tracks of C1 from the inverters to the latch's gates.
-C0 = [(None, "dn"), (None, "dp"), (None, "qbi"), (None, "qi"), ("da|db", "qb"), ("on|op", "q"), "N"]
+C0 = [(None, "dn"), (None, "dp"), (None, "qbi"), (None, "qi"), (None, "qb"), (None, "q"), "N"]
 C1 = [("phc", "qbi"), "onb", "opb", ("V", "qi"), ("on", "qb"), ("op", "q"), ("V", None), ("da|db", None), "P"]
 C2 = [("V", "qb"), ("op", "q"), ("on", "qbi"), ("V", "qi"), ("da|db", "dn"), ("inp|inn", "dp")]
 C3 = ["P"]
