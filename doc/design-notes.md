@@ -563,3 +563,35 @@ Seen: in a fresh clone, `make unit` before `make build` failed tests/test_top_de
 built); .ci/run passed only because `make test` builds first. Cause: the unit target depended on the
 model's test alone, not on the sequencer that the co-simulation test runs. Fix: `unit: model-test
 build/seq.vvp` in the Makefile; make unit then passed (171 tests) after removing build/seq.vvp.
+
+## The drawn comparator (layout/comp.py): offset, extraction of dummies, wiring load
+
+Seen, in order, on benches/comp_cell.sp through signoff/comp.toml (extracted, capacitance only):
+(1) The first drawing (one met1 track a net in each channel, in any order, spines at the cell's sides) decided
+every +-1 mV input the same way at tt (4 errors): da carried 14.5 fF of wiring and db 13.5, dn 9.8 and dp 7.5.
+Cause: a net's stubs cross every track between its row and its own track, so the net drawn higher in a channel
+collects more wire and more crossings than its mirror image. Fix: a pair whose nets stay in their own half
+shares one track split at the axis (exact mirror images); on/op, which cross (the cross-coupled gates), take two
+adjacent tracks between vss tracks. da/db, on/op then matched within 0.01 fF and the errors went to 0.
+(2) The extraction summed the shared diffusion of an end dummy tied to the device's own net differently at the
+two ends of a row: on had 0.83 um2 of n junction and op 0.71 (da 2.96, db 2.67) in a mirror-symmetric drawing,
+and the cell decided +-1 mV one way again. Fix: each dummy on its own diffusion with every terminal on the rail;
+the junctions of every pair now agree exactly.
+(3) The wiring load: with the side spines the decision took 16 to 17 ns at tt (schematic 3.49), on had 16 fF and
+da 13.6 fF of wiring, the supply 71 nA. Steps that helped: spines as short segments near the pins (not at the
+sides), the taps next to the bands whose rails they take (the rail stubs crossed every track before), the latch
+and output stage beside the core in standard-cell style (its gate pins from above and below on one track), the
+core's pfet drains down into the cross-coupled pair's channel (no spine over the pfets for on/op/da/db). Now:
+on 8.3 fF, da 4.8 fF of wiring; decide 8.19 / 11.51 / 6.93 ns at tt / ss_cold / ff_hot, errors 0, 40.8 / 35.8 /
+46.9 nA. Not mended: comp_cell_decide (10 ns) at ss_cold, and comp_ivddd (20 nA at tt) on the drawn cell; scratch
+runs that removed wiring from the extracted netlist at ss_cold put the excess mostly on on/op (all of it: 7.6
+ns; their 1.5 fF to each other alone: 0.95 ns, as it counts twice while they split) and the latch nets (1.6 ns);
+the inverters' trip after on/op split takes 2.9 ns of the 11.5 at ss_cold. Tried and dropped (slower at
+ss_cold): a vss track between on and op (12.2 ns), the precharge devices beside the inverters (12.4 ns), the N1
+gates up into one channel with all of on/op (11.7 ns; on-op coupling rose to 2.0 fF).
+(4) A first bench took phc from clkgen's schematic: signoff judges a row only on laid-out cells, so the row
+was "met on the schematic" and failed. Fix: phc from a source shaped like clkgen's (0.5 ns rise), plain 10 fF
+loads.
+(5) A scripting slip: the right-hand spine segment of a pair was drawn at the left net's track heights, which
+differ for on/op; LVS found on and op open. Fix: each net's segment takes its own tracks' heights, both spanning
+the union.
