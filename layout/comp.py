@@ -1,25 +1,21 @@
 """comp: the comparator (circuits/comp.spice, subcircuit comp) drawn with layout/prims.py.
-Run: $PYTHON_EXE layout/comp.py build/layout/comp.gds  (top cell "comp").
+Run: $PYTHON_EXE layout/comp.py build/layout/comp.gds  (top cell "comp"; prints its size).
 
-The whole cell mirrors about x = 0: the left half holds the nodes of the "a" side (da, on, onb, the latch's qb,
-qbi and dn), the right half those of the "b" side (db, op, opb, q, qi, dp). The StrongARM core takes the middle
-of each band; the SR latch and the output inverters stand beside it, their qb half left of the core and their q
-half right of it (the latch is itself a mirror pair: qb = NOR(onb, q) left, q = NOR(opb, qb) right).
-Bands, top to bottom (every gate a vertical poly finger, so every pair has the same orientation):
-  P   hvt pfets in the n-well: output pfets | latch pfets | inverter pfet XIBP | precharge M5A, M6A |
-      cross-coupled M4A, M4B | precharge M6B, M5B | XIAP | latch pfets | output pfets
-  N1  nfets: output nfets | latch nfets | XIBN | cross-coupled M3A | M3B | XIAN | latch nfets | output nfets
-  N2  input pair M1A | M1B, sharing the tail column
-  N3  tail MT
-Every matched group (M1, M3, M4, the precharge devices, the op/on inverters) has a dummy at each end: a finger
-of the same length on its own diffusion, all its terminals on the rail, so that LVS drops it. Gates leave their band downwards
-(poly strap under the diffusion, met2 stub), source/drain columns upwards (met2 stubs); between two bands lies a
-channel with one met1 track a net. In each channel the tracks of mirror-image nets are ordered as a nested
-palindrome (..., onb, on, op, opb, ...), so that each net of a pair has its mirror image's neighbours and its
-wiring capacitance matches its twin's. Tracks run out to vertical met3 spines: nets of the left half on the
-left, of the right half on the right, mirror images at mirror positions; phc, tail and vss on both sides.
-Ports: inp, inn, phc, dp, dn and vss at the bottom ends of their met3 spines (the cell's bottom edge); vddd on
-the n-well tap strip along the top edge (met1).
+The StrongARM core mirrors about x = 0: the left half holds the nodes of the "a" side (da, on, onb), the right
+half those of the "b" side (db, op, opb). The SR latch and the output inverters stand beside it, to the right.
+Bands, top to bottom (every gate a vertical poly finger, so every device has the same orientation):
+  P   hvt pfets in the n-well. Core: XIBP | M6A M5A | M4A M4B | M5B M6B | XIAP; latch: XL4P XL3P XL1P XL2P
+      (the two NOR gates' pfets, one chain), XQBIP XQIP, XONP XOPP
+  N1  nfets. Core: XIBN | M3A M3B | XIAN; latch: the same gates, in the same places, as the pfet rows above
+  N2  input pair M1A | M1B, sharing its source column (tail)
+  N3  tail MT, its drain under that column on the axis (one straight met2 line, no track)
+Every matched group of the core (M1, M3, M4, the precharge devices, the op/on inverters) has a dummy at each end:
+a finger of the same length on its own diffusion, all its terminals on the rail, so that LVS drops it.
+Pins leave their rows as met2 stubs to a channel between two bands, where each net has a met1 track (see the
+channels below); met3 segments near the pins join a net's tracks in successive channels, the two nets of a pair
+at mirror positions. The checks at the end refuse clashing stubs, tracks and via stacks.
+Ports: inp, inn, phc, dp, dn and vss at the bottom ends of their met3 segments (the cell's bottom edge); vddd on
+the n-well tap strip at the cell's left edge (met1).
 """
 import os
 import sys
@@ -36,7 +32,6 @@ c = ly.create_cell("comp")
 GAPX = 0.35       # between rows of a band
 STUB = 0.7        # met2 stub of a pin beyond its row
 PITCH = 0.5       # track pitch in a channel
-SPP = 0.9         # spine pitch
 INTERNAL = {"l1", "l2", "tail"}   # the NOR gates' series nodes (one shared column each) and the tail (a
                                   # straight met2 line from MT to M1's shared source): no track
 
@@ -128,13 +123,15 @@ P, N = "p", "n"
 # straps of neighbouring fingers apart). M3A and M3B stand side by side with their sources (da, db) inner and
 # their gates near the axis, so that the cross-coupling wires (op to M3A, on to M3B) stay short. The inverter
 # pfets' drains (onb, opb) leave downwards, to the channel that the inverter nfets' drains reach (gap 0.3: the
-# drain stubs clear the gate pins).
+# drain stubs clear the gate pins); so do the drains of M4 and of the precharge devices (gap 0.4), so that every
+# pin of on, op, da and db in the pfet band lands in the channel under it.
 
 
 def dummy(pol, w, l, cside=None):
     """an end dummy on its own diffusion, every terminal on the rail (vddd for a pfet, vss for an nfet), so that
     LVS drops it; its diffusion is apart from the devices' because the extraction sums the shared diffusion of a
-    dummy tied to a device's own net differently at the row's two ends (0.1 um2 more on on than on op)"""
+    dummy tied to a device's own net differently at the row's two ends (signoff extract: 0.12 um2 more n junction
+    on on than on op, doc/design-notes.md)"""
     rail = "vddd" if pol == P else "vss"
     return row("dummy", pol, w, l, ["~"], [rail, rail], cside={rail: cside} if cside else None)
 
@@ -354,7 +351,7 @@ for i, (na, xa, ya0, ya1) in enumerate(STUBS):
         if na != nb and abs(xa - xb) < 0.26 + 0.14 - 1e-6 and ya0 < yb1 + 0.14 and yb0 < ya1 + 0.14:
             raise SystemExit("met2 clash: %s at x %.3f and %s at x %.3f" % (na, xa, nb, xb))
 
-if os.environ.get("COMP_DEBUG"):
+if os.environ.get("COMP_DEBUG"):     # the segments and tracks, for looking at a change
     for sg in SEGS:
         print("seg %-5s x %6.2f  y %7.2f .. %7.2f" % sg[:4])
     for (n, y), xs in sorted(HOOK.items(), key=lambda t: -t[0][1]):
