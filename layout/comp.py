@@ -188,15 +188,17 @@ ROWS_LN = [
 
 # ---------------------------------------------------------------- channels and bands, top to bottom
 # In the core, a pair whose nets each stay in their own half within a channel shares one split track there
-# (exact mirror images); on/op, the crossing pair (the cross-coupled gates), take two adjacent tracks with vss (a
-# shield track or the tap) on each side, so that each has its twin and vss for neighbours and every other net's
-# stub that crosses one of them crosses the other at the mirror point; in C1 on is above op, in C2 op above on.
+# (exact mirror images); on/op, the crossing pair (the cross-coupled gates), take two adjacent tracks with no
+# other net's track beside them over their length (an empty slot or a track that ends before theirs begin), so
+# that each has its twin alone for a neighbour and every other net's stub that crosses one of them crosses the
+# other at the mirror point; in C1 on is above op, in C2 op above on. (vss shield tracks there instead cost
+# 0.4 ns at ss_cold for the same match: doc/design-notes.md.)
 # The core's tracks lie nearest their own bands; the latch's tracks (right) share the channels' heights. The
 # taps lie next to the bands whose rails they take, so that the many short rail stubs cross no track.
 # onb and opb run on whole tracks of C1 from the inverters to the latch's gates.
 C0 = [(None, "dn"), (None, "dp"), (None, "qbi"), (None, "qi"), (None, "qb"), (None, "q"), "N"]
-C1 = [("phc", "qbi"), "onb", "opb", ("V", "qi"), ("on", "qb"), ("op", "q"), ("V", None), ("da|db", None), "P"]
-C2 = [("V", "qb"), ("op", "q"), ("on", "qbi"), ("V", "qi"), ("da|db", "dn"), ("inp|inn", "dp")]
+C1 = [("phc", "qbi"), "onb", "opb", (None, "qi"), ("on", "qb"), ("op", "q"), (None, None), ("da|db", None), "P"]
+C2 = [(None, "qb"), ("op", "q"), ("on", "qbi"), (None, "qi"), ("da|db", "dn"), ("inp|inn", "dp")]
 C3 = ["P"]
 C4 = [("phc", None), "P"]
 

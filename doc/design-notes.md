@@ -581,13 +581,15 @@ the junctions of every pair now agree exactly.
 da 13.6 fF of wiring, the supply 71 nA. Steps that helped: spines as short segments near the pins (not at the
 sides), the taps next to the bands whose rails they take (the rail stubs crossed every track before), the latch
 and output stage beside the core in standard-cell style (its gate pins from above and below on one track), the
-core's pfet drains down into the cross-coupled pair's channel (no spine over the pfets for on/op/da/db). Now:
-on 8.3 fF, da 4.8 fF of wiring; decide 8.19 / 11.51 / 6.93 ns at tt / ss_cold / ff_hot, errors 0, 40.8 / 35.8 /
-46.9 nA. Not mended: comp_cell_decide (10 ns) at ss_cold, and comp_ivddd (20 nA at tt) on the drawn cell; scratch
+core's pfet drains down into the cross-coupled pair's channel (no spine over the pfets for on/op/da/db), and
+no vss shield tracks beside on/op (an empty slot keeps their neighbours alike: 11.51 to 11.13 ns at ss_cold).
+Now (signoff run signoff/comp.toml): on 7.36 fF and op 7.47 fF, da/db 4.57 fF of wiring; decide 7.79 / 11.13 /
+6.59 ns at tt / ss_cold / ff_hot, errors 0, vddd 39.7 / 35.0 / 45.7 nA. Not mended: comp_cell_decide (10 ns) at ss_cold, and comp_ivddd (20 nA at tt) on the drawn cell; scratch
 runs that removed wiring from the extracted netlist at ss_cold put the excess mostly on on/op (all of it: 7.6
 ns; their 1.5 fF to each other alone: 0.95 ns, as it counts twice while they split) and the latch nets (1.6 ns);
-the inverters' trip after on/op split takes 2.9 ns of the 11.5 at ss_cold. Tried and dropped (slower at
-ss_cold): a vss track between on and op (12.2 ns), the precharge devices beside the inverters (12.4 ns), the N1
+from on/op crossing vdd/2 (together) to onb or opb at vdd/2 takes 2.9 ns of the 11.5 at ss_cold (schematic:
+1.0 of 4.7), the latch and output stage 1.7 (0.6). Tried and dropped (slower at
+ss_cold, with the shields still in): a vss track between on and op (12.2 ns), the precharge devices beside the inverters (12.4 ns), the N1
 gates up into one channel with all of on/op (11.7 ns; on-op coupling rose to 2.0 fF).
 (4) A first bench took phc from clkgen's schematic: signoff judges a row only on laid-out cells, so the row
 was "met on the schematic" and failed. Fix: phc from a source shaped like clkgen's (0.5 ns rise), plain 10 fF
