@@ -13,9 +13,9 @@ comp_cell: the comparator alone deciding +-1 mV after +-1 V, at the top bench's 
 * that does not move within -30..+100 ns fails its measure and voids the run), ivddd_na (the comparator's vddd
 * current over five whole cycles, a decision flipping every cycle). About 6 s a corner.
 * Gave (signoff run signoff/comp.toml, extracted layout/comp.py, capacitance only): errors 0 / 0 / 0, decide
-* 7.79 / 11.13 / 6.59 ns, 39.7 / 35.0 / 45.7 nA at tt / ss_cold / ff_hot; the schematic (signoff sim --schematic):
-* errors 0, 3.42 / 4.73 / 2.94 ns, 17.9 / 15.9 / 20.9 nA. The drawn cell misses the 10 ns row at ss_cold on its
-* wiring capacitance (doc/design-notes.md).
+* 5.97 / 8.99 / 5.00 ns, 38.6 / 34.1 / 44.2 nA at tt / ss_cold / ff_hot (tail 0.42/1.25; with the earlier
+* 0.42/2 tail and drawing: 7.79 / 11.13 / 6.59 ns, 39.7 / 35.0 / 45.7 nA). The drawn cell's vddd current is
+* twice the schematic's on its wiring capacitance (doc/design-notes.md).
 .tran 100n 24.5u
 .options reltol=1e-4 klu
 

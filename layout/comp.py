@@ -4,12 +4,14 @@ Run: $PYTHON_EXE layout/comp.py build/layout/comp.gds  (top cell "comp"; prints 
 The StrongARM core mirrors about x = 0: the left half holds the nodes of the "a" side (da, on, onb), the right
 half those of the "b" side (db, op, opb). The SR latch and the output inverters stand beside it, to the right.
 Bands, top to bottom (every gate a vertical poly finger, so every device has the same orientation):
-  P   hvt pfets in the n-well. Core: XIBP | M6A M5A | M4A M4B | M5B M6B | XIAP; latch: XL4P XL3P XL1P XL2P
+  P   hvt pfets in the n-well. Core: XIBP | M6A M5A  M4A M4B  M5B M6B | XIAP (the precharge rows abut the
+      cross-coupled pfets, their on/op drains next to M4's, no dummy between: on/op's tracks shorter); latch: XL4P XL3P XL1P XL2P
       (the two NOR gates' pfets, one chain), XQBIP XQIP, XONP XOPP
   N1  nfets. Core: XIBN | M3A M3B | XIAN; latch: the same gates, in the same places, as the pfet rows above
   N2  input pair M1A | M1B, sharing its source column (tail)
   N3  tail MT, its drain under that column on the axis (one straight met2 line, no track)
-Every matched group of the core (M1, M3, M4, the precharge devices, the op/on inverters) has a dummy at each end:
+Every matched group of the core (M1, M3, the precharge and cross-coupled pfets as one group, the op/on inverters)
+has a dummy at each end:
 a finger of the same length on its own diffusion, all its terminals on the rail, so that LVS drops it.
 Pins leave their rows as met2 stubs to a channel between two bands, where each net has a met1 track (see the
 channels below); met3 segments near the pins join a net's tracks in successive channels, the two nets of a pair
@@ -142,11 +144,9 @@ ROWS_P = [
     DP,
     row("XIBP", P, 0.42, 0.3, ["on"], ["onb", "vddd"], gap=0.3, cside={"onb": "B"}),
     DP,
-    row("XM5A_XM6A", P, 0.42, 0.15, ["phc", "phc"], ["on", "vddd", "da"], gap=0.4, cside={"on": "B", "da": "B"}),
-    DP,
+    row("XM6A_XM5A", P, 0.42, 0.15, ["phc", "phc"], ["da", "vddd", "on"], gap=0.4, cside={"on": "B", "da": "B"}),
     row("XM4A_XM4B", P, 0.84, 0.15, ["op", "on"], ["on", "vddd", "op"], gap=0.4, cside={"on": "B", "op": "B"}),
-    DP,
-    row("XM6B_XM5B", P, 0.42, 0.15, ["phc", "phc"], ["db", "vddd", "op"], gap=0.4, cside={"op": "B", "db": "B"}),
+    row("XM5B_XM6B", P, 0.42, 0.15, ["phc", "phc"], ["op", "vddd", "db"], gap=0.4, cside={"op": "B", "db": "B"}),
     DP,
     row("XIAP", P, 0.42, 0.3, ["op"], ["vddd", "opb"], gap=0.3, cside={"opb": "B"}),
     DP,
@@ -154,11 +154,11 @@ ROWS_P = [
 ROWS_N1 = [
     DN,
     row("XIBN", N, 0.84, 0.15, ["on"], ["onb", "vss"]),
-    DN,
+    dict(DN, space=0.6),          # XIBN's drain stub clear of M6A's da stub in the channel between
     row("XM3A", N, 0.84, 0.15, ["op"], ["on", "da"]),
     row("XM3B", N, 0.84, 0.15, ["on"], ["db", "op"], space=0.15),   # M3's drain stubs clear M4's gate stubs
     DN,
-    row("XIAN", N, 0.84, 0.15, ["op"], ["vss", "opb"]),
+    row("XIAN", N, 0.84, 0.15, ["op"], ["vss", "opb"], space=0.6),
     DN,
 ]
 # input pair: gates up (gap 0.1: gate pins clear of the drain stubs), the shared source (tail) down, straight
@@ -167,7 +167,7 @@ DN2 = dummy(N, 2.0, 0.5, "B")
 ROWS_N2 = [DN2, row("XM1A_XM1B", N, 2.0, 0.5, ["inp", "inn"], ["da", "tail", "db"], gap=0.1,
                     gside={"inp": "t", "inn": "t"}, cside={"tail": "B"}), DN2]
 # tail: its source down to the bottom tap (clear of the input pair's dummies' stubs above it)
-ROWS_N3 = [row("XMT", N, 0.42, 2.0, ["phc"], ["tail", "vss"], cside={"vss": "B"})]
+ROWS_N3 = [row("XMT", N, 0.42, 1.25, ["phc"], ["tail", "vss"], cside={"vss": "B"})]
 # latch and output stage, beside the core (right), drawn like standard cells: each nfet row under the pfet row
 # with the same gates at the same places (XL4 XL3 | XL1 XL2: the two NOR gates, sharing their supply column;
 # XQBI | XQI; XON | XOP), so that each gate's pin from above and from below lands on one track between them.

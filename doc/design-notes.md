@@ -597,3 +597,16 @@ loads.
 (5) A scripting slip: the right-hand spine segment of a pair was drawn at the left net's track heights, which
 differ for on/op; LVS found on and op open. Fix: each net's segment takes its own tracks' heights, both spanning
 the union.
+(6) The decide row on the drawn cell (comp_decide, 10 ns): 11.42 ns at ss_cold (comp_tb extracted). The
+precharge pfets abutting the cross-coupled pfets (on/op drains side by side, 748 to 678 um2) took only 0.3 fF
+off on/op and did not shorten the decision (doc/attempts/comp_decide_1.md). Fix: the tail at 0.42/1.25 instead
+of 0.42/2 (comp_decide_3.md): comp_tb extracted 6.06 / 9.24 / 5.03 ns at tt / ss_cold / ff_hot, errors 0;
+differential kickback 0.05 to 0.06 mV higher, common-mode kickback 0.14 to 0.21 mV lower.
+(7) A tail of 0.42/1 (comp_decide_2.md) decided the drawn cell in 8.46 ns at ss_cold but the schematic's
+comp_tb went wrong: 2 wrong +-1 mV decisions at ff_hot, a void run at ss_cold. Cause: with the schematic's small
+nodes the regeneration starts within a few of the step guard's 100 ps points, where the solver's error is as
+large as 1 mV's imbalance (as in L-9). Fix: L = 1.25, which decides every case right on the schematic at the
+three corners.
+(8) Not mended: comp_ivddd (20 nA at tt) on the drawn cell, 38.5 nA (comp_tb extracted; schematic 17.8): the
+wiring of the latch and output nodes alone (about 49 fF) is ten times what the budget leaves
+(doc/attempts/comp_ivddd_1.md).
