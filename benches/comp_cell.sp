@@ -13,7 +13,7 @@ comp_cell: the comparator alone deciding +-1 mV after +-1 V, at the top bench's 
 * that does not move within -30..+100 ns fails its measure and voids the run), ivddd_na (the comparator's vddd
 * current over five whole cycles, a decision flipping every cycle). About 6 s a corner.
 * Gave (signoff run signoff/comp.toml, extracted layout/comp.py, capacitance only): errors 0 / 0 / 0, decide
-* 5.97 / 8.99 / 5.00 ns, 38.6 / 34.1 / 44.2 nA at tt / ss_cold / ff_hot (tail 0.42/1.25; with the earlier
+* 5.94 / 8.95 / 4.98 ns, 36.6 / 32.3 / 42.1 nA at tt / ss_cold / ff_hot (tail 0.42/1.25; with the earlier
 * 0.42/2 tail and drawing: 7.79 / 11.13 / 6.59 ns, 39.7 / 35.0 / 45.7 nA). The drawn cell's vddd current is
 * twice the schematic's on its wiring capacitance (doc/design-notes.md).
 .tran 100n 24.5u

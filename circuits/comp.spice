@@ -15,8 +15,8 @@
 * with reltol 1e-4 and the step guard of benches/comp_guard.inc): +-1 mV and +-1 V decided right at tt,
 * ss_cold and ff_hot (errors = 0); decide time 2.64 ns at tt, 3.86 ns at ss_cold, 2.18 ns at ff_hot; vddd
 * 17.8 / 16.8 / 19.2 nA with a decision that flips every cycle (budget 20 nA at tt). Extracted (layout/comp.py,
-* capacitance only, signoff sim with the layout key): errors 0, decide 6.06 / 9.24 / 5.03 ns, 38.5 / 34.7 /
-* 42.5 nA. benches/comp_fine_tb.sp (the same fixture at a 20 ps maximum step everywhere) was run with the
+* capacitance only, signoff sim with the layout key): errors 0, decide 6.02 / 9.19 / 5.00 ns, 36.7 / 33.0 /
+* 40.6 nA. benches/comp_fine_tb.sp (the same fixture at a 20 ps maximum step everywhere) was run with the
 * earlier tail of L = 2 (errors 0, decide 3.49 / 4.96 / 2.96 ns), not yet with this one.
 * Without the guard (remove the xguard line of benches/comp_fixture.inc)
 * comp_tb's +-1 mV decisions go wrong, as design review L-9 found. With the guard but ngspice's default
@@ -28,7 +28,7 @@
 * tail: nfet 0.42/1.25, a weak tail: a slower common-mode discharge gives the
 * input pair more time to integrate the input before regeneration (less offset
 * and noise, less kickback). L = 2 missed the 10 ns decide row on the drawn cell's
-* wiring (comp_tb extracted, ss_cold: 11.42 ns); 1.25 gives 9.24 ns there at
+* wiring (comp_tb extracted, ss_cold: 11.42 ns); 1.25 gives 9.19 ns there at
 * +0.06 mV of differential kickback; L = 1 gave wrong +-1 mV decisions on the
 * schematic at ff_hot (doc/attempts/comp_decide_2.md, comp_decide_3.md)
 XMT tail phc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -171,13 +171,15 @@ ROWS_N3 = [row("XMT", N, 0.42, 1.25, ["phc"], ["tail", "vss"], cside={"vss": "B"
 # latch and output stage, beside the core (right), drawn like standard cells: each nfet row under the pfet row
 # with the same gates at the same places (XL4 XL3 | XL1 XL2: the two NOR gates, sharing their supply column;
 # XQBI | XQI; XON | XOP), so that each gate's pin from above and from below lands on one track between them.
-# The nfets' sources (vss) go up to the p tap there too; their drains go down.
+# The nfets' sources (vss) go up to the p tap there too; the NOR gates' nfet drains go down. The inverters'
+# drains (qbi, qi, dn, dp) stand at one x in both rows: the pfet's stub down and the nfet's up meet on one via
+# on the net's track in the channel between (one track, no spine: qi/qbi 6.4/7.0 to 3.7/4.0 fF of wiring).
 LN = dict(gside={"q": "t", "qb": "t", "onb": "t", "opb": "t", "qbi": "t", "qi": "t"},
-          cside={"qb": "B", "q": "B", "qbi": "B", "qi": "B", "dn": "B", "dp": "B"})
+          cside={"qb": "B", "q": "B", "qbi": "T", "qi": "T", "dn": "T", "dp": "T"})
 ROWS_LP = [
     row("XL4P_XL3P_XL1P_XL2P", P, 0.84, 0.15, ["q", "onb", "opb", "qb"], ["qb", "l2", "vddd", "l1", "q"], gap=0.4),
-    row("XQBIP_XQIP", P, 0.42, 0.15, ["qb", "q"], ["qbi", "vddd", "qi"], gap=0.4),
-    row("XONP_XOPP", P, 0.84, 0.15, ["qbi", "qi"], ["dn", "vddd", "dp"], gap=0.4),
+    row("XQBIP_XQIP", P, 0.42, 0.15, ["qb", "q"], ["qbi", "vddd", "qi"], gap=0.4, cside={"qbi": "B", "qi": "B"}),
+    row("XONP_XOPP", P, 0.84, 0.15, ["qbi", "qi"], ["dn", "vddd", "dp"], gap=0.4, cside={"dn": "B", "dp": "B"}),
 ]
 ROWS_LN = [
     row("XL4N_XL3N_XL1N_XL2N", N, 0.42, 0.15, ["q", "onb", "opb", "qb"], ["vss", "qb", "vss", "q", "vss"], gap=0.4,
@@ -196,9 +198,9 @@ ROWS_LN = [
 # The core's tracks lie nearest their own bands; the latch's tracks (right) share the channels' heights. The
 # taps lie next to the bands whose rails they take, so that the many short rail stubs cross no track.
 # onb and opb run on whole tracks of C1 from the inverters to the latch's gates.
-C0 = [(None, "dn"), (None, "dp"), (None, "qbi"), (None, "qi"), (None, "qb"), (None, "q"), "N"]
-C1 = [("phc", "qbi"), "onb", "opb", (None, "qi"), ("on", "qb"), ("op", "q"), (None, None), ("da|db", None), "P"]
-C2 = [(None, "qb"), ("op", "q"), ("on", "qbi"), (None, "qi"), ("da|db", "dn"), ("inp|inn", "dp")]
+C0 = [(None, "qb"), (None, "q"), "N"]
+C1 = [("phc", "qbi"), "onb", "opb", (None, "qi"), ("on", "qb"), ("op", "q"), (None, "dn"), ("da|db", "dp"), "P"]
+C2 = [(None, "qb"), ("op", "q"), ("on", None), (None, None), ("da|db", None), ("inp|inn", None)]
 C3 = ["P"]
 C4 = [("phc", None), "P"]
 

@@ -607,6 +607,7 @@ comp_tb went wrong: 2 wrong +-1 mV decisions at ff_hot, a void run at ss_cold. C
 nodes the regeneration starts within a few of the step guard's 100 ps points, where the solver's error is as
 large as 1 mV's imbalance (as in L-9). Fix: L = 1.25, which decides every case right on the schematic at the
 three corners.
-(8) Not mended: comp_ivddd (20 nA at tt) on the drawn cell, 38.5 nA (comp_tb extracted; schematic 17.8): the
-wiring of the latch and output nodes alone (about 49 fF) is ten times what the budget leaves
-(doc/attempts/comp_ivddd_1.md).
+(8) Not mended: comp_ivddd (20 nA at tt) on the drawn cell, 36.7 nA (comp_tb extracted; schematic 17.8). The
+latch's inverters drawn with their drains joined straight through the channel (one track each) took it from
+38.5 nA; M4 split to stand over M3 did not help (doc/attempts/comp_ivddd_1.md to _3.md). The switched wiring
+left (on/op/da/db 23 fF, latch and output nodes about 35 fF) is several times the 5 fF the budget leaves.

@@ -11,4 +11,4 @@ output nodes (q, qb, qi, qbi, onb, opb, dp, dn) about 49 fF (couplings among the
 7.4 fF. Below 20 nA, 2 nA over the schematic's 17.9 (8 fC a 4 us cycle at 1.8 V), the wiring that switches
 each cycle must stay under about 5 fF in all: even a drawing with on/op/da/db local to the core leaves the
 latch's wiring, so the row needs smaller switched devices or fewer switched nodes, not only a tighter drawing.
-Only one attempt was run on this row in the time; it stays missed at 38.5 nA.
+Missed after this attempt; attempts 2 and 3: comp_ivddd_2.md, comp_ivddd_3.md.
