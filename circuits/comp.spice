@@ -16,8 +16,8 @@
 * ss_cold and ff_hot (errors = 0); decide time 2.64 ns at tt, 3.86 ns at ss_cold, 2.18 ns at ff_hot; vddd
 * 17.8 / 16.8 / 19.2 nA with a decision that flips every cycle (budget 20 nA at tt). Extracted (layout/comp.py,
 * capacitance only, signoff sim with the layout key): errors 0, decide 6.02 / 9.19 / 5.00 ns, 36.7 / 33.0 /
-* 40.6 nA. benches/comp_fine_tb.sp (the same fixture at a 20 ps maximum step everywhere) was run with the
-* earlier tail of L = 2 (errors 0, decide 3.49 / 4.96 / 2.96 ns), not yet with this one.
+* 40.6 nA. benches/comp_fine_tb.sp (the same fixture at a 20 ps maximum step everywhere, schematic) gives the
+* same at ss_cold and ff_hot: errors 0, decide 3.87 / 2.18 ns, 16.7 / 19.2 nA (tt not rerun with this tail).
 * Without the guard (remove the xguard line of benches/comp_fixture.inc)
 * comp_tb's +-1 mV decisions go wrong, as design review L-9 found. With the guard but ngspice's default
 * reltol (1e-3), the latch at ff_hot jumped to its metastable point and flipped while phc was low and both
