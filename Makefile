@@ -13,7 +13,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # the Python that has KLayout's module (klayout.db); this kind of machine names it PYTHON_EXE
 KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 GDS := build/layout/ota1.gds build/layout/sc1_core.gds build/layout/int1.gds build/layout/clkgen.gds \
-  build/layout/ota2.gds build/layout/sc2_core.gds build/layout/int2.gds
+  build/layout/ota2.gds build/layout/sc2_core.gds build/layout/int2.gds \
+  build/layout/comp.gds
 MODEL_SRC := model/lagoon_params.sv model/lagoon_loop.sv rtl/seq.sv model/lagoon_model.sv
 
 .PHONY: all sim test build layout unit model-test logic signoff pending probe crossings mc clean
@@ -49,6 +50,10 @@ build/layout/sc2_core.gds: layout/sc2_core.py layout/prims.py
 
 build/layout/int2.gds: layout/int2.py build/layout/ota2.gds build/layout/sc2_core.gds
 	$(KLAYOUT_PY) layout/int2.py $@
+
+build/layout/comp.gds: layout/comp.py layout/prims.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PY) layout/comp.py $@
 
 build/seq.vvp: rtl/seq.sv
 	@mkdir -p build

@@ -675,3 +675,51 @@ refusal at ss_cold; 6.5 um meets every ota2_ac row at the three corners: node x 
 1.57 / 1.59 / 1.51 MHz, common-mode margin 50.0 / 45.6 / 55.3 deg (tt / ss_cold / ff_hot). Thin: the unity gain
 at ff_hot and the phase-1 CMFB margin at ss_cold; the CMFB loop's loss on extraction is not yet understood
 (cmfb carries 83 fF of wiring, 14 fF of it to vbp).
+
+## The drawn comparator (layout/comp.py): offset, extraction of dummies, wiring load
+
+Seen, in order, on benches/comp_cell.sp through signoff/comp.toml (extracted, capacitance only):
+(1) The first drawing (one met1 track a net in each channel, in any order, spines at the cell's sides) decided
+every +-1 mV input the same way at tt (4 errors): da carried 14.5 fF of wiring and db 13.5, dn 9.8 and dp 7.5.
+Cause: a net's stubs cross every track between its row and its own track, so the net drawn higher in a channel
+collects more wire and more crossings than its mirror image. Fix: a pair whose nets stay in their own half
+shares one track split at the axis (exact mirror images); on/op, which cross (the cross-coupled gates), take two
+adjacent tracks between vss tracks. da/db, on/op then matched within 0.01 fF and the errors went to 0.
+(2) The extraction summed the shared diffusion of an end dummy tied to the device's own net differently at the
+two ends of a row: on had 0.83 um2 of n junction and op 0.71 (da 2.96, db 2.67) in a mirror-symmetric drawing,
+and the cell decided +-1 mV one way again. Fix: each dummy on its own diffusion with every terminal on the rail;
+the junctions of every pair now agree exactly.
+(3) The wiring load: with the side spines the decision took 16 to 17 ns at tt (schematic 3.49), on had 16 fF and
+da 13.6 fF of wiring, the supply 71 nA. Steps that helped: spines as short segments near the pins (not at the
+sides), the taps next to the bands whose rails they take (the rail stubs crossed every track before), the latch
+and output stage beside the core in standard-cell style (its gate pins from above and below on one track), the
+core's pfet drains down into the cross-coupled pair's channel (no spine over the pfets for on/op/da/db), and
+no vss shield tracks beside on/op (an empty slot keeps their neighbours alike: 11.51 to 11.13 ns at ss_cold).
+Now (signoff run signoff/comp.toml): on 7.36 fF and op 7.47 fF, da/db 4.57 fF of wiring; decide 7.79 / 11.13 /
+6.59 ns at tt / ss_cold / ff_hot, errors 0, vddd 39.7 / 35.0 / 45.7 nA. Not mended: comp_cell_decide (10 ns) at ss_cold, and comp_ivddd (20 nA at tt) on the drawn cell; scratch
+runs that removed wiring from the extracted netlist at ss_cold put the excess mostly on on/op (all of it: 7.6
+ns; their 1.5 fF to each other alone: 0.95 ns, as it counts twice while they split) and the latch nets (1.6 ns);
+from on/op crossing vdd/2 (together) to onb or opb at vdd/2 takes 2.9 ns of the 11.5 at ss_cold (schematic:
+1.0 of 4.7), the latch and output stage 1.7 (0.6). Tried and dropped (slower at
+ss_cold, with the shields still in): a vss track between on and op (12.2 ns), the precharge devices beside the inverters (12.4 ns), the N1
+gates up into one channel with all of on/op (11.7 ns; on-op coupling rose to 2.0 fF).
+(4) A first bench took phc from clkgen's schematic: signoff judges a row only on laid-out cells, so the row
+was "met on the schematic" and failed. Fix: phc from a source shaped like clkgen's (0.5 ns rise), plain 10 fF
+loads.
+(5) A scripting slip: the right-hand spine segment of a pair was drawn at the left net's track heights, which
+differ for on/op; LVS found on and op open. Fix: each net's segment takes its own tracks' heights, both spanning
+the union.
+(6) The decide row on the drawn cell (comp_decide, 10 ns): 11.42 ns at ss_cold (comp_tb extracted). The
+precharge pfets abutting the cross-coupled pfets (on/op drains side by side, 748 to 678 um2) took only 0.3 fF
+off on/op and did not shorten the decision (doc/attempts/comp_decide_1.md). Fix: the tail at 0.42/1.25 instead
+of 0.42/2 (comp_decide_3.md): comp_tb extracted 6.06 / 9.24 / 5.03 ns at tt / ss_cold / ff_hot, errors 0;
+differential kickback 0.05 to 0.06 mV higher, common-mode kickback 0.14 to 0.21 mV lower.
+(7) A tail of 0.42/1 (comp_decide_2.md) decided the drawn cell in 8.46 ns at ss_cold but the schematic's
+comp_tb went wrong: 2 wrong +-1 mV decisions at ff_hot, a void run at ss_cold. Cause: with the schematic's small
+nodes the regeneration starts within a few of the step guard's 100 ps points, where the solver's error is as
+large as 1 mV's imbalance (as in L-9). Fix: L = 1.25, which decides every case right on the schematic at the
+three corners.
+(8) Not mended: comp_ivddd (20 nA at tt) on the drawn cell, 36.7 nA (comp_tb extracted; schematic 17.8). The
+latch's inverters drawn with their drains joined straight through the channel (one track each) took it from
+38.5 nA; M4 split to stand over M3 did not help (doc/attempts/comp_ivddd_1.md to _3.md). The switched wiring
+left (on/op/da/db 23 fF, latch and output nodes about 35 fF) is several times the 5 fF the budget leaves.
