@@ -256,9 +256,16 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
    * - R-8
      - layout matching: OTA1's triode pair and bias mirror interleaved with dummies, shields between the
        summing-node stubs and the clocks, a smaller core
-     - comes with the drawing of the whole IP (integrator 2, comparator, clock generator; then the IP
-       assembled)
-     - later
+     - layout/ota1.py (band B1: the mirror's W = 2 units as islands in one row, interleaved, one orientation,
+       dummy islands at the ends; M2 and M2B in one orientation with poly dummies at both ends);
+       layout/sc1_core.py (a vss line between each summing-node or top-plate stub and its clock stub; the
+       dummy ring as 2 um strips on three sides); signoff/core.toml (DRC, LVS, core_a1 at 100 / 70 / 130 nA)
+       and the extracted rows of signoff/lagoon.toml (ota1_ac, trim, offset, int1_cm, top); `make layout`
+       prints the area; doc/design-notes.md ("OTA1's matching repairs first cost node x its pole")
+     - closed for the matching and the shields (core.toml SIGNOFF PASS; ota1_ac at tt 51.6 dB, 76.8 deg,
+       common mode 55.8 deg, node-x ratio 3.72, extracted, `signoff sim` by hand; every corner in CI).
+       Smaller core: int1 61,140 um2 before, 55,688 um2 after (338.2 x 164.7 um). Open (signoff/pending
+       review:R-8_floorplan): OTA1 and the trim array in the free corner, not done
    * - R-9
      - the AC benches' networks as sc1_core switches them (trim units on vcmi in phase 1, on the summing
        node in phase 2)
@@ -267,5 +274,10 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
    * - R-10
      - the IP placeable and simulable at chip level: every block drawn, a LEF, a pin-level model, the
        datasheet's integration and wafer-test sections
-     - comes with the drawing and assembly of the whole IP
-     - later
+     - drawn so far: int1 (signoff/core.toml), int2 (OTA2 and sc2_core, signoff/int2.toml, row int2_a2), the
+       comparator (signoff/comp.toml, row comp_cell_errors and comp_cell_decide, planted fault
+       comp_latch_crossed caught by LVS) and the clock generator (signoff/clkgen.toml, row clkgen_nonoverlap,
+       planted fault clkgen_string_open caught by LVS), each simulated as its extraction in
+       signoff/lagoon.toml; doc/drawn.md (`make drawn`) sets their rows on schematic and extraction side by side
+     - later: refdiv, bias and the gates, the assembled macro with its LEF, the pin-level model and the
+       datasheet's sections (signoff/pending)
