@@ -11,8 +11,8 @@ no Miller capacitor, whose dominant pole is the integrator load, a low-gain firs
 continuous-time CMFB and a high-gain second stage with a switched-capacitor CMFB.
 
 The whole circuit runs on transistors and counts its three test inputs right at the three corners; its
-core, integrator 1 (OTA1, the CS1/CI1 common-centroid array, the trim DAC and their switches), is drawn
-(layout/, 354 x 173 um) and simulated as its extracted layout; a real-number model of the loop (model/,
+two integrators (OTA1 and OTA2 with their capacitor arrays and switches), the comparator and the clock
+generator are drawn (layout/; "Drawn blocks" below) and simulated as their extracted layouts; a real-number model of the loop (model/,
 Verilator) takes its parameters from block simulations at each corner and mismatch sample and gives the
 SNDR and the 4096-cycle counts; the sequencer goes through the kit's stock OpenROAD flow. The datasheet is
 doc/datasheet.md. signoff/pending lists every row not met and every part not built yet, and every
@@ -38,68 +38,89 @@ d_cosim and the kit's buffer cells.
 
 ## Results
 
-From one `make test` run in a fresh clone (.ci/run, empty HOME, 86 min; doc/ci-time.md, eighth run, whose rows
-are the seventh and ninth runs', value for value; the rows that the eleventh run, 75 min, moved or added are
-marked "(11th)" and are from that run) at tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), with
-100 nA into the bias pin. OTA1 and sc1_core (the drawn core's leaves) are simulated as their extracted
-layouts (capacitance only, signoff's Magic extraction of build/layout/); every other block as its schematic
-(junction areas, estimated wire loads). "own" marks a row of the project's own; the others are the locked
-rows. Earlier runs' schematic-against-extracted columns were not rerun and are left out.
+From one `make test` run in a fresh clone (.ci/run, empty HOME, 114 min; doc/ci-time.md, twelfth run) at tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low),
+with 100 nA into the bias pin; rows marked (11th) were not read again from that run and are the eleventh
+run's, before integrator 2, the comparator and the clock generator were drawn. OTA1, sc1_core, OTA2,
+sc2_core, the comparator and the clock generator are simulated as their extracted layouts (capacitance only,
+signoff's Magic extraction of build/layout/); the divider, the bias block, the local gates and the switch
+cells as their schematics. "own" marks a row of the project's own; the others are the locked rows. The
+drawn blocks' rows on schematic and extraction side by side: doc/drawn.md.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
 | worst count error of the three 64-cycle windows from reset (16 / 32 / 48 at every corner) | 0 | 0 | 0 | <= 3 | top |
-| vdda power over the test | 8.14 uW | 7.22 | 9.10 | <= 10 uW at tt (stretch 6) | top |
-| vddd power: clocks, gates, comparator, kit buffers | 0.91 uW | 0.72 | 1.19 | printed | top |
-| power drawn from the two references | 0.65 uW | 0.63 | 0.69 | printed | top |
+| vdda power over the test | 8.29 uW | 7.42 | 9.27 | <= 10 uW at tt (stretch 6) | top |
+| vddd power: clocks, gates, comparator, kit buffers | 1.21 uW | 0.97 | 1.57 | printed | top |
+| power drawn from the two references | 0.65 uW | 0.64 | 0.69 | printed | top |
 | OTA1 gain, extracted | 51.6 dB | 50.3 | 52.2 | >= 40 | ota1_ac |
 | OTA1 unity gain on the phase-2 load, extracted | 1.65 MHz | 1.39 | 1.85 | >= 1 | ota1_ac |
 | OTA1 lesser margin of both networks, extracted | 76.8 deg | 82.3 | 72.0 | >= 50 | ota1_ac |
-| OTA1 common-mode loops, least margin, extracted | 57.6 deg | 54.5 | 53.2 | >= 45 | ota1_ac |
+| OTA1 common-mode loops, least margin, extracted | 55.8 deg | 51.2 | 51.2 | >= 45 | ota1_ac |
 | OTA1 node-x pole over crossover, extracted (own, L-5) | 3.72 | 4.05 | 3.13 | >= 3 | ota1_ac |
-| OTA1 supply current, extracted | 3.15 uA | 3.03 | 3.30 | | ota1_ac |
-| OTA2 lesser margin / common-mode margin | 76.8 / 70.9 deg | 79.6 / 67.9 | 74.2 / 74.1 | >= 45 / 45 | ota2_ac |
-| OTA2 node-x ratio / gain / unity gain (own) | 4.45 / 55.2 dB / 2.21 MHz | 4.66 / 54.6 / 2.06 | 3.95 / 55.5 / 2.31 | >= 3 / 42 / 1.5 | ota2_ac |
+| OTA1 supply current, extracted (11th) | 3.15 uA | 3.03 | 3.30 | | ota1_ac |
+| OTA2 lesser margin / common-mode margin, extracted | 75.0 / 50.0 deg | 75.2 / 45.6 | 75.4 / 55.3 | >= 45 / 45 | ota2_ac |
+| OTA2 node-x ratio / gain / unity gain (own), extracted | 4.23 / 56.1 dB / 1.57 MHz | 3.64 / 56.0 / 1.59 | 4.61 / 55.7 / 1.51 | >= 3 / 42 / 1.5 | ota2_ac |
 | input-referred noise 0.5..500 Hz (an estimate: OTA1 in band and sampled white, OTA2 referred, kT/C, taps) | 32.9 uVrms | 32.8 | 34.2 | <= 60 | noise |
-| of it: OTA1's sampled white noise / OTA2 referred through integrator 1 | 18.8 / 2.0 uV | 16.8 / 2.0 | 21.5 / 2.0 | | noise |
-| trim span / least step / largest step, extracted | 19.3 / 1.200 / 1.304 mV | 20.3 / 1.273 / 1.367 | 18.4 / 1.125 / 1.243 | >= 15 / 1.0 / 1.5 | trim (11th) |
-| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.13 to 1.12 mV | | | <= 2 | offset (11th) |
-| offset before trim, 6 samples a corner | all 18: 0.38 to 9.8 mV | | | stretch 15 | offset (11th) |
-| integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9988 | 0.98..1.02 | input (11th) |
-| OTA1 output common mode from vcm after reset / while counting (own, L-3) | 11.1 / 19.8 mV | 9.4 / 16.8 | 12.8 / 20.2 | <= 50 | int1_cm |
-| OTA1 output common mode while counting at 70 / 130 nA of bias (own, R-2) | 17.9 / 19.4 mV | 15.1 / 16.5 | 18.0 / 19.9 | <= 50 | int1_cm |
-| OTA2 output common mode from vcm while counting (own) | 11.6 mV | 9.7 | 12.0 | <= 50 | int1_cm |
-| drawn core int1 alone: a1 at 100 / 70 / 130 nA (own, signoff/core.toml) | 0.2239 / 0.2239 / 0.2239 | 0.2241 / 0.2240 / 0.2240 | 0.2236 / 0.2236 / 0.2235 | 0.2228..0.2318 | core_a1 |
-| comparator: wrong decisions at +-1 mV (own, L-9) | 0 | 0 | 0 | 0 | comp_tb |
-| clock non-overlap, least (own) | 68.3 ns | 86.3 | 57.0 | 50..100 | clkgen_tb |
-| clock generator's vddd current (own, L-10) | 0.33 uA | 0.28 | 0.41 | <= 0.5 | clkgen_tb |
+| of it: OTA1's sampled white noise / OTA2 referred through integrator 1 | 18.8 / 2.0 uV | 16.8 / 2.0 | 21.5 / 2.0 | | noise (11th) |
+| trim span / least step / largest step, extracted | 19.3 / 1.200 / 1.306 mV | 20.3 / 1.274 / 1.368 | 18.4 / 1.125 / 1.244 | >= 15 / 1.0 / 1.5 | trim |
+| residual offset after trim, worst of 6 mismatch samples at 1.62/1.98 V, 0/70 C, extracted core | all 18 sample runs 0.21 to 0.97 mV | | | <= 2 | offset |
+| offset before trim, 6 samples a corner | all 18: 1.6 to 5.5 mV | | | stretch 15 | offset |
+| integrator 1's gain through sel = 00 over the half reference (own) | 0.9989 | 0.9990 | 0.9988 | 0.98..1.02 | input |
+| OTA1 output common mode from vcm after reset / while counting (own, L-3) | 11.3 / 18.1 mV | 9.5 / 16.5 | 12.9 / 17.9 | <= 50 | int1_cm |
+| OTA1 output common mode while counting at 70 / 130 nA of bias (own, R-2) | 16.1 / 17.7 mV | 14.5 / 16.4 | 15.4 / 17.7 | <= 50 | int1_cm |
+| OTA2 output common mode from vcm while counting (own), extracted | 24.0 mV | 21.3 | 25.7 | <= 50 | int1_cm |
+| drawn core int1 alone: a1 at 100 / 70 / 130 nA (own, signoff/core.toml) | 0.2239 / 0.2239 / 0.2239 | 0.2241 / 0.2240 / 0.2240 | 0.2236 / 0.2236 / 0.2235 | 0.2228..0.2318 | core_a1 (tt: 0.2236 / 0.2236 / 0.2235 in the twelfth run; other corners 11th) |
+| comparator: wrong decisions at +-1 mV / decide time (own, L-9), extracted | 0 / 6.03 ns | 0 / 9.21 | 0 / 5.01 | 0 / <= 10 | comp_tb |
+| clock non-overlap, least (own), extracted | 69.1 ns | 91.6 | 55.2 | 50..100 | clkgen_tb |
+| clock generator's vddd current (own, L-10), extracted | 0.40 uA | 0.36 | 0.50 | <= 0.5 | clkgen_tb |
 | OTA1 gain over +-0.5 V a side: least / droop (own, DR-2), extracted | 49.7 dB / 19.0 % | 46.1 / 38.0 | 50.9 / 13.4 | >= 40 / <= 10 (unmet) | ota1_swing |
-| charge error, large step against small (own, DR-3), extracted | 0.026 % | 0.121 | 0.011 | <= 0.3 | ota1_step |
+| charge error, large step against small (own, DR-3), extracted | 0.014 % | 0.132 | 0.007 | <= 0.3 | ota1_step |
 | sequencer through kit buffers: count error of a known pattern (own) | 0 | 0 | 0 | 0 | seq_cosim |
-| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 81.38 dB (79.93) | 81.55 (79.60) | 81.25 (79.98) | >= 72 (stretch 78) | model (11th) |
-| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2049 | 2047..2049 | 2047..2049 | 2040..2056 | model (11th) |
-| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2046 | 2043..2044 | 2046..2047 | 2017.28..2078.72 | model (11th) |
+| model: SNDR at -4 dBFS in the 500 Hz band (worst of 4 mismatch samples) | 81.23 dB (79.88) | 81.46 (79.87) | 81.16 (80.21) | >= 72 (stretch 78) | model |
+| model: shorted 4096-cycle count after the trim search, 4 samples a corner | 2047..2048 | 2046..2049 | 2047..2049 | 2040..2056 | model |
+| model: plus-half less minus-half 4096-cycle count, 4 samples a corner | 2044..2046 | 2041..2044 | 2046..2047 | 2017.28..2078.72 | model |
 | model: count at trim +15 less count at trim -15, 4096 cycles, nominal circuit (own) | 88 | 92 | 83 | 68..103 | model (11th) |
 | divider alone: trim tap ratio / vcm tap / vcmi tap (own, L-6) | 0.1111 / 0.5001 / 0.1667 | 0.1111 / 0.5001 / 0.1667 | 0.1111 / 0.5001 / 0.1667 | 0.1100..0.1122 / 0.495..0.505 / 0.1650..0.1683 | refdiv_taps (11th) |
 | model against transistors: worst count difference, same reset | 0 | 0 | 0 | <= 2 | top |
 
-The drawn core (signoff/core.toml, SIGNOFF PASS in the same run): int1 is 353.9 x 172.8 um (61,140 um2),
-zero DRC errors, LVS match, and the planted layout fault fails LVS. Picture: doc/layout_int1.png. The
-reference divider is the specification's res_xhigh_po string (18 units of 0.35 x 16 um, with nodesets at
+## Drawn blocks
+
+Four leaf blocks are drawn, each by a short klayout.db script of its own in layout/ (built by `make layout`
+into build/layout/, never committed), each signed off alone by a configuration of kind analog: DRC in the
+kit's KLayout deck and Magic's full rules, LVS against its schematic, extraction with capacitance only, one
+row of its own on a short bench at the three corners, and a planted layout fault (a patch in tests/faults/).
+signoff/lagoon.toml simulates every drawn leaf as its extraction.
+
+| block | drawn size | configuration | its own row (bench) | planted fault, caught by | picture |
+|---|---|---|---|---|---|
+| int1: OTA1, CS1/CI1, trim DAC, switches | 338.2 x 164.7 um, 55,688 um2 | signoff/core.toml | core_a1 at 100 / 70 / 130 nA (core_a1) | ci1_unit_top_open, LVS | doc/layout_int1.png |
+| int2: OTA2, CS2/CI2, switches | 211.0 x 113.2 um, 23,886 um2 | signoff/int2.toml | int2_a2, 0.294..0.306 (int2_a2) | ci2_unit_top_open, LVS | doc/layout_int2.png |
+| comparator | 28.1 x 22.1 um, 622 um2 | signoff/comp.toml | wrong +-1 mV decisions 0, decide <= 10 ns (comp_cell) | comp_latch_crossed, LVS | doc/layout_comp.png |
+| clock generator | 133.5 x 28.6 um, 3,814 um2 | signoff/clkgen.toml | least non-overlap 50..100 ns (clkgen_nov) | clkgen_string_open, LVS | doc/layout_clkgen.png |
+
+Together 84,010 um2 of the macro's 0.12 mm2 budget, before the divider, the bias, the gates and the
+assembly. int1 was 61,140 um2 before its dummy ring became strips on three sides (layout review R-8; the
+free-corner floor plan is open on signoff/pending). The rows of each drawn block on its schematic and on its
+extraction, side by side at the three corners: doc/drawn.md (`make drawn`, outside CI).
+
+The reference divider is the specification's res_xhigh_po string (18 units of 0.35 x 16 um, with nodesets at
 its nodes and the kit's internal body nodes in every deck that holds it); the clock generator's
 non-overlap comes from a poly-resistor RC delay.
 
-All rails together draw 9.70 uW at tt (vdda 8.14, vddd 0.91, references 0.65; top bench), under the
-architecture's 10 uW. The bias range is 70 to 130 nA; rst_n may be released as the bias becomes valid
+All rails together draw 10.15 uW at tt (vdda 8.29, vddd 1.21, references 0.65; top bench, twelfth run), over the
+architecture's 10 uW for all rails by 0.15 uW (the specification's row, vdda at tt, is met): the drawn clock
+generator and comparator charge their wiring every cycle (vddd 0.91 uW before they were drawn). The bias range is 70 to 130 nA; rst_n may be released as the bias becomes valid
 (doc/datasheet.md, "Bias and start-up").
 
 Open (signoff/pending): OTA1's gain droop (DR-2, unmet after three attempts recorded in doc/attempts/;
-the model's SNDR includes it), Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the new clock
-generator; the other rows are from the earlier run, before the core was drawn); offset over mismatch:
-doc/mc.md (run before the core was drawn). In CI the top bench takes 59 to 60 minutes a corner with every
-core busy (DR-9 budgets 20) and CI 75 minutes in the eleventh run (86 and 99 in the eighth and ninth, before the
-last cut; the aim of DR-9 is 30): doc/ci-time.md.
+the model's SNDR includes it); the drawn comparator's vddd current (36.7 nA at tt against 20, unmet after
+three attempts in doc/attempts/comp_ivddd_*.md); the free-corner floor plan of int1 (R-8); CI's wall time.
+Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the earlier clock generator, before it was
+drawn; the other rows from before the core was drawn); offset over mismatch: doc/mc.md (run before the core
+was drawn). In CI the top bench took 86 to 89 minutes a corner with every core busy in the twelfth run (59 to
+60 in the eleventh, before integrator 2, the comparator and the clock generator were simulated extracted;
+DR-9 budgets 20), and CI 114 minutes (75 in the eleventh; the aim of DR-9 is 30): doc/ci-time.md.
 
 ## Set-up
 
@@ -109,8 +130,8 @@ FLOW_HOME, tclsh, Python 3, the sky130A kit under PDK_ROOT and `signoff`:
     make sim     # the whole modulator on transistors at the typical corner: counts and power
     make test    # builds from source, unit tests, tcltest, logic bench, then signoff run on each configuration
 
-`make sim` is the top bench at tt: 50 minutes in a fresh clone here (a clone under a path with capitals, empty HOME, nothing
-else running; counts 16, 32, 48 and the model's the same; 59 to 60 minutes a corner in CI with every core busy) on one core for the transistor run (a second core makes
+`make sim` is the top bench at tt: 50 minutes in a fresh clone here before the last three blocks were drawn (not timed again since; a clone under a path with capitals, empty HOME, nothing
+else running; counts 16, 32, 48 and the model's the same; 86 to 89 minutes a corner in CI with every core busy, twelfth run) on one core for the transistor run (a second core makes
 the model's block simulations beside it). It prints a line of how far the transient has gone at least
 once a minute (benches/top.sp pauses the transient every 16 us to say so; scripts/sim_progress.sh prints
 the lines while signoff runs) and ends with signoff's rows: the three counts, the analog power and the

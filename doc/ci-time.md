@@ -17,6 +17,7 @@ tcltest, the logic bench, then `signoff run signoff/lagoon.toml` whole and the p
 | ninth run: the same code (its commit adds docs only) | 99 min (03:57 to 05:36 on the day of the run) | the spec check, 4685 s: the three top runs 63 to 67 min each; then the faults, 1145 s |
 | tenth run: the offset search in one power-up, integrator 1's model segments in one run, trim and input at .tran 50n, the refdiv fault on a model row of three runs | about 64 min (07:10 to 08:14 on the day of the run), SIGNOFF FAIL | the spec check, 3397 s: the three top runs 51 to 53 min each; then the faults, 310 s |
 | eleventh run: the tenth's failures mended | 75 min (09:56:36 to 11:11 on the day of the run) | the spec check, 3936 s: the three top runs 60.2, 59.0 and 59.7 min; then the faults, 413 s |
+| twelfth run: integrator 2, the comparator and the clock generator drawn and simulated extracted in signoff/lagoon.toml; three more analog configurations | 114 min (17:38:46 to 19:33:02 on the day of the run) | the four block configurations about 5 min; the spec check of signoff/lagoon.toml to 19:27: the three top runs 86, 88 and 89 min (17:42:48 to 19:08:34 / 19:10:17 / 19:11:19); then the faults, 536 s |
 
 That run's verdict was SIGNOFF FAIL on two items that the configuration then took in: the int1_cm
 common-mode figures (a few mV against a 50 mV bound, which signoff took for a lost unit prefix: the bench
@@ -161,3 +162,16 @@ pending).
 
 Eleventh run (commit "Offset bench: the RC on the trim pins only in the session ...", the same command, a fresh clone under /tmp/CI_Run/Lagoon, empty HOME, 09:56:36 to 11:11): 75 min, rc 0, SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/lagoon.toml (every failed row on signoff/pending: ota1_swing_droop), 4 of 4 planted faults caught. The spec check took 3936 s, its three top runs 60.2 / 59.0 / 59.7 min (tt / ss_cold / ff_hot); the faults 413 s. Against the eighth and ninth runs (86 and 99 min, spec check 4223 and 4685 s, faults 800 and 1145 s) the cut took the faults from the refdiv fault's 12 model samples to its 3 nominal runs, and the spec check's tail behind the top bench to a few minutes. One run on this kind of machine: the spread between runs of one commit has been 13 to 16 minutes (doc/ci-time.md above), so the margin to 90 is that run's and not a bound. Against DR-9's budgets: CI aims at 30 minutes and takes 75; the top bench is budgeted 20 minutes a corner and takes 60.2 to 59.0.
 
+Twelfth run (commit "Merge the drawn comparator ...", the same command, a fresh clone under /tmp/CI_Run/Lagoon,
+empty HOME, 17:38:46 to 19:33:02): 114 min, rc 0; SIGNOFF PASS for signoff/clkgen.toml, comp.toml, core.toml
+and int2.toml (their spec checks 26, 2, 108 and 16 s); SIGNOFF OPEN for signoff/lagoon.toml, every failed row
+on signoff/pending (ota1_swing_droop, comp_ivddd); 4 of 4 planted faults of lagoon.toml caught (536 s), and
+each block configuration's own fault. Against the eleventh run the top bench went from 59-60 to 86-89 min a
+corner: its netlist now holds the extractions of OTA2, sc2_core, the comparator and the clock generator
+(capacitance only, coupling capacitors included), and a hand run of the top bench at tt (outside CI, 5 to 7
+processes on the machine) simulated 12.8 us a minute against 14.5 before, so most of the cost is in the
+netlist, the rest in the load (11 to 16 processes on the 8 cores for the first 90 minutes). The benches that
+signoff started after the top runs (int1_cm, input, comp_tb, clkgen_tb and the short ones) ran from 19:09 to
+19:27. CI is over its 100-minute aim and under the 120 at which it is stopped (signoff/pending ci:wall_time).
+Next: find which extraction costs the top bench its time (a 10-cycle probe of top with one block extracted at
+a time, `make probe`) and cut it at its cause, without dropping a window or a corner.
