@@ -723,3 +723,12 @@ three corners.
 latch's inverters drawn with their drains joined straight through the channel (one track each) took it from
 38.5 nA; M4 split to stand over M3 did not help (doc/attempts/comp_ivddd_1.md to _3.md). The switched wiring
 left (on/op/da/db 23 fF, latch and output nodes about 35 fF) is several times the 5 fF the budget leaves.
+
+## CI over its 100-minute aim once the last three leaves were simulated extracted
+
+Seen: the twelfth CI run took 114 min (75 in the eleventh); the top bench 86 to 89 min a corner against 59
+to 60 (doc/ci-time.md). Cause: the top deck now holds the extractions of OTA2, sc2_core, the comparator and
+the clock generator; a hand run of the top bench at tt simulated 12.8 us a minute against 14.5 before at a
+lighter load, and the CI machine carried 11 to 16 processes on 8 cores for the first 90 minutes. Which
+extraction costs most is not measured yet. Fix: not yet; the next step is a 10-cycle probe of the top
+bench with one block extracted at a time, then the cut at that cause (signoff/pending ci:wall_time).
