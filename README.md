@@ -102,7 +102,9 @@ signoff/lagoon.toml simulates every drawn leaf as its extraction.
 Together 84,010 um2 of the macro's 0.12 mm2 budget, before the divider, the bias, the gates and the
 assembly. int1 was 61,140 um2 before its dummy ring became strips on three sides (layout review R-8; the
 free-corner floor plan is open on signoff/pending). The rows of each drawn block on its schematic and on its
-extraction, side by side at the three corners: doc/drawn.md (`make drawn`, outside CI).
+extraction, side by side at the three corners: doc/drawn.md (`make drawn`, outside CI, run once on the
+committed code). The clock generator's schematic alone gives 43 ns of non-overlap at ff_hot, under the
+row's 50: its delay strings were sized with their drawn wiring, which the extraction brings (55 ns).
 
 The reference divider is the specification's res_xhigh_po string (18 units of 0.35 x 16 um, with nodesets at
 its nodes and the kit's internal body nodes in every deck that holds it); the clock generator's
