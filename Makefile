@@ -48,7 +48,7 @@ build/layout/sc2_core.gds: layout/sc2_core.py layout/prims.py
 	@mkdir -p build/layout
 	$(KLAYOUT_PY) layout/sc2_core.py $@
 
-build/layout/int2.gds: layout/int2.py build/layout/ota2.gds build/layout/sc2_core.gds
+build/layout/int2.gds: layout/int2.py layout/core.py build/layout/ota2.gds build/layout/sc2_core.gds
 	$(KLAYOUT_PY) layout/int2.py $@
 
 build/layout/comp.gds: layout/comp.py layout/prims.py

@@ -24,44 +24,13 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from prims import box, via, label, LAY, LABEL  # noqa: E402
+from prims import box, via, label  # noqa: E402
+from core import load, ports, spine  # noqa: E402  (int1's assembly: the same leaf reading and spine lookup)
 
 GAP = 1.0          # sc2_core's right edge to OTA2's left (cap) edge
 SHARED = ["vss", "ph1b", "ph1", "ph2b", "ph2"]            # channel lines from the bottom up (vss beside sumn)
 Y_SH0, P_SH = 7.1, 0.7                                      # first shared line, pitch (0.3 wire, 0.33 via pads)
 W_SIG = 0.6                                                 # width of the signal lines (sc2_core's own)
-
-
-def load(ly, path):
-    """read a leaf GDS into ly; returns its top cell"""
-    src = db.Layout()
-    src.read(path)
-    top = src.top_cell()
-    cell = ly.create_cell(top.name)
-    cell.copy_tree(top)
-    return cell
-
-
-def ports(cell):
-    """{(layer name, text): [DPoint]} of the cell's own labels"""
-    out = {}
-    ly = cell.layout()
-    for name, (l, d) in LABEL.items():
-        for s in cell.shapes(ly.layer(l, d)).each():
-            if s.is_text():
-                out.setdefault((name, s.text.string), []).append(db.DPoint(s.dtext.x, s.dtext.y))
-    return out
-
-
-def spine(cell, tr, p):
-    """the met3 piece of cell under its label point p, as a DBox in the parent's frame (tr: the placement)"""
-    ly = cell.layout()
-    reg = db.Region(cell.begin_shapes_rec(ly.layer(*LAY["m3"]))).merged()
-    pt = db.Point.from_dpoint(p * (1 / ly.dbu))
-    for poly in reg.each():
-        if poly.inside(pt) or poly.bbox().contains(pt):
-            return tr * poly.bbox().to_dtype(ly.dbu)
-    raise ValueError("no met3 under %s" % p)
 
 
 def main():
