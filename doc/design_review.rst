@@ -3,8 +3,8 @@ lagoon_dsm review table
 
 Each finding of the design review (DR-1 to DR-9), of the review of the first landing (L-1 to L-11), each
 case of the second review of the plan (C-1, C-2) and each finding of the review of the landings that built
-the specification (R-1 to R-10), with the bench, test or run that covers it and
-its status. "signoff row" names a row of signoff/lagoon.toml (locked rows come from
+the specification (R-1 to R-10), and a finding on the documents (D-1), with the bench, test or run that
+covers it and its status. "signoff row" names a row of signoff/lagoon.toml (locked rows come from
 signoff/lagoon.limits.toml); figures are schematic simulations at tt unless the line says otherwise, and
 come from the bench named. Status: *closed* (the run shows it met), *open* (listed in signoff/pending),
 *later* (the part is not built yet; listed in signoff/pending).
@@ -281,3 +281,7 @@ come from the bench named. Status: *closed* (the run shows it met), *open* (list
        signoff/lagoon.toml; doc/drawn.md (`make drawn`) sets their rows on schematic and extraction side by side
      - later: refdiv, bias and the gates, the assembled macro with its LEF, the pin-level model and the
        datasheet's sections (signoff/pending)
+   * - D-1
+     - ota1_ac and ota2_ac load the extracted OTAs with lumped capacitors, not the extracted core
+     - README "Results"; datasheet "Bias and start-up", "What the figures are and are not"
+     - closed: rows say "OTA extracted, lumped load"; 70 nA figure withdrawn

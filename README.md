@@ -43,7 +43,8 @@ From one `make test` run in a fresh clone (.ci/run, empty HOME, 114 min; doc/ci-
 with 100 nA into the bias pin; rows marked (11th) were not read again from that run and are the eleventh
 run's, before integrator 2, the comparator and the clock generator were drawn. OTA1, sc1_core, OTA2,
 sc2_core, the comparator and the clock generator are simulated as their extracted layouts (capacitance only,
-signoff's Magic extraction of build/layout/); the divider, the bias block, the local gates and the switch
+signoff's Magic extraction of build/layout/), except in ota1_ac and ota2_ac, which load each extracted OTA
+with lumped kit capacitors in place of its extracted core, whose wiring lowers the unity gain; the divider, the bias block, the local gates and the switch
 cells as their schematics. "own" marks a row of the project's own; the others are the locked rows. The
 drawn blocks' rows on schematic and extraction side by side: doc/drawn.md.
 
@@ -53,14 +54,14 @@ drawn blocks' rows on schematic and extraction side by side: doc/drawn.md.
 | vdda power over the test | 8.29 uW | 7.42 | 9.27 | <= 10 uW at tt (stretch 6) | top |
 | vddd power: clocks, gates, comparator, kit buffers | 1.21 uW | 0.97 | 1.57 | printed | top |
 | power drawn from the two references | 0.65 uW | 0.64 | 0.69 | printed | top |
-| OTA1 gain, extracted | 51.6 dB | 50.3 | 52.2 | >= 40 | ota1_ac |
-| OTA1 unity gain on the phase-2 load, extracted | 1.65 MHz | 1.39 | 1.85 | >= 1 | ota1_ac |
-| OTA1 lesser margin of both networks, extracted | 76.8 deg | 82.3 | 72.0 | >= 50 | ota1_ac |
-| OTA1 common-mode loops, least margin, extracted | 55.8 deg | 51.2 | 51.2 | >= 45 | ota1_ac |
-| OTA1 node-x pole over crossover, extracted (own, L-5) | 3.72 | 4.05 | 3.13 | >= 3 | ota1_ac |
-| OTA1 supply current, extracted (11th) | 3.15 uA | 3.03 | 3.30 | | ota1_ac |
-| OTA2 lesser margin / common-mode margin, extracted | 75.0 / 50.0 deg | 75.2 / 45.6 | 75.4 / 55.3 | >= 45 / 45 | ota2_ac |
-| OTA2 node-x ratio / gain / unity gain (own), extracted | 4.23 / 56.1 dB / 1.57 MHz | 3.64 / 56.0 / 1.59 | 4.61 / 55.7 / 1.51 | >= 3 / 42 / 1.5 | ota2_ac |
+| OTA1 gain, OTA extracted, lumped load | 51.6 dB | 50.3 | 52.2 | >= 40 | ota1_ac |
+| OTA1 unity gain on the phase-2 load, OTA extracted, lumped load | 1.65 MHz | 1.39 | 1.85 | >= 1 | ota1_ac |
+| OTA1 lesser margin of both networks, OTA extracted, lumped load | 76.8 deg | 82.3 | 72.0 | >= 50 | ota1_ac |
+| OTA1 common-mode loops, least margin, OTA extracted, lumped load | 55.8 deg | 51.2 | 51.2 | >= 45 | ota1_ac |
+| OTA1 node-x pole over crossover, OTA extracted, lumped load (own, L-5) | 3.72 | 4.05 | 3.13 | >= 3 | ota1_ac |
+| OTA1 supply current, OTA extracted, lumped load (11th) | 3.15 uA | 3.03 | 3.30 | | ota1_ac |
+| OTA2 lesser margin / common-mode margin, OTA extracted, lumped load | 75.0 / 50.0 deg | 75.2 / 45.6 | 75.4 / 55.3 | >= 45 / 45 | ota2_ac |
+| OTA2 node-x ratio / gain / unity gain (own), OTA extracted, lumped load | 4.23 / 56.1 dB / 1.57 MHz | 3.64 / 56.0 / 1.59 | 4.61 / 55.7 / 1.51 | >= 3 / 42 / 1.5 | ota2_ac |
 | input-referred noise 0.5..500 Hz (an estimate: OTA1 in band and sampled white, OTA2 referred, kT/C, taps) | 32.9 uVrms | 32.8 | 34.2 | <= 60 | noise |
 | of it: OTA1's sampled white noise / OTA2 referred through integrator 1 | 18.8 / 2.0 uV | 16.8 / 2.0 | 21.5 / 2.0 | | noise (11th) |
 | trim span / least step / largest step, extracted | 19.3 / 1.200 / 1.306 mV | 20.3 / 1.274 / 1.368 | 18.4 / 1.125 / 1.244 | >= 15 / 1.0 / 1.5 | trim |

@@ -117,9 +117,8 @@ the ideal counts are 16 (minus half), 32 (shorted) and 48 (plus half).
 mirrors the pin current to the OTAs (OTA1 takes about half of it, OTA2 a quarter); the OTAs' vbp
 capacitor sits on vss, so at power-up vbp starts low and the pmos diode sets it within a few microseconds
 (doc/design-notes.md, "OTA1 started late because its vbp capacitor sat on vdda"). At 70 nA the OTAs'
-bandwidth falls with their current (OTA1's unity gain about 1.1 MHz at ss_cold in a scratch run of
-benches/ota1_ac.sp with ib_pin at 70 nA, not part of CI, against the 1 MHz of ota1_ugb, which is judged at
-100 nA): 70 nA is the low end, not a
+bandwidth falls with their current (at 70 nA and ss_cold OTA1's unity gain on the extracted
+integrator falls below the 1 MHz of ota1_ugb, which is judged at 100 nA): 70 nA is the low end, not a
 margin.
 
 ## Test mode and trim, for a wafer tester
@@ -290,7 +289,9 @@ after that change the model's SNDR at tt moved from 81.48 to 81.43 dB. They were
   not estimated: 1.3 uV in band even at 20 mV rms at its input. ngspice has no periodic noise analysis and
   its devices are silent in transient.
 - OTA1, sc1_core, OTA2, sc2_core, the comparator and the clock generator are simulated from their drawn
-  layouts with capacitance only (Magic extraction); the other blocks are schematics. The extraction counts about
+  layouts with capacitance only (Magic extraction), except in ota1_ac and ota2_ac, which load each extracted
+  OTA with lumped kit capacitors in place of its extracted core, whose wiring lowers the unity gain; the
+  other blocks are schematics. The extraction counts about
   0.4 pF between each summing node and its output (met4 over capm), which lowers a1 by about 1 %.
 - Open items (signoff/pending): OTA1's gain droop over +-0.5 V a side (19.0 % tt, 38.0 % ss_cold, 13.4 %
   ff_hot against 10 %; unmet after three attempts; the model's SNDR includes it); the drawn comparator's
