@@ -121,9 +121,10 @@ the model's SNDR includes it); the drawn comparator's vddd current (36.7 nA at t
 three attempts in doc/attempts/comp_ivddd_*.md); the free-corner floor plan of int1 (R-8); CI's wall time.
 Crossings: doc/crossings.md (clkgen_tb and comp_tb rerun with the earlier clock generator, before it was
 drawn; the other rows from before the core was drawn); offset over mismatch: doc/mc.md (run before the core
-was drawn). In CI the top bench took 86 to 89 minutes a corner with every core busy in the twelfth run (59 to
-60 in the eleventh, before integrator 2, the comparator and the clock generator were simulated extracted;
-DR-9 budgets 20), and CI 114 minutes (75 in the eleventh; the aim of DR-9 is 30): doc/ci-time.md.
+was drawn). In CI the top bench took 86 to 89 minutes a corner with every core busy in the twelfth run and 48
+to 51 in the thirteenth, with the same simulations (59 to 60 in the eleventh, before integrator 2, the
+comparator and the clock generator were simulated extracted; DR-9 budgets 20), and CI 114 and 75.5 minutes
+(75 in the eleventh; the aim of DR-9 is 30): doc/ci-time.md.
 
 ## Set-up
 

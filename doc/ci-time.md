@@ -18,6 +18,7 @@ tcltest, the logic bench, then `signoff run signoff/lagoon.toml` whole and the p
 | tenth run: the offset search in one power-up, integrator 1's model segments in one run, trim and input at .tran 50n, the refdiv fault on a model row of three runs | about 64 min (07:10 to 08:14 on the day of the run), SIGNOFF FAIL | the spec check, 3397 s: the three top runs 51 to 53 min each; then the faults, 310 s |
 | eleventh run: the tenth's failures mended | 75 min (09:56:36 to 11:11 on the day of the run) | the spec check, 3936 s: the three top runs 60.2, 59.0 and 59.7 min; then the faults, 413 s |
 | twelfth run: integrator 2, the comparator and the clock generator drawn and simulated extracted in signoff/lagoon.toml; three more analog configurations | 114 min (17:38:46 to 19:33:02 on the day of the run) | the four block configurations about 5 min; the spec check of signoff/lagoon.toml to 19:27: the three top runs 86, 88 and 89 min (17:42:48 to 19:08:34 / 19:10:17 / 19:11:19); then the faults, 536 s |
+| thirteenth run: the twelfth's simulations (the commits after it change documents, signoff/pending and one layout script whose geometry is unchanged) | 75.5 min (05:51:32 to 07:07:02 on the day of the run) | the four block configurations about 2 min; the spec check of signoff/lagoon.toml, 3952 s: the three top runs 48.0, 50.5 and 50.8 min (05:54:20 to 06:42:21 / 06:44:47 / 06:45:09); then the faults, 414 s |
 
 That run's verdict was SIGNOFF FAIL on two items that the configuration then took in: the int1_cm
 common-mode figures (a few mV against a 50 mV bound, which signoff took for a lost unit prefix: the bench
@@ -175,3 +176,11 @@ signoff started after the top runs (int1_cm, input, comp_tb, clkgen_tb and the s
 19:27. CI is over its 100-minute aim and under the 120 at which it is stopped (signoff/pending ci:wall_time).
 Next: find which extraction costs the top bench its time (a 10-cycle probe of top with one block extracted at
 a time, `make probe`) and cut it at its cause, without dropping a window or a corner.
+
+Thirteenth run (`env HOME=EMPTY CI=true bash .ci/run` in a fresh clone under /tmp/CI_Run/Lagoon): 75.5 min,
+rc 0, the same verdicts as the twelfth (SIGNOFF PASS for clkgen, comp, core and int2; SIGNOFF OPEN for
+lagoon with ota1_swing_droop and comp_ivddd on signoff/pending; 4 of 4 planted faults caught). Nothing else
+ran on the machine beside it. Its top runs took 48 to 51 min a corner with the same netlist that took 86 to
+89 in the twelfth, so the twelfth run's time is not the netlist's alone; what else slowed it is not known
+(its machine load was not recorded). Two runs of one netlist 39 min apart leave DR-9's aim open:
+signoff/pending ci:wall_time stays, and the top bench is over DR-9's 20 min a corner in both.

@@ -730,5 +730,7 @@ Seen: the twelfth CI run took 114 min (75 in the eleventh); the top bench 86 to 
 to 60 (doc/ci-time.md). Cause: the top deck now holds the extractions of OTA2, sc2_core, the comparator and
 the clock generator; a hand run of the top bench at tt simulated 12.8 us a minute against 14.5 before at a
 lighter load, and the CI machine carried 11 to 16 processes on 8 cores for the first 90 minutes. Which
-extraction costs most is not measured yet. Fix: not yet; the next step is a 10-cycle probe of the top
+extraction costs most is not measured yet. The thirteenth run, with the same simulations and nothing else on
+the machine, took 75.5 min and 48 to 51 min a corner, so the netlist explains at most part of the twelfth's
+time. Fix: not yet; the next step is a 10-cycle probe of the top
 bench with one block extracted at a time, then the cut at that cause (signoff/pending ci:wall_time).
