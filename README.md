@@ -41,12 +41,12 @@ d_cosim and the kit's buffer cells.
 From one `make test` run in a fresh clone (.ci/run, empty HOME, 114 min; doc/ci-time.md, twelfth run) at tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low),
 with 100 nA into the bias pin; rows marked (11th) were not read again from that run and are the eleventh
-run's, before integrator 2, the comparator and the clock generator were drawn. OTA1, sc1_core, OTA2,
-sc2_core, the comparator and the clock generator are simulated as their extracted layouts (capacitance only,
-signoff's Magic extraction of build/layout/), except in ota1_ac and ota2_ac, which load each extracted OTA
-with lumped kit capacitors in place of its extracted core, whose wiring lowers the unity gain; the divider, the bias block, the local gates and the switch
-cells as their schematics. "own" marks a row of the project's own; the others are the locked rows. The
-drawn blocks' rows on schematic and extraction side by side: doc/drawn.md.
+run's, before integrator 2, the comparator and the clock generator were drawn. OTA1, sc1_core, OTA2, sc2_core,
+the comparator and the clock generator are simulated as their extracted layouts (capacitance only, signoff's
+Magic extraction of build/layout/), except in ota1_ac and ota2_ac, which load each extracted OTA with lumped
+kit capacitors in place of its extracted core, whose wiring lowers the unity gain; the divider, the bias
+block, the local gates and the switch cells as their schematics. "own" marks a row of the project's own; the
+others are the locked rows. The drawn blocks' rows on schematic and extraction side by side: doc/drawn.md.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|

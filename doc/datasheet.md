@@ -290,9 +290,9 @@ after that change the model's SNDR at tt moved from 81.48 to 81.43 dB. They were
   its devices are silent in transient.
 - OTA1, sc1_core, OTA2, sc2_core, the comparator and the clock generator are simulated from their drawn
   layouts with capacitance only (Magic extraction), except in ota1_ac and ota2_ac, which load each extracted
-  OTA with lumped kit capacitors in place of its extracted core, whose wiring lowers the unity gain; the
-  other blocks are schematics. The extraction counts about
-  0.4 pF between each summing node and its output (met4 over capm), which lowers a1 by about 1 %.
+  OTA with lumped kit capacitors in place of its extracted core, whose wiring lowers the unity gain; the other
+  blocks are schematics. The extraction counts about 0.4 pF between each summing node and its output (met4
+  over capm), which lowers a1 by about 1 %.
 - Open items (signoff/pending): OTA1's gain droop over +-0.5 V a side (19.0 % tt, 38.0 % ss_cold, 13.4 %
   ff_hot against 10 %; unmet after three attempts; the model's SNDR includes it); the drawn comparator's
   vddd current, 36.7 nA at tt against its 20 nA budget (unmet after three attempts).
